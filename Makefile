@@ -1,0 +1,67 @@
+# cumbias build
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+CUMBIAS := PYTHONPATH=src $(PY) -m cumbias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+TEMPLATES := $(wildcard src/cumbias/templates/*.j2)
+SOURCES := $(wildcard src/cumbias/*.py)
+
+.PHONY: all venv netlists cells layouts views check test signoff clean
+.SECONDARY:
+
+all: venv netlists layouts
+
+# Python environment
+venv: $(VENV)/ready
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check "jinja2>=3.1" "klayout>=0.30" "pytest>=8"
+	touch $@
+
+# Netlists rendered apart, for the rebuilt check against cells/
+netlists: build/rebuilt/cells/cumbias_ref.spice
+build/rebuilt/cells/cumbias_ref.spice: design/bias.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
+	$(CUMBIAS) netlist --root build/rebuilt
+
+# Committed netlists, after a change of design or template
+cells: $(VENV)/ready
+	$(CUMBIAS) netlist
+
+# Layouts and their LEF abstracts
+layouts: build/gds/cumbias_ref.gds build/lef/cumbias_ref.lef
+build/layout/%.tcl: cells/%.spice $(SOURCES) $(VENV)/ready
+	$(CUMBIAS) layout $*
+build/gds/%.gds: build/layout/%.tcl
+	mkdir -p build/gds build/magic
+	cd build/magic && $(MAGIC) ../layout/$*.tcl > $*.magic.out 2>&1 || (tail -20 $*.magic.out; false)
+	grep -q "^layout: wrote" build/magic/$*.magic.out || (tail -20 build/magic/$*.magic.out; false)
+	$(CUMBIAS) gdsfix build/magic/$*.gds $@
+build/lef/%.lef: build/gds/%.gds
+	mkdir -p build/lef
+	(echo "# $* abstract, written by Magic's lef write in build/layout/$*.tcl"; cat build/magic/$*.lef) > $@
+
+# Committed views, after a change of layout
+views: layouts
+	mkdir -p lef
+	cp build/lef/*.lef lef/
+
+# Tests, then sign-off, each stage timed
+check:
+	@for stage in all test signoff; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$stage || exit 1; \
+		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+
+test: $(VENV)/ready
+	$(PY) -m pytest -q
+
+signoff:
+	signoff run signoff/cumbias.toml
+
+clean:
+	rm -rf build

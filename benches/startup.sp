@@ -1,0 +1,101 @@
+* startup: cumbias_ref after supply ramps and from each loop held off, over its operating point
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/cumbias_ref.spice
+.include cumbias_ref_state.spice
+.param vdd=3.3
+
+* Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
+* otherwise stall Newton at the operating point.
+.options reltol=1e-4 rshunt=1e12
+
+* reference point
+VDD0 vdd0 0 {vdd}
+VAMP0 amp0 0 1.0
+VDIST0 dist0 0 1.0
+XREF0 vdd0 0 amp0 dist0 cumbias_ref
+
+* supply ramps from zero in 1 us and 1 ms
+VDD1 vdd1 0 pwl(0 0 1u {vdd})
+VAMP1 amp1 0 1.0
+VDIST1 dist1 0 1.0
+XRAMP1 vdd1 0 amp1 dist1 cumbias_ref
+VDD2 vdd2 0 pwl(0 0 1m {vdd})
+VAMP2 amp2 0 1.0
+VDIST2 dist2 0 1.0
+XRAMP2 vdd2 0 amp2 dist2 cumbias_ref
+
+* steady supply with the PTC loop, the NTC loop and both held off at the start
+VDD3 vdd3 0 {vdd}
+VAMP3 amp3 0 1.0
+VDIST3 dist3 0 1.0
+XOFFP vdd3 0 amp3 dist3 cumbias_ref
+VDD4 vdd4 0 {vdd}
+VAMP4 amp4 0 1.0
+VDIST4 dist4 0 1.0
+XOFFN vdd4 0 amp4 dist4 cumbias_ref
+VDD5 vdd5 0 {vdd}
+VAMP5 amp5 0 1.0
+VDIST5 dist5 0 1.0
+XOFFB vdd5 0 amp5 dist5 cumbias_ref
+
+.nodeset v(xref0.pg1)={pg1_run} v(xref0.g2)={g2_run} v(xref0.r0)={r0_run} v(xref0.n1)={n1_run} v(xref0.po)={po_run}
+.nodeset v(xref0.pg2)={pg2_run} v(xref0.ng2)={ng2_run} v(xref0.rp)={rp_run}
+.nodeset v(xref0.su1a)={su1a_run} v(xref0.su1b)={su1b_run} v(xref0.su2a)={su2a_run} v(xref0.su2b)={su2b_run}
+
+* held-off loops are clamped only during the operating point of the second transient
+.ic v(xoffp.pg2)={vdd} v(xoffp.ng2)=0 v(xoffp.rp)=0
+.nodeset v(xoffp.pg1)={pg1_run} v(xoffp.g2)={g2_run} v(xoffp.r0)={r0_run} v(xoffp.n1)={n1_run} v(xoffp.po)={po_run}
+.ic v(xoffn.pg1)={vdd} v(xoffn.g2)=0 v(xoffn.r0)=0
+.nodeset v(xoffn.pg2)={pg2_run} v(xoffn.ng2)={ng2_run} v(xoffn.rp)={rp_run} v(xoffn.n1)={n1_run} v(xoffn.po)={po_run}
+.ic v(xoffb.pg1)={vdd} v(xoffb.g2)=0 v(xoffb.r0)=0 v(xoffb.pg2)={vdd} v(xoffb.ng2)=0 v(xoffb.rp)=0
+.nodeset v(xoffb.n1)=0 v(xoffb.po)={vdd}
+
+.control
+set num_threads=1
+
+* reference point
+op
+let ref_i = i(vdist0)
+let ref_r0 = v(xref0.r0)
+let ref_rp = v(xref0.rp)
+set ref_i = $&ref_i
+set ref_r0 = $&ref_r0
+set ref_rp = $&ref_rp
+
+* supply ramps, every node from zero
+tran 1u 2m 0 5u uic
+let last = length(time) - 1
+let ramp1_i = i(vdist1)[last] / $ref_i
+let ramp1_r0 = v(xramp1.r0)[last] / $ref_r0
+let ramp1_rp = v(xramp1.rp)[last] / $ref_rp
+let ramp2_i = i(vdist2)[last] / $ref_i
+let ramp2_r0 = v(xramp2.r0)[last] / $ref_r0
+let ramp2_rp = v(xramp2.rp)[last] / $ref_rp
+print ramp1_i ramp1_r0 ramp1_rp ramp2_i ramp2_r0 ramp2_rp
+set ramps = ( $&ramp1_i $&ramp1_r0 $&ramp1_rp $&ramp2_i $&ramp2_r0 $&ramp2_rp )
+
+* steady supply, loops released from their clamps
+tran 1u 500u 0 5u
+let last = length(time) - 1
+let offp_i = i(vdist3)[last] / $ref_i
+let offp_r0 = v(xoffp.r0)[last] / $ref_r0
+let offp_rp = v(xoffp.rp)[last] / $ref_rp
+let offn_i = i(vdist4)[last] / $ref_i
+let offn_r0 = v(xoffn.r0)[last] / $ref_r0
+let offn_rp = v(xoffn.rp)[last] / $ref_rp
+let offb_i = i(vdist5)[last] / $ref_i
+let offb_r0 = v(xoffb.r0)[last] / $ref_r0
+let offb_rp = v(xoffb.rp)[last] / $ref_rp
+print offp_i offp_r0 offp_rp offn_i offn_r0 offn_rp offb_i offb_r0 offb_rp
+
+* worst ratio, the one farthest from 1
+compose ratios values $ramps $&offp_i $&offp_r0 $&offp_rp $&offn_i $&offn_r0 $&offn_rp $&offb_i $&offb_r0 $&offb_rp
+let iout_ratio = vecmin(ratios)
+if vecmax(ratios) - 1 > 1 - vecmin(ratios)
+  let iout_ratio = vecmax(ratios)
+end
+print iout_ratio
+.endc
+.end

@@ -1,0 +1,35 @@
+"""cumbias command line"""
+
+import argparse
+import sys
+
+from . import branches, design, kit, netlist, ngspice
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cumbias", description="Sizes 3.3 V amplifiers and their bias on IHP SG13G2")
+    commands = parser.add_subparsers(dest="command", required=True)
+    render = commands.add_parser("netlist", help="render cells/*.spice from design/*.toml")
+    render.add_argument("--root", default=".", help="folder that receives cells/ and benches/")
+    commands.add_parser("branches", help="run each reference branch alone at the five corners")
+    draw = commands.add_parser("layout", help="write build/layout/CELL.tcl for Magic")
+    draw.add_argument("cell", choices=["ref", "cumbias_ref"])
+    fix = commands.add_parser("gdsfix", help="add the resistor layers that Magic leaves out of a GDS")
+    fix.add_argument("source")
+    fix.add_argument("target")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "netlist":
+            netlist.write_reference(root=arguments.root)
+        elif arguments.command == "branches":
+            branches.run()
+        elif arguments.command == "layout":
+            from . import layout
+            layout.write(arguments.cell)
+        elif arguments.command == "gdsfix":
+            from . import gdsfix
+            return gdsfix.fix(arguments.source, arguments.target)
+    except (design.DesignError, kit.KitError, ngspice.SimulationError, ValueError) as error:
+        print(f"cumbias: {error}", file=sys.stderr)
+        return 2
+    return 0

@@ -1,0 +1,137 @@
+"""Resistor layers for Magic's GDS"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+GATPOLY = (5, 0)
+NSD = (7, 0)
+PSD = (14, 0)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+NAMES = {NSD: "nSD", PSD: "pSD", SALBLOCK: "SalBlock", EXTBLOCK: "EXTBlock", POLYRES: "PolyRes"}
+
+# Layers that the kit's LVS deck wants on each kind and Magic does not write
+MISSING = {"rppd": (EXTBLOCK,), "rhigh": (EXTBLOCK, NSD)}
+
+# Layers that Magic writes and the deck wants on both kinds
+WRITTEN = (PSD, SALBLOCK)
+
+# EXTBlock and nSD enclose the resistor poly by Rppd.d and Rhi.e
+ENCLOSURE_UM = 0.18
+
+# Close gaps under twice this between covers, as Magic's own EXTBlock rule does
+MERGE_UM = 0.155
+
+
+class FixError(Exception):
+    pass
+
+
+def label(layer):
+    return f"{NAMES[layer]} ({layer[0]}/{layer[1]})"
+
+
+def resistor_kind(name):
+    for kind in MISSING:
+        if name == kind or name.startswith(kind + "_"):
+            return kind
+    return None
+
+
+def region(cell, layout, layer):
+    return db.Region(cell.shapes(layout.layer(*layer)))
+
+
+def read(source):
+    if not Path(source).exists():
+        raise FixError(f"{source}: no such file")
+    if not Path(source).is_file():
+        raise FixError(f"{source}: not a file")
+    layout = db.Layout()
+    try:
+        layout.read(str(source))
+    except RuntimeError as error:
+        raise FixError(f"{source}: cannot read it as a layout: {error}") from None
+    if layout.cells() == 0:
+        raise FixError(f"{source}: holds no cell")
+    return layout
+
+
+def cover(cell, layout):
+    bodies = region(cell, layout, POLYRES)
+    heads = region(cell, layout, GATPOLY).interacting(bodies)
+    grow, merge = (round(value / layout.dbu) for value in (ENCLOSURE_UM, MERGE_UM))
+    return (bodies + heads).merged().sized(grow).sized(merge).sized(-merge)
+
+
+def problems_of(cell, layout, kind):
+    """Reasons why the added layers would still give no device of this kind."""
+    bodies = region(cell, layout, POLYRES).merged()
+    problems = []
+    for layer in WRITTEN:
+        if not (bodies - region(cell, layout, layer)).is_empty():
+            problems.append(f"cell {cell.name}: PolyRes is not wholly under {label(layer)}")
+    if kind == "rppd" and not (bodies & region(cell, layout, NSD)).is_empty():
+        problems.append(f"cell {cell.name}: nSD (7/0) lies on the PolyRes of an rppd, which the kit reads as rhigh")
+    return problems
+
+
+def add_layers(cell, layout, kind):
+    """Add what the kind lacks and return the names of the layers added."""
+    area = cover(cell, layout)
+    added = []
+    for layer in MISSING[kind]:
+        missing = area - region(cell, layout, layer)
+        if missing.is_empty():
+            continue
+        cell.shapes(layout.layer(*layer)).insert(missing)
+        added.append(label(layer))
+    return added
+
+
+def fix(source, target):
+    try:
+        layout = read(source)
+    except FixError as error:
+        print(f"gdsfix: error: {error}", file=sys.stderr)
+        return 1
+
+    # Find the resistor subcells and check them
+    resistors, problems = [], []
+    for cell in layout.each_cell():
+        if region(cell, layout, POLYRES).is_empty():
+            continue
+        kind = resistor_kind(cell.name)
+        if kind is None:
+            problems.append(f"cell {cell.name} holds PolyRes (128/0) but its name tells no resistor kind "
+                            f"(rppd_ or rhigh_); keep each resistor in its own gencell and do not flatten")
+            continue
+        problems.extend(problems_of(cell, layout, kind))
+        resistors.append((cell, kind))
+    if problems:
+        for problem in problems:
+            print(f"gdsfix: error: {problem}", file=sys.stderr)
+        print(f"gdsfix: error: {source}: {len(problems)} problem(s), wrote nothing", file=sys.stderr)
+        return 1
+
+    # Add the missing layers
+    changed = 0
+    for cell, kind in resistors:
+        added = add_layers(cell, layout, kind)
+        if added:
+            changed += 1
+            print(f"gdsfix: {cell.name}: {kind}, added {' and '.join(added)}")
+        else:
+            print(f"gdsfix: {cell.name}: {kind}, nothing missing")
+
+    # Write the fixed layout
+    try:
+        layout.write(str(target))
+    except RuntimeError as error:
+        print(f"gdsfix: error: cannot write {target}: {error}", file=sys.stderr)
+        return 1
+    print(f"gdsfix: wrote {target}, {len(resistors)} resistor cell(s), {changed} changed")
+    return 0

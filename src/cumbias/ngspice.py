@@ -1,0 +1,79 @@
+"""ngspice runner"""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import kit
+
+# Keep in step with the benches: a 1 Tohm shunt lets Newton settle the start-up stacks' nodes
+OPTIONS = ".options reltol=1e-4 rshunt=1e12"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners(limits="signoff/cumbias.limits.toml"):
+    """The corners of the limits file, in its order."""
+    data = tomllib.loads(Path(limits).read_text())
+    found = data.get("corner", [])
+    if not found:
+        raise SimulationError(f"{limits} names no corner")
+    return found
+
+
+def run(folder, title, body, corner):
+    """Run one deck in its own folder and return what ngspice printed."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    deck = "\n".join([f"* {title}", *kit.model_lines(corner), OPTIONS, body, ".end", ""])
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "run.out").write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*(Error|.*fatal)", line, re.I)]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{folder}: ngspice failed: {errors[0] if errors else 'exit ' + str(result.returncode)}")
+    return output
+
+
+def run_all(jobs, workers=None):
+    """Run (name, folder, title, body, corner) jobs in parallel, one thread each."""
+    workers = workers or os.cpu_count() or 1
+    results, total = {}, len(jobs)
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(run, folder, title, body, corner) for name, folder, title, body, corner in jobs}
+        for count, (name, future) in enumerate(futures.items(), 1):
+            results[name] = future.result()
+            print(f"ngspice: {count}/{total} {name}", flush=True)
+    return results
+
+
+def table(output, name):
+    """Read the rows that a deck printed between 'begin NAME' and 'end NAME'."""
+    block = re.search(rf"(?ms)^begin {name}\s*$(.*?)^end {name}\s*$", output)
+    if not block:
+        raise SimulationError(f"no table {name} in the ngspice output")
+    rows = []
+    for line in block[1].splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            fields = ["0", fields[2]]
+        if not fields or not fields[0][0].isdigit():
+            continue
+        try:
+            rows.append([float(field) for field in fields[1:]])
+        except ValueError:
+            raise SimulationError(f"table {name}: cannot read '{line.strip()}'") from None
+    if not rows:
+        raise SimulationError(f"table {name} is empty")
+    return rows

@@ -23,7 +23,7 @@ def test_known_design_gives_device_lines(root, tmp_path):
     assert "XMP10 IOUT_DIST po VDD VDD sg13_hv_pmos w=8.00u l=4.00u ng=2" in text
     assert "XMN13 su2b su2b ng2 VSS sg13_hv_nmos w=0.50u l=10.00u ng=1" in text
     assert re.search(r"(?m)^\.subckt cumbias_ref VDD VSS IOUT_AMP IOUT_DIST$", text)
-    assert "pg1_run=1.9764" in state.read_text()
+    assert "pg1_run=1.9809" in state.read_text()
 
 
 def test_resistor_chains_run_from_top_to_ground(root, tmp_path):
@@ -57,7 +57,7 @@ def test_garbled_design_fails(tmp_path):
     ("wide = {w = 20.00, l = 2.00, ng = 2}", "wide = {w = 20.00, l = 0.30, ng = 2}", "below the least"),
     ("wide = {w = 20.00, l = 2.00, ng = 2}", "wide = {w = 20.00, l = 2.00, ng = 1}", "finger of 20"),
     ("segments = 20", "segments = 2.5", "whole number"),
-    ("pg1 = 1.9764\n", "", "lacks pg1"),
+    ("pg1 = 1.9809\n", "", "lacks pg1"),
 ])
 def test_bad_values_fail_with_their_key(root, tmp_path, old, new, message):
     text = (root / "design/bias.toml").read_text()

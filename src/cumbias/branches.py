@@ -61,3 +61,36 @@ def run(design_path="design/bias.toml", folder="build/branches"):
     weight, worst = best_weight(curves)
     print(f"best NTC weight {weight:.2f}: worst box coefficient {worst:.1f} ppm/C")
     return curves
+
+
+STARTUP = {"MP6": "pmos", "MP7": "pmos", "MN10": "nmos", "MP8": "pmos", "MP9": "pmos", "MN13": "nmos"}
+
+
+def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder="build/op",
+                    corner_name="tt", temperature=27.0):
+    """Print the reference's running node voltages as the design file's table, and the start-up currents."""
+    values = design.load_bias(design_path)
+    nodes = design.NODES
+    guess = " ".join(f"v(xref.{node})={volts}" for node, volts in values["operating_point"].items())
+    body = "\n".join([
+        f".include {Path(cell).resolve()}",
+        "VDD vdd 0 3.3", "VAMP amp 0 1.0", "VDIST dist 0 1.0", "XREF vdd 0 amp dist cumbias_ref",
+        f".nodeset {guess}",
+        ".control", "set num_threads=1", f"option temp={temperature:g}", "op", "echo begin nodes",
+        *(f"print v(xref.{node})" for node in nodes), "echo end nodes", "echo begin startup",
+        *(f"print @n.xref.x{name.lower()}.nsg13_hv_{kind}[ids]" for name, kind in STARTUP.items()),
+        "echo end startup", ".endc"])
+    corners = {corner["name"]: corner for corner in ngspice.corners()}
+    if corner_name not in corners:
+        raise ngspice.SimulationError(f"no corner {corner_name} in the limits file")
+    output = ngspice.run(Path(folder), f"cumbias_ref operating point at {corner_name}", body, corners[corner_name])
+    volts = [row[-1] for row in ngspice.table(output, "nodes")]
+    currents = [row[-1] for row in ngspice.table(output, "startup")]
+    if len(volts) != len(nodes) or len(currents) != len(STARTUP):
+        raise ngspice.SimulationError("the operating point printed too few values")
+    print(f"# {corner_name} at {temperature:g} C")
+    print("[operating_point]")
+    for node, value in zip(nodes, volts):
+        print(f"{node} = {value:.4f}")
+    print("# start-up drain currents in A: " + ", ".join(f"{name} {abs(value):.1e}" for name, value in zip(STARTUP, currents)))
+    return dict(zip(nodes, volts))

@@ -12,6 +12,9 @@ def main(argv=None):
     render = commands.add_parser("netlist", help="render cells/*.spice from design/*.toml")
     render.add_argument("--root", default=".", help="folder that receives cells/ and benches/")
     commands.add_parser("branches", help="run each reference branch alone at the five corners")
+    point = commands.add_parser("op", help="print the reference's running node voltages and start-up currents")
+    point.add_argument("--corner", default="tt")
+    point.add_argument("--temp", type=float, default=27.0)
     draw = commands.add_parser("layout", help="write build/layout/CELL.tcl for Magic")
     draw.add_argument("cell", choices=["ref", "cumbias_ref"])
     fix = commands.add_parser("gdsfix", help="add the resistor layers that Magic leaves out of a GDS")
@@ -23,6 +26,8 @@ def main(argv=None):
             netlist.write_reference(root=arguments.root)
         elif arguments.command == "branches":
             branches.run()
+        elif arguments.command == "op":
+            branches.operating_point(corner_name=arguments.corner, temperature=arguments.temp)
         elif arguments.command == "layout":
             from . import layout
             layout.write(arguments.cell)

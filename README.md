@@ -1,0 +1,103 @@
+# cumbias
+
+cumbias is a Python tool that sizes 3.3 V amplifiers and their bias on IHP SG13G2, and then proves its numbers on real blocks. Each block is drawn with the kit's Magic device generators, and the sign-off command runs the kit's DRC and LVS on it and measures it after extraction over the corners of `signoff/cumbias.limits.toml`. The whole plan, with the amplifier and the distribution cell, is in the document cumbias architecture.
+
+## The design
+
+The block built now is the reference cell `cumbias_ref`. It sums two currents at node N1. The NTC branch is a threshold-referenced self-bias, in which MN11 holds its gate-source voltage across R0. The PTC branch is a beta multiplier with resistor RP. Each loop has its own three-device start-up stack, and both resistors are rppd chains. The sum at N1 is mirrored into a PMOS diode, and both outputs are PMOS sources from it. The amplifier and the distribution cell are not built yet, and their rows stand in `signoff/pending`.
+
+| Port | Kind | Function |
+|---|---|---|
+| VDD | supply | 3.3 V |
+| VSS | supply | ground and substrate |
+| IOUT_AMP | current output | sourced (PMOS) into the amplifier's bias diode |
+| IOUT_DIST | current output | sourced (PMOS) into the distribution cell's input |
+
+The sizes are in `design/bias.toml`, and the measured currents and branch runs are written in `doc/reference.md`.
+
+## Setting up
+
+You need these tools on the machine.
+
+- ngspice, Magic, Netgen and KLayout
+- the IHP SG13G2 kit under `PDK_ROOT` (the Makefile's default is `/opt/pdk`)
+- the sign-off command `signoff`, which the project needs and does not ship
+- Python 3.11 or later, with venv
+
+On a fresh machine, two commands set everything up.
+
+```
+make
+make check
+```
+
+`make` creates the Python environment `.venv` with jinja2, klayout and pytest from PyPI. It then renders the netlists into `build/rebuilt`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
+
+Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the design is not finished. SIGNOFF FAIL and SIGNOFF ERROR stop `make check`.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `all` | the default, runs `venv`, `netlists` and `layouts` |
+| `cells` | renders the committed `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice` from `design/bias.toml` |
+| `netlists` | renders the same files into `build/rebuilt` for the rebuilt check |
+| `layouts` | draws `build/gds/cumbias_ref.gds` with Magic, adds the resistor layers, and writes `build/lef/cumbias_ref.lef` |
+| `views` | builds the layouts and copies `build/lef/*.lef` into the committed `lef/` |
+| `test` | runs pytest |
+| `signoff` | runs `signoff run signoff/cumbias.toml` |
+| `check` | runs `all`, `test` and `signoff` in turn and times each |
+| `clean` | removes `build/` |
+
+## Commands
+
+Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python -m cumbias COMMAND`.
+
+| Command | What it does |
+|---|---|
+| `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice` under DIR, by default the root |
+| `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, in `build/branches`, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
+| `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
+| `cumbias layout ref` | writes `build/layout/cumbias_ref.tcl` from `cells/cumbias_ref.spice` for Magic |
+| `cumbias gdsfix IN OUT` | adds EXTBlock to every rppd and rhigh and nSD to rhigh alone, because Magic writes neither, and writes nothing when a resistor's kind is unclear |
+
+## Changing the design
+
+No sizing command exists yet, so you set the sizes by hand from the branch runs of `cumbias branches`.
+
+1. Edit the sizes in `design/bias.toml`.
+2. Run `make cells` to re-render the committed `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice`.
+3. Run `cumbias op`, copy its `[operating_point]` table into the design file, and run `make cells` again. The benches start their operating points from these running voltages at tt and 27 C.
+4. Run `make views` to refresh the committed `lef/`.
+5. Run `make check`, and commit the design file with the files it changed.
+
+Never edit the netlist or the state file by hand. The rebuilt check holds the committed netlist, state file and LEF to the ones just built, and fails on any difference.
+
+## Benches
+
+Sign-off runs both benches on the extracted netlist at the five corners. The limits are in `signoff/cumbias.limits.toml`.
+
+The iref bench holds IOUT_AMP at 1.0 V and feeds IOUT_DIST into a source at 1.0 V and then at 2.3 V. The startup bench compares the reference after a supply ramp, or after a loop was held off, with a reference point. That point is an operating point started by `.nodeset` from the running voltages.
+
+| Bench | Figure | Meaning |
+|---|---|---|
+| iref | `iref_ua` | current sourced out of IOUT_DIST at the run's temperature, positive when sourced, printed at 1.0 V and then at 2.3 V |
+| iref | `tc_ppm` | box coefficient at 1.0 V over 0 to 120 C in 5 C steps, the greatest minus the least current over the current at 27 C times 120, in ppm/C |
+| startup | `ramp1_*`, `ramp2_*` | ratios after a supply ramp from zero in 1 us and in 1 ms |
+| startup | `offp_*`, `offn_*`, `offb_*` | ratios at a steady 3.3 V after the PTC loop, the NTC loop or both start in the zero-current state |
+| startup | `iout_ratio` | the ratio farthest from 1 of all the above, each taken for the output current and the voltages across R0 and RP |
+
+Every deck of `cumbias_ref` sets `.options rshunt=1e12`. Keep it in any deck you add, because the inner nodes of the start-up stacks carry femtoamps and otherwise stall Newton at the operating point.
+
+## Planted faults
+
+Sign-off plants each fault in a copy of the project, rebuilds it with `make cells layouts`, and expects the named check to turn from pass to fail.
+
+| Fault | Patch | Check that must fail |
+|---|---|---|
+| ptc_widened | `tests/faults/ptc_widened.patch` widens RP from 1.00 um to 1.50 um in `design/bias.toml` | `spec:iref_tc` |
+| startup_cut | `tests/faults/startup_cut.patch` cuts MN13, the NMOS of the PTC loop's start-up stack, from the template | `spec:startup` |
+
+## Open items
+
+`signoff/pending` lists every item that is not met yet, one row each with its reason, and `.ci/run` prints it after `make check`. When an item is met, remove its row. The list may only shrink, except for a row starting with 'tool:' where the sign-off command itself is wrong.

@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 TEMPLATES := $(wildcard src/cumbias/templates/*.j2)
 SOURCES := $(wildcard src/cumbias/*.py)
 
-.PHONY: all venv netlists cells layouts views check test signoff clean
+.PHONY: all venv netlists cells layouts views lut check test signoff clean
 .SECONDARY:
 
 all: venv netlists layouts
@@ -19,7 +19,7 @@ all: venv netlists layouts
 venv: $(VENV)/ready
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check "jinja2>=3.1" "klayout>=0.30" "pytest>=8"
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check "jinja2>=3.1" "klayout>=0.30" "matplotlib>=3.8" "pytest>=8"
 	touch $@
 
 # Netlists rendered apart, for the rebuilt check against cells/
@@ -48,6 +48,11 @@ build/lef/%.lef: build/gds/%.gds
 views: layouts
 	mkdir -p lef
 	cp build/lef/*.lef lef/
+
+# Committed gm/ID tables, after a change of kit or sweep
+lut: $(VENV)/ready
+	$(CUMBIAS) lut --dev sg13_hv_nmos --l 0.45,1,2
+	$(CUMBIAS) lut --dev sg13_hv_pmos --l 0.4,1,2
 
 # Tests, then sign-off, each stage timed
 check:

@@ -20,6 +20,11 @@ def main(argv=None):
     fix = commands.add_parser("gdsfix", help="add the resistor layers that Magic leaves out of a GDS")
     fix.add_argument("source")
     fix.add_argument("target")
+    table = commands.add_parser("lut", help="sweep a device into gm/ID tables, or draw their charts")
+    table.add_argument("--dev", help="sg13_hv_nmos or sg13_hv_pmos")
+    table.add_argument("--l", help="lengths in um, separated by commas")
+    table.add_argument("--kit", default=kit.KIT, help="process kit")
+    table.add_argument("--plot", action="store_true", help="draw the gm/ID charts into build/lut/")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -34,6 +39,17 @@ def main(argv=None):
         elif arguments.command == "gdsfix":
             from . import gdsfix
             return gdsfix.fix(arguments.source, arguments.target)
+        elif arguments.command == "lut":
+            from . import lut
+            kit.check(arguments.kit)
+            if arguments.l is not None:
+                if arguments.dev is None:
+                    raise lut.LutError("--l needs --dev")
+                lut.generate(arguments.dev, lut.parse_lengths(arguments.l), arguments.kit)
+            elif not arguments.plot:
+                raise lut.LutError("give --dev and --l to sweep, or --plot to draw")
+            if arguments.plot:
+                lut.plot([lut.check_device(arguments.dev)] if arguments.dev else lut.DEVICES)
     except (design.DesignError, kit.KitError, ngspice.SimulationError, ValueError) as error:
         print(f"cumbias: {error}", file=sys.stderr)
         return 2

@@ -1,0 +1,291 @@
+"""gm/ID tables"""
+
+import itertools
+import math
+from pathlib import Path
+
+from . import design, kit, ngspice
+
+DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+CORNERS = ("tt", "ss", "ff")
+TEMPERATURES = (0, 27, 120)
+DRAIN_VOLTS = (0.3, 1.65)
+GATE_TOP = 3.3
+GATE_STEP = 0.025
+GATE_POINTS = round(GATE_TOP / GATE_STEP) + 1
+WIDTH = 5.0
+FOLDER = Path("tests/cases/lut")
+RUNS = Path("build/lut/runs")
+PLOTS = Path("build/lut")
+
+COLUMNS = ("temp_c", "vds_v", "l_um", "vgs_v", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz", "vth_v", "vdsat_v")
+KEYS = ("temp_c", "vds_v", "l_um")
+LOGARITHMIC = {"id_w_ua_um", "gm_gds", "ft_ghz"}
+PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
+
+
+class LutError(ValueError):
+    pass
+
+
+def check_device(device):
+    if device not in DEVICES:
+        raise LutError(f"device '{device}' has no table; use {' or '.join(DEVICES)}")
+    return device
+
+
+def check_lengths(device, lengths):
+    least = design.LEAST_L[DEVICES[device]]
+    lengths = sorted(set(float(length) for length in lengths))
+    if not lengths:
+        raise LutError("no L given")
+    for length in lengths:
+        if not length >= least:
+            raise LutError(f"L = {length:g} um is below the least {least:g} um of {device}")
+    return lengths
+
+
+def parse_lengths(text):
+    try:
+        return [float(field) for field in text.split(",") if field.strip()]
+    except ValueError:
+        raise LutError(f"--l takes lengths in um separated by commas, not '{text}'") from None
+
+
+def command(device, lengths):
+    return f"cumbias lut --dev {device} --l {','.join(f'{length:g}' for length in lengths)}"
+
+
+def path_of(device, corner, folder=FOLDER):
+    return Path(folder) / f"{check_device(device)}_{corner}.csv"
+
+
+def load(device, corner, folder=FOLDER):
+    return Table.load(path_of(device, corner, folder))
+
+
+# Sweep
+
+def instances(lengths):
+    return [(f"x{k}", length, volts) for k, (volts, length) in enumerate(itertools.product(DRAIN_VOLTS, lengths))]
+
+
+def deck_body(device, lengths, temp):
+    # Drive a PMOS with negative gate and drain so that its table reads as an NMOS
+    sign = -1 if DEVICES[device] == "pmos" else 1
+    lines = [f".temp {temp}", "VG g 0 0"]
+    for k, volts in enumerate(DRAIN_VOLTS):
+        lines.append(f"VD{k} d{k} 0 {sign * volts:g}")
+    for name, length, volts in instances(lengths):
+        lines.append(f"{name.upper()} d{DRAIN_VOLTS.index(volts)} g 0 0 {device} w={WIDTH:g}u l={length:g}u ng=1")
+
+    # Print each instance's operating point over the gate sweep
+    vectors = {name: [f"@n.{name}.n{device}[{parameter}]" for parameter in PARAMETERS] for name, _, _ in instances(lengths)}
+    lines += [f".save v(g) {' '.join(saved)}" for saved in vectors.values()]
+    lines += [".control", "set num_threads=1", "set width=400", "set numdgt=7",
+              f"dc VG 0 {sign * GATE_TOP:g} {sign * GATE_STEP:g}"]
+    for name, saved in vectors.items():
+        lines += [f"echo begin {name}", f"print v(g) {' '.join(saved)}", f"echo end {name}"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def row_of(temp, length, volts, printed):
+    _, gate, ids, gm, gds, cgg, cgsol, cgdol, vth, vdss = printed
+    ids, gm, gds = abs(ids), abs(gm), abs(gds)
+    if ids <= 0 or gds <= 0:
+        raise ngspice.SimulationError(f"L = {length:g} um, VGS = {abs(gate):g} V: no drain current or conductance")
+
+    # Take the whole gate capacitance, since PSP's cgg leaves out the gate-source and gate-drain overlaps
+    total = cgg + cgsol + cgdol
+    return (temp, volts, length, abs(gate), ids * 1e6 / WIDTH, gm / ids, gm / gds,
+            gm / (2 * math.pi * total) / 1e9, abs(vth), abs(vdss))
+
+
+def job(device, lengths, corner, temp, runs):
+    return ((corner, temp), Path(runs) / f"{device}_{corner}_{temp}c", f"{device} gm/ID sweep at {corner}, {temp} C",
+            deck_body(device, lengths, temp), {"process": corner})
+
+
+def generate(device, lengths, kit_name=kit.KIT, folder=FOLDER, runs=RUNS):
+    """Sweep the device at every corner and temperature and write one table per corner."""
+    kit.check(kit_name)
+    check_device(device)
+    lengths = check_lengths(device, lengths)
+    jobs = [job(device, lengths, corner, temp, runs) for corner in CORNERS for temp in TEMPERATURES]
+    outputs = ngspice.run_all(jobs)
+
+    # Collect each instance's rows
+    paths = []
+    for corner in CORNERS:
+        rows = []
+        for temp in TEMPERATURES:
+            text = outputs[(corner, temp)]
+            for name, length, volts in instances(lengths):
+                printed = ngspice.table(text, name)
+                if len(printed) != GATE_POINTS:
+                    raise ngspice.SimulationError(f"{corner}, {temp} C, {name}: {len(printed)} gate points, not {GATE_POINTS}")
+                rows += [row_of(temp, length, volts, values) for values in printed]
+        rows.sort()
+        path = path_of(device, corner, folder)
+        write(path, command(device, lengths), rows)
+        print(f"lut: wrote {path} ({len(rows)} rows)", flush=True)
+        paths.append(path)
+    return paths
+
+
+def write(path, header, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# generated by {header}", ",".join(COLUMNS)]
+    lines += [",".join(f"{value:.5g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Reader
+
+class Table:
+    """One device at one corner, interpolated along gm/ID and L."""
+
+    def __init__(self, rows, source="table"):
+        self.source = source
+        self.curves = {}
+        for row in rows:
+            self.curves.setdefault(tuple(round(row[key], 6) for key in KEYS), []).append(row)
+        if not self.curves:
+            raise LutError(f"{source}: no rows")
+        for curve in self.curves.values():
+            curve.sort(key=lambda row: row["vgs_v"])
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            lines = path.read_text().splitlines()
+        except FileNotFoundError:
+            raise LutError(f"{path}: no such table; run cumbias lut") from None
+        body = [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
+        if not body:
+            raise LutError(f"{path}: no column line")
+
+        # Check the column line, then every number
+        columns = [name.strip() for name in body[0][1].split(",")]
+        if missing := [name for name in COLUMNS if name not in columns]:
+            raise LutError(f"{path}: column {', '.join(missing)} missing")
+        rows = []
+        for number, line in body[1:]:
+            fields = line.split(",")
+            if len(fields) != len(columns):
+                raise LutError(f"{path} line {number}: {len(fields)} fields, not {len(columns)}")
+            row = {}
+            for name, field in zip(columns, fields):
+                try:
+                    value = float(field)
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise LutError(f"{path} line {number}: '{field.strip()}' in column {name} is not a number")
+                row[name] = value
+            rows.append(row)
+        return cls(rows, str(path))
+
+    def values(self, key):
+        return sorted({found[KEYS.index(key)] for found in self.curves})
+
+    def lengths(self, temp, vds):
+        return sorted(length for t, v, length in self.curves if t == round(temp, 6) and v == round(vds, 6))
+
+    def check(self, temp, vds):
+        for key, value in (("temp_c", temp), ("vds_v", vds)):
+            if round(value, 6) not in self.values(key):
+                found = ", ".join(f"{known:g}" for known in self.values(key))
+                raise LutError(f"{self.source}: {key} = {value:g} is not in the table ({found})")
+
+    def curve(self, length, temp=27, vds=1.65):
+        """Rows of one sweep in VGS order."""
+        self.check(temp, vds)
+        found = self.curves.get((round(temp, 6), round(vds, 6), round(length, 6)))
+        if found is None:
+            raise LutError(f"{self.source}: no sweep at L = {length:g} um")
+        return found
+
+    def branch(self, length, temp=27, vds=1.65):
+        """The rows from the gm/ID peak on, where gm/ID falls as VGS rises."""
+        rows = self.curve(length, temp, vds)
+        peak = max(range(len(rows)), key=lambda k: rows[k]["gm_id_per_v"])
+        kept = [rows[peak]]
+        for row in rows[peak + 1:]:
+            if row["gm_id_per_v"] < kept[-1]["gm_id_per_v"]:
+                kept.append(row)
+        return kept
+
+    def _along(self, length, gm_id, temp, vds):
+        rows = self.branch(length, temp, vds)
+        high, low = rows[0]["gm_id_per_v"], rows[-1]["gm_id_per_v"]
+        if not low <= gm_id <= high:
+            raise LutError(f"{self.source}: gm/ID = {gm_id:g} /V is outside the table at L = {length:g} um "
+                           f"({low:.4g} to {high:.4g} /V)")
+        if len(rows) == 1:
+            return dict(rows[0])
+        for upper, lower in zip(rows, rows[1:]):
+            if lower["gm_id_per_v"] <= gm_id <= upper["gm_id_per_v"]:
+                weight = (upper["gm_id_per_v"] - gm_id) / (upper["gm_id_per_v"] - lower["gm_id_per_v"])
+                return blend(upper, lower, weight)
+
+    def at(self, length, gm_id, temp=27, vds=1.65):
+        """All columns at one L and gm/ID, for one temperature and VDS of the table."""
+        self.check(temp, vds)
+        known = self.lengths(temp, vds)
+        if not known[0] <= length <= known[-1]:
+            raise LutError(f"{self.source}: L = {length:g} um is outside the table's {known[0]:g} to {known[-1]:g} um")
+        if round(length, 6) in known:
+            return self._along(length, gm_id, temp, vds)
+
+        # Blend the two neighbouring lengths at the same gm/ID
+        upper = next(known_length for known_length in known if known_length > length)
+        lower = known[known.index(upper) - 1]
+        weight = (length - lower) / (upper - lower)
+        return blend(self._along(lower, gm_id, temp, vds), self._along(upper, gm_id, temp, vds), weight)
+
+
+def blend(first, second, weight):
+    """Interpolate two rows, by logarithm where a column spans decades."""
+    result = {}
+    for name in COLUMNS:
+        a, b = first[name], second[name]
+        if name in LOGARITHMIC and a > 0 and b > 0:
+            result[name] = math.exp((1 - weight) * math.log(a) + weight * math.log(b))
+        else:
+            result[name] = (1 - weight) * a + weight * b
+    return result
+
+
+# Charts
+
+def plot(devices=tuple(DEVICES), corner="tt", temp=27, vds=1.65, folder=FOLDER, target=PLOTS):
+    """Draw ID/W, gm/gds, ft and VGS against gm/ID, one curve per L."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    charts = (("id_w_ua_um", "ID/W (uA/um)", "log"), ("gm_gds", "gm/gds", "log"),
+              ("ft_ghz", "ft (GHz)", "log"), ("vgs_v", "VGS (V)", "linear"))
+    paths = []
+    for device in devices:
+        table = load(device, corner, folder)
+        figure, axes = pyplot.subplots(2, 2, figsize=(10, 8), layout="constrained")
+        for axis, (column, label, scale) in zip(axes.flat, charts):
+            for length in table.lengths(temp, vds):
+                rows = table.branch(length, temp, vds)
+                axis.plot([row["gm_id_per_v"] for row in rows], [row[column] for row in rows], label=f"L = {length:g} um")
+            axis.set(xlabel="gm/ID (1/V)", ylabel=label, yscale=scale)
+            axis.grid(True, which="both", alpha=0.3)
+            axis.legend()
+        figure.suptitle(f"{device}, {corner}, {temp:g} C, VDS = {vds:g} V, W = {WIDTH:g} um")
+        path = Path(target) / f"{device}_{corner}_{temp:g}c_{vds:g}v.png"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, dpi=100)
+        pyplot.close(figure)
+        print(f"lut: drew {path}", flush=True)
+        paths.append(path)
+    return paths

@@ -31,7 +31,7 @@ make
 make check
 ```
 
-`make` creates the Python environment `.venv` with jinja2, klayout and pytest from PyPI. It then renders the netlists into `build/rebuilt`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
+`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI. It then renders the netlists into `build/rebuilt`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
 
 Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the design is not finished. SIGNOFF FAIL and SIGNOFF ERROR stop `make check`.
 
@@ -44,6 +44,7 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 | `netlists` | renders the same files into `build/rebuilt` for the rebuilt check |
 | `layouts` | draws `build/gds/cumbias_ref.gds` with Magic, adds the resistor layers, and writes `build/lef/cumbias_ref.lef` |
 | `views` | builds the layouts and copies `build/lef/*.lef` into the committed `lef/` |
+| `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` |
 | `test` | runs pytest |
 | `signoff` | runs `signoff run signoff/cumbias.toml` |
 | `check` | runs `all`, `test` and `signoff` in turn and times each |
@@ -59,6 +60,8 @@ Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python 
 | `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, in `build/branches`, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
 | `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
 | `cumbias layout ref` | writes `build/layout/cumbias_ref.tcl` from `cells/cumbias_ref.spice` for Magic |
+| `cumbias lut --dev DEVICE --l L1,L2,...` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `tests/cases/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS |
+| `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
 | `cumbias gdsfix IN OUT` | adds EXTBlock to every rppd and rhigh and nSD to rhigh alone, because Magic writes neither, and writes nothing when a resistor's kind is unclear |
 
 ## Changing the design

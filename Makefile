@@ -10,10 +10,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 TEMPLATES := $(wildcard src/cumbias/templates/*.j2)
 SOURCES := $(wildcard src/cumbias/*.py)
 
-.PHONY: all venv netlists cells layouts views lut check test signoff clean
+.PHONY: all venv netlists designs design accuracy cells layouts views lut check test signoff clean
 .SECONDARY:
 
-all: venv netlists layouts
+all: venv netlists designs layouts
 
 # Python environment
 venv: $(VENV)/ready
@@ -26,6 +26,19 @@ $(VENV)/ready: pyproject.toml
 netlists: build/rebuilt/cells/cumbias_ref.spice
 build/rebuilt/cells/cumbias_ref.spice: design/bias.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
 	$(CUMBIAS) netlist --root build/rebuilt
+
+# Sized designs rebuilt apart, for the rebuilt check against design/
+designs: build/rebuilt/design/bias.toml
+build/rebuilt/design/bias.toml: $(TEMPLATES) $(SOURCES) signoff/cumbias.limits.toml $(VENV)/ready
+	$(CUMBIAS) size bias --tc-window 0:120 --out $@
+
+# Committed design, after a change of the sizer
+design: $(VENV)/ready
+	$(CUMBIAS) size bias --tc-window 0:120
+
+# Predictions against the schematic; a miss is printed, listed and does not stop the run
+accuracy: $(VENV)/ready
+	$(CUMBIAS) accuracy bias
 
 # Committed netlists, after a change of design or template
 cells: $(VENV)/ready
@@ -56,7 +69,7 @@ lut: $(VENV)/ready
 
 # Tests, then sign-off, each stage timed
 check:
-	@for stage in all test signoff; do \
+	@for stage in all test accuracy signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage || exit 1; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -7,8 +7,9 @@
 .param vdd=3.3
 
 * Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
-* otherwise stall Newton at the operating point.
-.options reltol=1e-4 rshunt=1e12
+* otherwise stall Newton at the operating point. Gear integration, because the trapezoidal
+* rule stalled on a timestep of 1e-17 s in one extracted run as a held loop started.
+.options reltol=1e-4 rshunt=1e12 method=gear
 
 * reference point
 VDD0 vdd0 0 {vdd}

@@ -4,60 +4,86 @@ from pathlib import Path
 
 from . import design, netlist, ngspice
 
-TEMPERATURES = [5.0 * k for k in range(25)]
+STEP_C = 5.0
+WINDOW = (0.0, 120.0)
 WEIGHTS = [0.80 + 0.01 * k for k in range(46)]
 
 
-def box_ppm(currents, nominal):
-    """Box coefficient in ppm/C over the 0 to 120 C window."""
+def box_ppm(currents, nominal, span=120.0):
+    """Box coefficient in ppm/C over a window of span C."""
     if not nominal:
         raise ValueError("the current at 27 C is zero")
-    return (max(currents) - min(currents)) / (abs(nominal) * 120.0) * 1e6
+    return (max(currents) - min(currents)) / (abs(nominal) * span) * 1e6
 
 
-def slope_ppm(currents, nominal):
-    """End-point slope in ppm/C from 0 to 120 C."""
-    return (currents[-1] - currents[0]) / (abs(nominal) * 120.0) * 1e6
+def slope_ppm(currents, nominal, span=120.0):
+    """End-point slope in ppm/C over a window of span C."""
+    if not nominal:
+        raise ValueError("the current at 27 C is zero")
+    return (currents[-1] - currents[0]) / (abs(nominal) * span) * 1e6
 
 
 def best_weight(curves, weights=WEIGHTS):
-    """The NTC weight w that makes the worst box coefficient of w I1 + I2 least over the corners."""
+    """The NTC weight w that makes the worst box coefficient of the output least over the corners."""
     scores = []
     for weight in weights:
-        worst = max(box_ppm([weight * a + b for a, b in zip(ntc, ptc)], weight * ntc27 + ptc27)
-                    for (ntc, ntc27), (ptc, ptc27) in curves.values())
+        worst = max(box_ppm(*output_curve(*parts, weight)) for parts in curves.values())
         scores.append((worst, weight))
     worst, weight = min(scores)
     return weight, worst
 
 
-def run(design_path="design/bias.toml", folder="build/branches"):
-    values = design.load_bias(design_path)
-    corners = ngspice.corners()
+def read_sweeps(output, count, points):
+    """The currents of each length's temperature sweep and its value at 27 C."""
+    found = []
+    for k in range(count):
+        sweep = [row[-1] for row in ngspice.table(output, f"sweep{k}")]
+        if len(sweep) != points:
+            raise ngspice.SimulationError(f"sweep {k} has {len(sweep)} points, not {points}")
+        found.append((sweep, ngspice.table(output, f"nominal{k}")[0][-1]))
+    return found
+
+
+CHAIN_UA = 10.0
+PARTS = ("ntc", "ptc", "chain")
+
+
+def jobs_of(values, window, folder, lengths=None):
+    """Each branch alone into a source at the n1 voltage, and the output stage fed 10 uA, at every corner."""
     jobs = []
-    for corner in corners:
-        for branch in ("ntc", "ptc"):
-            body = netlist.render("branch.sp.j2", dict(values, branch=branch))
-            jobs.append(((corner["name"], branch), Path(folder) / f"{corner['name']}_{branch}",
-                         f"{branch} branch at {corner['name']}", body, corner))
-    outputs = ngspice.run_all(jobs)
+    for corner in ngspice.corners():
+        for part in PARTS:
+            if part == "chain":
+                body = netlist.render("chain_sweep.sp.j2", dict(values, current_ua=CHAIN_UA, window=window, step=STEP_C))
+            else:
+                body = netlist.render("branch_sweep.sp.j2", dict(values, branch=part, lengths=lengths,
+                                                                 window=window, step=STEP_C))
+            jobs.append(((corner["name"], part), Path(folder) / f"{corner['name']}_{part}",
+                         f"{part} at {corner['name']}", body, corner))
+    return jobs
 
-    # Read each branch's current sourced into N1
-    curves = {}
-    for corner in corners:
-        pair = []
-        for branch in ("ntc", "ptc"):
-            text = outputs[(corner["name"], branch)]
-            sweep = [row[-1] for row in ngspice.table(text, "sweep")]
-            if len(sweep) != len(TEMPERATURES):
-                raise ngspice.SimulationError(f"{corner['name']} {branch}: {len(sweep)} sweep points, not {len(TEMPERATURES)}")
-            pair.append((sweep, ngspice.table(text, "nominal")[0][-1]))
-        curves[corner["name"]] = pair
 
-    print(f"{'corner':10s} {'I1 uA':>7s} {'slope1':>7s} {'I2 uA':>7s} {'slope2':>7s} {'box sum':>8s}  (ppm/C)")
-    for name, ((ntc, ntc27), (ptc, ptc27)) in curves.items():
-        total = box_ppm([a + b for a, b in zip(ntc, ptc)], ntc27 + ptc27)
-        print(f"{name:10s} {ntc27 * 1e6:7.3f} {slope_ppm(ntc, ntc27):7.0f} {ptc27 * 1e6:7.3f} {slope_ppm(ptc, ptc27):7.0f} {total:8.1f}")
+def output_curve(ntc, ptc, chain, weight=1.0):
+    """Output current over temperature: the weighted sum of the branches through the output stage's gain."""
+    (ntc, ntc27), (ptc, ptc27), (gain, gain27) = ntc, ptc, chain
+    return [(weight * a + b) * g for a, b, g in zip(ntc, ptc, gain)], (weight * ntc27 + ptc27) * gain27
+
+
+def run_branches(values, window=WINDOW, folder="build/branches"):
+    outputs = ngspice.run_all(jobs_of(values, window, folder))
+    points = round((window[1] - window[0]) / STEP_C) + 1
+    return {corner["name"]: [read_sweeps(outputs[(corner["name"], part)], 1, points)[0] for part in PARTS]
+            for corner in ngspice.corners()}
+
+
+def run(design_path="design/bias.toml", folder="build/branches"):
+    curves = run_branches(design.load_bias(design_path), WINDOW, folder)
+    print(f"{'corner':10s} {'I1 uA':>7s} {'slope1':>7s} {'I2 uA':>7s} {'slope2':>7s} {'gain':>6s} {'out uA':>7s} {'box':>6s}  (ppm/C)")
+    for name, parts in curves.items():
+        (ntc, ntc27), (ptc, ptc27), (gain, gain27) = parts
+        out, out27 = output_curve(*parts)
+        print(f"{name:10s} {ntc27 * 1e6:7.3f} {slope_ppm(ntc, ntc27):7.0f} {ptc27 * 1e6:7.3f} {slope_ppm(ptc, ptc27):7.0f} "
+              f"{slope_ppm(gain, gain27):6.0f} {out27 * 1e6:7.3f} {box_ppm(out, out27):6.1f}")
     weight, worst = best_weight(curves)
     print(f"best NTC weight {weight:.2f}: worst box coefficient {worst:.1f} ppm/C")
     return curves
@@ -67,9 +93,9 @@ STARTUP = {"MP6": "pmos", "MP7": "pmos", "MN10": "nmos", "MP8": "pmos", "MP9": "
 
 
 def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder="build/op",
-                    corner_name="tt", temperature=27.0):
+                    corner_name="tt", temperature=27.0, values=None, quiet=False):
     """Print the reference's running node voltages as the design file's table, and the start-up currents."""
-    values = design.load_bias(design_path)
+    values = values or design.load_bias(design_path)
     nodes = design.NODES
     guess = " ".join(f"v(xref.{node})={volts}" for node, volts in values["operating_point"].items())
     body = "\n".join([
@@ -88,6 +114,8 @@ def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.tom
     currents = [row[-1] for row in ngspice.table(output, "startup")]
     if len(volts) != len(nodes) or len(currents) != len(STARTUP):
         raise ngspice.SimulationError("the operating point printed too few values")
+    if quiet:
+        return dict(zip(nodes, volts))
     print(f"# {corner_name} at {temperature:g} C")
     print("[operating_point]")
     for node, value in zip(nodes, volts):

@@ -25,6 +25,14 @@ def main(argv=None):
     table.add_argument("--l", help="lengths in um, separated by commas")
     table.add_argument("--kit", default=kit.KIT, help="process kit")
     table.add_argument("--plot", action="store_true", help="draw the gm/ID charts into build/lut/")
+    sizer = commands.add_parser("size", help="size a block from its specification")
+    sizer.add_argument("block", choices=["bias"])
+    sizer.add_argument("--tc-window", required=True, help="LOW:HIGH in C, the window of the box coefficient")
+    sizer.add_argument("--max-ppm", type=float, help="box coefficient to meet, by default the iref_tc limit")
+    sizer.add_argument("--out", default="design/bias.toml")
+    sizer.add_argument("--kit", default=kit.KIT)
+    check = commands.add_parser("accuracy", help="compare a block's predictions with ngspice on the schematic")
+    check.add_argument("block", choices=["bias"])
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
@@ -39,6 +47,12 @@ def main(argv=None):
         elif arguments.command == "gdsfix":
             from . import gdsfix
             return gdsfix.fix(arguments.source, arguments.target)
+        elif arguments.command == "size":
+            from . import sizing
+            sizing.size(arguments.tc_window, arguments.out, arguments.max_ppm, kit_name=arguments.kit)
+        elif arguments.command == "accuracy":
+            from . import accuracy
+            accuracy.bias()
         elif arguments.command == "lut":
             from . import lut
             kit.check(arguments.kit)

@@ -10,8 +10,8 @@ RES = {"w": float, "l": float, "segments": int}
 NODES = ("pg1", "g2", "r0", "pg2", "ng2", "rp", "n1", "po", "su1a", "su1b", "su2a", "su2b")
 
 BIAS = {
-    "ntc": {"mirror": ("pmos", MOS), "wide": ("nmos", MOS), "feedback": ("nmos", MOS), "r0": ("rppd", RES)},
-    "ptc": {"mirror": ("pmos", MOS), "diode": ("nmos", MOS), "wide": ("nmos", MOS), "rp": ("rppd", RES)},
+    "ntc": {"mirror": ("pmos", MOS), "copy": ("pmos", MOS), "wide": ("nmos", MOS), "feedback": ("nmos", MOS), "r0": ("rppd", RES)},
+    "ptc": {"mirror": ("pmos", MOS), "copy": ("pmos", MOS), "diode": ("nmos", MOS), "wide": ("nmos", MOS), "rp": ("rppd", RES)},
     "startup": {"pmos": ("pmos", MOS), "nmos": ("nmos", MOS)},
     "output": {"sink": ("nmos", MOS), "source": ("pmos", MOS)},
 }
@@ -84,4 +84,10 @@ def load_bias(path):
         if type(value) not in (int, float) or not 0 <= value <= 3.6:
             raise DesignError(f"{path}: operating_point.{node} must be a voltage from 0 to 3.6 V, not {value!r}")
     design["operating_point"] = {node: float(point[node]) for node in NODES}
+    if extra := set(data) - {"kit", "operating_point", "prediction", *BIAS}:
+        raise DesignError(f"{path}: unknown sections {', '.join(sorted(extra))}")
+    prediction = data.get("prediction", {})
+    if not isinstance(prediction, dict):
+        raise DesignError(f"{path}: [prediction] must be a table")
+    design["prediction"] = prediction
     return design

@@ -1,9 +1,13 @@
 {%- import "blocks.j2" as blocks %}
+{%- set segment = "{segment}" if lengths else none %}
+{%- if lengths %}
+.param segment={{ lengths[0] }}u
+{%- endif %}
 .subckt branch VDD VSS OUT
 {%- if branch == "ntc" %}
-{{ blocks.ntc_branch(ntc, startup, "OUT") }}
+{{ blocks.ntc_branch(ntc, startup, "OUT", segment) }}
 {%- else %}
-{{ blocks.ptc_branch(ptc, startup, "OUT") }}
+{{ blocks.ptc_branch(ptc, startup, "OUT", segment) }}
 {%- endif %}
 .ends branch
 
@@ -20,13 +24,19 @@ XB vdd 0 out branch
 set num_threads=1
 set width=200
 set nobreak
-dc temp 0 120 5
-echo begin sweep
+{%- for length in lengths or [none] %}
+{%- if length %}
+alterparam segment={{ length }}u
+reset
+{%- endif %}
+dc temp {{ window[0] }} {{ window[1] }} {{ step }}
+echo begin sweep{{ loop.index0 }}
 print i(vout)
-echo end sweep
+echo end sweep{{ loop.index0 }}
 option temp=27
 op
-echo begin nominal
+echo begin nominal{{ loop.index0 }}
 print i(vout)
-echo end nominal
+echo end nominal{{ loop.index0 }}
+{%- endfor %}
 .endc

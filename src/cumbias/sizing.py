@@ -1,0 +1,197 @@
+"""Reference sizing"""
+
+import tomllib
+from pathlib import Path
+
+from . import branches, design, kit, netlist, ngspice
+
+# Device choices of the sizer, in um
+DEVICES = {
+    "ntc": {"mirror": (4.0, 4.0, 1), "wide": (20.0, 2.0, 2), "feedback": (4.0, 2.0, 1)},
+    "ptc": {"mirror": (4.0, 4.0, 1), "diode": (4.0, 4.0, 1), "wide": (16.0, 4.0, 2)},
+    "startup": {"pmos": (0.5, 10.0, 1), "nmos": (0.5, 10.0, 1)},
+    "output": {"sink": (4.0, 4.0, 1), "source": (8.0, 4.0, 2)},
+}
+RESISTORS = {"r0": (1.0, 20), "rp": (1.0, 6)}
+
+# Running voltages that start the search's operating points
+GUESS = {"pg1": 1.98, "g2": 1.70, "r0": 0.68, "pg2": 2.12, "ng2": 0.87, "rp": 0.13, "n1": 1.05, "po": 2.04,
+         "su1a": 1.07, "su1b": 0.01, "su2a": 1.24, "su2b": 0.14}
+
+# Search grid
+SEGMENTS = [15.0 + 0.5 * k for k in range(31)]
+FINE = 0.05
+WEIGHTS = [0.90 + 0.01 * k for k in range(21)]
+TARGET_UA = 10.0
+
+
+class SizingError(ValueError):
+    pass
+
+
+def parse_window(text):
+    """'0:120' as (0.0, 120.0), in whole steps of 5 C."""
+    parts = text.split(":")
+    try:
+        low, high = (float(part) for part in parts)
+    except ValueError:
+        raise SizingError(f"--tc-window takes LOW:HIGH in C, not '{text}'") from None
+    if not low < high:
+        raise SizingError(f"--tc-window {text}: the low end must lie below the high end")
+    steps = (high - low) / branches.STEP_C
+    if abs(steps - round(steps)) > 1e-9 or not (-55 <= low and high <= 150):
+        raise SizingError(f"--tc-window {text}: the ends must lie on a {branches.STEP_C:g} C grid within -55 to 150 C")
+    return low, high
+
+
+def least_worst(options):
+    """The option whose worst corner is least; options are (label, {corner: ppm})."""
+    if not options:
+        raise SizingError("no design option to choose from")
+    best = None
+    for label, boxes in options:
+        if not boxes:
+            raise SizingError(f"option {label} has no corner")
+        worst = max(boxes.values())
+        if best is None or worst < best[1]:
+            best = (label, worst)
+    return best
+
+
+def between(curves, grid, length):
+    """Linear interpolation of (sweep, nominal) pairs between grid lengths."""
+    if not grid[0] <= length <= grid[-1]:
+        raise SizingError(f"length {length} um lies outside the grid {grid[0]} to {grid[-1]} um")
+    k = min(int((length - grid[0]) / (grid[1] - grid[0])), len(grid) - 2)
+    part = (length - grid[k]) / (grid[k + 1] - grid[k])
+    (low, low27), (high, high27) = curves[k], curves[k + 1]
+    return [a + part * (b - a) for a, b in zip(low, high)], low27 + part * (high27 - low27)
+
+
+def starting_design():
+    values = {"kit": kit.KIT, "operating_point": dict(GUESS)}
+    for group, devices in DEVICES.items():
+        values[group] = {name: {"w": w, "l": l, "ng": ng} for name, (w, l, ng) in devices.items()}
+    for group in ("ntc", "ptc"):
+        values[group]["copy"] = dict(values[group]["mirror"])
+    values["ntc"]["r0"] = {"w": RESISTORS["r0"][0], "l": SEGMENTS[0], "segments": RESISTORS["r0"][1]}
+    values["ptc"]["rp"] = {"w": RESISTORS["rp"][0], "l": SEGMENTS[0], "segments": RESISTORS["rp"][1]}
+    return values
+
+
+def sweep_branches(values, window, folder):
+    """One ngspice run per branch and corner over every grid length, and one of the output stage."""
+    outputs = ngspice.run_all(branches.jobs_of(values, window, folder, SEGMENTS))
+    points = round((window[1] - window[0]) / branches.STEP_C) + 1
+    return {(name, part): branches.read_sweeps(text, 1 if part == "chain" else len(SEGMENTS), points)
+            for (name, part), text in outputs.items()}
+
+
+def search(sweeps, corners, window, max_ppm):
+    span = window[1] - window[0]
+    fine = [round(SEGMENTS[0] + FINE * k, 2) for k in range(round((SEGMENTS[-1] - SEGMENTS[0]) / FINE) + 1)]
+    ptc = {name: [between(sweeps[(name, "ptc")], SEGMENTS, length) for length in fine] for name in corners}
+    options = []
+    chain = {name: sweeps[(name, "chain")][0] for name in corners}
+    for weight in WEIGHTS:
+        for r0 in fine:
+            ntc = {name: between(sweeps[(name, "ntc")], SEGMENTS, r0) for name in corners}
+
+            # Take the RP length that puts the output nearest the target at tt and 27 C
+            wanted = TARGET_UA * 1e-6 / chain["tt"][1] - weight * ntc["tt"][1]
+            k = min(range(len(fine)), key=lambda index: abs(ptc["tt"][index][1] - wanted))
+            total = (weight * ntc["tt"][1] + ptc["tt"][k][1]) * chain["tt"][1]
+            if abs(total * 1e6 - TARGET_UA) > 0.02 * TARGET_UA:
+                continue
+            boxes = {name: branches.box_ppm(*branches.output_curve(ntc[name], ptc[name][k], chain[name], weight), span)
+                     for name in corners}
+            options.append(((weight, r0, fine[k]), boxes))
+    if not options:
+        raise SizingError(f"no length on the grid gives {TARGET_UA:g} uA at tt and 27 C")
+    (weight, r0, rp), worst = least_worst(options)
+    if worst > max_ppm:
+        raise SizingError(f"no design meets {max_ppm:g} ppm/C over {window[0]:g} to {window[1]:g} C; "
+                          f"the best reaches {worst:.1f} ppm/C")
+    return weight, r0, rp, worst
+
+
+def predict(values, window, folder):
+    """Branch runs of the chosen design at each corner, for the record."""
+    span = window[1] - window[0]
+    curves = branches.run_branches(values, window, folder)
+    rows = {}
+    for name, parts in curves.items():
+        (ntc, ntc27), (ptc, ptc27), (gain, gain27) = parts
+        out, out27 = branches.output_curve(*parts)
+        rows[name] = {"ntc_ua": ntc27 * 1e6, "ntc_ppm": branches.slope_ppm(ntc, ntc27, span),
+                      "ptc_ua": ptc27 * 1e6, "ptc_ppm": branches.slope_ppm(ptc, ptc27, span),
+                      "gain_ppm": branches.slope_ppm(gain, gain27, span),
+                      "out_ua": out27 * 1e6, "box_ppm": branches.box_ppm(out, out27, span)}
+    return rows
+
+
+def device_line(name, device):
+    if "segments" in device:
+        return f"{name} = {{w = {device['w']:.2f}, l = {device['l']:.2f}, segments = {device['segments']}}}"
+    return f"{name} = {{w = {device['w']:.2f}, l = {device['l']:.2f}, ng = {device['ng']}}}"
+
+
+def render(values, window, weight, rows):
+    command = f"cumbias size bias --tc-window {window[0]:g}:{window[1]:g}"
+    lines = [f"# Generated by `{command}`; change the sizer, not this file", f'kit = "{kit.KIT}"', "",
+             "# Sizes in um; the NTC weight is the copy's width over the mirror's"]
+    for group, names in design.BIAS.items():
+        lines.append(f"[{group}]")
+        lines += [device_line(name, values[group][name]) for name in names]
+        lines.append("")
+    lines += ["# Running node voltages in V at tt and 27 C", "[operating_point]"]
+    lines += [f"{node} = {values['operating_point'][node]:.4f}" for node in design.NODES]
+    lines += ["", f"# Branch runs of this design over {window[0]:g} to {window[1]:g} C: currents at 27 C in uA, "
+              "end-point slopes of the branches and of the output stage's gain, and the box coefficient of the output, in ppm/C", "[prediction]",
+              f"window = [{window[0]:g}, {window[1]:g}]", f"ntc_weight = {weight:.2f}"]
+    for name, row in rows.items():
+        fields = ", ".join(f"{key} = {value:.2f}" if key.endswith("ua") else f"{key} = {value:.1f}"
+                           for key, value in row.items())
+        lines.append(f"{name} = {{{fields}}}")
+    return "\n".join(lines) + "\n"
+
+
+def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_bias", kit_name=kit.KIT):
+    kit.check(kit_name)
+    window = parse_window(window_text)
+    if max_ppm is None:
+        limits = tomllib.loads(Path("signoff/cumbias.limits.toml").read_text())
+        max_ppm = next(row["max"] for row in limits["spec"] if row["name"] == "iref_tc")
+    corners = [corner["name"] for corner in ngspice.corners()]
+    if "tt" not in corners:
+        raise SizingError("the limits file has no tt corner")
+
+    # Sweep both branches over the resistor grid and choose
+    values = starting_design()
+    sweeps = sweep_branches(values, window, Path(folder) / "sweep")
+    weight, r0, rp, worst = search(sweeps, corners, window, max_ppm)
+    print(f"size bias: NTC weight {weight:.2f}, R0 segments {r0:.2f} um, RP segments {rp:.2f} um, "
+          f"worst box {worst:.1f} ppm/C on the grid")
+
+    # Set the chosen sizes, then find the running voltages
+    values["ntc"]["r0"]["l"] = r0
+    values["ptc"]["rp"]["l"] = rp
+    values["ntc"]["copy"]["w"] = round(values["ntc"]["mirror"]["w"] * weight, 2)
+    cell = Path(folder) / "cells" / "cumbias_ref.spice"
+    cell.parent.mkdir(parents=True, exist_ok=True)
+    cell.write_text(netlist.render("cumbias_ref.spice.j2", values))
+    values["operating_point"] = branches.operating_point(cell=cell, values=values, folder=Path(folder) / "op", quiet=True)
+
+    # Record the chosen design's own branch runs
+    rows = predict(values, window, Path(folder) / "predict")
+    print(f"{'corner':10s} {'I1 uA':>7s} {'slope1':>7s} {'I2 uA':>7s} {'slope2':>7s} {'gain':>6s} {'out uA':>7s} {'box':>6s}  (ppm/C)")
+    for name, row in rows.items():
+        print(f"{name:10s} {row['ntc_ua']:7.3f} {row['ntc_ppm']:7.0f} {row['ptc_ua']:7.3f} {row['ptc_ppm']:7.0f} "
+              f"{row['gain_ppm']:6.0f} {row['out_ua']:7.3f} {row['box_ppm']:6.1f}")
+    text = render(values, window, values["ntc"]["copy"]["w"] / values["ntc"]["mirror"]["w"], rows)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    design.load_bias(out)
+    print(f"size bias: wrote {out}")
+    return out

@@ -1,0 +1,27 @@
+{%- import "blocks.j2" as blocks %}
+.subckt chain VDD VSS n1 IOUT_AMP IOUT_DIST
+{{ blocks.output_stage(output) }}
+.ends chain
+
+VDD vdd 0 3.3
+IIN vdd n1 {{ "%.2f" % current_ua }}u
+VAMP amp 0 1.0
+VDIST dist 0 1.0
+XC vdd 0 n1 amp dist chain
+
+.control
+set num_threads=1
+set width=200
+set nobreak
+dc temp {{ window[0] }} {{ window[1] }} {{ step }}
+let gain = i(vdist) / {{ "%.2f" % current_ua }}e-6
+echo begin sweep0
+print gain
+echo end sweep0
+option temp=27
+op
+let gain = i(vdist) / {{ "%.2f" % current_ua }}e-6
+echo begin nominal0
+print gain
+echo end nominal0
+.endc

@@ -21,7 +21,7 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - The square-law slope of the PTC branch was 20 to 70 percent above the kit's at a few microamps, so a branch ratio taken from the rule put the coefficient over its limit at some corners.
      - high
      - Each branch is solved from its own simulated current at every corner, and the ratio is the one that makes the worst box coefficient over the five corners least.
-     - The branch runs of ``cumbias branches`` at the five corners in ``doc/reference.md``, and the iref_tc row. The sizing tool and its slope prediction are not built yet.
+     - ``cumbias size bias``, which solves each branch by ngspice at the five corners, ``cumbias accuracy bias``, which compares the predicted slopes with the whole cell, and the iref_tc row.
    * - R3
      - The budgets for unity-gain frequency and phase margin named the wrong corners. The reference current and Cc move together, so the frequency is lowest at ff_rhigh and 120 C, and the margin is lowest at ss_rlow and 0 C, where the supply current is also highest.
      - high

@@ -13,7 +13,7 @@ The block built now is the reference cell `cumbias_ref`. It sums two currents at
 | IOUT_AMP | current output | sourced (PMOS) into the amplifier's bias diode |
 | IOUT_DIST | current output | sourced (PMOS) into the distribution cell's input |
 
-The sizes are in `design/bias.toml`, and the measured currents and branch runs are written in `doc/reference.md`.
+`cumbias size bias` writes the sizes into `design/bias.toml`, and `doc/reference.md` gives the sizing, the branch runs and the measured currents.
 
 ## Setting up
 
@@ -31,7 +31,7 @@ make
 make check
 ```
 
-`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI. It then renders the netlists into `build/rebuilt`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
+`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI. It then renders the netlists into `build/rebuilt`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, compares the sizer's predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
 
 Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the design is not finished. SIGNOFF FAIL and SIGNOFF ERROR stop `make check`.
 
@@ -39,15 +39,18 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 
 | Target | What it does |
 |---|---|
-| `all` | the default, runs `venv`, `netlists` and `layouts` |
+| `all` | the default, runs `venv`, `netlists`, `designs` and `layouts` |
 | `cells` | renders the committed `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice` from `design/bias.toml` |
 | `netlists` | renders the same files into `build/rebuilt` for the rebuilt check |
+| `designs` | sizes the reference into `build/rebuilt/design/bias.toml` for the rebuilt check |
+| `design` | sizes the reference into the committed `design/bias.toml` |
+| `accuracy` | runs `cumbias accuracy bias` |
 | `layouts` | draws `build/gds/cumbias_ref.gds` with Magic, adds the resistor layers, and writes `build/lef/cumbias_ref.lef` |
 | `views` | builds the layouts and copies `build/lef/*.lef` into the committed `lef/` |
 | `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` |
 | `test` | runs pytest |
 | `signoff` | runs `signoff run signoff/cumbias.toml` |
-| `check` | runs `all`, `test` and `signoff` in turn and times each |
+| `check` | runs `all`, `test`, `accuracy` and `signoff` in turn and times each |
 | `clean` | removes `build/` |
 
 ## Commands
@@ -59,6 +62,8 @@ Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python 
 | `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice` under DIR, by default the root |
 | `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, in `build/branches`, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
 | `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
+| `cumbias size bias --tc-window 0:120 [--max-ppm P] [--out FILE]` | sizes the reference from branch runs at the five corners and writes the design file; by default it must meet the iref_tc limit |
+| `cumbias accuracy bias` | sweeps the whole cell at tt and prints each predicted branch slope beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias layout ref` | writes `build/layout/cumbias_ref.tcl` from `cells/cumbias_ref.spice` for Magic |
 | `cumbias lut --dev DEVICE --l L1,L2,...` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `tests/cases/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS |
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
@@ -66,15 +71,14 @@ Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python 
 
 ## Changing the design
 
-No sizing command exists yet, so you set the sizes by hand from the branch runs of `cumbias branches`.
+`design/bias.toml` is written by the sizer, so you change the sizer or its window, not the file.
 
-1. Edit the sizes in `design/bias.toml`.
+1. Run `make design`, which runs `cumbias size bias --tc-window 0:120` and rewrites `design/bias.toml` with the sizes, the running node voltages and the predicted slopes.
 2. Run `make cells` to re-render the committed `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice`.
-3. Run `cumbias op`, copy its `[operating_point]` table into the design file, and run `make cells` again. The benches start their operating points from these running voltages at tt and 27 C.
-4. Run `make views` to refresh the committed `lef/`.
-5. Run `make check`, and commit the design file with the files it changed.
+3. Run `make views` to refresh the committed `lef/`.
+4. Run `make check`, and commit the design file with the files it changed.
 
-Never edit the netlist or the state file by hand. The rebuilt check holds the committed netlist, state file and LEF to the ones just built, and fails on any difference.
+Never edit the design file, the netlist or the state file by hand. The rebuilt check holds each of them and the LEF to the ones just built, and fails on any difference. A build from the design file never sizes again, so a planted fault in the design file reaches the netlist and the layout.
 
 ## Benches
 

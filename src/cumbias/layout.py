@@ -14,7 +14,6 @@ CHANNEL_CLEARANCE = 1.00
 GRID = 0.005
 
 PORTS = {"cumbias_ref": ["VDD", "VSS", "IOUT_AMP", "IOUT_DIST"]}
-SUPPLY = {"pmos": "VDD", "nmos": "VSS", "rppd": "VSS"}
 
 
 class LayoutError(ValueError):
@@ -182,15 +181,20 @@ def join_stripes(device, drawing):
         right = device.x + first + (k + 1) * stripe + half
         sign = -1 if k % 2 == 0 else 1
         drawing.rect("metal2", left, device.y + sign * inner, right, device.y + sign * outer)
-    if device.fingers % 2:
-        raise LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
 
 
 def generate(netlist_path, cell="cumbias_ref"):
+    if cell not in PORTS:
+        raise LayoutError(f"no port order is known for {cell}")
     devices = read_netlist(netlist_path, cell)
     pmos = [device for device in devices if device.kind == "pmos"]
     nmos = [device for device in devices if device.kind == "nmos"]
     resistors = [device for device in devices if device.kind == "rppd"]
+    if not pmos or not nmos:
+        raise LayoutError(f"{cell} needs both a PMOS and an NMOS row")
+    for device in resistors:
+        if device.fingers % 2:
+            raise LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
 
     # Place the rows from the resistors up
     resistor_height = max((device.half_height for device in resistors), default=0.0)

@@ -94,7 +94,7 @@ These figures come from `signoff run signoff/cumbias.toml` on the extracted layo
 | ss_rlow | 120.2 | 12.069 | 12.027 |
 | ff_rhigh | 132.0 | 8.374 | 8.347 |
 
-The design that the sizer replaced had its branch ratio set by hand from the same branch runs. It gave 133.8 ppm/C at ff_rhigh and 8.29 to 12.30 uA, with 10.08 uA at tt. The sized design gains 1.8 ppm/C on the coefficient and 0.08 uA below the upper current limit, and gives up 0.05 uA above the lower one, because it puts tt at 10.01 uA as its target asks. Against the predictions the cell reads within 1.1 ppm/C at every corner, and its output current within 0.4 %. The extracted figures equal the schematic ones of `signoff sim signoff/cumbias.toml iref --schematic` to the fourth digit, since the extraction adds capacitance only and the benches are DC or slow transients.
+The design that the sizer replaced was chosen from `cumbias branches` runs before the sizer existed. It gave 133.8 ppm/C at ff_rhigh and 8.29 to 12.30 uA, with 10.08 uA at tt. The sized design gains 1.8 ppm/C on the coefficient and 0.08 uA below the upper current limit, and gives up 0.05 uA above the lower one, because it puts tt at 10.01 uA as its target asks. Against the predictions the cell reads within 1.1 ppm/C at every corner, and its output current within 0.4 %. The extracted figures equal the schematic ones of `signoff sim signoff/cumbias.toml iref --schematic` to the fourth digit, since the extraction adds capacitance only and the benches are DC or slow transients.
 
 ## Layout
 

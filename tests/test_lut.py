@@ -112,3 +112,19 @@ def test_unknown_kit_and_device_are_refused(tmp_path, capsys):
     assert cli.main(["lut", "--dev", "sg13_hv_nmos", "--l", "1", "--kit", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+def test_gm_gds_matches_difference_over_vds(root, tmp_path):
+    row = next(row for row in committed(root).curve(1.0, 27, 1.65) if row["vgs_v"] == 1.0)
+
+    # Difference ID over VDS 20 mV either side of 1.65 V
+    deck = "\n".join([
+        "* gds", ".lib cornerMOShv.lib mos_tt", ".temp 27", "VD d 0 1.63", "VG g 0 1.0",
+        f"X1 d g 0 0 sg13_hv_nmos w={lut.WIDTH:g}u l=1u ng=1",
+        ".control", "set num_threads=1", "op", "let low = -i(vd)", "alter vd dc=1.67", "op",
+        "let gds = (-i(vd) - op1.low) / 0.04", "let idrain = -i(vd)", "print gds idrain", ".endc", ".end", ""])
+    figures = run_deck(tmp_path, deck)
+    gm = row["gm_id_per_v"] * figures["idrain"][0]
+    ratio = gm / figures["gds"][0]
+    print(f"gm/gds at VGS 1 V, VDS 1.65 V, L 1 um: table {row['gm_gds']:.4g}, difference {ratio:.4g}")
+    assert abs(row["gm_gds"] / ratio - 1) < 0.10

@@ -55,7 +55,7 @@ This run, `PYTHONPATH=src .venv/bin/python -m cumbias branches` on the committed
 
 The NTC share follows from the slopes. A flat sum needs about 2490 / (1565 + 2490) = 0.61 of the current from the NTC branch at tt, and the design has 6.050 / 9.878 = 0.61. The grid search estimated 127.1 ppm/C, and the run at the snapped sizes gives 132.9 ppm/C, because the currents are not linear between grid lengths. `cumbias branches` reports that a further weight of 0.99 on the NTC copy would give 130.8 ppm/C, so about 2 ppm/C is left on the table by the grid.
 
-`cumbias accuracy bias` sweeps the whole cell at tt and reads the copies through MP3 and MP23 from the devices' own currents. It found -1563.6 and +2491.1 ppm/C against the predicted -1564.2 and +2491.0 ppm/C, within 0.1 %.
+`cumbias accuracy bias` sweeps the whole cell at tt and reads the copies through MP3 and MP23 from the devices' own currents. It found -1564.1 and +2489.9 ppm/C against the predicted -1564.7 and +2489.8 ppm/C, within 0.1 %.
 
 ## Start-up
 

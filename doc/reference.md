@@ -72,7 +72,7 @@ The benches run on the extracted netlist through `signoff run signoff/cumbias.to
 | iref | IOUT_DIST into a source at 1.0 V, then 2.3 V, IOUT_AMP at 1.0 V | iref_ua at the run's temperature at both voltages, tc_ppm, the box coefficient at 1.0 V from a sweep of 0 to 120 C in 5 C steps over the current at 27 C |
 | startup | six copies of the cell, one at a .nodeset operating point as the reference | iout_ratio, the ratio farthest from 1 of the output current and the voltages across R0 and RP over five runs |
 
-The five startup runs are the supply ramped from zero in 1 us and in 1 ms with every node at zero, and the supply held at 3.3 V with the PTC loop, the NTC loop and both clamped in the zero state by .ic during the operating point and released at the start of the transient. The held runs leave the loops no supply edge to start from, so only the stacks can pull them out. The startup_cut fault, which removes MN13 from the PTC stack, fails this row.
+The five startup runs are the supply ramped from zero in 1 us and in 1 ms with every node at zero, and the supply held at 3.3 V with the PTC loop, the NTC loop and both clamped in the zero state by .ic during the operating point and released at the start of the transient. The held runs leave the loops no supply edge to start from. The startup_cut fault, which removes MN13 from the PTC stack, fails this row.
 
 ## Results
 

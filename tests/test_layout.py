@@ -30,40 +30,28 @@ def test_script_labels_ports_and_resistor_tops(root):
     assert "gds write cumbias_ref.gds" in text
 
 
-def test_broken_chain_is_refused(tmp_path):
-    path = tmp_path / "cell.spice"
-    path.write_text(".subckt cumbias_ref A B VSS\nXR_1 A n1 VSS rppd w=1.00u l=5.00u\nXR_2 n2 B VSS rppd w=1.00u l=5.00u\n.ends\n")
-    with pytest.raises(layout.LayoutError, match="not a series chain"):
-        layout.read_netlist(path, "cumbias_ref")
+NMOS = "XM1 A B VSS VSS sg13_hv_nmos w=1.00u l=1.00u ng=1"
+PMOS = "XM2 A B VSS VSS sg13_hv_pmos w=1.00u l=1.00u ng=1"
+SEGMENT = "VSS rppd w=1.00u l=5.00u"
 
 
-def test_odd_chain_is_refused(tmp_path):
+@pytest.mark.parametrize("lines, message", [
+    ([f"XR_1 A n1 {SEGMENT}", f"XR_2 n2 B {SEGMENT}", NMOS, PMOS], "not a series chain"),
+    ([f"XR_1 A n1 {SEGMENT}", f"XR_2 n1 n2 {SEGMENT}", f"XR_3 n2 B {SEGMENT}", NMOS, PMOS], "odd number of stripes"),
+    (["C1 A B 1p"], "cannot draw"),
+    (["XM1 A B VSS sg13_hv_nmos w=1u l=1u ng=1"], "cannot draw"),
+    ([NMOS], "both a PMOS and an NMOS row"),
+])
+def test_undrawable_netlist_is_refused(tmp_path, lines, message):
     path = tmp_path / "cell.spice"
-    path.write_text(".subckt cumbias_ref A B VSS\nXR_1 A n1 VSS rppd w=1.00u l=5.00u\nXR_2 n1 n2 VSS rppd w=1.00u l=5.00u\n"
-                    "XR_3 n2 B VSS rppd w=1.00u l=5.00u\nXM1 A B VSS VSS sg13_hv_nmos w=1.00u l=1.00u ng=1\n"
-                    "XM2 A B VSS VSS sg13_hv_pmos w=1.00u l=1.00u ng=1\n.ends\n")
-    with pytest.raises(layout.LayoutError, match="odd number of stripes"):
+    path.write_text("\n".join([".subckt cumbias_ref A B VSS", *lines, ".ends", ""]))
+    with pytest.raises(layout.LayoutError, match=message):
         layout.generate(path, "cumbias_ref")
-
-
-@pytest.mark.parametrize("line", ["C1 A B 1p", "XM1 A B VSS sg13_hv_nmos w=1u l=1u ng=1"])
-def test_unknown_device_line_is_refused(tmp_path, line):
-    path = tmp_path / "cell.spice"
-    path.write_text(f".subckt cumbias_ref A B VSS\n{line}\n.ends\n")
-    with pytest.raises(layout.LayoutError, match="cannot draw"):
-        layout.read_netlist(path, "cumbias_ref")
 
 
 def test_missing_subcircuit_is_refused(root):
     with pytest.raises(layout.LayoutError, match="no subcircuit"):
         layout.read_netlist(root / "cells/cumbias_ref.spice", "cumbias_amp")
-
-
-def test_cell_without_pmos_is_refused(tmp_path):
-    path = tmp_path / "cell.spice"
-    path.write_text(".subckt cumbias_ref A B VSS\nXM1 A B VSS VSS sg13_hv_nmos w=1.00u l=1.00u ng=1\n.ends\n")
-    with pytest.raises(layout.LayoutError, match="both a PMOS and an NMOS row"):
-        layout.generate(path, "cumbias_ref")
 
 
 def test_cell_without_port_order_is_refused(root):

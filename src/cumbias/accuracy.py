@@ -23,13 +23,10 @@ def bias(design_path="design/bias.toml", cell="cells/cumbias_ref.spice", folder=
     if "window" not in prediction or "tt" not in prediction:
         raise design.DesignError(f"{design_path} holds no prediction at tt; run cumbias size bias")
     low, high = prediction["window"]
-    guess = " ".join(f"v(xref.{node})={volts}" for node, volts in values["operating_point"].items())
 
     # Sweep the whole cell and read each branch's copy into n1 from the device's own current
     body = "\n".join([
-        f".include {Path(cell).resolve()}",
-        "VDD vdd 0 3.3", "VAMP amp 0 1.0", "VDIST dist 0 1.0", "XREF vdd 0 amp dist cumbias_ref",
-        f".nodeset {guess}",
+        *branches.cell_bench(cell, values),
         ".save all " + " ".join(f"@n.xref.{device}.nsg13_hv_pmos[ids]" for device in COPIES.values()),
         ".control", "set num_threads=1", "set width=200", "set nobreak",
         f"dc temp {low:g} {high:g} {branches.STEP_C:g}",

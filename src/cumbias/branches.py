@@ -76,14 +76,29 @@ def run_branches(values, window=WINDOW, folder="build/branches"):
             for corner in ngspice.corners()}
 
 
-def run(design_path="design/bias.toml", folder="build/branches"):
-    curves = run_branches(design.load_bias(design_path), WINDOW, folder)
-    print(f"{'corner':10s} {'I1 uA':>7s} {'slope1':>7s} {'I2 uA':>7s} {'slope2':>7s} {'gain':>6s} {'out uA':>7s} {'box':>6s}  (ppm/C)")
+def summary(curves, span=120.0):
+    """Per corner: branch currents at 27 C in uA, slopes of the branches and the output stage, box of the output."""
+    rows = {}
     for name, parts in curves.items():
         (ntc, ntc27), (ptc, ptc27), (gain, gain27) = parts
         out, out27 = output_curve(*parts)
-        print(f"{name:10s} {ntc27 * 1e6:7.3f} {slope_ppm(ntc, ntc27):7.0f} {ptc27 * 1e6:7.3f} {slope_ppm(ptc, ptc27):7.0f} "
-              f"{slope_ppm(gain, gain27):6.0f} {out27 * 1e6:7.3f} {box_ppm(out, out27):6.1f}")
+        rows[name] = {"ntc_ua": ntc27 * 1e6, "ntc_ppm": slope_ppm(ntc, ntc27, span),
+                      "ptc_ua": ptc27 * 1e6, "ptc_ppm": slope_ppm(ptc, ptc27, span),
+                      "gain_ppm": slope_ppm(gain, gain27, span),
+                      "out_ua": out27 * 1e6, "box_ppm": box_ppm(out, out27, span)}
+    return rows
+
+
+def print_summary(rows):
+    print(f"{'corner':10s} {'I1 uA':>7s} {'slope1':>7s} {'I2 uA':>7s} {'slope2':>7s} {'gain':>6s} {'out uA':>7s} {'box':>6s}  (ppm/C)")
+    for name, row in rows.items():
+        print(f"{name:10s} {row['ntc_ua']:7.3f} {row['ntc_ppm']:7.0f} {row['ptc_ua']:7.3f} {row['ptc_ppm']:7.0f} "
+              f"{row['gain_ppm']:6.0f} {row['out_ua']:7.3f} {row['box_ppm']:6.1f}")
+
+
+def run(design_path="design/bias.toml", folder="build/branches"):
+    curves = run_branches(design.load_bias(design_path), WINDOW, folder)
+    print_summary(summary(curves))
     weight, worst = best_weight(curves)
     print(f"best NTC weight {weight:.2f}: worst box coefficient {worst:.1f} ppm/C")
     return curves
@@ -92,16 +107,20 @@ def run(design_path="design/bias.toml", folder="build/branches"):
 STARTUP = {"MP6": "pmos", "MP7": "pmos", "MN10": "nmos", "MP8": "pmos", "MP9": "pmos", "MN13": "nmos"}
 
 
+def cell_bench(cell, values):
+    """The whole cell with both outputs into 1.0 V, started from the design's running voltages."""
+    guess = " ".join(f"v(xref.{node})={volts}" for node, volts in values["operating_point"].items())
+    return [f".include {Path(cell).resolve()}", "VDD vdd 0 3.3", "VAMP amp 0 1.0", "VDIST dist 0 1.0",
+            "XREF vdd 0 amp dist cumbias_ref", f".nodeset {guess}"]
+
+
 def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder="build/op",
                     corner_name="tt", temperature=27.0, values=None, quiet=False):
     """Print the reference's running node voltages as the design file's table, and the start-up currents."""
     values = values or design.load_bias(design_path)
     nodes = design.NODES
-    guess = " ".join(f"v(xref.{node})={volts}" for node, volts in values["operating_point"].items())
     body = "\n".join([
-        f".include {Path(cell).resolve()}",
-        "VDD vdd 0 3.3", "VAMP amp 0 1.0", "VDIST dist 0 1.0", "XREF vdd 0 amp dist cumbias_ref",
-        f".nodeset {guess}",
+        *cell_bench(cell, values),
         ".control", "set num_threads=1", f"option temp={temperature:g}", "op", "echo begin nodes",
         *(f"print v(xref.{node})" for node in nodes), "echo end nodes", "echo begin startup",
         *(f"print @n.xref.x{name.lower()}.nsg13_hv_{kind}[ids]" for name, kind in STARTUP.items()),

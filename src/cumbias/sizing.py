@@ -115,21 +115,6 @@ def search(sweeps, corners, window, max_ppm):
     return weight, r0, rp, worst
 
 
-def predict(values, window, folder):
-    """Branch runs of the chosen design at each corner, for the record."""
-    span = window[1] - window[0]
-    curves = branches.run_branches(values, window, folder)
-    rows = {}
-    for name, parts in curves.items():
-        (ntc, ntc27), (ptc, ptc27), (gain, gain27) = parts
-        out, out27 = branches.output_curve(*parts)
-        rows[name] = {"ntc_ua": ntc27 * 1e6, "ntc_ppm": branches.slope_ppm(ntc, ntc27, span),
-                      "ptc_ua": ptc27 * 1e6, "ptc_ppm": branches.slope_ppm(ptc, ptc27, span),
-                      "gain_ppm": branches.slope_ppm(gain, gain27, span),
-                      "out_ua": out27 * 1e6, "box_ppm": branches.box_ppm(out, out27, span)}
-    return rows
-
-
 def device_line(name, device):
     if "segments" in device:
         return f"{name} = {{w = {device['w']:.2f}, l = {device['l']:.2f}, segments = {device['segments']}}}"
@@ -182,16 +167,24 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
     cell.write_text(netlist.render("cumbias_ref.spice.j2", values))
     values["operating_point"] = branches.operating_point(cell=cell, values=values, folder=Path(folder) / "op", quiet=True)
 
-    # Record the chosen design's own branch runs
-    rows = predict(values, window, Path(folder) / "predict")
-    print(f"{'corner':10s} {'I1 uA':>7s} {'slope1':>7s} {'I2 uA':>7s} {'slope2':>7s} {'gain':>6s} {'out uA':>7s} {'box':>6s}  (ppm/C)")
-    for name, row in rows.items():
-        print(f"{name:10s} {row['ntc_ua']:7.3f} {row['ntc_ppm']:7.0f} {row['ptc_ua']:7.3f} {row['ptc_ppm']:7.0f} "
-              f"{row['gain_ppm']:6.0f} {row['out_ua']:7.3f} {row['box_ppm']:6.1f}")
+    # Record the chosen design's own branch runs, which must still meet the limit after snapping
+    rows = branches.summary(branches.run_branches(values, window, Path(folder) / "predict"), window[1] - window[0])
+    branches.print_summary(rows)
+    worst = max(row["box_ppm"] for row in rows.values())
+    if worst > max_ppm:
+        raise SizingError(f"the snapped design reaches {worst:.1f} ppm/C, over {max_ppm:g} ppm/C")
+
+    # Check the text as a design file before it replaces the old one
     text = render(values, window, values["ntc"]["copy"]["w"] / values["ntc"]["mirror"]["w"], rows)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    design.load_bias(out)
+    draft = out.with_name(out.name + ".new")
+    draft.write_text(text)
+    try:
+        design.load_bias(draft)
+    except design.DesignError:
+        draft.unlink()
+        raise
+    draft.replace(out)
     print(f"size bias: wrote {out}")
     return out

@@ -8,9 +8,9 @@ export PDK := ihp-sg13g2
 CUMBIAS := PYTHONPATH=src $(PY) -m cumbias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TEMPLATES := $(wildcard src/cumbias/templates/*.j2)
-SOURCES := $(wildcard src/cumbias/*.py)
+SOURCES := $(wildcard src/cumbias/*.py src/cumbias/blocks/*.py)
 
-.PHONY: all venv netlists designs design accuracy cells layouts views lut check test signoff clean
+.PHONY: all venv netlists designs design accuracy bench cells layouts views lut check test signoff clean
 .SECONDARY:
 
 all: venv netlists designs layouts
@@ -24,21 +24,29 @@ $(VENV)/ready: pyproject.toml
 
 # Netlists rendered apart, for the rebuilt check against cells/
 netlists: build/rebuilt/cells/cumbias_ref.spice
-build/rebuilt/cells/cumbias_ref.spice: design/bias.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
+build/rebuilt/cells/cumbias_ref.spice: design/bias.toml design/opamp.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
 	$(CUMBIAS) netlist --root build/rebuilt
 
 # Sized designs rebuilt apart, for the rebuilt check against design/
-designs: build/rebuilt/design/bias.toml
+designs: build/rebuilt/design/bias.toml build/rebuilt/design/opamp.toml
 build/rebuilt/design/bias.toml: $(TEMPLATES) $(SOURCES) signoff/cumbias.limits.toml $(VENV)/ready
 	$(CUMBIAS) size bias --tc-window 0:120 --out $@
+build/rebuilt/design/opamp.toml: spec/opamp_hv33.toml design/bias.toml $(TEMPLATES) $(SOURCES) signoff/cumbias.limits.toml $(VENV)/ready
+	$(CUMBIAS) size opamp --spec spec/opamp_hv33.toml --out $@ --cells build/sized/cells
 
-# Committed design, after a change of the sizer
+# Committed designs and their netlists, after a change of a sizer or a spec
 design: $(VENV)/ready
 	$(CUMBIAS) size bias --tc-window 0:120
+	$(CUMBIAS) size opamp --spec spec/opamp_hv33.toml
 
 # Predictions against the schematic; a miss is printed, listed and does not stop the run
 accuracy: $(VENV)/ready
 	$(CUMBIAS) accuracy bias
+	$(CUMBIAS) accuracy opamp
+
+# Amplifier benches on the schematic, in the form that CI runs
+bench: $(VENV)/ready
+	$(CUMBIAS) bench opamp --short
 
 # Committed netlists, after a change of design or template
 cells: $(VENV)/ready

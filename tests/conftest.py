@@ -29,6 +29,15 @@ def run_deck(folder, deck):
     return figures
 
 
+def run_deck_output(folder, deck):
+    """Run a deck as run_deck does, and return ngspice's exit code and output without judging them."""
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
 @pytest.fixture
 def root():
     return ROOT

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import branches, design, kit, netlist, ngspice
 
@@ -26,17 +27,23 @@ def main(argv=None):
     table.add_argument("--kit", default=kit.KIT, help="process kit")
     table.add_argument("--plot", action="store_true", help="draw the gm/ID charts into build/lut/")
     sizer = commands.add_parser("size", help="size a block from its specification")
-    sizer.add_argument("block", choices=["bias"])
-    sizer.add_argument("--tc-window", required=True, help="LOW:HIGH in C, the window of the box coefficient")
-    sizer.add_argument("--max-ppm", type=float, help="box coefficient to meet, by default the iref_tc limit")
-    sizer.add_argument("--out", default="design/bias.toml")
+    sizer.add_argument("block", choices=["bias", "opamp"])
+    sizer.add_argument("--tc-window", help="bias: LOW:HIGH in C, the window of the box coefficient")
+    sizer.add_argument("--max-ppm", type=float, help="bias: box coefficient to meet, by default the iref_tc limit")
+    sizer.add_argument("--spec", help="opamp: the sizing specification, such as spec/opamp_hv33.toml")
+    sizer.add_argument("--out", help="design file to write, by default design/BLOCK.toml")
+    sizer.add_argument("--cells", default="cells", help="opamp: folder that receives the rendered netlists")
     sizer.add_argument("--kit", default=kit.KIT)
     check = commands.add_parser("accuracy", help="compare a block's predictions with ngspice on the schematic")
-    check.add_argument("block", choices=["bias"])
+    check.add_argument("block", choices=["bias", "opamp"])
+    runner = commands.add_parser("bench", help="run a block's benches on the schematic through signoff sim")
+    runner.add_argument("block", choices=["opamp"])
+    runner.add_argument("--short", action="store_true", help="the form that CI runs, without the long sweeps")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "netlist":
             netlist.write_reference(root=arguments.root)
+            netlist.write_amplifier(cells=Path(arguments.root) / "cells")
         elif arguments.command == "branches":
             branches.run()
         elif arguments.command == "op":
@@ -47,12 +54,26 @@ def main(argv=None):
         elif arguments.command == "gdsfix":
             from . import gdsfix
             return gdsfix.fix(arguments.source, arguments.target)
-        elif arguments.command == "size":
+        elif arguments.command == "size" and arguments.block == "bias":
             from . import sizing
-            sizing.size(arguments.tc_window, arguments.out, arguments.max_ppm, kit_name=arguments.kit)
-        elif arguments.command == "accuracy":
+            if arguments.tc_window is None or arguments.spec is not None:
+                raise sizing.SizingError("size bias takes --tc-window LOW:HIGH and no --spec")
+            sizing.size(arguments.tc_window, arguments.out or "design/bias.toml", arguments.max_ppm,
+                        kit_name=arguments.kit)
+        elif arguments.command == "size":
+            from .blocks import amplifier
+            if arguments.spec is None or arguments.tc_window is not None or arguments.max_ppm is not None:
+                raise amplifier.SizingError("size opamp takes --spec FILE and neither --tc-window nor --max-ppm")
+            amplifier.size(arguments.spec, arguments.out or "design/opamp.toml", arguments.cells, kit_name=arguments.kit)
+        elif arguments.command == "accuracy" and arguments.block == "bias":
             from . import accuracy
             accuracy.bias()
+        elif arguments.command == "accuracy":
+            from .blocks import amplifier
+            amplifier.accuracy_of()
+        elif arguments.command == "bench":
+            from .blocks import amplifier
+            amplifier.bench(short=arguments.short)
         elif arguments.command == "lut":
             from . import lut
             kit.check(arguments.kit)

@@ -1,5 +1,6 @@
 """Design files"""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -19,6 +20,9 @@ BIAS = {
 # Least drawn length of the 3.3 V devices, and the finger width the models cover
 LEAST_L = {"nmos": 0.45, "pmos": 0.40}
 FINGER_W = (0.30, 10.0)
+
+# Least drawn width and length of an rppd in um
+RPPD_LEAST = 0.5
 
 
 class DesignError(ValueError):
@@ -91,3 +95,98 @@ def load_bias(path):
         raise DesignError(f"{path}: [prediction] must be a table")
     design["prediction"] = prediction
     return design
+
+
+# Amplifier design file
+OPAMP_UNITS = ("tail", "sink")
+OPAMP_DEVICES = {"pair": "nmos", "load": "pmos", "second": "pmos"}
+CMIM = {"w": float, "l": float}
+CMIM_SIDE = (7.0, 75.0)
+OPAMP_FIGURES = ("iref_ua", "gm_pair_us", "gm_load_us", "gm_tail_us", "gm_second_us", "gm_sink_us", "gm_diode_us",
+                 "dc_gain_db", "ugf_mhz", "phase_margin_deg", "half_cc_pm_deg", "idd_ua", "slew_vus", "tail_headroom_v")
+
+
+def _read(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+
+def _section(path, data, name):
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: section [{name}] is missing")
+    return table
+
+
+def load_opamp(path):
+    """Read and check design/opamp.toml, and expand its units into devices."""
+    data = _read(path)
+    try:
+        kit.check(data.get("kit", ""))
+    except kit.KitError as error:
+        raise DesignError(f"{path}: {error}") from None
+    if extra := set(data) - {"kit", "unit", "units", "devices", "compensation", "prediction"}:
+        raise DesignError(f"{path}: unknown sections {', '.join(sorted(extra))}")
+
+    # NMOS unit, its counts, and the devices drawn whole
+    unit = _section(path, data, "unit")
+    if extra := set(unit) - {"nmos"}:
+        raise DesignError(f"{path}: [unit] has unknown keys {', '.join(sorted(extra))}")
+    nmos = _device(f"{path}: unit.nmos", "nmos", MOS, unit.get("nmos"))
+    counts = _section(path, data, "units")
+    if extra := set(counts) - set(OPAMP_UNITS):
+        raise DesignError(f"{path}: [units] has unknown keys {', '.join(sorted(extra))}")
+    if missing := [name for name in OPAMP_UNITS if name not in counts]:
+        raise DesignError(f"{path}: [units] lacks {', '.join(missing)}")
+    counts = {name: _number(f"{path}: units.{name}", counts[name], int) for name in OPAMP_UNITS}
+    whole = _section(path, data, "devices")
+    if extra := set(whole) - set(OPAMP_DEVICES):
+        raise DesignError(f"{path}: [devices] has unknown keys {', '.join(sorted(extra))}")
+    drawn = {name: _device(f"{path}: devices.{name}", kind, MOS, whole.get(name)) for name, kind in OPAMP_DEVICES.items()}
+
+    # Compensation
+    compensation = _section(path, data, "compensation")
+    if extra := set(compensation) - {"cc", "rz"}:
+        raise DesignError(f"{path}: [compensation] has unknown keys {', '.join(sorted(extra))}")
+    cc = _device(f"{path}: compensation.cc", "cap_cmim", CMIM, compensation.get("cc"))
+    if not all(CMIM_SIDE[0] <= cc[key] <= CMIM_SIDE[1] for key in CMIM):
+        raise DesignError(f"{path}: compensation.cc sides must lie within {CMIM_SIDE[0]:g} to {CMIM_SIDE[1]:g} um")
+    rz = _device(f"{path}: compensation.rz", "rppd", {"w": float, "l": float}, compensation.get("rz"))
+    if rz["w"] < RPPD_LEAST or rz["l"] < RPPD_LEAST:
+        raise DesignError(f"{path}: compensation.rz is below the least rppd width and length of {RPPD_LEAST} um")
+
+    # Predictions, one table per corner
+    prediction = data.get("prediction", {})
+    if not isinstance(prediction, dict):
+        raise DesignError(f"{path}: [prediction] must be a table")
+    for corner, table in prediction.items():
+        if corner == "spec":
+            continue
+        where = f"{path}: prediction.{corner}"
+        if not isinstance(table, dict) or "gain_change_db" not in table:
+            raise DesignError(f"{where} must hold gain_change_db and one table per temperature")
+        for key, point in table.items():
+            if key == "gain_change_db":
+                if type(point) not in (int, float) or not math.isfinite(point):
+                    raise DesignError(f"{where}.{key} must be a number, not {point!r}")
+                continue
+            if not isinstance(point, dict) or (missing := [name for name in OPAMP_FIGURES if name not in point]):
+                raise DesignError(f"{where}.{key} lacks figures")
+            if extra := set(point) - set(OPAMP_FIGURES):
+                raise DesignError(f"{where}.{key} has unknown keys {', '.join(sorted(extra))}")
+            for name in OPAMP_FIGURES:
+                if type(point[name]) not in (int, float) or not math.isfinite(point[name]):
+                    raise DesignError(f"{where}.{key}.{name} must be a number, not {point[name]!r}")
+
+    devices = {"diode": nmos, "tail": _times(nmos, counts["tail"]), "sink": _times(nmos, counts["sink"]), **drawn}
+    return {"kit": data["kit"], "unit": {"nmos": nmos}, "units": counts, "devices": devices, "cc": cc, "rz": rz,
+            "prediction": prediction}
+
+
+def _times(unit, count):
+    return {"w": round(unit["w"] * count, 2), "l": unit["l"], "ng": unit["ng"] * count}

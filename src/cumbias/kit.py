@@ -1,6 +1,7 @@
 """Process kit"""
 
 import os
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -39,3 +40,40 @@ def model_lines(corner):
     for key, (library, section) in MODEL_LIBS.items():
         lines.append(f".lib {library} {section.format(corner.get(key, TYPICAL[key]))}")
     return lines
+
+
+def corner_parameter(library, section, name):
+    """A .param of one section of a kit corner library, such as rsh_rppd in res_wcs, as a number."""
+    path = root() / "libs.tech" / "ngspice" / "models" / library
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise KitError(f"{path}: no such model library") from None
+    block = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text)
+    if not block:
+        raise KitError(f"{library} has no section {section}")
+    found = re.search(rf"(?im)^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)", block[1])
+    if not found:
+        raise KitError(f"{library} section {section} sets no {name}")
+
+    # Read a plain number or a product of numbers such as 0.9*1.5E-15
+    value = 1.0
+    for factor in found[1].split("*"):
+        try:
+            value *= float(factor)
+        except ValueError:
+            raise KitError(f"{library} section {section}: {name} = {found[1]} is not a number") from None
+    return value
+
+
+# Parasitic estimates for small-signal predictions, in fF per um of width. They are the PSP
+# model's drain junction (cjd) and gate-drain overlap (cgdol) at VDS 1.65 V and 27 C, between
+# one finger and four; the junction per um halves as fingers share their drains.
+DRAIN_JUNCTION_FF_PER_UM = {"nmos": 0.2, "pmos": 0.2}
+GATE_DRAIN_OVERLAP_FF_PER_UM = {"nmos": 0.3, "pmos": 0.17}
+
+# Plate edge of cap_cmim in fF per um of perimeter (CJSW of cmim_core), and the head
+# resistance of an rppd in ohm um, both ends together
+CMIM_EDGE_FF_PER_UM = 0.04
+RPPD_HEADS_OHM_UM = 55.0
+RPPD_TC1 = 170e-6

@@ -22,6 +22,7 @@ COLUMNS = ("temp_c", "vds_v", "l_um", "vgs_v", "id_w_ua_um", "gm_id_per_v", "gm_
 KEYS = ("temp_c", "vds_v", "l_um")
 LOGARITHMIC = {"id_w_ua_um", "gm_gds", "ft_ghz"}
 PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
+BISECTIONS = 40
 
 
 class LutError(ValueError):
@@ -150,6 +151,7 @@ class Table:
     def __init__(self, rows, source="table"):
         self.source = source
         self.curves = {}
+        self._branches = {}
         for row in rows:
             self.curves.setdefault(tuple(round(row[key], 6) for key in KEYS), []).append(row)
         if not self.curves:
@@ -211,6 +213,12 @@ class Table:
 
     def branch(self, length, temp=27, vds=1.65):
         """The rows from the gm/ID peak on, where gm/ID falls as VGS rises."""
+        key = (round(length, 6), round(temp, 6), round(vds, 6))
+        if key not in self._branches:
+            self._branches[key] = self._falling(length, temp, vds)
+        return self._branches[key]
+
+    def _falling(self, length, temp, vds):
         rows = self.curve(length, temp, vds)
         peak = max(range(len(rows)), key=lambda k: rows[k]["gm_id_per_v"])
         kept = [rows[peak]]
@@ -246,6 +254,60 @@ class Table:
         lower = known[known.index(upper) - 1]
         weight = (length - lower) / (upper - lower)
         return blend(self._along(lower, gm_id, temp, vds), self._along(upper, gm_id, temp, vds), weight)
+
+    def gate(self, length, vgs, temp=27, vds=1.65):
+        """All columns at one L and VGS, blended between the neighbouring lengths."""
+        self.check(temp, vds)
+        known = self.lengths(temp, vds)
+        if not known[0] <= length <= known[-1]:
+            raise LutError(f"{self.source}: L = {length:g} um is outside the table's {known[0]:g} to {known[-1]:g} um")
+        if round(length, 6) in known:
+            return self._at_gate(length, vgs, temp, vds)
+        upper = next(known_length for known_length in known if known_length > length)
+        lower = known[known.index(upper) - 1]
+        weight = (length - lower) / (upper - lower)
+        return blend(self._at_gate(lower, vgs, temp, vds), self._at_gate(upper, vgs, temp, vds), weight)
+
+    def _at_gate(self, length, vgs, temp, vds):
+        rows = self.curve(length, temp, vds)
+        if not rows[0]["vgs_v"] <= vgs <= rows[-1]["vgs_v"]:
+            raise LutError(f"{self.source}: VGS = {vgs:g} V is outside the sweep at L = {length:g} um")
+        for lower, upper in zip(rows, rows[1:]):
+            if lower["vgs_v"] <= vgs <= upper["vgs_v"]:
+                return blend(lower, upper, (vgs - lower["vgs_v"]) / (upper["vgs_v"] - lower["vgs_v"]))
+
+    def density(self, length, id_w, temp=27, vds=1.65):
+        """All columns at one L and current density ID/W in uA/um, found by bisection on gm/ID."""
+        if not id_w > 0:
+            raise LutError(f"{self.source}: ID/W = {id_w:g} uA/um is not a positive current density")
+        self.check(temp, vds)
+        known = self.lengths(temp, vds)
+        if not known[0] <= length <= known[-1]:
+            raise LutError(f"{self.source}: L = {length:g} um is outside the table's {known[0]:g} to {known[-1]:g} um")
+
+        # Take the gm/ID range that the neighbouring lengths share
+        neighbours = [known_length for known_length in known if abs(known_length - length) < 1e-9]
+        if not neighbours:
+            upper = next(known_length for known_length in known if known_length > length)
+            neighbours = [known[known.index(upper) - 1], upper]
+        branches = [self.branch(neighbour, temp, vds) for neighbour in neighbours]
+        high = min(rows[0]["gm_id_per_v"] for rows in branches)
+        low = max(rows[-1]["gm_id_per_v"] for rows in branches)
+
+        # Check the ends, since ID/W falls as gm/ID rises
+        weak, strong = self.at(length, high, temp, vds), self.at(length, low, temp, vds)
+        if not weak["id_w_ua_um"] <= id_w <= strong["id_w_ua_um"]:
+            raise LutError(f"{self.source}: ID/W = {id_w:.4g} uA/um is outside the table at L = {length:g} um "
+                           f"({weak['id_w_ua_um']:.4g} to {strong['id_w_ua_um']:.4g} uA/um)")
+
+        # Halve the gm/ID interval a fixed number of times
+        for _ in range(BISECTIONS):
+            middle = (high + low) / 2
+            if self.at(length, middle, temp, vds)["id_w_ua_um"] > id_w:
+                low = middle
+            else:
+                high = middle
+        return self.at(length, (high + low) / 2, temp, vds)
 
 
 def blend(first, second, weight):

@@ -28,3 +28,19 @@ def write_reference(design_path="design/bias.toml", root="."):
         path.write_text(text)
         print(f"netlist: wrote {path}")
     return list(outputs)
+
+
+def write_amplifier(design_path="design/opamp.toml", bias_path="design/bias.toml", cells="cells"):
+    """Render the amplifier's schematic, and the central block's with the reference in it, into cells."""
+    values = design.load_opamp(design_path)
+    amplifier = render("cumbias_opamp.spice.j2", values)
+    reference = render("cumbias_ref.spice.j2", design.load_bias(bias_path))
+    outputs = {Path(cells) / "cumbias_opamp.spice": amplifier,
+               Path(cells) / "cumbias_amp.spice": render("cumbias_amp.spice.j2",
+                                                                   {"reference": reference.rstrip("\n"),
+                                                                    "amplifier": amplifier.rstrip("\n")})}
+    for path, text in outputs.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"netlist: wrote {path}")
+    return list(outputs)

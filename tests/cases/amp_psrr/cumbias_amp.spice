@@ -1,0 +1,30 @@
+* Follower stand-in for cumbias_amp with gain 1e4 and 0.5 of VDD added at its output
+
+* Stand-in for cumbias_ref with 10 uA out of each output
+.subckt cumbias_ref VDD VSS IOUT_AMP IOUT_DIST
+IAMP VDD IOUT_AMP 10u
+IDIST VDD IOUT_DIST 10u
+
+* Nodes named by the benches' node sets
+RPG1 pg1 VSS 1meg
+RG2 g2 VSS 1meg
+RR0 r0 VSS 1meg
+RPG2 pg2 VSS 1meg
+RNG2 ng2 VSS 1meg
+RRP rp VSS 1meg
+RN1 n1 VSS 1meg
+RPO po VSS 1meg
+.ends cumbias_ref
+
+.subckt cumbias_amp VDD VSS INP INN OUT IREF
+
+* Reference and its bias load
+XREF VDD VSS bias IREF cumbias_ref
+RBIAS bias VSS 100k
+
+* Follower, gain 1e4
+EOUT OUT coupled INP INN 1e4
+
+* Supply coupling
+ECOUPLE coupled VSS VDD VSS 0.5
+.ends cumbias_amp

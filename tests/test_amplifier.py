@@ -1,0 +1,346 @@
+"""Amplifier sizing"""
+
+import cmath
+import math
+import os
+
+import pytest
+
+from cumbias import cli, design, kit, lut, netlist
+from cumbias.blocks import amplifier
+
+SPEC = "spec/opamp_hv33.toml"
+
+
+def spec_variant(root, tmp_path, old, new):
+    text = (root / SPEC).read_text()
+    assert old in text, old
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def load_variant(root, tmp_path, old, new):
+    return amplifier.load_spec(spec_variant(root, tmp_path, old, new), root / amplifier.LIMITS)
+
+
+# Specification
+
+def test_committed_spec_reads(root):
+    spec = amplifier.load_spec(root / SPEC, root / amplifier.LIMITS)
+    print({name: (target["bound"], target["value"], target["unit"]) for name, target in spec["targets"].items()})
+    assert spec["targets"]["ugf"] == {"figure": "ugf_mhz", "bound": "min", "value": 16.5, "unit": "MHz",
+                                      "stretch": False}
+    assert spec["targets"]["supply_current"]["bound"] == "max"
+    assert [corner["name"] for corner in spec["corners"]] == ["tt", "ss_rhigh", "ff_rlow", "ss_rlow", "ff_rhigh"]
+
+
+def test_missing_row_is_refused(root, tmp_path):
+    with pytest.raises(amplifier.SpecError, match="lacks the row phase_margin"):
+        load_variant(root, tmp_path, 'phase_margin = {unit = "deg", min = 60}\n', "")
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ('ugf = {unit = "MHz", min = 16.5}', 'ugf = {unit = "dB", min = 16.5}', "targets.ugf.unit"),
+    ('ugf = {unit = "MHz", min = 16.5}', 'ugf = {unit = "MHz", min = "16.5 MHz"}', "targets.ugf.min"),
+    ('ugf = {unit = "MHz", min = 16.5}', 'ugf = {min = 16.5}', "targets.ugf lacks unit"),
+    ('dc_gain = {unit = "dB", min = 66}', 'dc_gain = {unit = "dB", max = 66}', "targets.dc_gain has unknown keys max"),
+])
+def test_unit_in_the_wrong_place_is_refused(root, tmp_path, old, new, key):
+    with pytest.raises(amplifier.SpecError, match=key) as error:
+        load_variant(root, tmp_path, old, new)
+    print(error.value)
+
+
+@pytest.mark.parametrize("old, new, refused", [
+    ('ugf = {unit = "MHz", min = 16.5}', 'ugf = {unit = "MHz", min = 15}', False),
+    ('ugf = {unit = "MHz", min = 16.5}', 'ugf = {unit = "MHz", min = 14.99}', True),
+    ('supply_current = {unit = "uA", max = 430}', 'supply_current = {unit = "uA", max = 600}', False),
+    ('supply_current = {unit = "uA", max = 430}', 'supply_current = {unit = "uA", max = 600.01}', True),
+    ("pair = {l = 2.0, gm_id = 16}", "pair = {l = 2.0, gm_id = 25}", False),
+    ("pair = {l = 2.0, gm_id = 16}", "pair = {l = 2.0, gm_id = 25.01}", True),
+    ("unit_nmos = {l = 1.0, gm_id = 10}", "unit_nmos = {l = 0.45, gm_id = 10}", False),
+    ("unit_nmos = {l = 1.0, gm_id = 10}", "unit_nmos = {l = 0.44, gm_id = 10}", True),
+    ("cc_side_um = [15, 45]", "cc_side_um = [7, 75]", False),
+    ("cc_side_um = [15, 45]", "cc_side_um = [6, 45]", True),
+    ("rz = {w = 1.0, l = [1.0, 40.0], step = 0.5}", "rz = {w = 1.0, l = [0.5, 40.0], step = 0.5}", False),
+    ("rz = {w = 1.0, l = [1.0, 40.0], step = 0.5}", "rz = {w = 1.0, l = [0.49, 40.0], step = 0.5}", True),
+])
+def test_limits_of_the_spec_on_both_sides(root, tmp_path, old, new, refused):
+    if refused:
+        with pytest.raises(amplifier.SpecError) as error:
+            load_variant(root, tmp_path, old, new)
+        print(f"{new}: {error.value}")
+    else:
+        load_variant(root, tmp_path, old, new)
+        print(f"{new}: accepted")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[search]", "[search]\nextra = 1", "unknown keys extra"),
+    ('slew_rate = {unit = "V/us", min = 12}', 'offset_3sigma = {unit = "mV", min = -5}', "predicts no vos_mv"),
+    ('slew_rate = {unit = "V/us", min = 12}', 'iref_tc = {unit = "ppm/C", max = 500}', "no amplifier row"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
+    ("temps_c = [0, 27, 120]", "temps_c = [120, 0]", "must rise"),
+    ("[conditions]", "[conditions", "not valid TOML"),
+])
+def test_garbled_spec_is_refused(root, tmp_path, old, new, message):
+    with pytest.raises(amplifier.SpecError, match=message):
+        load_variant(root, tmp_path, old, new)
+
+
+def test_missing_spec_is_refused(root, tmp_path):
+    with pytest.raises(amplifier.SpecError, match="no such spec file"):
+        amplifier.load_spec(tmp_path / "absent.toml", root / amplifier.LIMITS)
+
+
+# Small-signal model
+
+def two_pole(gain, first, second):
+    return lambda frequency: gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+@pytest.mark.parametrize("first, second", [(1e3, 20e6), (20e6, 1e3)])
+def test_loop_figures_of_two_poles_in_either_order(first, second):
+    # |T|^2 = 1 is a quadratic in f^2, as in the loop bench's test
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - 1e8
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+    gain_db, ugf, phase_margin = amplifier.loop_figures(two_pole(1e4, first, second))
+    print(f"hand {crossing / 1e6:.5f} MHz {margin:.3f} deg; model {ugf / 1e6:.5f} MHz {phase_margin:.3f} deg")
+    assert ugf == pytest.approx(crossing, rel=1e-6)
+    assert phase_margin == pytest.approx(margin, abs=1e-3)
+    assert gain_db == pytest.approx(20 * math.log10(abs(two_pole(1e4, first, second)(10))), abs=1e-9)
+
+
+def test_loop_figures_follow_the_phase_past_a_half_turn():
+    # Three poles at 1 MHz under 60 dB: (1 + x^2)^1.5 = 1000 puts the crossing at sqrt(99) MHz,
+    # where the phase is -3 atan(sqrt(99)), -252.8 degrees, a margin of -72.8 degrees
+    gain = lambda frequency: 1e3 / (1 + 1j * frequency / 1e6) ** 3
+    crossing = math.sqrt(99) * 1e6
+    expected = 180 - 3 * math.degrees(math.atan(math.sqrt(99)))
+    _, ugf, margin = amplifier.loop_figures(gain)
+    print(f"crossing {ugf / 1e6:.4f} MHz, margin {margin:.2f} deg; hand {crossing / 1e6:.4f} MHz, {expected:.2f} deg")
+    assert ugf == pytest.approx(crossing, rel=1e-6)
+    assert margin == pytest.approx(expected, abs=1e-3)
+
+
+def test_loop_without_crossing_gives_no_figures():
+    gain_db, ugf, margin = amplifier.loop_figures(two_pole(0.5, 1e3, 1e6))
+    print(f"gain {gain_db:.2f} dB, crossing {ugf}, margin {margin}")
+    assert ugf is None and margin is None
+
+
+def test_response_at_low_frequency_is_the_stage_gains():
+    parts = {"gm1": 160e-6, "gm6": 1.5e-3, "g1": 0.7e-6, "g2": 45e-6, "c1": 0.3e-12, "c2": 5.2e-12, "cgd": 15e-15,
+             "mirror": 1e9, "cc": 1e-12, "rz": 3e3}
+    expected = 160e-6 / 0.7e-6 * 1.5e-3 / 45e-6
+    value = amplifier.response(parts, 1e-3)
+    print(f"gain at 1 mHz {abs(value):.1f}, hand {expected:.1f}")
+    assert abs(value) == pytest.approx(expected, rel=1e-6)
+    assert abs(cmath.phase(value)) < 1e-3
+
+
+def test_zero_lies_on_the_second_pole(root):
+    spec = amplifier.load_spec(root / SPEC, root / amplifier.LIMITS)
+    values = design.load_opamp(root / "design/opamp.toml")
+    bias = design.load_bias(root / "design/bias.toml")
+    references = amplifier.reference_currents(bias, spec["corners"])
+    point = amplifier.Point(spec["corners"][0], 27, references["tt"], amplifier.Tables(root / "tests/cases/lut"))
+    sizes = {"devices": values["devices"], "units": values["units"], "cc": values["cc"], "rz": values["rz"]}
+    devices, _ = amplifier.operating_points(sizes, point, spec)
+    parts = amplifier.small_signal(sizes, point, spec, devices)
+    wanted = (1 + parts["c2"] / parts["cc"]) / parts["gm6"]
+    chosen = amplifier.rz_on_second_pole(sizes, point, spec, values["cc"])
+    step = point.sheet * spec["search"]["rz"]["step"] / chosen["w"]
+    print(f"Rz wanted {wanted:.0f} ohm, chosen {parts['rz']:.0f} ohm, a step is {step:.0f} ohm")
+    assert chosen == values["rz"]
+    assert abs(parts["rz"] - wanted) <= step / 2 + 1e-6
+
+
+# Picks
+
+@pytest.mark.parametrize("options", [[(20, 3, "small"), (25, 2, "large")], [(25, 2, "large"), (20, 3, "small")],
+                                     [(25, 3, "more tail"), (25, 2, "large")], [(25, 2, "large"), (25, 3, "more tail")]])
+def test_choice_takes_largest_cc_then_fewest_tail_units(options):
+    print(f"{options} -> {amplifier.choose(options)}")
+    assert amplifier.choose(options) == "large"
+
+
+def test_no_option_to_choose_fails():
+    with pytest.raises(amplifier.SizingError):
+        amplifier.choose([])
+
+
+@pytest.mark.parametrize("limit", [7, 15, 16, 44, 45])
+def test_largest_passing_value_by_bisection(limit):
+    values = list(range(7, 46))
+    found = amplifier.largest(values, lambda value: (None, value) if value <= limit else ("too large", None))
+    print(f"limit {limit}: {found}")
+    assert found == (None, limit)
+
+
+def test_largest_reports_the_first_miss():
+    assert amplifier.largest([3, 4, 5], lambda value: ("too large", None)) == ("too large", None)
+
+
+@pytest.mark.parametrize("values, bound, expected", [
+    ({"tt": 70.0, "ff": 64.0}, "min", (64.0, "ff 27 C")), ({"ff": 64.0, "tt": 70.0}, "min", (64.0, "ff 27 C")),
+    ({"tt": 230.0, "ss": 310.0}, "max", (310.0, "ss 27 C")), ({"ss": 310.0, "tt": 230.0}, "max", (310.0, "ss 27 C")),
+])
+def test_worst_prediction_in_either_order(values, bound, expected):
+    predictions = {corner: {27.0: {"phase_margin_deg": value}} for corner, value in values.items()}
+    target = {"figure": "phase_margin_deg", "bound": bound}
+    print(f"{values} {bound} -> {amplifier.worst(predictions, {}, target)}")
+    assert amplifier.worst(predictions, {}, target) == expected
+
+
+@pytest.mark.parametrize("value, target, held", [
+    (60.0, {"bound": "min", "value": 60.0}, True), (59.99, {"bound": "min", "value": 60.0}, False),
+    (430.0, {"bound": "max", "value": 430.0}, True), (430.01, {"bound": "max", "value": 430.0}, False),
+])
+def test_target_edges(value, target, held):
+    assert amplifier.meets(value, target) is held
+
+
+# Tables
+
+def test_density_inverts_the_table(root):
+    table = lut.load("sg13_hv_nmos", "tt", root / "tests/cases/lut")
+    for length in (1.0, 1.5):
+        density = table.at(length, 12.0)["id_w_ua_um"]
+        found = table.density(length, density)
+        print(f"L {length} um: ID/W {density:.4g} uA/um gives gm/ID {found['gm_id_per_v']:.5f} /V")
+        assert found["gm_id_per_v"] == pytest.approx(12.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("density", [0.0, -1.0, 1e-9, 1e4])
+def test_density_outside_the_table_fails(root, density):
+    table = lut.load("sg13_hv_nmos", "tt", root / "tests/cases/lut")
+    with pytest.raises(lut.LutError):
+        table.density(1.0, density)
+
+
+def test_gate_lookup_lies_between_rows(root):
+    table = lut.load("sg13_hv_pmos", "tt", root / "tests/cases/lut")
+    rows = table.curve(1.0)
+    k = next(k for k, row in enumerate(rows) if abs(row["vgs_v"] - 0.8) < 1e-9)
+    middle = table.gate(1.0, 0.8125)
+    print(f"ID/W at 0.8, 0.8125 and 0.825 V: {rows[k]['id_w_ua_um']:.4g}, {middle['id_w_ua_um']:.4g}, "
+          f"{rows[k + 1]['id_w_ua_um']:.4g} uA/um")
+    assert rows[k]["id_w_ua_um"] < middle["id_w_ua_um"] < rows[k + 1]["id_w_ua_um"]
+    with pytest.raises(lut.LutError):
+        table.gate(1.0, 3.4)
+
+
+# Kit values
+
+@pytest.mark.parametrize("library, section, name, expected", [
+    ("cornerRES.lib", "res_typ", "rsh_rppd", 260.0), ("cornerRES.lib", "res_bcs", "rsh_rppd", 234.0),
+    ("cornerRES.lib", "res_wcs", "rsh_rppd", 286.0), ("cornerCAP.lib", "cap_bcs", "cap_carea", 1.35e-15),
+    ("cornerCAP.lib", "cap_wcs", "cap_carea", 1.65e-15),
+])
+def test_corner_parameters_of_the_kit(library, section, name, expected):
+    assert kit.corner_parameter(library, section, name) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("section, name, message", [("res_nokit", "rsh_rppd", "no section"),
+                                                    ("res_typ", "rsh_nokit", "sets no")])
+def test_missing_kit_parameter_fails(section, name, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.corner_parameter("cornerRES.lib", section, name)
+
+
+# Design file and sizing
+
+def test_committed_design_is_the_sized_one(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    out = amplifier.size(SPEC, tmp_path / "opamp.toml", tmp_path / "cells")
+    assert out.read_text() == (root / "design/opamp.toml").read_text()
+    for cell in ("cumbias_opamp.spice", "cumbias_amp.spice"):
+        assert (tmp_path / "cells" / cell).read_text() == (root / "cells" / cell).read_text()
+
+
+def test_unknown_kit_is_refused_before_sizing(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    with pytest.raises(kit.KitError):
+        amplifier.size(SPEC, tmp_path / "opamp.toml", tmp_path / "cells", kit_name="nokit")
+    assert not (tmp_path / "opamp.toml").exists()
+
+
+def test_unreachable_target_fails_and_writes_nothing(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    spec = spec_variant(root, tmp_path, 'supply_current = {unit = "uA", max = 430}',
+                        'supply_current = {unit = "uA", max = 150}')
+    with pytest.raises(amplifier.SizingError, match="no design in the search ranges") as error:
+        amplifier.size(spec, tmp_path / "opamp.toml", tmp_path / "cells")
+    print(error.value)
+    assert not (tmp_path / "opamp.toml").exists()
+
+
+def design_variant(root, tmp_path, old, new):
+    text = (root / "design/opamp.toml").read_text()
+    assert old in text, old
+    path = tmp_path / "opamp.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_committed_design_renders_the_committed_cells(root, tmp_path):
+    netlist.write_amplifier(root / "design/opamp.toml", root / "design/bias.toml", tmp_path)
+    for cell in ("cumbias_opamp.spice", "cumbias_amp.spice"):
+        assert (tmp_path / cell).read_text() == (root / "cells" / cell).read_text()
+    text = (tmp_path / "cumbias_amp.spice").read_text()
+    assert "XREF VDD VSS ibias IREF cumbias_ref" in text and "XOPAMP VDD VSS INP INN OUT ibias cumbias_opamp" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[compensation]", "[compensations]", "unknown sections compensations"),
+    ("tail = 2\n", "", "lacks tail"),
+    ("tail = 2\n", "tail = 0\n", "whole number of at least 1"),
+    ("cc = {w = 25.00, l = 25.00}", "cc = {w = 6.99, l = 25.00}", "cc sides must lie within"),
+    ("rz = {w = 1.00, l = 16.00}", "rz = {w = 0.49, l = 16.00}", "least rppd"),
+    ("pair = {w = 57.60, l = 2.00, ng = 8}", "pair = {w = 57.60, l = 0.44, ng = 8}", "below the least 0.45"),
+    ("gain_change_db = 0.35", "gain_change_db = nan", "must be a number"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
+])
+def test_garbled_design_is_refused(root, tmp_path, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load_opamp(design_variant(root, tmp_path, old, new))
+
+
+def test_cc_at_the_least_side_is_accepted(root, tmp_path):
+    values = design.load_opamp(design_variant(root, tmp_path, "cc = {w = 25.00, l = 25.00}", "cc = {w = 7.00, l = 25.00}"))
+    assert values["cc"] == {"w": 7.0, "l": 25.0}
+
+
+def test_units_expand_into_devices(root):
+    values = design.load_opamp(root / "design/opamp.toml")
+    unit = values["unit"]["nmos"]
+    print(f"unit {unit}, tail {values['devices']['tail']}, sink {values['devices']['sink']}")
+    assert values["devices"]["tail"] == {"w": round(unit["w"] * values["units"]["tail"], 2), "l": unit["l"],
+                                         "ng": unit["ng"] * values["units"]["tail"]}
+    assert values["devices"]["diode"] == unit
+
+
+# Command line
+
+@pytest.mark.parametrize("arguments", [["size", "opamp"], ["size", "opamp", "--spec", SPEC, "--tc-window", "0:120"],
+                                       ["size", "bias", "--spec", SPEC]])
+def test_mixed_sizing_options_are_refused(root, monkeypatch, capsys, arguments):
+    monkeypatch.chdir(root)
+    assert cli.main(arguments) == 2
+    print(capsys.readouterr().err)
+
+
+def test_bench_without_signoff_fails(root, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    monkeypatch.setenv("PATH", os.devnull)
+    assert cli.main(["bench", "opamp", "--short"]) == 2
+    assert "signoff is not on PATH" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["gain = 1.5e2x\n", "phase = nan\n"])
+def test_garbled_bench_figure_fails(text):
+    with pytest.raises(amplifier.ngspice.SimulationError, match="cannot read"):
+        amplifier.figures_of(text)

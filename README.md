@@ -1,19 +1,37 @@
 # cumbias
 
-cumbias is a Python tool that sizes 3.3 V amplifiers and their bias on IHP SG13G2, and then proves its numbers on real blocks. Each block is drawn with the kit's Magic device generators, and the sign-off command runs the kit's DRC and LVS on it and measures it after extraction over the corners of `signoff/cumbias.limits.toml`. The whole plan, with the amplifier and the distribution cell, is in the document cumbias architecture.
+cumbias is a Python tool that sizes 3.3 V amplifiers and their bias on IHP SG13G2, and then proves its numbers on real blocks. Each block is drawn with the kit's Magic device generators, and the sign-off command runs the kit's DRC and LVS on it and measures it after extraction over the corners of `signoff/cumbias.limits.toml`.
 
 ## The design
 
-The block built now is the reference cell `cumbias_ref`. It sums two currents at node N1. The NTC branch is a threshold-referenced self-bias, in which MN11 holds its gate-source voltage across R0. The PTC branch is a beta multiplier with resistor RP. Each loop has its own three-device start-up stack, and both resistors are rppd chains. The sum at N1 is mirrored into a PMOS diode, and both outputs are PMOS sources from it. The amplifier and the distribution cell are not built yet, and their rows stand in `signoff/pending`.
+The project builds three blocks on the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos. The reference is laid out and measured after extraction, the amplifier is sized and measured on its schematic, and the distribution cell is not built yet. What is not met stands in `signoff/pending`.
 
-| Port | Kind | Function |
+| Cell | Function | Guide |
+|---|---|---|
+| `cumbias_ref` | temperature-compensated current reference with two 10 uA PMOS outputs | `doc/reference.md` |
+| `cumbias_opamp` | two-stage Miller op-amp, biased by a current into an NMOS diode | `doc/amplifier.md` |
+| `cumbias_amp` | the central block, the reference and the amplifier with IOUT_AMP wired to IBIAS | `doc/amplifier.md` |
+| `cumbias_dist` | cascoded four-output distribution cell | not built yet |
+
+The reference sums two currents at node N1. The NTC branch is a threshold-referenced self-bias, in which MN11 holds its gate-source voltage across R0. The PTC branch is a beta multiplier with resistor RP. Each loop has its own three-device start-up stack, and both resistors are rppd chains. The sum at N1 is mirrored into a PMOS diode, and both outputs are PMOS sources from it.
+
+| Port of cumbias_ref | Kind | Function |
 |---|---|---|
 | VDD | supply | 3.3 V |
 | VSS | supply | ground and substrate |
 | IOUT_AMP | current output | sourced (PMOS) into the amplifier's bias diode |
 | IOUT_DIST | current output | sourced (PMOS) into the distribution cell's input |
 
-`cumbias size bias` writes the sizes into `design/bias.toml`, and `doc/reference.md` gives the sizing, the branch runs and the measured currents.
+The amplifier is an NMOS pair with a PMOS mirror load, followed by a PMOS common-source stage on an NMOS sink, compensated by Cc in series with Rz. Its tail and sink repeat the bias diode's unit, so its currents follow the reference. The amplifier is not laid out yet, so its rows run on the schematic and stand in `signoff/pending`.
+
+| Port of cumbias_amp | Kind | Function |
+|---|---|---|
+| VDD, VSS | supply | 3.3 V and ground |
+| INP, INN | analog input | common-mode range includes 1.65 V |
+| OUT | analog output | drives 5 pF parallel to 50 kohm to VSS |
+| IREF | current output | the reference's IOUT_DIST, for the distribution cell |
+
+`cumbias size bias` writes the reference's sizes into `design/bias.toml`, and `cumbias size opamp` writes the amplifier's into `design/opamp.toml` from the sizing specification `spec/opamp_hv33.toml`.
 
 ## Setting up
 
@@ -31,7 +49,7 @@ make
 make check
 ```
 
-`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI. It then renders the netlists into `build/rebuilt`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, compares the sizer's predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
+`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI. It then renders the netlists into `build/rebuilt`, sizes both blocks again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
 
 Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the design is not finished. SIGNOFF FAIL and SIGNOFF ERROR stop `make check`.
 
@@ -40,11 +58,12 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 | Target | What it does |
 |---|---|
 | `all` | the default, runs `venv`, `netlists`, `designs` and `layouts` |
-| `cells` | renders the committed `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice` from `design/bias.toml` |
+| `cells` | renders the committed netlists in `cells/` and `benches/cumbias_ref_state.spice` from the design files |
 | `netlists` | renders the same files into `build/rebuilt` for the rebuilt check |
-| `designs` | sizes the reference into `build/rebuilt/design/bias.toml` for the rebuilt check |
-| `design` | sizes the reference into the committed `design/bias.toml` |
-| `accuracy` | runs `cumbias accuracy bias` |
+| `designs` | sizes the reference and the amplifier into `build/rebuilt/design` for the rebuilt check |
+| `design` | sizes both blocks into the committed `design/bias.toml` and `design/opamp.toml`, and renders the amplifier's netlists |
+| `accuracy` | runs `cumbias accuracy bias` and `cumbias accuracy opamp` |
+| `bench` | runs `cumbias bench opamp --short` |
 | `layouts` | draws `build/gds/cumbias_ref.gds` with Magic, adds the resistor layers, and writes `build/lef/cumbias_ref.lef` |
 | `views` | builds the layouts and copies `build/lef/*.lef` into the committed `lef/` |
 | `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` |
@@ -59,11 +78,14 @@ Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python 
 
 | Command | What it does |
 |---|---|
-| `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice` under DIR, by default the root |
+| `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice`, `benches/cumbias_ref_state.spice`, `cells/cumbias_opamp.spice` and `cells/cumbias_amp.spice` under DIR, by default the root |
 | `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, in `build/branches`, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
 | `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
 | `cumbias size bias --tc-window 0:120 [--max-ppm P] [--out FILE]` | sizes the reference from branch runs at the five corners and writes the design file; by default it must meet the iref_tc limit |
+| `cumbias size opamp --spec FILE [--out FILE] [--cells DIR]` | sizes the amplifier from the tables at every corner and temperature, writes `design/opamp.toml` with its predictions, and renders the amplifier's netlists into `cells/` |
 | `cumbias accuracy bias` | sweeps the whole cell at tt and prints each predicted branch slope beside ngspice's, and a miss where they differ by more than 20 % |
+| `cumbias accuracy opamp` | runs the central block's schematic at tt and 27 C and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
+| `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints |
 | `cumbias layout ref` | writes `build/layout/cumbias_ref.tcl` from `cells/cumbias_ref.spice` for Magic |
 | `cumbias lut --dev DEVICE --l L1,L2,...` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `tests/cases/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS |
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
@@ -71,18 +93,18 @@ Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python 
 
 ## Changing the design
 
-`design/bias.toml` is written by the sizer, so you change the sizer or its window, not the file.
+The design files are written by the sizers, so you change a sizer, its window or its specification, not the files.
 
-1. Run `make design`, which runs `cumbias size bias --tc-window 0:120` and rewrites `design/bias.toml` with the sizes, the running node voltages and the predicted slopes.
-2. Run `make cells` to re-render the committed `cells/cumbias_ref.spice` and `benches/cumbias_ref_state.spice`.
+1. Run `make design`, which sizes the reference into `design/bias.toml` and the amplifier into `design/opamp.toml`, and renders the amplifier's netlists.
+2. Run `make cells` to re-render every committed netlist and `benches/cumbias_ref_state.spice`.
 3. Run `make views` to refresh the committed `lef/`.
-4. Run `make check`, and commit the design file with the files it changed.
+4. Run `make check`, and commit the design files with the files they changed.
 
-Never edit the design file, the netlist or the state file by hand. The rebuilt check holds each of them and the LEF to the ones just built, and fails on any difference. A build from the design file never sizes again, so a planted fault in the design file reaches the netlist and the layout.
+Never edit a design file, a netlist or the state file by hand. The rebuilt check holds each of them and the LEF to the ones just built, and fails on any difference. A build from a design file never sizes again, so a planted fault in a design file reaches the netlist and the layout.
 
 ## Benches
 
-Sign-off runs both benches on the extracted netlist at the five corners. The limits are in `signoff/cumbias.limits.toml`.
+Sign-off runs every bench on the extracted netlist at the five corners, and on the schematic where a cell has no layout yet. The limits are in `signoff/cumbias.limits.toml`. Each bench includes its cell through one line at its top, `.include ../cells/CELL.spice`.
 
 The iref bench holds IOUT_AMP at 1.0 V and feeds IOUT_DIST into a source at 1.0 V and then at 2.3 V. The startup bench compares the reference after a supply ramp, or after a loop was held off, with a reference point. That point is an operating point started by `.nodeset` from the running voltages.
 
@@ -94,7 +116,18 @@ The iref bench holds IOUT_AMP at 1.0 V and feeds IOUT_DIST into a source at 1.0 
 | startup | `offp_*`, `offn_*`, `offb_*` | ratios at a steady 3.3 V after the PTC loop, the NTC loop or both start in the zero-current state |
 | startup | `iout_ratio` | the ratio farthest from 1 of all the above, each taken for the output current and the voltages across R0 and RP |
 
-Every deck of `cumbias_ref` sets `.options rshunt=1e12`. Keep it in any deck you add, because the inner nodes of the start-up stacks carry femtoamps and otherwise stall Newton at the operating point.
+The six amplifier benches run cumbias_amp as a unity-gain follower with INP at vdd/2, a load of 5 pF parallel to 50 kohm, and IREF held at 1.0 V. `doc/amplifier.md` describes them.
+
+| Bench | Figure | Meaning |
+|---|---|---|
+| loop | `dc_gain_db`, `ugf_mhz`, `phase_margin_deg` | loop gain at 10 Hz, its unity crossing and the phase margin there, from a double-injection probe at OUT |
+| drift | `gain_change_db` | the greatest minus the least loop gain at 10 Hz over 0 to 120 C in 10 C steps |
+| supply | `idd_ua` | current out of VDD, the load's included |
+| step | `slew_vus` | the slower of the rising and falling 20 to 80 % slopes for 1 V input steps |
+| psrr | `psrr_1k_db` | -20 log10 of OUT over VDD at 1 kHz |
+| offset | `vos_mv` | OUT minus the input, under mismatch |
+
+Every deck of `cumbias_ref` and `cumbias_amp` sets `.options rshunt=1e12`. Keep it in any deck you add, because the inner nodes of the start-up stacks carry femtoamps and otherwise stall Newton at the operating point.
 
 ## Planted faults
 

@@ -1,0 +1,125 @@
+# Amplifier cumbias_opamp and central block cumbias_amp
+
+cumbias_opamp is a two-stage Miller op-amp on the 3.3 V sg13_hv devices. Its bias input takes a current into an NMOS diode, and every current in the amplifier is a mirror of that diode, so the amplifier's currents follow the reference over temperature. The central block cumbias_amp holds the reference cumbias_ref and the amplifier, with the reference's IOUT_AMP wired to the amplifier's IBIAS inside it. The specification's amplifier rows judge cumbias_amp.
+
+## Ports
+
+| Cell | Port | Kind | Function |
+|---|---|---|---|
+| cumbias_opamp | VDD, VSS | supply | 3.3 V and ground |
+| cumbias_opamp | INP, INN | analog input | common-mode range includes 1.65 V |
+| cumbias_opamp | OUT | analog output | drives 5 pF parallel to 50 kohm to VSS |
+| cumbias_opamp | IBIAS | current input | about 10 uA sunk into the bias diode MN8 |
+| cumbias_amp | VDD, VSS | supply | 3.3 V and ground |
+| cumbias_amp | INP, INN, OUT | analog | as on cumbias_opamp |
+| cumbias_amp | IREF | current output | the reference's IOUT_DIST, for the distribution cell |
+
+## Circuit
+
+The first stage is the NMOS pair MN1 and MN2 on the tail MN5, loaded by the PMOS mirror MP3 and MP4. INP drives MN2, whose drain is the first stage's output `first`. The second stage is the PMOS common-source MP6 on the NMOS sink MN7. Cc (a cap_cmim) and Rz (an rppd) in series run from `first` to OUT, with Cc's bottom plate on OUT.
+
+| Device | W/L (um) | Role | Sized by |
+|---|---|---|---|
+| MN8 | 6.37/1, 1 finger | bias diode, the NMOS unit | gm/ID of 10 /V at the reference current |
+| MN5 | 2 units | tail, 2 x IBIAS | the search |
+| MN7 | 15 units | second-stage sink, 15 x IBIAS | the search |
+| MN1, MN2 | 57.60/2, 8 fingers | input pair | gm/ID of 16 /V at half the tail current |
+| MP3, MP4 | 22.41/1, 3 fingers | mirror load | gm/ID of 10 /V at half the tail current |
+| MP6 | 94.32/0.4, 12 fingers | second stage | the load's VGS at its own current |
+| Cc | 25 x 25 um cap_cmim | Miller capacitor | the search |
+| Rz | 1/16 um rppd | nulling resistor | the zero on the second pole |
+
+The tail and the sink are whole numbers of the bias diode's unit, so their currents are integer ratios of IBIAS. MP6 carries the sink's current and the load's 33 uA, and it is sized to run at the same VGS as MP4, so the pair sees no systematic offset. The output's 33 uA into the 50 kohm load flows from VDD and counts in the supply current.
+
+## Sizing
+
+`cumbias size opamp --spec spec/opamp_hv33.toml` reads the sizing specification, the reference's predicted output current at each corner from design/bias.toml, and the gm/ID tables in tests/cases/lut. It writes design/opamp.toml and renders cells/cumbias_opamp.spice and cells/cumbias_amp.spice from the templates. The sizer is deterministic, and `make` sizes again into build/rebuilt for the rebuilt check.
+
+The sizer works in these steps.
+
+1. It sizes the NMOS unit, the pair and the mirror load at their gm/ID at tt and 27 C, and MP6 at the load's VGS.
+2. It tries tail and sink unit counts in order of rising supply current.
+3. For each pair of counts, it checks the DC gain, the gain drift, the supply current and the saturation headroom of the tail and the pair at every corner and temperature. These do not depend on Cc or Rz.
+4. It takes the largest square Cc for which both gm1/(2 pi Cc) and the loop's unity crossing meet the unity-gain target, and the slew rate its target, at every corner and temperature. Rz puts the zero on the second pole at tt and 27 C, Rz = (1 + C2/Cc)/gm6.
+5. It checks the phase margin at every corner and temperature with that Cc and Rz.
+6. Of the designs at the least current, it keeps the one with the largest Cc, then the fewest tail units.
+
+The loop model is a two-node nodal analysis of the Miller amplifier with the mirror's pole and zero. gm, gds and the gate capacitance come from the tables, and the drain junctions, the gate-drain overlaps, the Cc corner and the rppd corner come from the kit. The reference's current is taken at its 27 C value at every temperature. The sizer also predicts the phase margin with Cc halved at every corner and temperature, and records it in design/opamp.toml.
+
+A spec or a design file that is garbled, incomplete or outside its ranges is refused with the key that is wrong, and a specification that no design in the search ranges meets ends with the last reasons and writes no file.
+
+### The sizing specification
+
+| Section | Key | Meaning |
+|---|---|---|
+| top | kit, bias | the kit, and the reference's design file |
+| conditions | vdd_v, input_v, load_pf, load_kohm, temps_c | supply, input common mode, load and temperatures of the rows |
+| targets | one entry per row | the sizing target in the row's own unit, with margin, held at every corner and temperature |
+| devices | unit_nmos, pair, load | length in um and gm/ID in 1/V at tt and 27 C |
+| devices | second | length in um of MP6 |
+| devices | finger_max_um, headroom_v | widest finger, and the least VDS above VDSAT of the tail and the pair |
+| search | tail_units, sink_units, cc_side_um | ranges of the unit counts and of Cc's side |
+| search | rz | rppd width, length range and length step of Rz |
+
+Each binding amplifier row of the limits file needs a target, and a target's unit must be the row's unit. A target may not lie beyond its row's limit. The targets are 66 dB of gain, 16.5 MHz of unity-gain frequency, 60 degrees of phase margin, 1.5 dB of drift, 430 uA of supply current and 12 V/us of slew rate.
+
+## Benches
+
+Each bench is an ngspice deck in benches/ that includes the cell through `../cells/cumbias_amp.spice` at its top. The amplifier is a unity-gain follower with INP at vdd/2, its load is 5 pF parallel to 50 kohm from OUT to VSS, and IREF is held at 1.0 V. The benches set the reference's node voltages by `.nodeset` from benches/cumbias_ref_state.spice.
+
+| Bench | Circuit | Figure |
+|---|---|---|
+| loop | follower broken at OUT by a Tian double-injection probe | `dc_gain_db` at 10 Hz, `ugf_mhz` at the unity crossing, `phase_margin_deg` |
+| drift | as loop at 10 Hz, temperature stepped from 0 to 120 C in 10 C steps | `gain_change_db`, the greatest minus the least gain |
+| supply | follower at its operating point | `idd_ua`, the current out of VDD |
+| step | input steps between 1.15 V and 2.15 V with 1 ns edges | `slew_vus`, the slower of the rising and falling 20 to 80 % slopes |
+| psrr | follower, AC source on VDD | `psrr_1k_db`, -20 log10 of OUT over VDD at 1 kHz |
+| offset | follower at vdd/2, run under mismatch | `vos_mv`, OUT minus the input |
+
+The loop probe combines a voltage and a current injection, T = (Tv Ti - 1)/(Tv + Ti + 2), so the loading at the break does not bias the result. A measure that finds nothing, such as a loop gain that never crosses 0 dB, ends the bench with an ngspice error and prints no figure.
+
+`cumbias bench opamp --short` runs the six benches on the schematic through `signoff sim` at the five corners and three temperatures, with 30 mismatch samples for the offset. Without `--short`, it adds 300 samples and temperatures from 0 to 120 C in 10 C steps.
+
+## Results on the schematic
+
+`cumbias bench opamp --short` at commit 3f2020b gave these figures on the schematic, with the sizer's prediction from design/opamp.toml in brackets.
+
+| Corner | Temp (C) | DC gain (dB) | UGF (MHz) | Phase margin (deg) | Supply (uA) | Slew (V/us) | PSRR 1 kHz (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 78.01 (79.08) | 27.16 (26.82) | 71.27 (77.43) | 276.47 (262.36) | 18.66 (21.26) | 86.1 |
+| tt | 27 | 77.90 (79.06) | 25.54 (25.09) | 70.82 (76.82) | 275.85 (262.36) | 18.65 (21.26) | 85.6 |
+| tt | 120 | 77.18 (78.73) | 20.79 (19.94) | 69.23 (74.89) | 274.71 (262.36) | 18.65 (21.26) | 84.0 |
+| ss_rhigh | 0 | 77.90 (78.89) | 24.01 (23.82) | 76.37 (82.10) | 259.72 (247.02) | 15.88 (18.04) | 84.2 |
+| ss_rhigh | 27 | 77.80 (78.86) | 22.51 (22.22) | 75.84 (81.42) | 258.93 (247.02) | 15.88 (18.04) | 83.8 |
+| ss_rhigh | 120 | 77.13 (78.52) | 18.14 (17.52) | 73.95 (79.17) | 256.89 (247.02) | 15.85 (18.04) | 82.5 |
+| ff_rlow | 0 | 78.09 (79.26) | 31.01 (30.51) | 65.50 (72.16) | 296.82 (281.31) | 22.23 (25.57) | 88.5 |
+| ff_rlow | 27 | 77.97 (79.25) | 29.26 (28.61) | 65.13 (71.63) | 296.46 (281.31) | 22.23 (25.57) | 87.8 |
+| ff_rlow | 120 | 77.18 (78.94) | 24.07 (22.94) | 63.84 (70.02) | 296.59 (281.31) | 22.25 (25.57) | 85.8 |
+| ss_rlow | 0 | 77.97 (78.96) | 31.46 (31.64) | 66.02 (72.62) | 323.07 (310.07) | 24.22 (28.52) | 84.8 |
+| ss_rlow | 27 | 77.88 (78.95) | 29.77 (29.73) | 65.64 (72.09) | 323.22 (310.07) | 24.26 (28.52) | 84.5 |
+| ss_rlow | 120 | 77.26 (78.64) | 24.73 (23.95) | 64.34 (70.41) | 325.72 (310.07) | 24.47 (28.52) | 83.3 |
+| ff_rhigh | 0 | 78.01 (79.18) | 23.59 (22.77) | 75.94 (81.62) | 239.13 (224.29) | 14.55 (16.13) | 86.4 |
+| ff_rhigh | 27 | 77.88 (79.16) | 22.03 (21.20) | 75.40 (80.93) | 237.97 (224.29) | 14.52 (16.13) | 85.8 |
+| ff_rhigh | 120 | 77.02 (78.80) | 17.55 (16.64) | 73.49 (78.74) | 234.29 (224.29) | 14.36 (16.13) | 83.8 |
+
+The gain drift over 0 to 120 C was 0.83 dB at tt, 0.77 at ss_rhigh, 0.92 at ff_rlow, 0.71 at ss_rlow and 1.00 at ff_rhigh, against 0.32 to 0.38 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -3.84 and +3.59 mV. Every amplifier row, the stretch rows included, is met on the schematic. The rows stay open until the layout of cumbias_amp is extracted.
+
+## Accuracy
+
+`cumbias accuracy opamp` runs the schematic at tt and 27 C and compares each kind of predicted figure with ngspice. It reads every device's gm, the bias current and the tail's headroom at the operating point, runs the loop, drift, supply and step benches, and runs the loop again on a copy of the cell with Cc halved. A figure more than 20 % off is printed as a miss, and the misses stand in signoff/pending under sizing:prediction. At commit 3f2020b it gave the following.
+
+| Figure | Predicted | Simulated | Error |
+|---|---|---|---|
+| gm of MN2, MP4, MN5, MP6, MN7, MN8 | | | -4.3 to +1.0 % |
+| DC gain (dB) | 79.06 | 77.90 | +1.5 % |
+| Unity-gain frequency (MHz) | 25.09 | 25.54 | -1.7 % |
+| Phase margin (deg) | 76.82 | 70.82 | +8.5 % |
+| Phase margin with Cc halved (deg) | 50.63 | 42.48 | +19.2 % |
+| Supply current (uA) | 262.36 | 275.85 | -4.9 % |
+| Slew rate (V/us) | 21.26 | 18.65 | +14.0 % |
+| Tail headroom (V) | 0.83 | 0.62 | +34.6 %, a miss |
+| Gain drift (dB) | 0.35 | 0.83 | -57.8 %, a miss |
+
+Two misses come from the tables. They hold VSB = 0, while the pair's source sits near 0.8 V, so the body effect raises the pair's VGS by about 0.2 V and the tail has that much less headroom than predicted. They hold VDS of 0.3 V and 1.65 V only, while the mirror load runs at about 0.8 V, so the first stage's gain and its fall with temperature are not modelled closely. Treat the predicted drift as about half the simulated one.
+
+With Cc halved, the schematic's phase margin at tt and 27 C falls to 42.5 degrees, under the 55 degree limit, so a halved Cc is expected to fail the phase-margin row.

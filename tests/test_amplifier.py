@@ -309,6 +309,16 @@ def test_garbled_design_is_refused(root, tmp_path, old, new, message):
         design.load_opamp(design_variant(root, tmp_path, old, new))
 
 
+def test_checked_write_keeps_the_old_file_on_a_bad_text(tmp_path):
+    out = tmp_path / "opamp.toml"
+    out.write_text("old\n")
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.write_checked(out, "[unit\n", design.load_opamp)
+    print(sorted(path.name for path in tmp_path.iterdir()))
+    assert out.read_text() == "old\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["opamp.toml"]
+
+
 def test_cc_at_the_least_side_is_accepted(root, tmp_path):
     values = design.load_opamp(design_variant(root, tmp_path, "cc = {w = 25.00, l = 25.00}", "cc = {w = 7.00, l = 25.00}"))
     assert values["cc"] == {"w": 7.0, "l": 25.0}

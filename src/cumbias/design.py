@@ -59,12 +59,7 @@ def _device(where, kind, keys, table):
 def load_bias(path):
     """Read and check design/bias.toml."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path)
     try:
         kit.check(data.get("kit", ""))
     except kit.KitError as error:
@@ -106,14 +101,31 @@ OPAMP_FIGURES = ("iref_ua", "gm_pair_us", "gm_load_us", "gm_tail_us", "gm_second
                  "dc_gain_db", "ugf_mhz", "phase_margin_deg", "half_cc_pm_deg", "idd_ua", "slew_vus", "tail_headroom_v")
 
 
-def _read(path):
+def read_toml(path, error=None, what="design file"):
+    """A TOML file's table, or error (DesignError by default) naming the file."""
+    error = error or DesignError
     path = Path(path)
     try:
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: not valid TOML ({error})") from None
+        raise error(f"{path}: no such {what}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML ({problem})") from None
+
+
+def write_checked(out, text, load):
+    """Write text beside out, read it back with load, and only then put it in place of out."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    draft = out.with_name(out.name + ".new")
+    draft.write_text(text)
+    try:
+        load(draft)
+    except DesignError:
+        draft.unlink()
+        raise
+    draft.replace(out)
+    return out
 
 
 def _section(path, data, name):
@@ -125,7 +137,7 @@ def _section(path, data, name):
 
 def load_opamp(path):
     """Read and check design/opamp.toml, and expand its units into devices."""
-    data = _read(path)
+    data = read_toml(path)
     try:
         kit.check(data.get("kit", ""))
     except kit.KitError as error:

@@ -242,31 +242,23 @@ class Table:
 
     def at(self, length, gm_id, temp=27, vds=1.65):
         """All columns at one L and gm/ID, for one temperature and VDS of the table."""
-        self.check(temp, vds)
-        known = self.lengths(temp, vds)
-        if not known[0] <= length <= known[-1]:
-            raise LutError(f"{self.source}: L = {length:g} um is outside the table's {known[0]:g} to {known[-1]:g} um")
-        if round(length, 6) in known:
-            return self._along(length, gm_id, temp, vds)
-
-        # Blend the two neighbouring lengths at the same gm/ID
-        upper = next(known_length for known_length in known if known_length > length)
-        lower = known[known.index(upper) - 1]
-        weight = (length - lower) / (upper - lower)
-        return blend(self._along(lower, gm_id, temp, vds), self._along(upper, gm_id, temp, vds), weight)
+        return self._between_lengths(length, temp, vds, lambda known: self._along(known, gm_id, temp, vds))
 
     def gate(self, length, vgs, temp=27, vds=1.65):
-        """All columns at one L and VGS, blended between the neighbouring lengths."""
+        """All columns at one L and VGS, for one temperature and VDS of the table."""
+        return self._between_lengths(length, temp, vds, lambda known: self._at_gate(known, vgs, temp, vds))
+
+    def _between_lengths(self, length, temp, vds, row_at):
+        """row_at(L) at a table length, or blended between the two neighbouring lengths."""
         self.check(temp, vds)
         known = self.lengths(temp, vds)
         if not known[0] <= length <= known[-1]:
             raise LutError(f"{self.source}: L = {length:g} um is outside the table's {known[0]:g} to {known[-1]:g} um")
         if round(length, 6) in known:
-            return self._at_gate(length, vgs, temp, vds)
+            return row_at(length)
         upper = next(known_length for known_length in known if known_length > length)
         lower = known[known.index(upper) - 1]
-        weight = (length - lower) / (upper - lower)
-        return blend(self._at_gate(lower, vgs, temp, vds), self._at_gate(upper, vgs, temp, vds), weight)
+        return blend(row_at(lower), row_at(upper), (length - lower) / (upper - lower))
 
     def _at_gate(self, length, vgs, temp, vds):
         rows = self.curve(length, temp, vds)

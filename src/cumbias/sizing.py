@@ -176,15 +176,6 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
 
     # Check the text as a design file before it replaces the old one
     text = render(values, window, values["ntc"]["copy"]["w"] / values["ntc"]["mirror"]["w"], rows)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    draft = out.with_name(out.name + ".new")
-    draft.write_text(text)
-    try:
-        design.load_bias(draft)
-    except design.DesignError:
-        draft.unlink()
-        raise
-    draft.replace(out)
+    out = design.write_checked(out, text, design.load_bias)
     print(f"size bias: wrote {out}")
     return out

@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from .. import accuracy, design, kit, lut, netlist, ngspice
@@ -72,24 +71,14 @@ def _span(where, value, kind=int):
 
 def read_limits(limits=LIMITS):
     """The limits file's rows by name."""
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{limits}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{limits}: not valid TOML ({error})") from None
+    data = design.read_toml(limits, SpecError, "limits file")
     return {row["name"]: row for row in data.get("spec", [])}, data.get("corner", [])
 
 
 def load_spec(path, limits=LIMITS):
     """Read and check an amplifier sizing specification against the limits file."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such spec file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
+    data = design.read_toml(path, SpecError, "spec file")
     if extra := set(data) - {"kit", "bias", "conditions", "targets", "devices", "search"}:
         raise SpecError(f"{path}: unknown keys {', '.join(sorted(extra))}")
     try:
@@ -666,16 +655,7 @@ def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT):
     print(f"size opamp: with Cc halved the least phase margin is {halved:.1f} deg")
 
     # Check the text as a design file before it replaces the old one
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    draft = out.with_name(out.name + ".new")
-    draft.write_text(render(spec, sizes, predictions, drifts))
-    try:
-        design.load_opamp(draft)
-    except design.DesignError:
-        draft.unlink()
-        raise
-    draft.replace(out)
+    out = design.write_checked(out, render(spec, sizes, predictions, drifts), design.load_opamp)
     print(f"size opamp: wrote {out}")
     netlist.write_amplifier(out, spec["bias"], cells)
     return out

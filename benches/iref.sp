@@ -1,4 +1,4 @@
-* iref: cumbias_ref output current at 1.0 V and 2.3 V, and its box coefficient over 0 to 120 C
+* iref: cumbias_ref output current at 1.0 V and 2.3 V, its change with supply, and its box coefficient over 0 to 120 C
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -22,10 +22,19 @@ XREF vdd 0 amp dist cumbias_ref
 .control
 set num_threads=1
 
-* current sourced out of IOUT_DIST at the run's temperature
+* current sourced out of IOUT_DIST at the run's temperature, at 1.0 V
 op
 let iref_ua = i(vdist) * 1e6
 print iref_ua
+
+* change with supply from 3.0 V to 3.6 V, in %/V
+* Print the magnitude, since a falling current would otherwise meet the lone maximum by its
+* sign. ngspice sets VDD back to {vdd} after the sweep.
+dc vdd 3.0 3.6 0.3
+let line_pct_v = abs(i(vdist)[2] - i(vdist)[0]) / (abs(i(vdist)[1]) * 0.6) * 100
+print line_pct_v
+
+* current at 2.3 V
 alter vdist dc=2.3
 op
 let iref_ua = i(vdist) * 1e6

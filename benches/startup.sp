@@ -1,4 +1,4 @@
-* startup: cumbias_ref after supply ramps and from each loop held off, over its operating point
+* startup: cumbias_ref after supply ramps and from each loop held off, over its operating point, and its settle time
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -90,6 +90,36 @@ let offb_i = i(vdist5)[last] / $ref_i
 let offb_r0 = v(xoffb.r0)[last] / $ref_r0
 let offb_rp = v(xoffb.rp)[last] / $ref_rp
 print offp_i offp_r0 offp_rp offn_i offn_r0 offn_rp offb_i offb_r0 offb_rp
+
+* settle time within 1 %, the slowest held-off run
+* Take the last time that a run is outside 1 %, so that a run that leaves the band again counts
+* from its return, and count a NaN as outside. Print no settle_us when a run ends outside.
+let offp = i(vdist3)
+let offn = i(vdist4)
+let offb = i(vdist5)
+let index = vector(length(time))
+let slowest = 0
+let unsettled = 0
+foreach run offp offn offb
+  let error = abs($run / $ref_i - 1)
+  let outside = not (error le 0.01)
+  let k = vecmax(index * outside)
+  if outside[last]
+    echo $run is outside 1 % of the reference point at the end of the transient
+    let unsettled = 1
+  else
+    if outside[k]
+      let settle = time[k] + (time[k + 1] - time[k]) * (error[k] - 0.01) / (error[k] - error[k + 1])
+      if settle gt slowest
+        let slowest = settle
+      end
+    end
+  end
+end
+if unsettled eq 0
+  let settle_us = slowest * 1e6
+  print settle_us
+end
 
 * worst ratio, the one farthest from 1
 compose ratios values $ramps $&offp_i $&offp_r0 $&offp_rp $&offn_i $&offn_r0 $&offn_rp $&offb_i $&offb_r0 $&offb_rp

@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import re
 
 import pytest
 
@@ -278,11 +279,11 @@ def test_unreachable_target_fails_and_writes_nothing(root, tmp_path, monkeypatch
     assert not (tmp_path / "opamp.toml").exists()
 
 
-def design_variant(root, tmp_path, old, new):
-    text = (root / "design/opamp.toml").read_text()
-    assert old in text, old
+def design_variant(root, tmp_path, pattern, new):
+    text, count = re.subn(pattern, new, (root / "design/opamp.toml").read_text(), count=1, flags=re.M)
+    assert count == 1, pattern
     path = tmp_path / "opamp.toml"
-    path.write_text(text.replace(old, new))
+    path.write_text(text)
     return path
 
 
@@ -294,19 +295,19 @@ def test_committed_design_renders_the_committed_cells(root, tmp_path):
     assert "XREF VDD VSS ibias IREF cumbias_ref" in text and "XOPAMP VDD VSS INP INN OUT ibias cumbias_opamp" in text
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("[compensation]", "[compensations]", "unknown sections compensations"),
-    ("tail = 2\n", "", "lacks tail"),
-    ("tail = 2\n", "tail = 0\n", "whole number of at least 1"),
-    ("cc = {w = 25.00, l = 25.00}", "cc = {w = 6.99, l = 25.00}", "cc sides must lie within"),
-    ("rz = {w = 1.00, l = 16.00}", "rz = {w = 0.49, l = 16.00}", "least rppd"),
-    ("pair = {w = 57.60, l = 2.00, ng = 8}", "pair = {w = 57.60, l = 0.44, ng = 8}", "below the least 0.45"),
-    ("gain_change_db = 0.35", "gain_change_db = nan", "must be a number"),
-    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
+@pytest.mark.parametrize("pattern, new, message", [
+    (r"^\[compensation\]", "[compensations]", "unknown sections compensations"),
+    (r"^tail = \d+\n", "", "lacks tail"),
+    (r"^tail = \d+", "tail = 0", "whole number of at least 1"),
+    (r"^cc = \{w = [\d.]+, l = ([\d.]+)\}", r"cc = {w = 6.99, l = \1}", "cc sides must lie within"),
+    (r"^rz = \{w = [\d.]+, l = ([\d.]+)\}", r"rz = {w = 0.49, l = \1}", "least rppd"),
+    (r"^pair = \{w = ([\d.]+), l = [\d.]+, ng = (\d+)\}", r"pair = {w = \1, l = 0.44, ng = \2}", "below the least 0.45"),
+    (r"^gain_change_db = [\d.]+", "gain_change_db = nan", "must be a number"),
+    (r'^kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
 ])
-def test_garbled_design_is_refused(root, tmp_path, old, new, message):
+def test_garbled_design_is_refused(root, tmp_path, pattern, new, message):
     with pytest.raises(design.DesignError, match=message):
-        design.load_opamp(design_variant(root, tmp_path, old, new))
+        design.load_opamp(design_variant(root, tmp_path, pattern, new))
 
 
 def test_checked_write_keeps_the_old_file_on_a_bad_text(tmp_path):
@@ -320,8 +321,9 @@ def test_checked_write_keeps_the_old_file_on_a_bad_text(tmp_path):
 
 
 def test_cc_at_the_least_side_is_accepted(root, tmp_path):
-    values = design.load_opamp(design_variant(root, tmp_path, "cc = {w = 25.00, l = 25.00}", "cc = {w = 7.00, l = 25.00}"))
-    assert values["cc"] == {"w": 7.0, "l": 25.0}
+    values = design.load_opamp(design_variant(root, tmp_path, r"^cc = \{w = [\d.]+, l = ([\d.]+)\}",
+                                              r"cc = {w = 7.00, l = \1}"))
+    assert values["cc"]["w"] == 7.0
 
 
 def test_units_expand_into_devices(root):

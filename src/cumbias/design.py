@@ -8,21 +8,30 @@ from . import kit
 
 MOS = {"w": float, "l": float, "ng": int}
 RES = {"w": float, "l": float, "segments": int}
-NODES = ("pg1", "g2", "r0", "pg2", "ng2", "rp", "n1", "po", "su1a", "su1b", "su2a", "su2b")
+CMIM = {"w": float, "l": float}
+NODES = ("pg1", "g2", "r0", "pg2", "ng2", "rp", "n1", "po", "nc", "pc", "su1a", "su1b", "su2a", "su2b")
 
+# Reference devices that repeat a unit, as counts, and the unit of each
+UNIT_COUNTS = {"ntc_mirror": "pmos", "ntc_copy": "pmos", "ptc_mirror": "pmos", "ptc_diode": "nmos", "ptc_wide": "nmos",
+               "sum": "nmos", "source": "pmos"}
+
+# Reference devices drawn whole
 BIAS = {
-    "ntc": {"mirror": ("pmos", MOS), "copy": ("pmos", MOS), "wide": ("nmos", MOS), "feedback": ("nmos", MOS), "r0": ("rppd", RES)},
-    "ptc": {"mirror": ("pmos", MOS), "copy": ("pmos", MOS), "diode": ("nmos", MOS), "wide": ("nmos", MOS), "rp": ("rppd", RES)},
-    "startup": {"pmos": ("pmos", MOS), "nmos": ("nmos", MOS)},
-    "output": {"sink": ("nmos", MOS), "source": ("pmos", MOS)},
+    "ntc": {"wide": ("nmos", MOS), "feedback": ("nmos", MOS), "r0": ("rppd", RES), "compensation": ("cap_cmim", CMIM)},
+    "ptc": {"cascode": ("nmos", MOS), "rp": ("rppd", RES)},
+    "output": {"cascode": ("nmos", MOS)},
+    "cascode_bias": {"nmos": ("nmos", MOS), "pmos": ("pmos", MOS)},
+    "startup": {"ntc_pmos": ("pmos", MOS), "ntc_nmos": ("nmos", MOS), "ptc_pmos": ("pmos", MOS),
+                "ptc_nmos": ("nmos", MOS)},
 }
 
 # Least drawn length of the 3.3 V devices, and the finger width the models cover
 LEAST_L = {"nmos": 0.45, "pmos": 0.40}
 FINGER_W = (0.30, 10.0)
 
-# Least drawn width and length of an rppd in um
+# Least drawn width and length of an rppd, and the side range of a cap_cmim, in um
 RPPD_LEAST = 0.5
+CMIM_SIDE = (7.0, 75.0)
 
 
 class DesignError(ValueError):
@@ -57,34 +66,59 @@ def _device(where, kind, keys, table):
 
 
 def load_bias(path):
-    """Read and check design/bias.toml."""
+    """Read and check design/bias.toml, and expand its units into devices."""
     path = Path(path)
     data = read_toml(path)
     try:
         kit.check(data.get("kit", ""))
     except kit.KitError as error:
         raise DesignError(f"{path}: {error}") from None
-    design = {"kit": data["kit"]}
+    if extra := set(data) - {"kit", "unit", "units", "operating_point", "prediction", *BIAS}:
+        raise DesignError(f"{path}: unknown sections {', '.join(sorted(extra))}")
+
+    # Units and their counts
+    unit = _section(path, data, "unit")
+    if extra := set(unit) - {"nmos", "pmos"}:
+        raise DesignError(f"{path}: [unit] has unknown keys {', '.join(sorted(extra))}")
+    units = {kind: _device(f"{path}: unit.{kind}", kind, MOS, unit.get(kind)) for kind in ("nmos", "pmos")}
+    counts = _section(path, data, "units")
+    if extra := set(counts) - set(UNIT_COUNTS):
+        raise DesignError(f"{path}: [units] has unknown keys {', '.join(sorted(extra))}")
+    if missing := [name for name in UNIT_COUNTS if name not in counts]:
+        raise DesignError(f"{path}: [units] lacks {', '.join(missing)}")
+    counts = {name: _number(f"{path}: units.{name}", counts[name], int) for name in UNIT_COUNTS}
+
+    # Devices drawn whole
+    design = {"kit": data["kit"], "unit": units, "units": counts}
     for group, devices in BIAS.items():
-        table = data.get(group)
-        if not isinstance(table, dict):
-            raise DesignError(f"{path}: section [{group}] is missing")
+        table = _section(path, data, group)
         if extra := set(table) - set(devices):
             raise DesignError(f"{path}: [{group}] has unknown keys {', '.join(sorted(extra))}")
         design[group] = {name: _device(f"{path}: {group}.{name}", kind, keys, table.get(name))
                          for name, (kind, keys) in devices.items()}
-    point = data.get("operating_point")
-    if not isinstance(point, dict):
-        raise DesignError(f"{path}: section [operating_point] is missing")
+    for name, device in design["ntc"].items():
+        if name == "compensation" and not all(CMIM_SIDE[0] <= device[key] <= CMIM_SIDE[1] for key in CMIM):
+            raise DesignError(f"{path}: ntc.compensation sides must lie within {CMIM_SIDE[0]:g} to {CMIM_SIDE[1]:g} um")
+    for group, name in (("ntc", "r0"), ("ptc", "rp")):
+        if min(design[group][name]["w"], design[group][name]["l"]) < RPPD_LEAST:
+            raise DesignError(f"{path}: {group}.{name} is below the least rppd width and length of {RPPD_LEAST} um")
+
+    # Expand the unit counts into the devices that the templates draw
+    for name, kind in UNIT_COUNTS.items():
+        design.setdefault("devices", {})[name] = _times(units[kind], counts[name])
+    design["devices"]["bias_source"] = design["devices"]["ntc_mirror"]
+
+    # Running voltages
+    point = _section(path, data, "operating_point")
     if missing := [node for node in NODES if node not in point]:
         raise DesignError(f"{path}: [operating_point] lacks {', '.join(missing)}")
+    if extra := set(point) - set(NODES):
+        raise DesignError(f"{path}: [operating_point] has unknown keys {', '.join(sorted(extra))}")
     for node in NODES:
         value = point[node]
         if type(value) not in (int, float) or not 0 <= value <= 3.6:
             raise DesignError(f"{path}: operating_point.{node} must be a voltage from 0 to 3.6 V, not {value!r}")
     design["operating_point"] = {node: float(point[node]) for node in NODES}
-    if extra := set(data) - {"kit", "operating_point", "prediction", *BIAS}:
-        raise DesignError(f"{path}: unknown sections {', '.join(sorted(extra))}")
     prediction = data.get("prediction", {})
     if not isinstance(prediction, dict):
         raise DesignError(f"{path}: [prediction] must be a table")
@@ -95,8 +129,6 @@ def load_bias(path):
 # Amplifier design file
 OPAMP_UNITS = ("tail", "sink")
 OPAMP_DEVICES = {"pair": "nmos", "load": "pmos", "second": "pmos"}
-CMIM = {"w": float, "l": float}
-CMIM_SIDE = (7.0, 75.0)
 OPAMP_FIGURES = ("iref_ua", "gm_pair_us", "gm_load_us", "gm_tail_us", "gm_second_us", "gm_sink_us", "gm_diode_us",
                  "dc_gain_db", "ugf_mhz", "phase_margin_deg", "half_cc_pm_deg", "idd_ua", "slew_vus", "tail_headroom_v")
 

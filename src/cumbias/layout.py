@@ -13,6 +13,14 @@ ROW_GAP = 2.50
 CHANNEL_CLEARANCE = 1.00
 GRID = 0.005
 
+# cap_cmim: Metal5 around the MIM (MIM.c), the tap beyond it on each side, Via4 kept off the MIM
+# (MIM.i, 0.81 um), Metal5 spacing to a plate wider than 10 um (M5.f), and TopMetal1 width (TM1.a)
+CMIM_PLATE = 0.60
+CMIM_TAP = 2.40
+CMIM_VIA4_CLEAR = 1.30
+CMIM_WIDE_SPACE = 0.60
+TOPMETAL_WIDTH = 1.64
+
 PORTS = {"cumbias_ref": ["VDD", "VSS", "IOUT_AMP", "IOUT_DIST"]}
 
 
@@ -46,18 +54,24 @@ class Device:
 
     @property
     def half_width(self):
-        """Half width of the guard ring's centre line."""
+        """Half width of the guard ring's centre line, or of a capacitor with its plate taps."""
+        if self.kind == "cap_cmim":
+            return self.w / 2 + CMIM_PLATE + CMIM_TAP
         if self.kind == "rppd":
             return self.w / 2 + 0.56 + (self.fingers - 1) * (self.w + 0.48) / 2
         return self.l / 2 + 0.70 + (self.fingers - 1) * (self.l + 0.38) / 2
 
     @property
     def half_height(self):
+        if self.kind == "cap_cmim":
+            return self.l / 2 + CMIM_PLATE
         if self.kind == "rppd":
             return self.l / 2 + 0.99
         return self.w / 2 + 0.59
 
     def generator(self):
+        if self.kind == "cap_cmim":
+            return f"sg13g2::cap_cmim w {self.w:g} l {self.l:g} doports 0"
         if self.kind == "rppd":
             return f"sg13g2::rppd w {self.w:g} l {self.l:g} nx {self.fingers} bar 0 guard 1 doports 0"
         return (f"sg13g2::sg13_hv_{self.kind} w {self.w:g} l {self.l:g} nf {self.fingers} "
@@ -83,6 +97,9 @@ def read_netlist(path, cell):
             fingers = int(values["ng"])
             devices.append(Device(name, model[-4:], number("w") / fingers, number("l"), fingers,
                                   {"d": drain, "g": gate, "s": source, "b": bulk}))
+        elif words[-1] == "cap_cmim" and len(words) == 4:
+            name, top, bottom, _ = words
+            devices.append(Device(name, "cap_cmim", number("w"), number("l"), 1, {"top": top, "bottom": bottom}))
         elif words[-1] == "rppd" and len(words) == 5:
             name, top, bottom, body_net, _ = words
             chain = name.rsplit("_", 1)[0]
@@ -120,6 +137,11 @@ def terminals(device, side):
         for k in range(device.fingers):
             found.append(Terminal(device.nets["g"], device.x + first + (k + 0.5) * pitch,
                                   device.y + side * (device.w / 2 + 0.22), "gate"))
+    elif device.kind == "cap_cmim":
+        tap = cap_tap_y(device, side)
+        found.append(Terminal(device.nets["bottom"], device.x - device.w / 2 - CMIM_VIA4_CLEAR, tap, "pad"))
+        found.append(Terminal(device.nets["top"], cap_island_x(device), tap, "pad"))
+        return found
     else:
         stripe = device.w + 0.48
         first = -(device.fingers - 1) * stripe / 2
@@ -129,6 +151,35 @@ def terminals(device, side):
     found.append(Terminal(device.nets["b"], device.x + device.half_width + 0.30,
                           device.y + side * (device.half_height - 0.30), "ring"))
     return found
+
+
+def cap_tap_y(device, side):
+    return device.y + side * (device.l / 2 - 0.5)
+
+
+def cap_island_x(device):
+    return device.x + device.w / 2 + CMIM_PLATE + CMIM_WIDE_SPACE + 0.6
+
+
+def draw_cap_taps(device, side, drawing):
+    """Bring both plates of a cap_cmim down to Metal2: the Metal5 bottom plate through a tab, and the
+    TopMetal1 top plate through a strip to a Metal5 island beside the plate."""
+    y = cap_tap_y(device, side)
+    half = device.w / 2
+
+    # Extend the bottom plate to a Via4 clear of the MIM
+    bottom = device.x - half - CMIM_VIA4_CLEAR
+    drawing.rect("metal5", device.x - half - CMIM_PLATE + 0.1, y - 0.5, bottom - 0.5, y + 0.5)
+    drawing.stack(bottom, y)
+
+    # Take the top plate over to its island through TopVia1
+    island = cap_island_x(device)
+    via_y = y + side * 0.85
+    drawing.rect("metal5", island - 0.6, min(y, via_y) - 0.5, island + 0.6, max(y, via_y) + 0.5)
+    drawing.rect("via5", island - 0.31, via_y - 0.31, island + 0.31, via_y + 0.31)
+    drawing.rect("metal6", device.x + half - 2.0, via_y - TOPMETAL_WIDTH / 2, island + 0.82,
+                 via_y + TOPMETAL_WIDTH / 2)
+    drawing.stack(island, y)
 
 
 class Drawing:
@@ -145,10 +196,17 @@ class Drawing:
 
     def via(self, cut, x, y, lower_x, lower_y, upper_x, upper_y):
         """A 0.2 um cut with the given half sizes of the metal below and above it."""
-        below, above = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3")}[cut]
+        below, above = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"),
+                        "via4": ("metal4", "metal5")}[cut]
         self.rect(cut, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.rect(below, x - lower_x, y - lower_y, x + lower_x, y + lower_y)
         self.rect(above, x - upper_x, y - upper_y, x + upper_x, y + upper_y)
+
+    def stack(self, x, y):
+        """Via4, Via3 and Via2 on one spot, from Metal5 down to a Metal2 landing."""
+        self.via("via4", x, y, 0.2, 0.2, 0.2, 0.2)
+        self.via("via3", x, y, 0.2, 0.2, 0.2, 0.2)
+        self.via("via2", x, y, 0.1, 0.145, 0.2, 0.2)
 
 
 def route(device, terminal, track_y, side, drawing):
@@ -189,11 +247,11 @@ def generate(netlist_path, cell="cumbias_ref"):
     devices = read_netlist(netlist_path, cell)
     pmos = [device for device in devices if device.kind == "pmos"]
     nmos = [device for device in devices if device.kind == "nmos"]
-    resistors = [device for device in devices if device.kind == "rppd"]
+    resistors = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
     if not pmos or not nmos:
         raise LayoutError(f"{cell} needs both a PMOS and an NMOS row")
     for device in resistors:
-        if device.fingers % 2:
+        if device.kind == "rppd" and device.fingers % 2:
             raise LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
 
     # Place the rows from the resistors up
@@ -208,7 +266,7 @@ def generate(netlist_path, cell="cumbias_ref"):
     lower_terminals = [(device, t, -1) for device in nmos for t in terminals(device, -1)]
     upper_terminals = [(device, t, +1) for device in pmos for t in terminals(device, +1)]
     lower_nets = list(dict.fromkeys(t.net for _, t, _ in lower_terminals))
-    resistor_terminal_nets = [device.nets[key] for device in resistors for key in ("top", "bottom", "b")]
+    resistor_terminal_nets = [device.nets[key] for device in resistors for key in ("top", "bottom", "b") if key in device.nets]
     lower_nets += [net for net in dict.fromkeys(resistor_terminal_nets) if net not in lower_nets]
     upper_nets = list(dict.fromkeys(t.net for _, t, _ in upper_terminals))
     lower_track = {net: -nmos_height - CHANNEL_CLEARANCE - k * TRACK_PITCH for k, net in enumerate(lower_nets)}
@@ -226,7 +284,10 @@ def generate(netlist_path, cell="cumbias_ref"):
             route(device, terminal, tracks[terminal.net], side, drawing)
             spans.setdefault((id(tracks), terminal.net), []).append(terminal.x)
     for device in resistors:
-        join_stripes(device, drawing)
+        if device.kind == "rppd":
+            join_stripes(device, drawing)
+        else:
+            draw_cap_taps(device, +1, drawing)
 
     # Join nets that reach both channels with trunks at the left
     shared = [net for net in upper_nets if net in lower_track]

@@ -15,7 +15,7 @@ def environment():
 
 
 def render(template, values):
-    return environment().get_template(template).render(**values)
+    return environment().get_template(template).render(v=values, **values)
 
 
 def write_reference(design_path="design/bias.toml", root="."):

@@ -5,24 +5,47 @@ from pathlib import Path
 
 from . import branches, design, kit, netlist, ngspice
 
-# Device choices of the sizer, in um
+# Unit devices in um, and the unit counts that the search does not choose
+UNITS = {"pmos": (4.0, 2.0, 1), "nmos": (4.0, 4.0, 1)}
+COUNTS = {"ptc_mirror": 1, "ptc_diode": 1, "ptc_wide": 4, "sum": 2, "source": 3}
+
+# Devices drawn whole, in um. The NTC start-up stack is short and wide to start the compensated loop
+# quickly, and the PTC stack is narrower, because it sees a voltage that follows VDD once the loop runs.
+# Gates shorter than 0.62 um leave their far contact under the Metal1 area rule (M1.d).
 DEVICES = {
-    "ntc": {"mirror": (4.0, 4.0, 1), "wide": (20.0, 2.0, 2), "feedback": (4.0, 2.0, 1)},
-    "ptc": {"mirror": (4.0, 4.0, 1), "diode": (4.0, 4.0, 1), "wide": (16.0, 4.0, 2)},
-    "startup": {"pmos": (0.5, 10.0, 1), "nmos": (0.5, 10.0, 1)},
-    "output": {"sink": (4.0, 4.0, 1), "source": (8.0, 4.0, 2)},
+    "ntc": {"wide": (20.0, 2.0, 2), "feedback": (4.0, 2.0, 1)},
+    "ptc": {"cascode": (8.0, 1.0, 2)},
+    "output": {"cascode": (4.0, 1.0, 1)},
+    "cascode_bias": {"nmos": (1.0, 4.0, 1), "pmos": (1.0, 2.0, 1)},
+    "startup": {"ntc_pmos": (12.0, 0.65, 2), "ntc_nmos": (12.0, 0.65, 2), "ptc_pmos": (6.0, 1.0, 1),
+                "ptc_nmos": (6.0, 1.0, 1)},
 }
+COMPENSATION = (15.0, 15.0)
 RESISTORS = {"r0": (1.0, 20), "rp": (1.0, 6)}
 
 # Running voltages that start the search's operating points
-GUESS = {"pg1": 1.98, "g2": 1.70, "r0": 0.68, "pg2": 2.12, "ng2": 0.87, "rp": 0.13, "n1": 1.05, "po": 2.04,
-         "su1a": 1.07, "su1b": 0.01, "su2a": 1.24, "su2b": 0.14}
+GUESS = {"pg1": 2.17, "g2": 1.72, "r0": 0.68, "pg2": 2.30, "ng2": 0.86, "rp": 0.12, "n1": 0.92, "po": 2.32,
+         "nc": 1.43, "pc": 1.47, "su1a": 1.93, "su1b": 1.90, "su2a": 1.70, "su2b": 1.20}
 
-# Search grid
-SEGMENTS = [15.0 + 0.5 * k for k in range(31)]
+# Search grid, and the NTC copy's unit counts over the mirror's
+SEGMENTS = [10.0 + 0.5 * k for k in range(41)]
 FINE = 0.05
-WEIGHTS = [0.90 + 0.01 * k for k in range(21)]
+MIRROR_UNITS = (2, 3, 4)
+WEIGHT_RANGE = (0.60, 1.40)
 TARGET_UA = 10.0
+R0_GUESS = 14.0
+BIAS_PASSES = 3
+
+
+def ratios(mirrors=MIRROR_UNITS, window=WEIGHT_RANGE):
+    """(copy, mirror) unit counts with their weight in the window, the fewest mirror units for each weight."""
+    found = {}
+    for mirror in mirrors:
+        for copy in range(1, 2 * mirror + 1):
+            weight = round(copy / mirror, 6)
+            if window[0] <= weight <= window[1] and weight not in found:
+                found[weight] = (copy, mirror)
+    return [found[weight] for weight in sorted(found)]
 
 
 class SizingError(ValueError):
@@ -69,13 +92,25 @@ def between(curves, grid, length):
 
 
 def starting_design():
-    values = {"kit": kit.KIT, "operating_point": dict(GUESS)}
+    """The design before the search, with the NTC copy equal to its mirror."""
+    values = {"kit": kit.KIT, "operating_point": dict(GUESS),
+              "unit": {kind: {"w": w, "l": l, "ng": ng} for kind, (w, l, ng) in UNITS.items()},
+              "units": dict(COUNTS, ntc_mirror=MIRROR_UNITS[0], ntc_copy=MIRROR_UNITS[0])}
     for group, devices in DEVICES.items():
         values[group] = {name: {"w": w, "l": l, "ng": ng} for name, (w, l, ng) in devices.items()}
-    for group in ("ntc", "ptc"):
-        values[group]["copy"] = dict(values[group]["mirror"])
-    values["ntc"]["r0"] = {"w": RESISTORS["r0"][0], "l": SEGMENTS[0], "segments": RESISTORS["r0"][1]}
+    values["ntc"]["compensation"] = {"w": COMPENSATION[0], "l": COMPENSATION[1]}
+    values["ntc"]["r0"] = {"w": RESISTORS["r0"][0], "l": R0_GUESS, "segments": RESISTORS["r0"][1]}
     values["ptc"]["rp"] = {"w": RESISTORS["rp"][0], "l": SEGMENTS[0], "segments": RESISTORS["rp"][1]}
+    return expand(values)
+
+
+def expand(values):
+    """Give values the devices that its unit counts make, as the design file's reader does."""
+    units = values["unit"]
+    values["devices"] = {name: {"w": round(units[kind]["w"] * values["units"][name], 2), "l": units[kind]["l"],
+                                "ng": units[kind]["ng"] * values["units"][name]}
+                         for name, kind in design.UNIT_COUNTS.items()}
+    values["devices"]["bias_source"] = dict(values["devices"]["ntc_mirror"])
     return values
 
 
@@ -93,7 +128,8 @@ def search(sweeps, corners, window, max_ppm):
     ptc = {name: [between(sweeps[(name, "ptc")], SEGMENTS, length) for length in fine] for name in corners}
     options = []
     chain = {name: sweeps[(name, "chain")][0] for name in corners}
-    for weight in WEIGHTS:
+    for copy, mirror in ratios():
+        weight = copy / mirror
         for r0 in fine:
             ntc = {name: between(sweeps[(name, "ntc")], SEGMENTS, r0) for name in corners}
 
@@ -105,35 +141,41 @@ def search(sweeps, corners, window, max_ppm):
                 continue
             boxes = {name: branches.box_ppm(*branches.output_curve(ntc[name], ptc[name][k], chain[name], weight), span)
                      for name in corners}
-            options.append(((weight, r0, fine[k]), boxes))
+            options.append(((copy, mirror, r0, fine[k]), boxes))
     if not options:
         raise SizingError(f"no length on the grid gives {TARGET_UA:g} uA at tt and 27 C")
-    (weight, r0, rp), worst = least_worst(options)
+    (copy, mirror, r0, rp), worst = least_worst(options)
     if worst > max_ppm:
         raise SizingError(f"no design meets {max_ppm:g} ppm/C over {window[0]:g} to {window[1]:g} C; "
                           f"the best reaches {worst:.1f} ppm/C")
-    return weight, r0, rp, worst
+    return copy, mirror, r0, rp, worst
 
 
 def device_line(name, device):
     if "segments" in device:
         return f"{name} = {{w = {device['w']:.2f}, l = {device['l']:.2f}, segments = {device['segments']}}}"
+    if "ng" not in device:
+        return f"{name} = {{w = {device['w']:.2f}, l = {device['l']:.2f}}}"
     return f"{name} = {{w = {device['w']:.2f}, l = {device['l']:.2f}, ng = {device['ng']}}}"
 
 
-def render(values, window, weight, rows):
+def render(values, window, rows):
     command = f"cumbias size bias --tc-window {window[0]:g}:{window[1]:g}"
     lines = [f"# Generated by `{command}`; change the sizer, not this file", f'kit = "{kit.KIT}"', "",
-             "# Sizes in um; the NTC weight is the copy's width over the mirror's"]
+             "# Unit devices in um", "[unit]", *(device_line(kind, values["unit"][kind]) for kind in ("nmos", "pmos")), "",
+             "# Unit counts: the NTC mirror and its copy set the NTC weight, and the outputs repeat the PMOS unit",
+             "[units]", *(f"{name} = {values['units'][name]}" for name in design.UNIT_COUNTS), "",
+             "# Devices drawn whole, in um; the compensation is a cap_cmim on g2"]
     for group, names in design.BIAS.items():
         lines.append(f"[{group}]")
         lines += [device_line(name, values[group][name]) for name in names]
         lines.append("")
     lines += ["# Running node voltages in V at tt and 27 C", "[operating_point]"]
     lines += [f"{node} = {values['operating_point'][node]:.4f}" for node in design.NODES]
+    weight = values["units"]["ntc_copy"] / values["units"]["ntc_mirror"]
     lines += ["", f"# Branch runs of this design over {window[0]:g} to {window[1]:g} C: currents at 27 C in uA, "
               "end-point slopes of the branches and of the output stage's gain, and the box coefficient of the output, in ppm/C", "[prediction]",
-              f"window = [{window[0]:g}, {window[1]:g}]", f"ntc_weight = {weight:.2f}"]
+              f"window = [{window[0]:g}, {window[1]:g}]", f"ntc_weight = {weight:.4f}"]
     for name, row in rows.items():
         fields = ", ".join(f"{key} = {value:.2f}" if key.endswith("ua") else f"{key} = {value:.1f}"
                            for key, value in row.items())
@@ -151,17 +193,21 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
     if "tt" not in corners:
         raise SizingError("the limits file has no tt corner")
 
-    # Sweep both branches over the resistor grid and choose
+    # Sweep both branches over the resistor grid and choose, three times, since the cascode bias of the PTC
+    # and output runs comes from an NTC loop at the R0 of the pass before
     values = starting_design()
-    sweeps = sweep_branches(values, window, Path(folder) / "sweep")
-    weight, r0, rp, worst = search(sweeps, corners, window, max_ppm)
-    print(f"size bias: NTC weight {weight:.2f}, R0 segments {r0:.2f} um, RP segments {rp:.2f} um, "
-          f"worst box {worst:.1f} ppm/C on the grid")
+    for sweep in range(1, BIAS_PASSES + 1):
+        sweeps = sweep_branches(values, window, Path(folder) / f"sweep{sweep}")
+        copy, mirror, r0, rp, worst = search(sweeps, corners, window, max_ppm)
+        print(f"size bias: pass {sweep}: NTC copy {copy} units over a mirror of {mirror}, R0 segments {r0:.2f} um, "
+              f"RP segments {rp:.2f} um, worst box {worst:.1f} ppm/C on the grid", flush=True)
+        values["ntc"]["r0"]["l"] = r0
 
     # Set the chosen sizes, then find the running voltages
     values["ntc"]["r0"]["l"] = r0
     values["ptc"]["rp"]["l"] = rp
-    values["ntc"]["copy"]["w"] = round(values["ntc"]["mirror"]["w"] * weight, 2)
+    values["units"].update(ntc_copy=copy, ntc_mirror=mirror)
+    expand(values)
     cell = Path(folder) / "cells" / "cumbias_ref.spice"
     cell.parent.mkdir(parents=True, exist_ok=True)
     cell.write_text(netlist.render("cumbias_ref.spice.j2", values))
@@ -175,7 +221,7 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
         raise SizingError(f"the snapped design reaches {worst:.1f} ppm/C, over {max_ppm:g} ppm/C")
 
     # Check the text as a design file before it replaces the old one
-    text = render(values, window, values["ntc"]["copy"]["w"] / values["ntc"]["mirror"]["w"], rows)
+    text = render(values, window, rows)
     out = design.write_checked(out, text, design.load_bias)
     print(f"size bias: wrote {out}")
     return out

@@ -274,8 +274,9 @@ def reference_currents(bias, corners):
             raise SizingError(f"the reference's design has no predicted currents at {corner['name']}; "
                               "run cumbias size bias")
 
-        # Count MP1, MP2 and the weighted copy, MP21 to MP23, and the three PMOS output legs
-        supply = (2 + weight) * row["ntc_ua"] + 3 * row["ptc_ua"] + 3 * row["out_ua"]
+        # Count MP1, MP2, the weighted copy and the two cascode bias legs, MP21 to MP23, and the three output legs;
+        # the branch runs give the NTC current through its copy, weight times the loop's own
+        supply = (4 + weight) / weight * row["ntc_ua"] + 3 * row["ptc_ua"] + 3 * row["out_ua"]
         found[corner["name"]] = {"out_ua": row["out_ua"], "supply_ua": supply}
     return found
 

@@ -10,41 +10,57 @@
 {%- endfor %}
 {%- endmacro %}
 
-{%- macro ntc_branch(ntc, startup, out, length=none) %}
+{%- macro ntc_branch(v, out, length=none) %}
 * NTC branch, threshold-referenced self-bias
-{{- mos("XMP1", "pg1", "pg1", "VDD", "VDD", "pmos", ntc.mirror) }}
-{{- mos("XMP2", "g2", "pg1", "VDD", "VDD", "pmos", ntc.mirror) }}
-{{- mos("XMP3", out, "pg1", "VDD", "VDD", "pmos", ntc["copy"]) }}
-{{- mos("XMN12", "pg1", "g2", "r0", "VSS", "nmos", ntc.feedback) }}
-{{- mos("XMN11", "g2", "r0", "VSS", "VSS", "nmos", ntc.wide) }}
-{{- chain("XR0", "r0", ntc.r0, length) }}
+{{- mos("XMP1", "pg1", "pg1", "VDD", "VDD", "pmos", v.devices.ntc_mirror) }}
+{{- mos("XMP2", "g2", "pg1", "VDD", "VDD", "pmos", v.devices.ntc_mirror) }}
+{{- mos("XMP3", "m3", "pg1", "VDD", "VDD", "pmos", v.devices.ntc_copy) }}
+{{- mos("XMP3C", out, "pc", "m3", "VDD", "pmos", v.devices.ntc_copy) }}
+{{- mos("XMN12", "pg1", "g2", "r0", "VSS", "nmos", v.ntc.feedback) }}
+{{- mos("XMN11", "g2", "r0", "VSS", "VSS", "nmos", v.ntc.wide) }}
+{{- chain("XR0", "r0", v.ntc.r0, length) }}
+XCC g2 VSS cap_cmim w={{ "%.2f" % v.ntc.compensation.w }}u l={{ "%.2f" % v.ntc.compensation.l }}u
 
 * Start-up of the NTC loop
-{{- mos("XMP6", "su1a", "su1a", "pg1", "VDD", "pmos", startup.pmos) }}
-{{- mos("XMP7", "su1b", "su1b", "su1a", "VDD", "pmos", startup.pmos) }}
-{{- mos("XMN10", "su1b", "su1b", "g2", "VSS", "nmos", startup.nmos) }}
+{{- mos("XMP6", "su1a", "su1a", "pg1", "VDD", "pmos", v.startup.ntc_pmos) }}
+{{- mos("XMP7", "su1b", "su1b", "su1a", "VDD", "pmos", v.startup.ntc_pmos) }}
+{{- mos("XMN10", "su1b", "su1b", "g2", "VSS", "nmos", v.startup.ntc_nmos) }}
 {%- endmacro %}
 
-{%- macro ptc_branch(ptc, startup, out, length=none) %}
+{%- macro ptc_branch(v, out, length=none) %}
 * PTC branch, beta multiplier
-{{- mos("XMP21", "ng2", "pg2", "VDD", "VDD", "pmos", ptc.mirror) }}
-{{- mos("XMP22", "pg2", "pg2", "VDD", "VDD", "pmos", ptc.mirror) }}
-{{- mos("XMP23", out, "pg2", "VDD", "VDD", "pmos", ptc["copy"]) }}
-{{- mos("XMN21", "ng2", "ng2", "VSS", "VSS", "nmos", ptc.diode) }}
-{{- mos("XMN22", "pg2", "ng2", "rp", "VSS", "nmos", ptc.wide) }}
-{{- chain("XRP", "rp", ptc.rp, length) }}
+{{- mos("XMP22", "pg2", "pg2", "VDD", "VDD", "pmos", v.devices.ptc_mirror) }}
+{{- mos("XMP21", "m21", "pg2", "VDD", "VDD", "pmos", v.devices.ptc_mirror) }}
+{{- mos("XMP21C", "ng2", "pc", "m21", "VDD", "pmos", v.devices.ptc_mirror) }}
+{{- mos("XMP23", "m23", "pg2", "VDD", "VDD", "pmos", v.devices.ptc_mirror) }}
+{{- mos("XMP23C", out, "pc", "m23", "VDD", "pmos", v.devices.ptc_mirror) }}
+{{- mos("XMN21", "ng2", "ng2", "VSS", "VSS", "nmos", v.devices.ptc_diode) }}
+{{- mos("XMN22", "m22", "ng2", "rp", "VSS", "nmos", v.devices.ptc_wide) }}
+{{- mos("XMN22C", "pg2", "nc", "m22", "VSS", "nmos", v.ptc.cascode) }}
+{{- chain("XRP", "rp", v.ptc.rp, length) }}
 
 * Start-up of the PTC loop
-{{- mos("XMP8", "su2a", "su2a", "pg2", "VDD", "pmos", startup.pmos) }}
-{{- mos("XMP9", "su2b", "su2b", "su2a", "VDD", "pmos", startup.pmos) }}
-{{- mos("XMN13", "su2b", "su2b", "ng2", "VSS", "nmos", startup.nmos) }}
+{{- mos("XMP8", "su2a", "su2a", "pg2", "VDD", "pmos", v.startup.ptc_pmos) }}
+{{- mos("XMP9", "su2b", "su2b", "su2a", "VDD", "pmos", v.startup.ptc_pmos) }}
+{{- mos("XMN13", "su2b", "su2b", "ng2", "VSS", "nmos", v.startup.ptc_nmos) }}
 {%- endmacro %}
 
-{%- macro output_stage(output) %}
-* Sum at N1 and PMOS outputs
-{{- mos("XMN3", "n1", "n1", "VSS", "VSS", "nmos", output.sink) }}
-{{- mos("XMN4", "po", "n1", "VSS", "VSS", "nmos", output.sink) }}
-{{- mos("XMP4", "po", "po", "VDD", "VDD", "pmos", output.source) }}
-{{- mos("XMP5", "IOUT_AMP", "po", "VDD", "VDD", "pmos", output.source) }}
-{{- mos("XMP10", "IOUT_DIST", "po", "VDD", "VDD", "pmos", output.source) }}
+{%- macro cascode_bias(v) %}
+* Cascode bias from a copy of the NTC current
+{{- mos("XMPBN", "nc", "pg1", "VDD", "VDD", "pmos", v.devices.bias_source) }}
+{{- mos("XMNBN", "nc", "nc", "VSS", "VSS", "nmos", v.cascode_bias.nmos) }}
+{{- mos("XMNBP", "pc", "nc", "VSS", "VSS", "nmos", v.cascode_bias.nmos) }}
+{{- mos("XMPBP", "pc", "pc", "VDD", "VDD", "pmos", v.cascode_bias.pmos) }}
+{%- endmacro %}
+
+{%- macro output_stage(v) %}
+* Sum at N1 and cascoded PMOS outputs
+{{- mos("XMN3", "n1", "n1", "VSS", "VSS", "nmos", v.devices.sum) }}
+{{- mos("XMN4", "m4", "n1", "VSS", "VSS", "nmos", v.devices.sum) }}
+{{- mos("XMN4C", "po", "nc", "m4", "VSS", "nmos", v.output.cascode) }}
+{{- mos("XMP4", "po", "po", "VDD", "VDD", "pmos", v.devices.source) }}
+{{- mos("XMP5", "m5", "po", "VDD", "VDD", "pmos", v.devices.source) }}
+{{- mos("XMP5C", "IOUT_AMP", "pc", "m5", "VDD", "pmos", v.devices.source) }}
+{{- mos("XMP10", "m10", "po", "VDD", "VDD", "pmos", v.devices.source) }}
+{{- mos("XMP10C", "IOUT_DIST", "pc", "m10", "VDD", "pmos", v.devices.source) }}
 {%- endmacro %}

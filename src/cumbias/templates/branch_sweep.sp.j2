@@ -5,18 +5,23 @@
 {%- endif %}
 .subckt branch VDD VSS OUT
 {%- if branch == "ntc" %}
-{{ blocks.ntc_branch(ntc, startup, "OUT", segment) }}
+{{ blocks.ntc_branch(v, "OUT", segment) }}
 {%- else %}
-{{ blocks.ptc_branch(ptc, startup, "OUT", segment) }}
+{{ blocks.ptc_branch(v, "OUT", segment) }}
+
+* NTC loop at the design's R0, for the cascode bias alone
+{{ blocks.ntc_branch(v, "spare") }}
+VSPARE spare VSS {{ "%.4f" % operating_point.n1 }}
 {%- endif %}
+
+{{ blocks.cascode_bias(v) }}
 .ends branch
 
 VDD vdd 0 3.3
 VOUT out 0 {{ "%.4f" % operating_point.n1 }}
 XB vdd 0 out branch
-{%- if branch == "ntc" %}
 .nodeset v(xb.pg1)={{ operating_point.pg1 }} v(xb.g2)={{ operating_point.g2 }} v(xb.r0)={{ operating_point.r0 }}
-{%- else %}
+{%- if branch == "ptc" %}
 .nodeset v(xb.pg2)={{ operating_point.pg2 }} v(xb.ng2)={{ operating_point.ng2 }} v(xb.rp)={{ operating_point.rp }}
 {%- endif %}
 

@@ -1,0 +1,258 @@
+"""Phase margin of the reference's NTC loop"""
+
+import cmath
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+CELL = "cumbias_ref"
+DEVICE = "sg13_hv_nmos"
+LOOP_NETS = ("pg1", "g2", "r0")
+PROBE_NET = "refloop_gate"
+KIT = "ihp-sg13g2"
+HERE = Path(__file__).resolve().parent
+TEMPLATE = HERE / "refloop.sp"
+STATE = HERE / "cumbias_ref_state.spice"
+GAIN_TABLE = "refloop_gain.txt"
+
+# Net counts of plain elements
+NODE_COUNTS = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2, "i": 2, "j": 3, "l": 2,
+               "m": 4, "q": 3, "r": 2, "s": 4, "t": 4, "v": 2, "w": 2}
+
+# ngspice lines that void a run. A node set on a missing net is only a warning to ngspice, but
+# it leaves the operating point to chance, so it voids the run too.
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                    r"is not a valid|undefined parameter|unable to open|too (few|many) parameters|"
+                    r"nodeset on non-existent node", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting(name):
+    """An environment variable that signoff sets for each run."""
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def existing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no file {path}")
+    return path
+
+
+def logical_lines(text):
+    """The netlist's lines, each with its continuation lines joined."""
+    lines, last = [], None
+    for line in text.splitlines():
+        # Join a continuation to the last element line, since ngspice skips comments in between
+        if line.startswith("+") and last is not None:
+            lines[last] += " " + line[1:].strip()
+            continue
+        lines.append(line.rstrip())
+        if line.strip() and not line.lstrip().startswith("*"):
+            last = len(lines) - 1
+    return lines
+
+
+def words(line):
+    """A line's words without its inline comment, each name=value as one word."""
+    line = re.split(r"\s[$;]", line)[0]
+    return re.sub(r"\s*=\s*", "=", line).split()
+
+
+def instance_parts(tokens):
+    """(nets, model) of a subcircuit instance: the model is the last word before the parameters."""
+    named = next((k for k, word in enumerate(tokens) if "=" in word or word.lower() == "params:"), len(tokens))
+    return tokens[1:named - 1], tokens[named - 1].lower()
+
+
+def element_nets(tokens):
+    kind = tokens[0][0].lower()
+    if kind == "x":
+        return instance_parts(tokens)[0]
+    return [word for word in tokens[1:1 + NODE_COUNTS.get(kind, 0)] if "=" not in word and "(" not in word]
+
+
+def is_feedback(tokens):
+    """MN12 or one of its fingers: gate on g2, drain and source on pg1 and r0 in either order."""
+    if not tokens[0].lower().startswith("x"):
+        return False
+    nets, model = instance_parts(tokens)
+    if model != DEVICE or len(nets) != 4:
+        return False
+    drain, gate, source, _ = (net.lower() for net in nets)
+    return gate == "g2" and {drain, source} == {"pg1", "r0"}
+
+
+def split_loop(text):
+    """The netlist with MN12's gate on the probe's net, g2 and that net added to the cell's ports; and the instances moved."""
+    lines = logical_lines(text)
+
+    # Find the cell's body
+    open_subcircuits, definitions, body = [], [], []
+    for index, line in enumerate(lines):
+        tokens = words(line)
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            open_subcircuits.append(tokens[1].lower() if len(tokens) > 1 else "")
+            if open_subcircuits == [CELL]:
+                definitions.append(index)
+        elif keyword == ".ends":
+            open_subcircuits = open_subcircuits[:-1]
+        elif open_subcircuits == [CELL] and not keyword.startswith("."):
+            body.append(index)
+    if not definitions:
+        raise BenchError(f"the netlist defines no subcircuit {CELL}")
+    if len(definitions) > 1:
+        raise BenchError(f"the netlist defines {CELL} {len(definitions)} times")
+
+    # Check the loop's nets
+    heading = words(lines[definitions[0]])
+    ports_end = next((k for k, word in enumerate(heading) if "=" in word or word.lower() == "params:"), len(heading))
+    nets = {net.lower() for net in heading[2:ports_end]}
+    nets |= {net.lower() for index in body for net in element_nets(words(lines[index]))}
+    missing = [net for net in LOOP_NETS if net not in nets]
+    if missing:
+        raise BenchError(f"{CELL} has no net{'s' * (len(missing) > 1)} {', '.join(missing)}, so its nets are not the schematic's")
+    if PROBE_NET in nets:
+        raise BenchError(f"{CELL} already has a net {PROBE_NET}, the name that the probe needs")
+
+    # Move every finger's gate
+    moved = []
+    for index in body:
+        tokens = words(lines[index])
+        if is_feedback(tokens):
+            tokens[2] = PROBE_NET
+            lines[index] = " ".join(tokens)
+            moved.append(tokens[0])
+    if not moved:
+        raise BenchError(f"{CELL} has no {DEVICE} with gate g2 and drain and source on pg1 and r0, so the loop cannot be broken")
+
+    # Bring out both nets
+    lines[definitions[0]] = " ".join(heading[:ports_end] + ["g2", PROBE_NET] + heading[ports_end:])
+    return "\n".join(lines) + "\n", moved
+
+
+def fill(template, header, netlist):
+    deck = template
+    for mark, path in (("@header@", header), ("@netlist@", netlist), ("@state@", STATE)):
+        if deck.count(mark) != 1:
+            raise BenchError(f"{TEMPLATE} holds {mark} {deck.count(mark)} times, not once")
+        deck = deck.replace(mark, f'"{path}"')
+    return deck
+
+
+def run_ngspice(folder, deck):
+    """Run the deck in the run folder beside the kit's start-up file, and keep ngspice's output there."""
+    # Copy the kit's start-up file
+    kit_root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    shutil.copy(existing(kit_root / KIT / "libs.tech" / "ngspice" / ".spiceinit"), folder / ".spiceinit")
+
+    # Write the deck, clear old results
+    (folder / "refloop.sp").write_text(deck)
+    (folder / GAIN_TABLE).unlink(missing_ok=True)
+
+    # Run ngspice
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root))
+    try:
+        result = subprocess.run(["ngspice", "-b", "refloop.sp"], cwd=folder, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+
+    # Keep the log, judge the run
+    log = folder / "refloop.log"
+    log.write_text(result.stdout)
+    errors = [line.strip() for line in result.stdout.splitlines() if ERRORS.search(line)]
+    if result.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed: {reason}; see {log}")
+
+
+def read_gain(path):
+    """[(frequency, loop gain)] from ngspice's wrdata table."""
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["frequency", "loop_gain", "loop_gain"]:
+        raise BenchError(f"{path}: cannot read the heading '{lines[0].strip() if lines else ''}'")
+    points = []
+    for line in lines[1:]:
+        try:
+            frequency, real, imaginary = (float(word) for word in line.split())
+        except ValueError:
+            raise BenchError(f"{path}: cannot read '{line.strip()}'") from None
+        if not all(map(math.isfinite, (frequency, real, imaginary))) or real == imaginary == 0:
+            raise BenchError(f"{path}: no usable loop gain in '{line.strip()}'")
+        points.append((frequency, complex(real, imaginary)))
+    if len(points) < 2:
+        raise BenchError(f"{path} holds fewer than two frequencies")
+    return points
+
+
+def first_crossing(points):
+    """(frequency, continuous phase in degrees) where |T| first crosses 1, or None."""
+    frequency, gain = points[0]
+    phase = cmath.phase(gain)
+    for next_frequency, next_gain in points[1:]:
+        # Take each phase step as the smaller turn, so the phase runs on past -180 degrees
+        step = cmath.phase(next_gain / gain)
+        if (abs(gain) >= 1) != (abs(next_gain) >= 1):
+            fraction = math.log(abs(gain)) / (math.log(abs(gain)) - math.log(abs(next_gain)))
+            crossing = math.exp(math.log(frequency) + fraction * math.log(next_frequency / frequency))
+            return crossing, math.degrees(phase + fraction * step)
+        frequency, gain, phase = next_frequency, next_gain, phase + step
+    return None
+
+
+def main():
+    # Read the run's settings
+    header = existing(setting("SIGNOFF_HEADER"))
+    netlist = existing(setting("SIGNOFF_NETLIST"))
+    folder = Path(setting("SIGNOFF_DIR"))
+    if not folder.is_dir():
+        raise BenchError(f"no folder {folder}")
+    label = f"refloop: {setting('SIGNOFF_CORNER')} at {setting('SIGNOFF_TEMP')} C"
+    template = existing(TEMPLATE).read_text()
+    existing(STATE)
+
+    # Break the loop at MN12
+    text, moved = split_loop(netlist.read_text())
+    cells = folder / "refloop_cells.spice"
+    cells.write_text(text)
+    print(f"{label}: MN12's gate moved to the probe in {', '.join(moved)}", flush=True)
+
+    # Inject voltage and current
+    print(f"{label}: running ngspice in {folder}", flush=True)
+    run_ngspice(folder, fill(template, header, cells))
+
+    # Find the first unity crossing
+    points = read_gain(folder / GAIN_TABLE)
+    crossing = first_crossing(points)
+    (low, low_gain), (high, high_gain) = points[0], points[-1]
+    if crossing is None:
+        raise BenchError(f"the loop gain does not cross 0 dB between {low:g} Hz and {high:g} Hz; "
+                         f"it runs from {20 * math.log10(abs(low_gain)):.1f} dB to {20 * math.log10(abs(high_gain)):.1f} dB")
+    frequency, phase = crossing
+    print(f"{label}: loop gain {20 * math.log10(abs(low_gain)):.1f} dB at {low:g} Hz, "
+          f"unity at {frequency / 1e6:.4g} MHz with phase {phase:.2f} deg", flush=True)
+    print(f"phase_margin_deg = {180 + phase:.3f}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"refloop: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -34,9 +34,67 @@ def test_script_labels_ports_and_resistor_tops(root, tmp_path):
     assert ports == ["VDD", "VSS", "IOUT_AMP", "IOUT_DIST"]
     names = re.findall(r"(?m)^name (\S+) ", text)
     assert "r0" in names and "rp" in names and "g2" in names
-    assert text.count("guard 1") == 34
+    instances = re.findall(r"(?m)^place \S+ (\S+) ", text)
+    dummies = [name for name in instances if "_dummy_" in name]
+    print(f"{len(instances)} instances, {len(dummies)} dummies")
+    assert len(instances) == len(set(instances)) == 75
+    assert len(dummies) == 16
     assert text.count("sg13g2::cap_cmim w 15 l 15") == 1
     assert "gds write cumbias_ref.gds" in text
+
+
+def unit(name, gate, fingers, w=4.0, l=2.0, kind="pmos"):
+    return layout.Device(name, kind, w, l, fingers, {"d": name.lower(), "g": gate, "s": "VDD", "b": "VDD"})
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_matched_fingers_interleave_between_dummies(order):
+    devices = [unit("XA", "p", 3), unit("XB", "p", 3), unit("XC", "p", 2)]
+    items = layout.units_of([devices[k] for k in order], "VDD")
+    row = [device.name for device in items[0]]
+    print(row)
+    assert len(items) == 1 and len(row) == 10
+    assert row[0].endswith("_DUMMY_LEFT") and row[-1].endswith("_DUMMY_RIGHT")
+    assert all(items[0][k].nets == {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"} for k in (0, -1))
+    fingers = [name.split("_")[0] for name in row[1:-1]]
+    assert sorted(fingers) == ["XA"] * 3 + ["XB"] * 3 + ["XC"] * 2
+    assert all(first != second for first, second in zip(fingers, fingers[1:]))
+
+
+def test_devices_of_another_gate_or_size_stay_alone():
+    items = layout.units_of([unit("XA", "p", 2), unit("XB", "q", 2), unit("XC", "p", 2, l=1.0)], "VDD")
+    print([[device.name for device in item] for item in items])
+    assert [[device.name for device in item] for item in items] == [["XA"], ["XB"], ["XC"]]
+
+
+def test_units_share_their_ring_sides():
+    items = layout.units_of([unit("XA", "p", 1), unit("XB", "p", 1)], "VDD")
+    layout.place_row(items, 0.0, 0.0)
+    row = items[0]
+    print([(device.name, device.x) for device in row])
+    assert all(abs((second.x - first.x) - (first.half_width + second.half_width)) < 1e-9
+               for first, second in zip(row, row[1:]))
+
+
+@pytest.mark.parametrize("spans, expected", [
+    ({"a": (0.0, 5.0), "b": (5.8, 9.0), "c": (1.0, 2.0)}, {"a": 0, "b": 0, "c": 1}),
+    ({"b": (5.8, 9.0), "c": (1.0, 2.0), "a": (0.0, 5.0)}, {"a": 0, "b": 0, "c": 1}),
+    ({"a": (0.0, 5.0), "b": (5.79, 9.0)}, {"a": 0, "b": 1}),
+])
+def test_left_edge_packing_in_either_order(spans, expected):
+    tracks = layout.pack(spans)
+    print(spans, tracks)
+    assert tracks == expected
+
+
+@pytest.mark.parametrize("spans", [
+    {"pg2": (0.0, 5.0), "ng2": (1.0, 6.0), "x": (10.0, 12.0)},
+    {"ng2": (0.0, 5.0), "pg2": (1.0, 6.0), "x": (10.0, 12.0)},
+])
+def test_apart_nets_never_take_neighbouring_tracks(spans):
+    tracks = layout.pack(spans, [("pg2", "ng2")])
+    print(tracks)
+    assert abs(tracks["pg2"] - tracks["ng2"]) >= 2
 
 
 NMOS = "XM1 A B VSS VSS sg13_hv_nmos w=1.00u l=1.00u ng=1"
@@ -66,3 +124,23 @@ def test_missing_subcircuit_is_refused(root):
 def test_cell_without_port_order_is_refused(root):
     with pytest.raises(layout.LayoutError, match="no port order"):
         layout.generate(root / "cells/cumbias_ref.spice", "cumbias_dist")
+
+
+def chain(name, fingers, top):
+    return layout.Device(name, "rppd", 1.0, 13.5, fingers, {"top": top, "bottom": "VSS", "b": "VSS"})
+
+
+@pytest.mark.parametrize("first, second", [(("XR0", 20, "r0"), ("XRP", 10, "rp")), (("XRP", 10, "rp"), ("XR0", 20, "r0"))])
+def test_chains_of_one_length_interleave(first, second):
+    chains = [chain(*first), chain(*second)]
+    block = layout.interleave(chains)
+    order = [stripe.chain for stripe in block]
+    print(" ".join(name[2:] for name in order))
+    assert order.count("XR0") == 20 and order.count("XRP") == 10
+    assert all(not (a == b == "XRP") for a, b in zip(order, order[1:]))
+    assert [stripe.index for stripe in block if stripe.chain == "XR0"] == list(range(20))
+    layout.place_row([block], 0.0, 0.0)
+    ends = layout.chain_terminals(block, chains)
+    nets = sorted(terminal.net for _, terminal, _ in ends)
+    print(nets)
+    assert nets == ["VSS", "VSS", "VSS", "r0", "rp"]

@@ -73,3 +73,13 @@ def test_unreachable_coefficient_fails_and_writes_nothing(root, tmp_path, monkey
 ])
 def test_prediction_tolerance_both_sides(predicted, simulated, held):
     assert accuracy.compare(predicted, simulated)[1] is held
+
+
+def test_same_length_keeps_the_resistance():
+    # rsh 260 ohm/sq and 55 ohm um of heads: 13.60 um at 1 um is 3536 + 55 = 3591 ohm; at 13.45 um
+    # the same needs w = (3497 + 55) / 3591 = 0.989 um
+    found = sizing.same_length(13.60, 13.45, 1.0)
+    print(found)
+    assert found == {"w": 0.99, "l": 13.45}
+    resistance = lambda w, l: 260 * l / w + 55 / w
+    assert resistance(found["w"], found["l"]) == pytest.approx(resistance(1.0, 13.60), rel=0.01)

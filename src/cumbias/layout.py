@@ -7,11 +7,18 @@ from pathlib import Path
 # Routing grid in um
 TRACK_WIDTH = 0.30
 TRACK_PITCH = 0.70
-TRUNK_PITCH = 0.70
+TRACK_GAP = 0.80
+TRUNK_PITCH = 0.80
+
+# Offset of an interleaved resistor block's join tiers beyond the stripe ends, clear of the end pads
+BLOCK_TIER = 0.85
+TRUNK_WIDTH = 0.30
+STUB4_WIDTH = 0.30
 DEVICE_GAP = 1.20
 ROW_GAP = 2.50
 CHANNEL_CLEARANCE = 1.00
 GRID = 0.005
+EPSILON = 1e-9
 
 # cap_cmim: Metal5 around the MIM (MIM.c), the tap beyond it on each side, Via4 kept off the MIM
 # (MIM.i, 0.81 um), Metal5 spacing to a plate wider than 10 um (M5.f), and TopMetal1 width (TM1.a)
@@ -22,6 +29,9 @@ CMIM_WIDE_SPACE = 0.60
 TOPMETAL_WIDTH = 1.64
 
 PORTS = {"cumbias_ref": ["VDD", "VSS", "IOUT_AMP", "IOUT_DIST"]}
+
+# Nets whose tracks must not run side by side, since their coupling sets the supply rejection
+APART = {"cumbias_ref": [("pg2", "ng2")]}
 
 
 class LayoutError(ValueError):
@@ -51,6 +61,9 @@ class Device:
     segments: list = field(default_factory=list)
     x: float = 0.0
     y: float = 0.0
+    rises: bool = False
+    chain: str = ""
+    index: int = 0
 
     @property
     def half_width(self):
@@ -116,16 +129,53 @@ def read_netlist(path, cell):
     return devices
 
 
-def place_row(devices, x_start, y):
-    x = x_start
+def units_of(devices, rail):
+    """The row's items: matched devices, those of one kind, finger and gate, split into unit fingers and
+    interdigitated with a dummy at each end, and every other device alone. Each item is a list of devices
+    whose guard rings overlap."""
+    groups = {}
     for device in devices:
-        device.x = snap(x + device.half_width)
-        device.y = snap(y)
-        x = device.x + device.half_width + DEVICE_GAP
+        groups.setdefault((device.kind, device.w, device.l, device.nets["g"]), []).append(device)
+    items, done = [], set()
+    for device in devices:
+        key = (device.kind, device.w, device.l, device.nets["g"])
+        if key in done:
+            continue
+        done.add(key)
+        members = groups[key]
+        if len(members) < 2:
+            items.append([device])
+            continue
+
+        # Spread each device's fingers evenly along the row
+        spread = sorted(((k + 0.5) / member.fingers, order, k, member) for order, member in enumerate(members)
+                        for k in range(member.fingers))
+        row = [dummy(device, rail, "left")]
+        row += [Device(f"{member.name}_{k + 1}", member.kind, member.w, member.l, 1, dict(member.nets))
+                for _, _, k, member in spread]
+        row.append(dummy(device, rail, "right"))
+        items.append(row)
+    return items
+
+
+def dummy(device, rail, end):
+    nets = {"d": rail, "g": rail, "s": rail, "b": device.nets["b"]}
+    return Device(f"{device.name}_DUMMY_{end}".upper(), device.kind, device.w, device.l, 1, nets)
+
+
+def place_row(items, x_start, y):
+    """Place each item's devices side by side, sharing their ring sides, and items DEVICE_GAP apart."""
+    x = x_start
+    for item in items:
+        for device in item:
+            device.x = snap(x + device.half_width)
+            device.y = snap(y)
+            x = device.x + device.half_width
+        x += DEVICE_GAP
     return x - DEVICE_GAP
 
 
-def terminals(device, side):
+def terminals(device, side, ring=True):
     """Where each net leaves the device, as metal2 points; side +1 leaves upward, -1 downward."""
     found = []
     pitch = device.l + 0.38
@@ -139,18 +189,41 @@ def terminals(device, side):
                                   device.y + side * (device.w / 2 + 0.22), "gate"))
     elif device.kind == "cap_cmim":
         tap = cap_tap_y(device, side)
-        found.append(Terminal(device.nets["bottom"], device.x - device.w / 2 - CMIM_VIA4_CLEAR, tap, "pad"))
-        found.append(Terminal(device.nets["top"], cap_island_x(device), tap, "pad"))
+        found.append(Terminal(device.nets["bottom"], device.x - device.w / 2 - CMIM_VIA4_CLEAR, tap, "plate"))
+        found.append(Terminal(device.nets["top"], cap_island_x(device), tap, "plate"))
         return found
     else:
         stripe = device.w + 0.48
         first = -(device.fingers - 1) * stripe / 2
         pad = device.y + side * (device.l / 2 + 0.24)
-        found.append(Terminal(device.nets["top"], device.x + first, pad, "pad"))
-        found.append(Terminal(device.nets["bottom"], device.x - first, pad, "pad"))
-    found.append(Terminal(device.nets["b"], device.x + device.half_width + 0.30,
-                          device.y + side * (device.half_height - 0.30), "ring"))
+        found.append(Terminal(device.nets["top"], device.x + first, pad, "end"))
+        found.append(Terminal(device.nets["bottom"], device.x - first, pad, "end"))
+    if ring:
+        found.append(Terminal(device.nets["b"], device.x + device.half_width + 0.30,
+                              device.y + side * (device.half_height - 0.30), "ring"))
     return found
+
+
+def pack(spans, apart=()):
+    """Tracks for nets by the left-edge rule: nets whose spans leave TRACK_GAP between them share a track,
+    and a pair in apart never takes neighbouring tracks where their spans overlap."""
+    tracks, placed = {}, []
+    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
+        low, high = spans[net]
+        track = 0
+        while True:
+            clash = any(other_track == track and not (low - other_high > TRACK_GAP - EPSILON
+                                                      or other_low - high > TRACK_GAP - EPSILON)
+                        for other_track, other_low, other_high, _ in placed)
+            near = any(abs(other_track - track) == 1 and {net, other} in [set(pair) for pair in apart]
+                       and not (low > other_high or other_low > high)
+                       for other_track, other_low, other_high, other in placed)
+            if not clash and not near:
+                break
+            track += 1
+        tracks[net] = track
+        placed.append((track, low, high, net))
+    return tracks
 
 
 def cap_tap_y(device, side):
@@ -162,7 +235,7 @@ def cap_island_x(device):
 
 
 def draw_cap_taps(device, side, drawing):
-    """Bring both plates of a cap_cmim down to Metal2: the Metal5 bottom plate through a tab, and the
+    """Bring both plates of a cap_cmim down to Metal4: the Metal5 bottom plate through a tab, and the
     TopMetal1 top plate through a strip to a Metal5 island beside the plate."""
     y = cap_tap_y(device, side)
     half = device.w / 2
@@ -170,7 +243,7 @@ def draw_cap_taps(device, side, drawing):
     # Extend the bottom plate to a Via4 clear of the MIM
     bottom = device.x - half - CMIM_VIA4_CLEAR
     drawing.rect("metal5", device.x - half - CMIM_PLATE + 0.1, y - 0.5, bottom - 0.5, y + 0.5)
-    drawing.stack(bottom, y)
+    drawing.via("via4", bottom, y, 0.2, 0.2, 0.2, 0.2)
 
     # Take the top plate over to its island through TopVia1
     island = cap_island_x(device)
@@ -179,7 +252,7 @@ def draw_cap_taps(device, side, drawing):
     drawing.rect("via5", island - 0.31, via_y - 0.31, island + 0.31, via_y + 0.31)
     drawing.rect("metal6", device.x + half - 2.0, via_y - TOPMETAL_WIDTH / 2, island + 0.82,
                  via_y + TOPMETAL_WIDTH / 2)
-    drawing.stack(island, y)
+    drawing.via("via4", island, y, 0.2, 0.2, 0.2, 0.2)
 
 
 class Drawing:
@@ -202,16 +275,11 @@ class Drawing:
         self.rect(below, x - lower_x, y - lower_y, x + lower_x, y + lower_y)
         self.rect(above, x - upper_x, y - upper_y, x + upper_x, y + upper_y)
 
-    def stack(self, x, y):
-        """Via4, Via3 and Via2 on one spot, from Metal5 down to a Metal2 landing."""
-        self.via("via4", x, y, 0.2, 0.2, 0.2, 0.2)
-        self.via("via3", x, y, 0.2, 0.2, 0.2, 0.2)
-        self.via("via2", x, y, 0.1, 0.145, 0.2, 0.2)
-
 
 def route(device, terminal, track_y, side, drawing):
     """Take one terminal out of its ring to its track."""
     x, y = terminal.x, terminal.y
+    start = y - side * 0.2
     if terminal.kind == "gate":
         drawing.via("via1", x, y, 0.15, 0.105, 0.1, 0.145)
         start = y - side * 0.145
@@ -220,10 +288,18 @@ def route(device, terminal, track_y, side, drawing):
         drawing.via("via1", x, y, 0.1, 0.105, 0.1, 0.145)
         drawing.rect("metal1", ring_x - 0.08, y - 0.105, x + 0.15, y + 0.105)
         start = y - side * 0.145
-    elif terminal.kind == "pad":
-        start = y
-    else:
-        start = y - side * 0.2
+
+    # Rise from the bottom row in Metal4, clear of the Metal2 stubs that come down into the same channel
+    if device.rises:
+        if terminal.kind in ("ring", "stub", "gate"):
+            drawing.rect("metal2", x - 0.2, start, x + 0.2, y + side * 0.45)
+            y += side * 0.25
+        if terminal.kind != "plate":
+            drawing.via("via2", x, y, 0.1, 0.145, 0.2, 0.2)
+        drawing.via("via3", x, y, 0.2, 0.2, 0.2, 0.2)
+        drawing.rect("metal4", x - STUB4_WIDTH / 2, y, x + STUB4_WIDTH / 2, track_y + side * 0.2)
+        drawing.via("via3", x, track_y, 0.2, 0.15, 0.2, 0.2)
+        return
     drawing.rect("metal2", x - 0.1, start, x + 0.1, track_y + side * 0.145)
     drawing.via("via2", x, track_y, 0.1, 0.145, 0.15, 0.15)
 
@@ -241,6 +317,44 @@ def join_stripes(device, drawing):
         drawing.rect("metal2", left, device.y + sign * inner, right, device.y + sign * outer)
 
 
+def interleave(chains):
+    """rppd chains of one stripe length as one block of single-stripe cells, each chain spread evenly
+    along the block and every ring side shared."""
+    spread = sorted(((k + 0.5) / chain.fingers, order, k, chain) for order, chain in enumerate(chains)
+                    for k in range(chain.fingers))
+    return [Device(f"{chain.name}_{k + 1}", "rppd", chain.w, chain.l, 1, {"b": chain.nets["b"]}, chain=chain.name,
+                   index=k) for _, _, k, chain in spread]
+
+
+def chain_terminals(stripes, chains):
+    """Each chain's two ends, at the top of its first and last stripe."""
+    found = []
+    for chain in chains:
+        members = sorted((stripe for stripe in stripes if stripe.chain == chain.name), key=lambda stripe: stripe.index)
+        for stripe, net in ((members[0], chain.nets["top"]), (members[-1], chain.nets["bottom"])):
+            found.append((stripe, Terminal(net, stripe.x, stripe.y + stripe.l / 2 + 0.24, "end"), +1))
+    found.append((stripes[-1], Terminal(stripes[-1].nets["b"], stripes[-1].x + stripes[-1].half_width + 0.30,
+                                        stripes[-1].y + stripes[-1].half_height - 0.30, "ring"), +1))
+    return found
+
+
+def join_block(stripes, chains, drawing):
+    """Join each chain's stripes at alternate ends, past the other chain's stripes: the first chain on a
+    Metal2 tier and the second on a Metal3 tier, each clear of the end pads."""
+    for order, chain in enumerate(chains):
+        layer = ("metal2", "metal3")[order]
+        members = sorted((stripe for stripe in stripes if stripe.chain == chain.name), key=lambda stripe: stripe.index)
+        for k, (first, second) in enumerate(zip(members, members[1:])):
+            sign = -1 if k % 2 == 0 else 1
+            pad = first.y + sign * (first.l / 2 + 0.24)
+            tier = first.y + sign * (first.l / 2 + BLOCK_TIER)
+            for stripe in (first, second):
+                if layer == "metal3":
+                    drawing.via("via2", stripe.x, pad, 0.1, 0.145, 0.15, 0.15)
+                drawing.rect(layer, stripe.x - 0.15, pad, stripe.x + 0.15, tier + sign * 0.15)
+            drawing.rect(layer, first.x - 0.15, tier - 0.15, second.x + 0.15, tier + 0.15)
+
+
 def generate(netlist_path, cell="cumbias_ref"):
     if cell not in PORTS:
         raise LayoutError(f"no port order is known for {cell}")
@@ -254,66 +368,113 @@ def generate(netlist_path, cell="cumbias_ref"):
         if device.kind == "rppd" and device.fingers % 2:
             raise LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
 
-    # Place the rows from the resistors up
-    resistor_height = max((device.half_height for device in resistors), default=0.0)
+    # Split matched devices into interdigitated unit rows, and interleave the rppd chains of one length
+    pmos_items, nmos_items = units_of(pmos, "VDD"), units_of(nmos, "VSS")
+    chains = [device for device in resistors if device.kind == "rppd"]
+    lengths = {device.l for device in chains}
+    block = interleave(chains) if len(chains) == 2 and len(lengths) == 1 else []
+    bottom_items = [[device] for device in resistors if not block or device.kind != "rppd"]
+    if block:
+        bottom_items.append(block)
+
+    # Move the widest PMOS items down to the resistors' row while the PMOS row is the widest
+    def width(items):
+        return sum(2 * device.half_width for item in items for device in item) + DEVICE_GAP * max(len(items) - 1, 0)
+    while len(pmos_items) > 1:
+        widest = max(pmos_items, key=lambda item: width([item]))
+        if width(pmos_items) <= width(nmos_items) or width(bottom_items + [widest]) > width(nmos_items):
+            break
+        pmos_items.remove(widest)
+        bottom_items.append(widest)
+    pmos = [device for item in pmos_items for device in item]
+    nmos = [device for item in nmos_items for device in item]
+    bottom = [device for item in bottom_items for device in item]
+    for device in bottom:
+        device.rises = True
+
+    # Place the two MOS rows back to back, and the bottom row from the left
     nmos_height = max(device.half_height for device in nmos)
     pmos_height = max(device.half_height for device in pmos)
-    nmos_end = place_row(nmos, 0.0, 0.0)
-    place_row(pmos, 0.0, nmos_height + ROW_GAP + pmos_height)
+    bottom_height = max(device.half_height for device in bottom)
+    place_row(nmos_items, 0.0, 0.0)
+    place_row(pmos_items, 0.0, nmos_height + ROW_GAP + pmos_height)
+    place_row(bottom_items, 0.0, 0.0)
     top_of_pmos = nmos_height + ROW_GAP + 2 * pmos_height
+    lower_terminals = [(device, t, -1) for item in nmos_items for device in item
+                       for t in terminals(device, -1, device is item[-1])]
+    upper_terminals = [(device, t, +1) for item in pmos_items for device in item
+                       for t in terminals(device, +1, device is item[-1])]
 
-    # Give each channel one track per net
-    lower_terminals = [(device, t, -1) for device in nmos for t in terminals(device, -1)]
-    upper_terminals = [(device, t, +1) for device in pmos for t in terminals(device, +1)]
-    lower_nets = list(dict.fromkeys(t.net for _, t, _ in lower_terminals))
-    resistor_terminal_nets = [device.nets[key] for device in resistors for key in ("top", "bottom", "b") if key in device.nets]
-    lower_nets += [net for net in dict.fromkeys(resistor_terminal_nets) if net not in lower_nets]
-    upper_nets = list(dict.fromkeys(t.net for _, t, _ in upper_terminals))
-    lower_track = {net: -nmos_height - CHANNEL_CLEARANCE - k * TRACK_PITCH for k, net in enumerate(lower_nets)}
-    upper_track = {net: top_of_pmos + CHANNEL_CLEARANCE + k * TRACK_PITCH for k, net in enumerate(upper_nets)}
+    def rising(items):
+        found = [(device, t, +1) for item in items if item is not block for device in item
+                 for t in terminals(device, +1, device is item[-1])]
+        return found + (chain_terminals(block, chains) if block else [])
+    resistor_terminals = rising(bottom_items)
+
+    # Join nets that reach both channels with Metal4 trunks over the rows, each near its net's middle
+    lower_nets = {t.net for _, t, _ in lower_terminals + resistor_terminals}
+    shared = [net for net in dict.fromkeys(t.net for _, t, _ in upper_terminals) if net in lower_nets]
+    risers = [t.x for _, t, _ in resistor_terminals]
+    trunks = {}
+    for net in shared:
+        xs = sorted(t.x for _, t, _ in upper_terminals + lower_terminals + resistor_terminals if t.net == net)
+        x = snap(xs[len(xs) // 2])
+        while any(abs(x - other) < TRUNK_PITCH for other in [*trunks.values(), *risers]):
+            x = snap(x + TRUNK_PITCH)
+        trunks[net] = x
+
+    # Pack each channel's nets onto tracks
+    upper_spans, lower_spans = {}, {}
+    for spans, found in ((upper_spans, upper_terminals), (lower_spans, lower_terminals + resistor_terminals)):
+        for _, terminal, _ in found:
+            spans.setdefault(terminal.net, []).append(terminal.x)
+        for net, x in trunks.items():
+            spans[net].append(x)
+    upper_spans = {net: (min(xs), max(xs)) for net, xs in upper_spans.items()}
+    lower_spans = {net: (min(xs), max(xs)) for net, xs in lower_spans.items()}
+    apart = APART.get(cell, [])
+    upper_track = {net: top_of_pmos + CHANNEL_CLEARANCE + k * TRACK_PITCH for net, k in pack(upper_spans, apart).items()}
+    lower_track = {net: -nmos_height - CHANNEL_CLEARANCE - k * TRACK_PITCH for net, k in pack(lower_spans, apart).items()}
+
+    # Put the bottom row below the lower channel
     channel_bottom = min(lower_track.values())
-    place_row(resistors, nmos_end + 3.0, channel_bottom - CHANNEL_CLEARANCE - resistor_height)
-    lower_terminals += [(device, t, +1) for device in resistors for t in terminals(device, +1)]
-
-    drawing = Drawing(cell)
-    spans = {}
+    for device in bottom:
+        device.y = snap(channel_bottom - CHANNEL_CLEARANCE - bottom_height)
+    resistor_terminals = rising(bottom_items)
 
     # Take every terminal to its track
-    for terminals_of_channel, tracks in ((upper_terminals, upper_track), (lower_terminals, lower_track)):
-        for device, terminal, side in terminals_of_channel:
+    drawing = Drawing(cell)
+    for found, tracks in ((upper_terminals, upper_track), (lower_terminals + resistor_terminals, lower_track)):
+        for device, terminal, side in found:
             route(device, terminal, tracks[terminal.net], side, drawing)
-            spans.setdefault((id(tracks), terminal.net), []).append(terminal.x)
     for device in resistors:
-        if device.kind == "rppd":
-            join_stripes(device, drawing)
-        else:
+        if device.kind == "cap_cmim":
             draw_cap_taps(device, +1, drawing)
-
-    # Join nets that reach both channels with trunks at the left
-    shared = [net for net in upper_nets if net in lower_track]
-    left = min(device.x - device.half_width for device in pmos + nmos) - 1.5
-    for k, net in enumerate(shared):
-        x = left - k * TRUNK_PITCH
-        drawing.rect("metal2", x - 0.1, lower_track[net] - 0.145, x + 0.1, upper_track[net] + 0.145)
+        elif not block:
+            join_stripes(device, drawing)
+    if block:
+        join_block(block, chains, drawing)
+    for net, x in trunks.items():
+        drawing.rect("metal4", x - TRUNK_WIDTH / 2, lower_track[net] - 0.2, x + TRUNK_WIDTH / 2, upper_track[net] + 0.2)
         for tracks in (upper_track, lower_track):
-            drawing.via("via2", x, tracks[net], 0.1, 0.145, 0.15, 0.15)
-            spans[(id(tracks), net)].append(x)
+            drawing.via("via3", x, tracks[net], 0.2, 0.15, 0.2, 0.2)
 
     # Draw the tracks and label every net on its track
     labels = []
-    for tracks in (upper_track, lower_track):
+    for tracks, spans in ((upper_track, upper_spans), (lower_track, lower_spans)):
         for net, y in tracks.items():
-            xs = spans[(id(tracks), net)]
-            drawing.rect("metal3", min(xs) - 0.25, y - TRACK_WIDTH / 2, max(xs) + 0.25, y + TRACK_WIDTH / 2)
-            labels.append((net, min(xs) - 0.25, y))
+            low, high = spans[net]
+            drawing.rect("metal3", low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
+            labels.append((net, low - 0.25, y))
+    placed = pmos + nmos + bottom
+    generators = list(dict.fromkeys(device.generator() for device in placed))
     ports = PORTS[cell]
     lines = [f"# {cell} layout, generated by `cumbias layout` from cells/{cell}.spice", "", PRELUDE.strip(), ""]
     lines += ["# Device subcells"]
-    for device in devices:
-        lines.append(f"set cell({device.name}) [magic::gencell_makecell {device.generator()}]")
+    lines += [f"set cell({k}) [magic::gencell_makecell {generator}]" for k, generator in enumerate(generators)]
     lines += ["", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place devices"]
-    for device in devices:
-        lines.append(f"place $cell({device.name}) {device.name.lower()} {device.x} {device.y}")
+    for device in placed:
+        lines.append(f"place $cell({generators.index(device.generator())}) {device.name.lower()} {device.x} {device.y}")
     lines += ["", "# Wires"] + drawing.lines
     lines += ["", "# Ports, then inner nets"]
     done = set()

@@ -13,15 +13,15 @@ COUNTS = {"ptc_mirror": 1, "ptc_diode": 1, "ptc_wide": 4, "sum": 2, "source": 3}
 # quickly, and the PTC stack is narrower, because it sees a voltage that follows VDD once the loop runs.
 # Gates shorter than 0.62 um leave their far contact under the Metal1 area rule (M1.d).
 DEVICES = {
-    "ntc": {"wide": (20.0, 2.0, 2), "feedback": (4.0, 2.0, 1)},
+    "ntc": {"wide": (20.0, 2.0, 5), "feedback": (4.0, 2.0, 1)},
     "ptc": {"cascode": (8.0, 1.0, 2)},
     "output": {"cascode": (4.0, 1.0, 1)},
     "cascode_bias": {"nmos": (1.0, 4.0, 1), "pmos": (1.0, 2.0, 1)},
-    "startup": {"ntc_pmos": (12.0, 0.65, 2), "ntc_nmos": (12.0, 0.65, 2), "ptc_pmos": (6.0, 1.0, 1),
-                "ptc_nmos": (6.0, 1.0, 1)},
+    "startup": {"ntc_pmos": (12.0, 0.65, 3), "ntc_nmos": (12.0, 0.65, 3), "ptc_pmos": (6.0, 1.0, 2),
+                "ptc_nmos": (6.0, 1.0, 2)},
 }
 COMPENSATION = (15.0, 15.0)
-RESISTORS = {"r0": (1.0, 20), "rp": (1.0, 6)}
+RESISTORS = {"r0": (1.0, 20), "rp": (1.0, 10)}
 
 # Running voltages that start the search's operating points
 GUESS = {"pg1": 2.17, "g2": 1.72, "r0": 0.68, "pg2": 2.30, "ng2": 0.86, "rp": 0.12, "n1": 0.92, "po": 2.32,
@@ -89,6 +89,12 @@ def between(curves, grid, length):
     part = (length - grid[k]) / (grid[k + 1] - grid[k])
     (low, low27), (high, high27) = curves[k], curves[k + 1]
     return [a + part * (b - a) for a, b in zip(low, high)], low27 + part * (high27 - low27)
+
+
+def same_length(length, target, width):
+    """An rppd segment of target length with the resistance of one of length and width, heads included."""
+    heads = kit.RPPD_HEADS_OHM_UM / kit.corner_parameter("cornerRES.lib", "res_typ", "rsh_rppd")
+    return {"w": round(width * (target + heads) / (length + heads), 2), "l": target}
 
 
 def starting_design():
@@ -203,9 +209,9 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
               f"RP segments {rp:.2f} um, worst box {worst:.1f} ppm/C on the grid", flush=True)
         values["ntc"]["r0"]["l"] = r0
 
-    # Set the chosen sizes, then find the running voltages
+    # Set the chosen sizes, with RP's stripes as long as R0's so that the two interleave in one block
     values["ntc"]["r0"]["l"] = r0
-    values["ptc"]["rp"]["l"] = rp
+    values["ptc"]["rp"].update(same_length(rp, r0, RESISTORS["rp"][0]))
     values["units"].update(ntc_copy=copy, ntc_mirror=mirror)
     expand(values)
     cell = Path(folder) / "cells" / "cumbias_ref.spice"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists findings R1 to R8 of the document Design review of the first plan, and a later finding S1 against the same plan, each with its fix and what checks it in the repository now.
+This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, and the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, each with its fix and what checks it in the repository now.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - The budgets for unity-gain frequency and phase margin named the wrong corners. The reference current and Cc move together, so the frequency is lowest at ff_rhigh and 120 C, and the margin is lowest at ss_rlow and 0 C, where the supply current is also highest.
      - high
      - The sizing budgets the unity-gain frequency at ff_rhigh and 120 C and the phase margin at ss_rlow and 0 C, with the reference's corner current and Cc at its corner.
-     - Not built yet. The amplifier sizing and its ugf and phase_margin rows stand in ``signoff/pending``.
+     - ``cumbias size opamp``, which holds the unity-gain and phase-margin targets at every corner and temperature and prints where each binds, and the ugf and phase_margin rows, which run on the schematic until the amplifier is laid out.
    * - R4
      - The start-up row compared the deck with its own operating point. The zero state is a valid DC solution, so the operating point could stick with a loop off, give a ratio of one, and let a part far below its current pass.
      - high
@@ -41,7 +41,7 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - Halving Cc might leave the phase margin above its limit, depending on the rule chosen for Rz, so the planted fault could pass.
      - medium
      - The sizing predicts and records the margin with Cc halved at every corner, and chooses Rz for the design's own margin. If the halved case still passes, the fault is a listed miss.
-     - Not built yet. The amplifier and the cc_halved fault stand in ``signoff/pending``.
+     - ``cumbias size opamp``, which records the margin with Cc halved at every corner and temperature in design/opamp.toml, and ``cumbias accuracy opamp``, which runs the loop bench on a copy of the cell with Cc halved. The cc_halved fault comes with the amplifier's layout and stands in ``signoff/pending``.
    * - R7
      - A patch from ABBA to AABB with the rows still mirrored keeps a common centroid, so the placement check would catch nothing.
      - low
@@ -57,3 +57,48 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - medium
      - Three more runs at a steady 3.3 V hold the PTC loop, the NTC loop and then both in the zero-current state by initial conditions that are released after the operating point. Their ratios join the worst.
      - ``benches/startup.sp``, and the startup_cut fault.
+   * - B1
+     - The NTC loop rang. A two-injection probe at MN12's gate gave 34 to 40 degrees on the schematic and 42 to 48 degrees after extraction, with 43 to 45 dB of loop gain, and a supply step rang at about 150 MHz.
+     - high
+     - A cap_cmim of about 340 fF from g2 to VSS sets the loop's dominant pole. Nothing is added on r0.
+     - The ref_loop_pm row through the refloop bench, which splits MN12's gate off g2 in the extracted netlist, at the five corners and 0, 27 and 120 C.
+   * - B2
+     - The output current followed the supply by 1.9 to 2.5 %/V, because the drains of MN4, MN22, MP10, MP3, MP21 and MP23 followed VDD.
+     - medium
+     - Low-voltage cascodes on all six and on MP5, biased at nc and pc from a copy of the NTC current. The pg2 and ng2 tracks never run side by side.
+     - The iref_line stretch row through the iref bench's line_pct_v. It reads 0.12 to 0.16 %/V, so the row is missed and printed as such.
+   * - B3
+     - The ratios that set the output were widths, not repeated units, nothing was interdigitated, and each device had its own ring.
+     - medium
+     - Every ratio that sets the output repeats a PMOS or an NMOS unit, the NTC weight is a ratio of unit counts, matched units are spread along one row between end dummies in one ring, and R0 and RP are interleaved in one block.
+     - ``tests/test_layout.py``, which checks the interleaving, the dummies and the shared ring sides, ``tests/test_netlist.py``, which checks the unit counts, and the iref_tc_mismatch stretch row over 30 samples.
+   * - B4
+     - The start-up was slow and very sensitive to the supply, 124 us at ss and 0 C at 3.3 V.
+     - low
+     - Short, wide start-up stacks, sized after the compensation with the extracted capacitance in view.
+     - The startup_time stretch row through the startup bench's settle_us at 0 and 120 C.
+   * - B5
+     - The layout covered 7914 um2, 42 % of it empty.
+     - low
+     - Shared rings, packed channels, Metal4 trunks and a bottom row that shares the lower channel.
+     - The ref_area stretch row. The layout covers 6303 um2, so the row is missed and printed as such.
+   * - R9
+     - A capacitor on r0 undoes the compensation, because r0 lies on the loop's negative path alone.
+     - high
+     - No capacitance is added on r0.
+     - The refloop bench after extraction, at every corner and temperature.
+   * - R10
+     - The compensation capacitor slows the start past the bench's window.
+     - medium
+     - The NTC stack is 12/0.65 and the PTC stack 6/1, and the settle time is measured after extraction.
+     - The startup bench's held-off runs and settle_us, which prints nothing when a run never settles.
+   * - R11
+     - The loop probe cannot be placed in a plain deck after extraction, so the binding row could not run.
+     - high
+     - refloop is a command-form bench that splits the feedback device's gate off g2 and fails unless it finds that device.
+     - ``tests/test_refloop_bench.py``, which runs the probe on ideal loops with the poles in both orders, refuses a netlist without the device or with garbled nets, and agrees within 1 degree with a plain deck on the schematic at tt and 27 C.
+   * - R12
+     - Cascodes on the named mirrors alone leave the line at 0.10 to 0.14 %/V.
+     - low
+     - MP21 is cascoded with the others.
+     - The iref bench's line figure at every corner.

@@ -13,7 +13,7 @@ The project builds three blocks on the 3.3 V devices sg13_hv_nmos and sg13_hv_pm
 | `cumbias_amp` | the central block, the reference and the amplifier with IOUT_AMP wired to IBIAS | `doc/amplifier.md` |
 | `cumbias_dist` | cascoded four-output distribution cell | not built yet |
 
-The reference sums two currents at node N1. The NTC branch is a threshold-referenced self-bias, in which MN11 holds its gate-source voltage across R0. The PTC branch is a beta multiplier with resistor RP. Each loop has its own three-device start-up stack, and both resistors are rppd chains. The sum at N1 is mirrored into a PMOS diode, and both outputs are PMOS sources from it.
+The reference sums two currents at node N1. The NTC branch is a threshold-referenced self-bias, in which MN11 holds its gate-source voltage across R0, with a cap_cmim on its loop's gate node g2 for phase margin. The PTC branch is a beta multiplier with resistor RP. Each loop has its own three-device start-up stack, and both resistors are rppd chains, interleaved in one block. The sum at N1 is mirrored into a PMOS diode, and both outputs are PMOS sources from it. Every device whose drain would follow the supply has a low-voltage cascode, and every ratio that sets the output repeats one unit device.
 
 | Port of cumbias_ref | Kind | Function |
 |---|---|---|
@@ -112,9 +112,12 @@ The iref bench holds IOUT_AMP at 1.0 V and feeds IOUT_DIST into a source at 1.0 
 |---|---|---|
 | iref | `iref_ua` | current sourced out of IOUT_DIST at the run's temperature, positive when sourced, printed at 1.0 V and then at 2.3 V |
 | iref | `tc_ppm` | box coefficient at 1.0 V over 0 to 120 C in 5 C steps, the greatest minus the least current over the current at 27 C times 120, in ppm/C |
+| iref | `line_pct_v` | change of the output current from VDD 3.0 V to 3.6 V over its value at 3.3 V, in %/V |
 | startup | `ramp1_*`, `ramp2_*` | ratios after a supply ramp from zero in 1 us and in 1 ms |
 | startup | `offp_*`, `offn_*`, `offb_*` | ratios at a steady 3.3 V after the PTC loop, the NTC loop or both start in the zero-current state |
 | startup | `iout_ratio` | the ratio farthest from 1 of all the above, each taken for the output current and the voltages across R0 and RP |
+| startup | `settle_us` | the slowest held-off run's last time outside 1 % of the reference point's output current |
+| refloop | `phase_margin_deg` | phase margin of the NTC loop, broken at MN12's gate by `benches/refloop.py` in the extracted netlist |
 
 The six amplifier benches run cumbias_amp as a unity-gain follower with INP at vdd/2, a load of 5 pF parallel to 50 kohm, and IREF held at 1.0 V. `doc/amplifier.md` describes them.
 
@@ -141,3 +144,5 @@ Sign-off plants each fault in a copy of the project, rebuilds it with `make cell
 ## Open items
 
 `signoff/pending` lists every item that is not met yet, one row each with its reason, and `.ci/run` prints it after `make check`. When an item is met, remove its row. The list may only shrink, except for a row starting with 'tool:' where the sign-off command itself is wrong.
+
+A stretch row gates nothing, so the sign-off command prints a missed stretch row as a note, with its worst figure, and refuses a pending row for it. Read those notes in the spec group of the output.

@@ -61,7 +61,7 @@ A spec or a design file that is garbled, incomplete or outside its ranges is ref
 | search | tail_units, sink_units, cc_side_um | ranges of the unit counts and of Cc's side |
 | search | rz | rppd width, length range and length step of Rz |
 
-Each binding amplifier row of the limits file needs a target, and a target's unit must be the row's unit. A target may not lie beyond its row's limit. The targets are 66 dB of gain, 16.5 MHz of unity-gain frequency, 60 degrees of phase margin, 1.5 dB of drift, 430 uA of supply current and 12 V/us of slew rate.
+Each binding amplifier row of the limits file needs a target, and a target's unit must be the row's unit. A target may not lie beyond its row's limit. The targets in spec/opamp_hv33.toml leave a margin on each row's limit, and add the slew-rate row, which is a stretch row.
 
 ## Benches
 
@@ -82,41 +82,41 @@ The loop probe combines a voltage and a current injection, T = (Tv Ti - 1)/(Tv +
 
 ## Results on the schematic
 
-`cumbias bench opamp --short` at commit 3f2020b gave these figures on the schematic, with the sizer's prediction from design/opamp.toml in brackets.
+`cumbias bench opamp --short` at commit 2c377ca gave these figures on the schematic, with the sizer's prediction from design/opamp.toml in brackets.
 
 | Corner | Temp (C) | DC gain (dB) | UGF (MHz) | Phase margin (deg) | Supply (uA) | Slew (V/us) | PSRR 1 kHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 78.01 (79.08) | 27.16 (26.82) | 71.27 (77.43) | 276.47 (262.36) | 18.66 (21.26) | 86.1 |
-| tt | 27 | 77.90 (79.06) | 25.54 (25.09) | 70.82 (76.82) | 275.85 (262.36) | 18.65 (21.26) | 85.6 |
-| tt | 120 | 77.18 (78.73) | 20.79 (19.94) | 69.23 (74.89) | 274.71 (262.36) | 18.65 (21.26) | 84.0 |
-| ss_rhigh | 0 | 77.90 (78.89) | 24.01 (23.82) | 76.37 (82.10) | 259.72 (247.02) | 15.88 (18.04) | 84.2 |
-| ss_rhigh | 27 | 77.80 (78.86) | 22.51 (22.22) | 75.84 (81.42) | 258.93 (247.02) | 15.88 (18.04) | 83.8 |
-| ss_rhigh | 120 | 77.13 (78.52) | 18.14 (17.52) | 73.95 (79.17) | 256.89 (247.02) | 15.85 (18.04) | 82.5 |
-| ff_rlow | 0 | 78.09 (79.26) | 31.01 (30.51) | 65.50 (72.16) | 296.82 (281.31) | 22.23 (25.57) | 88.5 |
-| ff_rlow | 27 | 77.97 (79.25) | 29.26 (28.61) | 65.13 (71.63) | 296.46 (281.31) | 22.23 (25.57) | 87.8 |
-| ff_rlow | 120 | 77.18 (78.94) | 24.07 (22.94) | 63.84 (70.02) | 296.59 (281.31) | 22.25 (25.57) | 85.8 |
-| ss_rlow | 0 | 77.97 (78.96) | 31.46 (31.64) | 66.02 (72.62) | 323.07 (310.07) | 24.22 (28.52) | 84.8 |
-| ss_rlow | 27 | 77.88 (78.95) | 29.77 (29.73) | 65.64 (72.09) | 323.22 (310.07) | 24.26 (28.52) | 84.5 |
-| ss_rlow | 120 | 77.26 (78.64) | 24.73 (23.95) | 64.34 (70.41) | 325.72 (310.07) | 24.47 (28.52) | 83.3 |
-| ff_rhigh | 0 | 78.01 (79.18) | 23.59 (22.77) | 75.94 (81.62) | 239.13 (224.29) | 14.55 (16.13) | 86.4 |
-| ff_rhigh | 27 | 77.88 (79.16) | 22.03 (21.20) | 75.40 (80.93) | 237.97 (224.29) | 14.52 (16.13) | 85.8 |
-| ff_rhigh | 120 | 77.02 (78.80) | 17.55 (16.64) | 73.49 (78.74) | 234.29 (224.29) | 14.36 (16.13) | 83.8 |
+| tt | 0 | 78.01 (79.08) | 27.11 (26.82) | 71.26 (77.43) | 304.05 (290.70) | 18.61 (21.26) | 86.1 |
+| tt | 27 | 77.90 (79.06) | 25.52 (25.09) | 70.82 (76.82) | 302.85 (290.70) | 18.64 (21.26) | 85.6 |
+| tt | 120 | 77.18 (78.73) | 20.77 (19.94) | 69.22 (74.89) | 298.00 (290.70) | 18.63 (21.26) | 84.0 |
+| ss_rhigh | 0 | 77.90 (78.89) | 24.06 (23.91) | 76.39 (82.14) | 287.29 (275.29) | 15.92 (18.12) | 84.1 |
+| ss_rhigh | 27 | 77.80 (78.87) | 22.58 (22.30) | 75.87 (81.46) | 285.99 (275.29) | 15.94 (18.12) | 83.8 |
+| ss_rhigh | 120 | 77.13 (78.52) | 18.20 (17.59) | 73.98 (79.21) | 280.74 (275.29) | 15.92 (18.12) | 82.5 |
+| ff_rlow | 0 | 78.09 (79.26) | 30.83 (30.36) | 65.46 (72.11) | 324.23 (309.19) | 22.07 (25.41) | 88.4 |
+| ff_rlow | 27 | 77.97 (79.24) | 29.12 (28.47) | 65.10 (71.58) | 323.17 (309.19) | 22.09 (25.41) | 87.8 |
+| ff_rlow | 120 | 77.17 (78.94) | 23.93 (22.83) | 63.80 (69.98) | 318.91 (309.19) | 22.08 (25.41) | 85.8 |
+| ss_rlow | 0 | 77.97 (78.97) | 31.57 (31.79) | 66.06 (72.67) | 357.92 (345.83) | 24.33 (28.69) | 84.7 |
+| ss_rlow | 27 | 77.88 (78.95) | 29.90 (29.86) | 65.68 (72.14) | 357.43 (345.83) | 24.40 (28.69) | 84.5 |
+| ss_rlow | 120 | 77.26 (78.64) | 24.82 (24.05) | 64.37 (70.46) | 355.79 (345.83) | 24.59 (28.69) | 83.3 |
+| ff_rhigh | 0 | 78.01 (79.18) | 23.39 (22.63) | 75.87 (81.55) | 260.74 (246.50) | 14.41 (16.02) | 86.3 |
+| ff_rhigh | 27 | 77.88 (79.15) | 21.87 (21.07) | 75.35 (80.87) | 259.05 (246.50) | 14.40 (16.02) | 85.8 |
+| ff_rhigh | 120 | 77.01 (78.80) | 17.44 (16.54) | 73.44 (78.68) | 252.05 (246.50) | 14.24 (16.02) | 83.8 |
 
-The gain drift over 0 to 120 C was 0.83 dB at tt, 0.77 at ss_rhigh, 0.92 at ff_rlow, 0.71 at ss_rlow and 1.00 at ff_rhigh, against 0.32 to 0.38 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -3.84 and +3.59 mV. Every amplifier row, the stretch rows included, is met on the schematic. The rows stay open until the layout of cumbias_amp is extracted.
+The gain drift over 0 to 120 C was 0.83 dB at tt, 0.77 at ss_rhigh, 0.92 at ff_rlow, 0.71 at ss_rlow and 1.00 at ff_rhigh, against 0.32 to 0.38 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -3.23 and +3.26 mV. Every amplifier row, the stretch rows included, is met on the schematic. The rows stay open until the layout of cumbias_amp is extracted.
 
 ## Accuracy
 
-`cumbias accuracy opamp` runs the schematic at tt and 27 C and compares each kind of predicted figure with ngspice. It reads every device's gm, the bias current and the tail's headroom at the operating point, runs the loop, drift, supply and step benches, and runs the loop again on a copy of the cell with Cc halved. A figure more than 20 % off is printed as a miss, and the misses stand in signoff/pending under sizing:prediction. At commit 3f2020b it gave the following.
+`cumbias accuracy opamp` runs the schematic at tt and 27 C and compares each kind of predicted figure with ngspice. It reads every device's gm, the bias current and the tail's headroom at the operating point, runs the loop, drift, supply and step benches, and runs the loop again on a copy of the cell with Cc halved. A figure more than 20 % off is printed as a miss, and the misses stand in signoff/pending under sizing:prediction. At commit 2c377ca it gave the following.
 
 | Figure | Predicted | Simulated | Error |
 |---|---|---|---|
-| gm of MN2, MP4, MN5, MP6, MN7, MN8 | | | -4.3 to +1.0 % |
+| gm of MN2, MP4, MN5, MP6, MN7, MN8 | | | -4.3 to +1.1 % |
 | DC gain (dB) | 79.06 | 77.90 | +1.5 % |
-| Unity-gain frequency (MHz) | 25.09 | 25.54 | -1.7 % |
+| Unity-gain frequency (MHz) | 25.09 | 25.52 | -1.7 % |
 | Phase margin (deg) | 76.82 | 70.82 | +8.5 % |
-| Phase margin with Cc halved (deg) | 50.63 | 42.48 | +19.2 % |
-| Supply current (uA) | 262.36 | 275.85 | -4.9 % |
-| Slew rate (V/us) | 21.26 | 18.65 | +14.0 % |
+| Phase margin with Cc halved (deg) | 50.63 | 42.49 | +19.2 % |
+| Supply current (uA) | 290.70 | 302.85 | -4.0 % |
+| Slew rate (V/us) | 21.26 | 18.64 | +14.1 % |
 | Tail headroom (V) | 0.83 | 0.62 | +34.6 %, a miss |
 | Gain drift (dB) | 0.35 | 0.83 | -57.8 %, a miss |
 

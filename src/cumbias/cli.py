@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import branches, design, kit, netlist, ngspice
+from . import design, kit, netlist, ngspice
+from .blocks import bias, opamp
 
 
 def main(argv=None):
@@ -17,7 +18,7 @@ def main(argv=None):
     point.add_argument("--corner", default="tt")
     point.add_argument("--temp", type=float, default=27.0)
     draw = commands.add_parser("layout", help="write build/layout/CELL.tcl for Magic")
-    draw.add_argument("cell", choices=["ref", "cumbias_ref"])
+    draw.add_argument("cell", choices=["bias", "cumbias_ref"])
     fix = commands.add_parser("gdsfix", help="add the resistor layers that Magic leaves out of a GDS")
     fix.add_argument("source")
     fix.add_argument("target")
@@ -45,9 +46,9 @@ def main(argv=None):
             netlist.write_reference(root=arguments.root)
             netlist.write_amplifier(cells=Path(arguments.root) / "cells")
         elif arguments.command == "branches":
-            branches.run()
+            bias.branches()
         elif arguments.command == "op":
-            branches.operating_point(corner_name=arguments.corner, temperature=arguments.temp)
+            bias.operating_point(corner_name=arguments.corner, temperature=arguments.temp)
         elif arguments.command == "layout":
             from . import layout
             layout.write(arguments.cell)
@@ -55,25 +56,20 @@ def main(argv=None):
             from . import gdsfix
             return gdsfix.fix(arguments.source, arguments.target)
         elif arguments.command == "size" and arguments.block == "bias":
-            from . import sizing
             if arguments.tc_window is None or arguments.spec is not None:
-                raise sizing.SizingError("size bias takes --tc-window LOW:HIGH and no --spec")
-            sizing.size(arguments.tc_window, arguments.out or "design/bias.toml", arguments.max_ppm,
+                raise bias.SizingError("size bias takes --tc-window LOW:HIGH and no --spec")
+            bias.size(arguments.tc_window, arguments.out or "design/bias.toml", arguments.max_ppm,
                         kit_name=arguments.kit)
         elif arguments.command == "size":
-            from .blocks import amplifier
             if arguments.spec is None or arguments.tc_window is not None or arguments.max_ppm is not None:
-                raise amplifier.SizingError("size opamp takes --spec FILE and neither --tc-window nor --max-ppm")
-            amplifier.size(arguments.spec, arguments.out or "design/opamp.toml", arguments.cells, kit_name=arguments.kit)
+                raise opamp.SizingError("size opamp takes --spec FILE and neither --tc-window nor --max-ppm")
+            opamp.size(arguments.spec, arguments.out or "design/opamp.toml", arguments.cells, kit_name=arguments.kit)
         elif arguments.command == "accuracy" and arguments.block == "bias":
-            from . import accuracy
-            accuracy.bias()
+            bias.accuracy_of()
         elif arguments.command == "accuracy":
-            from .blocks import amplifier
-            amplifier.accuracy_of()
+            opamp.accuracy_of()
         elif arguments.command == "bench":
-            from .blocks import amplifier
-            amplifier.bench(short=arguments.short)
+            opamp.bench(short=arguments.short)
         elif arguments.command == "lut":
             from . import lut
             kit.check(arguments.kit)

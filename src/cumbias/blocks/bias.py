@@ -1,9 +1,158 @@
-"""Reference sizing"""
+"""Reference block"""
 
 import tomllib
 from pathlib import Path
 
-from . import branches, design, kit, netlist, ngspice
+from .. import accuracy, design, kit, netlist, ngspice
+
+# Layout: ports in order, and the nets whose tracks must not run side by side, since their coupling
+# set the supply rejection of the first build
+PORTS = ["VDD", "VSS", "IOUT_AMP", "IOUT_DIST"]
+APART = [("pg2", "ng2")]
+
+
+# Branch runs
+
+STEP_C = 5.0
+WINDOW = (0.0, 120.0)
+WEIGHTS = [0.80 + 0.01 * k for k in range(46)]
+
+
+def box_ppm(currents, nominal, span=120.0):
+    """Box coefficient in ppm/C over a window of span C."""
+    if not nominal:
+        raise ValueError("the current at 27 C is zero")
+    return (max(currents) - min(currents)) / (abs(nominal) * span) * 1e6
+
+
+def slope_ppm(currents, nominal, span=120.0):
+    """End-point slope in ppm/C over a window of span C."""
+    if not nominal:
+        raise ValueError("the current at 27 C is zero")
+    return (currents[-1] - currents[0]) / (abs(nominal) * span) * 1e6
+
+
+def best_weight(curves, weights=WEIGHTS):
+    """The NTC weight w that makes the worst box coefficient of the output least over the corners."""
+    scores = []
+    for weight in weights:
+        worst = max(box_ppm(*output_curve(*parts, weight)) for parts in curves.values())
+        scores.append((worst, weight))
+    worst, weight = min(scores)
+    return weight, worst
+
+
+def read_sweeps(output, count, points):
+    """The currents of each length's temperature sweep and its value at 27 C."""
+    found = []
+    for k in range(count):
+        sweep = [row[-1] for row in ngspice.table(output, f"sweep{k}")]
+        if len(sweep) != points:
+            raise ngspice.SimulationError(f"sweep {k} has {len(sweep)} points, not {points}")
+        found.append((sweep, ngspice.table(output, f"nominal{k}")[0][-1]))
+    return found
+
+
+CHAIN_UA = 10.0
+PARTS = ("ntc", "ptc", "chain")
+
+
+def jobs_of(values, window, folder, lengths=None):
+    """Each branch alone into a source at the n1 voltage, and the output stage fed 10 uA, at every corner."""
+    jobs = []
+    for corner in ngspice.corners():
+        for part in PARTS:
+            if part == "chain":
+                body = netlist.render("chain_sweep.sp.j2", dict(values, current_ua=CHAIN_UA, window=window, step=STEP_C))
+            else:
+                body = netlist.render("branch_sweep.sp.j2", dict(values, branch=part, lengths=lengths,
+                                                                 window=window, step=STEP_C))
+            jobs.append(((corner["name"], part), Path(folder) / f"{corner['name']}_{part}",
+                         f"{part} at {corner['name']}", body, corner))
+    return jobs
+
+
+def output_curve(ntc, ptc, chain, weight=1.0):
+    """Output current over temperature: the weighted sum of the branches through the output stage's gain."""
+    (ntc, ntc27), (ptc, ptc27), (gain, gain27) = ntc, ptc, chain
+    return [(weight * a + b) * g for a, b, g in zip(ntc, ptc, gain)], (weight * ntc27 + ptc27) * gain27
+
+
+def run_branches(values, window=WINDOW, folder="build/branches"):
+    outputs = ngspice.run_all(jobs_of(values, window, folder))
+    points = round((window[1] - window[0]) / STEP_C) + 1
+    return {corner["name"]: [read_sweeps(outputs[(corner["name"], part)], 1, points)[0] for part in PARTS]
+            for corner in ngspice.corners()}
+
+
+def summary(curves, span=120.0):
+    """Per corner: branch currents at 27 C in uA, slopes of the branches and the output stage, box of the output."""
+    rows = {}
+    for name, parts in curves.items():
+        (ntc, ntc27), (ptc, ptc27), (gain, gain27) = parts
+        out, out27 = output_curve(*parts)
+        rows[name] = {"ntc_ua": ntc27 * 1e6, "ntc_ppm": slope_ppm(ntc, ntc27, span),
+                      "ptc_ua": ptc27 * 1e6, "ptc_ppm": slope_ppm(ptc, ptc27, span),
+                      "gain_ppm": slope_ppm(gain, gain27, span),
+                      "out_ua": out27 * 1e6, "box_ppm": box_ppm(out, out27, span)}
+    return rows
+
+
+def print_summary(rows):
+    print(f"{'corner':10s} {'I1 uA':>7s} {'slope1':>7s} {'I2 uA':>7s} {'slope2':>7s} {'gain':>6s} {'out uA':>7s} {'box':>6s}  (ppm/C)")
+    for name, row in rows.items():
+        print(f"{name:10s} {row['ntc_ua']:7.3f} {row['ntc_ppm']:7.0f} {row['ptc_ua']:7.3f} {row['ptc_ppm']:7.0f} "
+              f"{row['gain_ppm']:6.0f} {row['out_ua']:7.3f} {row['box_ppm']:6.1f}")
+
+
+def branches(design_path="design/bias.toml", folder="build/branches"):
+    curves = run_branches(design.load_bias(design_path), WINDOW, folder)
+    print_summary(summary(curves))
+    weight, worst = best_weight(curves)
+    print(f"best NTC weight {weight:.2f}: worst box coefficient {worst:.1f} ppm/C")
+    return curves
+
+
+STARTUP = {"MP6": "pmos", "MP7": "pmos", "MN10": "nmos", "MP8": "pmos", "MP9": "pmos", "MN13": "nmos"}
+
+
+def cell_bench(cell, values):
+    """The whole cell with both outputs into 1.0 V, started from the design's running voltages."""
+    guess = " ".join(f"v(xref.{node})={volts}" for node, volts in values["operating_point"].items())
+    return [f".include {Path(cell).resolve()}", "VDD vdd 0 3.3", "VAMP amp 0 1.0", "VDIST dist 0 1.0",
+            "XREF vdd 0 amp dist cumbias_ref", f".nodeset {guess}"]
+
+
+def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder="build/op",
+                    corner_name="tt", temperature=27.0, values=None, quiet=False):
+    """Print the reference's running node voltages as the design file's table, and the start-up currents."""
+    values = values or design.load_bias(design_path)
+    nodes = design.NODES
+    body = "\n".join([
+        *cell_bench(cell, values),
+        ".control", "set num_threads=1", f"option temp={temperature:g}", "op", "echo begin nodes",
+        *(f"print v(xref.{node})" for node in nodes), "echo end nodes", "echo begin startup",
+        *(f"print @n.xref.x{name.lower()}.nsg13_hv_{kind}[ids]" for name, kind in STARTUP.items()),
+        "echo end startup", ".endc"])
+    corners = {corner["name"]: corner for corner in ngspice.corners()}
+    if corner_name not in corners:
+        raise ngspice.SimulationError(f"no corner {corner_name} in the limits file")
+    output = ngspice.run(Path(folder), f"cumbias_ref operating point at {corner_name}", body, corners[corner_name])
+    volts = [row[-1] for row in ngspice.table(output, "nodes")]
+    currents = [row[-1] for row in ngspice.table(output, "startup")]
+    if len(volts) != len(nodes) or len(currents) != len(STARTUP):
+        raise ngspice.SimulationError("the operating point printed too few values")
+    if quiet:
+        return dict(zip(nodes, volts))
+    print(f"# {corner_name} at {temperature:g} C")
+    print("[operating_point]")
+    for node, value in zip(nodes, volts):
+        print(f"{node} = {value:.4f}")
+    print("# start-up drain currents in A: " + ", ".join(f"{name} {abs(value):.1e}" for name, value in zip(STARTUP, currents)))
+    return dict(zip(nodes, volts))
+
+
+# Sizing
 
 # Unit devices in um, and the unit counts that the search does not choose
 UNITS = {"pmos": (4.0, 2.0, 1), "nmos": (4.0, 4.0, 1)}
@@ -61,9 +210,9 @@ def parse_window(text):
         raise SizingError(f"--tc-window takes LOW:HIGH in C, not '{text}'") from None
     if not low < high:
         raise SizingError(f"--tc-window {text}: the low end must lie below the high end")
-    steps = (high - low) / branches.STEP_C
+    steps = (high - low) / STEP_C
     if abs(steps - round(steps)) > 1e-9 or not (-55 <= low and high <= 150):
-        raise SizingError(f"--tc-window {text}: the ends must lie on a {branches.STEP_C:g} C grid within -55 to 150 C")
+        raise SizingError(f"--tc-window {text}: the ends must lie on a {STEP_C:g} C grid within -55 to 150 C")
     return low, high
 
 
@@ -122,9 +271,9 @@ def expand(values):
 
 def sweep_branches(values, window, folder):
     """One ngspice run per branch and corner over every grid length, and one of the output stage."""
-    outputs = ngspice.run_all(branches.jobs_of(values, window, folder, SEGMENTS))
-    points = round((window[1] - window[0]) / branches.STEP_C) + 1
-    return {(name, part): branches.read_sweeps(text, 1 if part == "chain" else len(SEGMENTS), points)
+    outputs = ngspice.run_all(jobs_of(values, window, folder, SEGMENTS))
+    points = round((window[1] - window[0]) / STEP_C) + 1
+    return {(name, part): read_sweeps(text, 1 if part == "chain" else len(SEGMENTS), points)
             for (name, part), text in outputs.items()}
 
 
@@ -145,7 +294,7 @@ def search(sweeps, corners, window, max_ppm):
             total = (weight * ntc["tt"][1] + ptc["tt"][k][1]) * chain["tt"][1]
             if abs(total * 1e6 - TARGET_UA) > 0.02 * TARGET_UA:
                 continue
-            boxes = {name: branches.box_ppm(*branches.output_curve(ntc[name], ptc[name][k], chain[name], weight), span)
+            boxes = {name: box_ppm(*output_curve(ntc[name], ptc[name][k], chain[name], weight), span)
                      for name in corners}
             options.append(((copy, mirror, r0, fine[k]), boxes))
     if not options:
@@ -217,11 +366,11 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
     cell = Path(folder) / "cells" / "cumbias_ref.spice"
     cell.parent.mkdir(parents=True, exist_ok=True)
     cell.write_text(netlist.render("cumbias_ref.spice.j2", values))
-    values["operating_point"] = branches.operating_point(cell=cell, values=values, folder=Path(folder) / "op", quiet=True)
+    values["operating_point"] = operating_point(cell=cell, values=values, folder=Path(folder) / "op", quiet=True)
 
     # Record the chosen design's own branch runs, which must still meet the limit after snapping
-    rows = branches.summary(branches.run_branches(values, window, Path(folder) / "predict"), window[1] - window[0])
-    branches.print_summary(rows)
+    rows = summary(run_branches(values, window, Path(folder) / "predict"), window[1] - window[0])
+    print_summary(rows)
     worst = max(row["box_ppm"] for row in rows.values())
     if worst > max_ppm:
         raise SizingError(f"the snapped design reaches {worst:.1f} ppm/C, over {max_ppm:g} ppm/C")
@@ -231,3 +380,56 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
     out = design.write_checked(out, text, design.load_bias)
     print(f"size bias: wrote {out}")
     return out
+
+
+# Accuracy against the schematic
+
+COPIES = {"ntc": "xmp3", "ptc": "xmp23"}
+
+
+def accuracy_of(design_path="design/bias.toml", cell="cells/cumbias_ref.spice", folder="build/accuracy/bias"):
+    """Predicted branch slopes of design/bias.toml against the whole cell at tt."""
+    values = design.load_bias(design_path)
+    prediction = values["prediction"]
+    if "window" not in prediction or "tt" not in prediction:
+        raise design.DesignError(f"{design_path} holds no prediction at tt; run cumbias size bias")
+    low, high = prediction["window"]
+
+    # Sweep the whole cell and read each branch's copy into n1 from the device's own current
+    body = "\n".join([
+        *cell_bench(cell, values),
+        ".save all " + " ".join(f"@n.xref.{device}.nsg13_hv_pmos[ids]" for device in COPIES.values()),
+        ".control", "set num_threads=1", "set width=200", "set nobreak",
+        f"dc temp {low:g} {high:g} {STEP_C:g}",
+        *(line for branch, device in COPIES.items() for line in
+          (f"let {branch} = abs(@n.xref.{device}.nsg13_hv_pmos[ids])", f"echo begin {branch}", f"print {branch}",
+           f"echo end {branch}")),
+        ".endc"])
+    corner = next(corner for corner in ngspice.corners() if corner["name"] == "tt")
+    output = ngspice.run(Path(folder), "cumbias_ref branch currents at tt", body, corner)
+    span = high - low
+    points = round(span / STEP_C) + 1
+    rows, misses = [], 0
+    for branch in COPIES:
+        currents = [row[-1] for row in ngspice.table(output, branch)]
+        if len(currents) != points:
+            raise ngspice.SimulationError(f"{branch}: {len(currents)} points, not {points}")
+        nominal = _at(currents, low, 27.0)
+        simulated = slope_ppm(currents, nominal, span)
+        predicted = prediction["tt"][f"{branch}_ppm"]
+        error, held = accuracy.compare(predicted, simulated)
+        misses += not held
+        rows.append((branch, predicted, simulated, error, held))
+
+    print(f"{'branch':7s} {'predicted':>10s} {'simulated':>10s} {'error':>7s}  (slopes in ppm/C at tt)")
+    for branch, predicted, simulated, error, held in rows:
+        print(f"{branch:7s} {predicted:10.1f} {simulated:10.1f} {error * 100:6.1f}%  {'within 20%' if held else 'MISS'}")
+    print(f"accuracy bias: {len(rows) - misses} of {len(rows)} within {accuracy.TOLERANCE * 100:.0f}%")
+    return rows
+
+
+def _at(currents, low, temperature):
+    """Linear interpolation of a sweep in steps of STEP_C from low."""
+    place = (temperature - low) / STEP_C
+    k = min(max(int(place), 0), len(currents) - 2)
+    return currents[k] + (place - k) * (currents[k + 1] - currents[k])

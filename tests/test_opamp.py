@@ -1,4 +1,4 @@
-"""Amplifier sizing"""
+"""Amplifier block"""
 
 import cmath
 import math
@@ -8,7 +8,7 @@ import re
 import pytest
 
 from cumbias import cli, design, kit, lut, netlist
-from cumbias.blocks import amplifier
+from cumbias.blocks import opamp
 
 SPEC = "spec/opamp_hv33.toml"
 
@@ -22,13 +22,13 @@ def spec_variant(root, tmp_path, old, new):
 
 
 def load_variant(root, tmp_path, old, new):
-    return amplifier.load_spec(spec_variant(root, tmp_path, old, new), root / amplifier.LIMITS)
+    return opamp.load_spec(spec_variant(root, tmp_path, old, new), root / opamp.LIMITS)
 
 
 # Specification
 
 def test_committed_spec_reads(root):
-    spec = amplifier.load_spec(root / SPEC, root / amplifier.LIMITS)
+    spec = opamp.load_spec(root / SPEC, root / opamp.LIMITS)
     print({name: (target["bound"], target["value"], target["unit"]) for name, target in spec["targets"].items()})
     assert spec["targets"]["ugf"] == {"figure": "ugf_mhz", "bound": "min", "value": 16.5, "unit": "MHz",
                                       "stretch": False}
@@ -37,7 +37,7 @@ def test_committed_spec_reads(root):
 
 
 def test_missing_row_is_refused(root, tmp_path):
-    with pytest.raises(amplifier.SpecError, match="lacks the row phase_margin"):
+    with pytest.raises(opamp.SpecError, match="lacks the row phase_margin"):
         load_variant(root, tmp_path, 'phase_margin = {unit = "deg", min = 60}\n', "")
 
 
@@ -48,7 +48,7 @@ def test_missing_row_is_refused(root, tmp_path):
     ('dc_gain = {unit = "dB", min = 66}', 'dc_gain = {unit = "dB", max = 66}', "targets.dc_gain has unknown keys max"),
 ])
 def test_unit_in_the_wrong_place_is_refused(root, tmp_path, old, new, key):
-    with pytest.raises(amplifier.SpecError, match=key) as error:
+    with pytest.raises(opamp.SpecError, match=key) as error:
         load_variant(root, tmp_path, old, new)
     print(error.value)
 
@@ -69,7 +69,7 @@ def test_unit_in_the_wrong_place_is_refused(root, tmp_path, old, new, key):
 ])
 def test_limits_of_the_spec_on_both_sides(root, tmp_path, old, new, refused):
     if refused:
-        with pytest.raises(amplifier.SpecError) as error:
+        with pytest.raises(opamp.SpecError) as error:
             load_variant(root, tmp_path, old, new)
         print(f"{new}: {error.value}")
     else:
@@ -86,13 +86,13 @@ def test_limits_of_the_spec_on_both_sides(root, tmp_path, old, new, refused):
     ("[conditions]", "[conditions", "not valid TOML"),
 ])
 def test_garbled_spec_is_refused(root, tmp_path, old, new, message):
-    with pytest.raises(amplifier.SpecError, match=message):
+    with pytest.raises(opamp.SpecError, match=message):
         load_variant(root, tmp_path, old, new)
 
 
 def test_missing_spec_is_refused(root, tmp_path):
-    with pytest.raises(amplifier.SpecError, match="no such spec file"):
-        amplifier.load_spec(tmp_path / "absent.toml", root / amplifier.LIMITS)
+    with pytest.raises(opamp.SpecError, match="no such spec file"):
+        opamp.load_spec(tmp_path / "absent.toml", root / opamp.LIMITS)
 
 
 # Small-signal model
@@ -107,7 +107,7 @@ def test_loop_figures_of_two_poles_in_either_order(first, second):
     a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - 1e8
     crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     margin = 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
-    gain_db, ugf, phase_margin = amplifier.loop_figures(two_pole(1e4, first, second))
+    gain_db, ugf, phase_margin = opamp.loop_figures(two_pole(1e4, first, second))
     print(f"hand {crossing / 1e6:.5f} MHz {margin:.3f} deg; model {ugf / 1e6:.5f} MHz {phase_margin:.3f} deg")
     assert ugf == pytest.approx(crossing, rel=1e-6)
     assert phase_margin == pytest.approx(margin, abs=1e-3)
@@ -120,14 +120,14 @@ def test_loop_figures_follow_the_phase_past_a_half_turn():
     gain = lambda frequency: 1e3 / (1 + 1j * frequency / 1e6) ** 3
     crossing = math.sqrt(99) * 1e6
     expected = 180 - 3 * math.degrees(math.atan(math.sqrt(99)))
-    _, ugf, margin = amplifier.loop_figures(gain)
+    _, ugf, margin = opamp.loop_figures(gain)
     print(f"crossing {ugf / 1e6:.4f} MHz, margin {margin:.2f} deg; hand {crossing / 1e6:.4f} MHz, {expected:.2f} deg")
     assert ugf == pytest.approx(crossing, rel=1e-6)
     assert margin == pytest.approx(expected, abs=1e-3)
 
 
 def test_loop_without_crossing_gives_no_figures():
-    gain_db, ugf, margin = amplifier.loop_figures(two_pole(0.5, 1e3, 1e6))
+    gain_db, ugf, margin = opamp.loop_figures(two_pole(0.5, 1e3, 1e6))
     print(f"gain {gain_db:.2f} dB, crossing {ugf}, margin {margin}")
     assert ugf is None and margin is None
 
@@ -136,23 +136,23 @@ def test_response_at_low_frequency_is_the_stage_gains():
     parts = {"gm1": 160e-6, "gm6": 1.5e-3, "g1": 0.7e-6, "g2": 45e-6, "c1": 0.3e-12, "c2": 5.2e-12, "cgd": 15e-15,
              "mirror": 1e9, "cc": 1e-12, "rz": 3e3}
     expected = 160e-6 / 0.7e-6 * 1.5e-3 / 45e-6
-    value = amplifier.response(parts, 1e-3)
+    value = opamp.response(parts, 1e-3)
     print(f"gain at 1 mHz {abs(value):.1f}, hand {expected:.1f}")
     assert abs(value) == pytest.approx(expected, rel=1e-6)
     assert abs(cmath.phase(value)) < 1e-3
 
 
 def test_zero_lies_on_the_second_pole(root):
-    spec = amplifier.load_spec(root / SPEC, root / amplifier.LIMITS)
+    spec = opamp.load_spec(root / SPEC, root / opamp.LIMITS)
     values = design.load_opamp(root / "design/opamp.toml")
     bias = design.load_bias(root / "design/bias.toml")
-    references = amplifier.reference_currents(bias, spec["corners"])
-    point = amplifier.Point(spec["corners"][0], 27, references["tt"], amplifier.Tables(root / "tests/cases/lut"))
+    references = opamp.reference_currents(bias, spec["corners"])
+    point = opamp.Point(spec["corners"][0], 27, references["tt"], opamp.Tables(root / "tests/cases/lut"))
     sizes = {"devices": values["devices"], "units": values["units"], "cc": values["cc"], "rz": values["rz"]}
-    devices, _ = amplifier.operating_points(sizes, point, spec)
-    parts = amplifier.small_signal(sizes, point, spec, devices)
+    devices, _ = opamp.operating_points(sizes, point, spec)
+    parts = opamp.small_signal(sizes, point, spec, devices)
     wanted = (1 + parts["c2"] / parts["cc"]) / parts["gm6"]
-    chosen = amplifier.rz_on_second_pole(sizes, point, spec, values["cc"])
+    chosen = opamp.rz_on_second_pole(sizes, point, spec, values["cc"])
     step = point.sheet * spec["search"]["rz"]["step"] / chosen["w"]
     print(f"Rz wanted {wanted:.0f} ohm, chosen {parts['rz']:.0f} ohm, a step is {step:.0f} ohm")
     assert chosen == values["rz"]
@@ -164,25 +164,25 @@ def test_zero_lies_on_the_second_pole(root):
 @pytest.mark.parametrize("options", [[(20, 3, "small"), (25, 2, "large")], [(25, 2, "large"), (20, 3, "small")],
                                      [(25, 3, "more tail"), (25, 2, "large")], [(25, 2, "large"), (25, 3, "more tail")]])
 def test_choice_takes_largest_cc_then_fewest_tail_units(options):
-    print(f"{options} -> {amplifier.choose(options)}")
-    assert amplifier.choose(options) == "large"
+    print(f"{options} -> {opamp.choose(options)}")
+    assert opamp.choose(options) == "large"
 
 
 def test_no_option_to_choose_fails():
-    with pytest.raises(amplifier.SizingError):
-        amplifier.choose([])
+    with pytest.raises(opamp.SizingError):
+        opamp.choose([])
 
 
 @pytest.mark.parametrize("limit", [7, 15, 16, 44, 45])
 def test_largest_passing_value_by_bisection(limit):
     values = list(range(7, 46))
-    found = amplifier.largest(values, lambda value: (None, value) if value <= limit else ("too large", None))
+    found = opamp.largest(values, lambda value: (None, value) if value <= limit else ("too large", None))
     print(f"limit {limit}: {found}")
     assert found == (None, limit)
 
 
 def test_largest_reports_the_first_miss():
-    assert amplifier.largest([3, 4, 5], lambda value: ("too large", None)) == ("too large", None)
+    assert opamp.largest([3, 4, 5], lambda value: ("too large", None)) == ("too large", None)
 
 
 @pytest.mark.parametrize("values, bound, expected", [
@@ -192,8 +192,8 @@ def test_largest_reports_the_first_miss():
 def test_worst_prediction_in_either_order(values, bound, expected):
     predictions = {corner: {27.0: {"phase_margin_deg": value}} for corner, value in values.items()}
     target = {"figure": "phase_margin_deg", "bound": bound}
-    print(f"{values} {bound} -> {amplifier.worst(predictions, {}, target)}")
-    assert amplifier.worst(predictions, {}, target) == expected
+    print(f"{values} {bound} -> {opamp.worst(predictions, {}, target)}")
+    assert opamp.worst(predictions, {}, target) == expected
 
 
 @pytest.mark.parametrize("value, target, held", [
@@ -201,7 +201,7 @@ def test_worst_prediction_in_either_order(values, bound, expected):
     (430.0, {"bound": "max", "value": 430.0}, True), (430.01, {"bound": "max", "value": 430.0}, False),
 ])
 def test_target_edges(value, target, held):
-    assert amplifier.meets(value, target) is held
+    assert opamp.meets(value, target) is held
 
 
 # Tables
@@ -256,7 +256,7 @@ def test_missing_kit_parameter_fails(section, name, message):
 
 def test_committed_design_is_the_sized_one(root, tmp_path, monkeypatch):
     monkeypatch.chdir(root)
-    out = amplifier.size(SPEC, tmp_path / "opamp.toml", tmp_path / "cells")
+    out = opamp.size(SPEC, tmp_path / "opamp.toml", tmp_path / "cells")
     assert out.read_text() == (root / "design/opamp.toml").read_text()
     for cell in ("cumbias_opamp.spice", "cumbias_amp.spice"):
         assert (tmp_path / "cells" / cell).read_text() == (root / "cells" / cell).read_text()
@@ -265,7 +265,7 @@ def test_committed_design_is_the_sized_one(root, tmp_path, monkeypatch):
 def test_unknown_kit_is_refused_before_sizing(root, tmp_path, monkeypatch):
     monkeypatch.chdir(root)
     with pytest.raises(kit.KitError):
-        amplifier.size(SPEC, tmp_path / "opamp.toml", tmp_path / "cells", kit_name="nokit")
+        opamp.size(SPEC, tmp_path / "opamp.toml", tmp_path / "cells", kit_name="nokit")
     assert not (tmp_path / "opamp.toml").exists()
 
 
@@ -273,8 +273,8 @@ def test_unreachable_target_fails_and_writes_nothing(root, tmp_path, monkeypatch
     monkeypatch.chdir(root)
     spec = spec_variant(root, tmp_path, 'supply_current = {unit = "uA", max = 430}',
                         'supply_current = {unit = "uA", max = 150}')
-    with pytest.raises(amplifier.SizingError, match="no design in the search ranges") as error:
-        amplifier.size(spec, tmp_path / "opamp.toml", tmp_path / "cells")
+    with pytest.raises(opamp.SizingError, match="no design in the search ranges") as error:
+        opamp.size(spec, tmp_path / "opamp.toml", tmp_path / "cells")
     print(error.value)
     assert not (tmp_path / "opamp.toml").exists()
 
@@ -354,5 +354,5 @@ def test_bench_without_signoff_fails(root, monkeypatch, capsys):
 
 @pytest.mark.parametrize("text", ["gain = 1.5e2x\n", "phase = nan\n"])
 def test_garbled_bench_figure_fails(text):
-    with pytest.raises(amplifier.ngspice.SimulationError, match="cannot read"):
-        amplifier.figures_of(text)
+    with pytest.raises(opamp.ngspice.SimulationError, match="cannot read"):
+        opamp.figures_of(text)

@@ -1,4 +1,4 @@
-"""Amplifier sizing"""
+"""Amplifier block"""
 
 import cmath
 import math

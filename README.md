@@ -86,7 +86,7 @@ Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python 
 | `cumbias accuracy bias` | sweeps the whole cell at tt and prints each predicted branch slope beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy opamp` | runs the central block's schematic at tt and 27 C and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints |
-| `cumbias layout ref` | writes `build/layout/cumbias_ref.tcl` from `cells/cumbias_ref.spice` for Magic |
+| `cumbias layout bias` | writes `build/layout/cumbias_ref.tcl` from `cells/cumbias_ref.spice` for Magic |
 | `cumbias lut --dev DEVICE --l L1,L2,...` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `tests/cases/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS |
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
 | `cumbias gdsfix IN OUT` | adds EXTBlock to every rppd and rhigh and nSD to rhigh alone, because Magic writes neither, and writes nothing when a resistor's kind is unclear |

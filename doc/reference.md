@@ -112,7 +112,7 @@ The line figure fell from about 2 %/V in the first build to 0.12 to 0.16 %/V. Op
 
 ## Layout
 
-`cumbias layout ref` writes build/layout/cumbias_ref.tcl from the rendered netlist, and Magic draws it with the kit's generators.
+`cumbias layout bias` writes build/layout/cumbias_ref.tcl from the rendered netlist, and Magic draws it with the kit's generators.
 
 Devices of one kind, one finger size and one gate net are split into their unit fingers, one generator cell each, and spread evenly along one row, with a dummy unit at each end whose terminals all sit on the supply. The cells share their guard-ring sides, so each such group has one ring, and every unit has one orientation. The groups are the NTC mirror with its copy and bias source (gate pg1), the PTC mirror (pg2), the outputs (po), the PMOS cascodes (pc), the beta multiplier (ng2), the N1 mirror (n1) and two NMOS groups on nc. Every other device sits alone in its own ring.
 

@@ -114,7 +114,7 @@ def generate(device, lengths, kit_name=kit.KIT, folder=FOLDER, runs=RUNS):
     check_device(device)
     lengths = check_lengths(device, lengths)
     jobs = [job(device, lengths, corner, temp, runs) for corner in CORNERS for temp in TEMPERATURES]
-    outputs = ngspice.run_all(jobs)
+    outputs = ngspice.run_all(jobs, f"lut: {device}")
 
     # Collect each instance's rows
     paths = []

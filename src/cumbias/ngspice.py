@@ -46,15 +46,16 @@ def run(folder, title, body, corner):
     return output
 
 
-def run_all(jobs, workers=None):
-    """Run (name, folder, title, body, corner) jobs in parallel, one thread each."""
+def run_all(jobs, phase="ngspice", workers=None):
+    """Run (name, folder, title, body, corner) jobs in parallel, one thread each, and report each as it ends."""
     workers = workers or os.cpu_count() or 1
     results, total = {}, len(jobs)
     with ThreadPoolExecutor(workers) as pool:
         futures = {name: pool.submit(run, folder, title, body, corner) for name, folder, title, body, corner in jobs}
         for count, (name, future) in enumerate(futures.items(), 1):
             results[name] = future.result()
-            print(f"ngspice: {count}/{total} {name}", flush=True)
+            label = " ".join(str(part) for part in name) if isinstance(name, tuple) else str(name)
+            print(f"{phase} {count}/{total} {label}", flush=True)
     return results
 
 

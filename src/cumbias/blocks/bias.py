@@ -79,7 +79,7 @@ def output_curve(ntc, ptc, chain, weight=1.0):
 
 
 def run_branches(values, window=WINDOW, folder="build/branches"):
-    outputs = ngspice.run_all(jobs_of(values, window, folder))
+    outputs = ngspice.run_all(jobs_of(values, window, folder), "branches:")
     points = round((window[1] - window[0]) / STEP_C) + 1
     return {corner["name"]: [read_sweeps(outputs[(corner["name"], part)], 1, points)[0] for part in PARTS]
             for corner in ngspice.corners()}
@@ -271,7 +271,7 @@ def expand(values):
 
 def sweep_branches(values, window, folder):
     """One ngspice run per branch and corner over every grid length, and one of the output stage."""
-    outputs = ngspice.run_all(jobs_of(values, window, folder, SEGMENTS))
+    outputs = ngspice.run_all(jobs_of(values, window, folder, SEGMENTS), "size bias: grid")
     points = round((window[1] - window[0]) / STEP_C) + 1
     return {(name, part): read_sweeps(text, 1 if part == "chain" else len(SEGMENTS), points)
             for (name, part), text in outputs.items()}

@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-CUMBIAS := PYTHONPATH=src $(PY) -m cumbias
+CUMBIAS := $(VENV)/bin/cumbias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 TEMPLATES := $(wildcard src/cumbias/templates/*.j2)
 SOURCES := $(wildcard src/cumbias/*.py src/cumbias/blocks/*.py)
@@ -15,11 +15,14 @@ SOURCES := $(wildcard src/cumbias/*.py src/cumbias/blocks/*.py)
 
 all: venv netlists designs layouts
 
-# Python environment
+# Python environment, with cumbias installed from src in development mode and its command from the
+# entry point in pyproject.toml. The venv's own setuptools does it, because pip's editable install
+# would fetch wheel, which cumbias does not import.
 venv: $(VENV)/ready
-$(VENV)/ready: pyproject.toml
+$(VENV)/ready: pyproject.toml setup.py
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check "jinja2>=3.1" "klayout>=0.30" "matplotlib>=3.8" "pytest>=8"
+	$(PY) -W ignore setup.py --quiet develop --no-deps > /dev/null
 	touch $@
 
 # Netlists rendered apart, for the rebuilt check against cells/
@@ -84,10 +87,10 @@ check:
 	done
 
 test: $(VENV)/ready
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rP
 
 signoff:
 	signoff run signoff/cumbias.toml
 
 clean:
-	rm -rf build
+	rm -rf build src/cumbias.egg-info

@@ -1,0 +1,5 @@
+"""Package build"""
+
+from setuptools import setup
+
+setup()

@@ -35,10 +35,10 @@ The amplifier is an NMOS pair with a PMOS mirror load, followed by a PMOS common
 
 ## Setting up
 
-You need these tools on the machine.
+The machine must already provide these, and `.ci/run` checks each before it builds.
 
-- ngspice, Magic, Netgen and KLayout
-- the IHP SG13G2 kit under `PDK_ROOT` (the Makefile's default is `/opt/pdk`)
+- ngspice, Magic, Netgen and KLayout on the PATH
+- the IHP SG13G2 kit under `PDK_ROOT` (the default is `/opt/pdk`)
 - the sign-off command `signoff`, which the project needs and does not ship
 - Python 3.11 or later, with venv
 
@@ -49,7 +49,7 @@ make
 make check
 ```
 
-`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI. It then renders the netlists into `build/rebuilt`, sizes both blocks again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
+`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI, and installs cumbias into it from `src/` with its `cumbias` command. It then renders the netlists into `build/rebuilt`, runs both sizers again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
 
 Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the design is not finished. SIGNOFF FAIL and SIGNOFF ERROR stop `make check`.
 
@@ -74,7 +74,7 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 
 ## Commands
 
-Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python -m cumbias COMMAND`.
+Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or as `cumbias COMMAND` with the environment active (`source .venv/bin/activate`).
 
 | Command | What it does |
 |---|---|
@@ -91,6 +91,16 @@ Run each command from the repository's root as `PYTHONPATH=src .venv/bin/python 
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
 | `cumbias gdsfix IN OUT` | adds EXTBlock to every rppd and rhigh and nSD to rhigh alone, because Magic writes neither, and writes nothing when a resistor's kind is unclear |
 
+These options and rules hold for the commands above.
+
+- `--corner` takes a corner of `signoff/cumbias.limits.toml`: tt, ss_rhigh, ff_rlow, ss_rlow or ff_rhigh.
+- `--tc-window LOW:HIGH` takes the coefficient's window in C, low below high, a whole number of 5 C steps long, within -55 to 150 C.
+- `--kit` names the process kit. Only ihp-sg13g2 is installed, and any other name is refused.
+- `cumbias branches` runs the committed design's own branches, so the NTC weight that it prints is a factor on the design's weight, not a weight of its own.
+- `cumbias lut` rewrites the committed tables in `tests/cases/lut/`, all three corners of a device or none.
+
+A command ends with exit status 0 when it has done its work. It refuses a bad input or a failed simulation with one line that starts with `cumbias:` and names what is wrong, exit status 2, and no file changed. Ctrl-C ends it with exit status 130.
+
 ## Changing the design
 
 The design files are written by the sizers, so you change a sizer, its window or its specification, not the files.
@@ -104,7 +114,7 @@ Never edit a design file, a netlist or the state file by hand. The rebuilt check
 
 ## Benches
 
-Sign-off runs every bench on the extracted netlist at the five corners, and on the schematic where a cell has no layout yet. The limits are in `signoff/cumbias.limits.toml`. Each bench includes its cell through one line at its top, `.include ../cells/CELL.spice`.
+Sign-off runs every bench on the extracted netlist at the five corners, and on the schematic where a cell has no layout yet. The limits are in `signoff/cumbias.limits.toml`. Each bench is a file in `benches/`: `iref.sp`, `startup.sp` and the command `refloop.py` for the reference, and `loop.sp`, `drift.sp`, `supply.sp`, `step.sp`, `psrr.sp` and `offset.sp` for the amplifier. A deck includes its cell through one line at its top, `.include ../cells/CELL.spice`, so a test points it at another netlist by placing that netlist where the line looks.
 
 The iref bench holds IOUT_AMP at 1.0 V and feeds IOUT_DIST into a source at 1.0 V and then at 2.3 V. The startup bench compares the reference after a supply ramp, or after a loop was held off, with a reference point. That point is an operating point started by `.nodeset` from the running voltages.
 

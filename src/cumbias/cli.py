@@ -7,9 +7,57 @@ from pathlib import Path
 from . import design, kit, netlist, ngspice
 from .blocks import bias, opamp
 
+# Options whose value may start with a minus
+SIGNED = ("--tc-window", "--max-ppm", "--temp")
+
+
+class UsageError(ValueError):
+    pass
+
+
+class MissingTool(ValueError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(f"{message}; see {self.prog} --help")
+
+
+def joined(argv):
+    """Join each signed option to a value that starts with a minus, since argparse reads -55:120 as an option."""
+    words = []
+    for word in argv:
+        if words and words[-1] in SIGNED and word.startswith("-") and not word.startswith("--"):
+            words[-1] = f"{words[-1]}={word}"
+        else:
+            words.append(word)
+    return words
+
+
+def one_line(error):
+    return "; ".join(line.strip() for line in str(error).splitlines() if line.strip())
+
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cumbias", description="Sizes 3.3 V amplifiers and their bias on IHP SG13G2")
+    parser = parser_of()
+    try:
+        arguments = parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
+        return run(arguments)
+    except KeyboardInterrupt:
+        print("cumbias: interrupted", file=sys.stderr)
+        return 130
+    except (ValueError, ngspice.SimulationError) as error:
+        print(f"cumbias: {one_line(error)}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"cumbias: {where}{one_line(error.strerror or error)}", file=sys.stderr)
+        return 2
+
+
+def parser_of():
+    parser = Parser(prog="cumbias", description="Sizes 3.3 V amplifiers and their bias on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
     render = commands.add_parser("netlist", help="render cells/*.spice from design/*.toml")
     render.add_argument("--root", default=".", help="folder that receives cells/ and benches/")
@@ -40,48 +88,52 @@ def main(argv=None):
     runner = commands.add_parser("bench", help="run a block's benches on the schematic through signoff sim")
     runner.add_argument("block", choices=["opamp"])
     runner.add_argument("--short", action="store_true", help="the form that CI runs, without the long sweeps")
-    arguments = parser.parse_args(argv)
-    try:
-        if arguments.command == "netlist":
-            netlist.write_reference(root=arguments.root)
-            netlist.write_amplifier(cells=Path(arguments.root) / "cells")
-        elif arguments.command == "branches":
-            bias.branches()
-        elif arguments.command == "op":
-            bias.operating_point(corner_name=arguments.corner, temperature=arguments.temp)
-        elif arguments.command == "layout":
-            from . import layout
-            layout.write(arguments.cell)
-        elif arguments.command == "gdsfix":
+    return parser
+
+
+def run(arguments):
+    if arguments.command == "netlist":
+        root = Path(arguments.root)
+        netlist.write({**netlist.reference_texts(root=root),
+                       **netlist.amplifier_texts(design.load_opamp("design/opamp.toml"),
+                                                 design.load_bias("design/bias.toml"), root / "cells")})
+    elif arguments.command == "branches":
+        bias.branches()
+    elif arguments.command == "op":
+        bias.operating_point(corner_name=arguments.corner, temperature=arguments.temp)
+    elif arguments.command == "layout":
+        from . import layout
+        layout.write(arguments.cell)
+    elif arguments.command == "gdsfix":
+        try:
             from . import gdsfix
-            return gdsfix.fix(arguments.source, arguments.target)
-        elif arguments.command == "size" and arguments.block == "bias":
-            if arguments.tc_window is None or arguments.spec is not None:
-                raise bias.SizingError("size bias takes --tc-window LOW:HIGH and no --spec")
-            bias.size(arguments.tc_window, arguments.out or "design/bias.toml", arguments.max_ppm,
-                        kit_name=arguments.kit)
-        elif arguments.command == "size":
-            if arguments.spec is None or arguments.tc_window is not None or arguments.max_ppm is not None:
-                raise opamp.SizingError("size opamp takes --spec FILE and neither --tc-window nor --max-ppm")
-            opamp.size(arguments.spec, arguments.out or "design/opamp.toml", arguments.cells, kit_name=arguments.kit)
-        elif arguments.command == "accuracy" and arguments.block == "bias":
-            bias.accuracy_of()
-        elif arguments.command == "accuracy":
-            opamp.accuracy_of()
-        elif arguments.command == "bench":
-            opamp.bench(short=arguments.short)
-        elif arguments.command == "lut":
-            from . import lut
-            kit.check(arguments.kit)
-            if arguments.l is not None:
-                if arguments.dev is None:
-                    raise lut.LutError("--l needs --dev")
-                lut.generate(arguments.dev, lut.parse_lengths(arguments.l), arguments.kit)
-            elif not arguments.plot:
-                raise lut.LutError("give --dev and --l to sweep, or --plot to draw")
-            if arguments.plot:
-                lut.plot([lut.check_device(arguments.dev)] if arguments.dev else lut.DEVICES)
-    except (design.DesignError, kit.KitError, ngspice.SimulationError, ValueError) as error:
-        print(f"cumbias: {error}", file=sys.stderr)
-        return 2
+        except ImportError as error:
+            raise MissingTool(f"gdsfix needs KLayout's Python module klayout.db, which does not load here "
+                              f"({error})") from None
+        return gdsfix.fix(arguments.source, arguments.target)
+    elif arguments.command == "size" and arguments.block == "bias":
+        if arguments.tc_window is None or arguments.spec is not None:
+            raise bias.SizingError("size bias takes --tc-window LOW:HIGH and no --spec")
+        bias.size(arguments.tc_window, arguments.out or "design/bias.toml", arguments.max_ppm, kit_name=arguments.kit)
+    elif arguments.command == "size":
+        if arguments.spec is None or arguments.tc_window is not None or arguments.max_ppm is not None:
+            raise opamp.SizingError("size opamp takes --spec FILE and neither --tc-window nor --max-ppm")
+        opamp.size(arguments.spec, arguments.out or "design/opamp.toml", arguments.cells, kit_name=arguments.kit)
+    elif arguments.command == "accuracy" and arguments.block == "bias":
+        bias.accuracy_of()
+    elif arguments.command == "accuracy":
+        opamp.accuracy_of()
+    elif arguments.command == "bench":
+        opamp.bench(short=arguments.short)
+    elif arguments.command == "lut":
+        from . import lut
+        kit.check(arguments.kit)
+        if arguments.l is not None:
+            if arguments.dev is None:
+                raise lut.LutError("--l needs --dev")
+            lut.generate(arguments.dev, lut.parse_lengths(arguments.l), arguments.kit)
+        elif not arguments.plot:
+            raise lut.LutError("give --dev and --l to sweep, or --plot to draw")
+        if arguments.plot:
+            lut.plot([lut.check_device(arguments.dev)] if arguments.dev else lut.DEVICES)
     return 0

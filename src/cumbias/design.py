@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import kit
+from . import files, kit
 
 MOS = {"w": float, "l": float, "ng": int}
 RES = {"w": float, "l": float, "segments": int}
@@ -33,9 +33,33 @@ FINGER_W = (0.30, 10.0)
 RPPD_LEAST = 0.5
 CMIM_SIDE = (7.0, 75.0)
 
+# Temperature windows: whole steps of STEP_C within the range, in C
+STEP_C = 5.0
+TEMPERATURE_RANGE = (-55.0, 150.0)
+
+# Reference's predicted figures per corner: currents at 27 C in uA, slopes and box coefficient in ppm/C
+BIAS_FIGURES = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "gain_ppm", "out_ua", "box_ppm")
+
 
 class DesignError(ValueError):
     pass
+
+
+def window_problem(low, high):
+    """What is wrong with a temperature window from low to high in C, or None."""
+    if not (math.isfinite(low) and math.isfinite(high)):
+        return "the ends must be finite temperatures"
+    if not low < high:
+        return "the low end must lie below the high end"
+    steps = (high - low) / STEP_C
+    if abs(steps - round(steps)) > 1e-9 or not (TEMPERATURE_RANGE[0] <= low and high <= TEMPERATURE_RANGE[1]):
+        return (f"the window must be a whole number of {STEP_C:g} C steps long, within "
+                f"{TEMPERATURE_RANGE[0]:g} to {TEMPERATURE_RANGE[1]:g} C")
+    return None
+
+
+def _finite(value):
+    return type(value) in (int, float) and math.isfinite(value)
 
 
 def _number(where, value, kind):
@@ -43,9 +67,17 @@ def _number(where, value, kind):
         if type(value) is not int or value < 1:
             raise DesignError(f"{where} must be a whole number of at least 1, not {value!r}")
         return value
-    if type(value) not in (int, float) or not value > 0:
+    if not _finite(value) or not value > 0:
         raise DesignError(f"{where} must be a positive number, not {value!r}")
     return float(value)
+
+
+def _rppd(where, device):
+    """Refuse an rppd narrower or shorter than the kit draws."""
+    for key, side in (("w", "width"), ("l", "length")):
+        if device[key] < RPPD_LEAST:
+            raise DesignError(f"{where}.{key} = {device[key]:g} um is below the least rppd {side} of {RPPD_LEAST} um")
+    return device
 
 
 def _device(where, kind, keys, table):
@@ -68,7 +100,11 @@ def _device(where, kind, keys, table):
 def load_bias(path):
     """Read and check design/bias.toml, and expand its units into devices."""
     path = Path(path)
-    data = read_toml(path)
+    return bias_values(read_toml(path), path)
+
+
+def bias_values(data, path):
+    """Check the reference's design file as read from path, and expand its units into devices."""
     try:
         kit.check(data.get("kit", ""))
     except kit.KitError as error:
@@ -100,8 +136,7 @@ def load_bias(path):
         if name == "compensation" and not all(CMIM_SIDE[0] <= device[key] <= CMIM_SIDE[1] for key in CMIM):
             raise DesignError(f"{path}: ntc.compensation sides must lie within {CMIM_SIDE[0]:g} to {CMIM_SIDE[1]:g} um")
     for group, name in (("ntc", "r0"), ("ptc", "rp")):
-        if min(design[group][name]["w"], design[group][name]["l"]) < RPPD_LEAST:
-            raise DesignError(f"{path}: {group}.{name} is below the least rppd width and length of {RPPD_LEAST} um")
+        _rppd(f"{path}: {group}.{name}", design[group][name])
 
     # Expand the unit counts into the devices that the templates draw
     for name, kind in UNIT_COUNTS.items():
@@ -119,11 +154,47 @@ def load_bias(path):
         if type(value) not in (int, float) or not 0 <= value <= 3.6:
             raise DesignError(f"{path}: operating_point.{node} must be a voltage from 0 to 3.6 V, not {value!r}")
     design["operating_point"] = {node: float(point[node]) for node in NODES}
-    prediction = data.get("prediction", {})
+    design["prediction"] = _bias_prediction(path, data.get("prediction", {}))
+    return design
+
+
+def _bias_prediction(path, prediction):
+    """Check the reference's [prediction]: its window, its NTC weight and a whole row per corner."""
     if not isinstance(prediction, dict):
         raise DesignError(f"{path}: [prediction] must be a table")
-    design["prediction"] = prediction
-    return design
+    if not prediction:
+        return prediction
+    if missing := [key for key in ("window", "ntc_weight") if key not in prediction]:
+        raise DesignError(f"{path}: [prediction] lacks {', '.join(missing)}")
+
+    # Window and weight
+    window = prediction["window"]
+    if not isinstance(window, list) or len(window) != 2 or not all(_finite(end) for end in window):
+        raise DesignError(f"{path}: prediction.window must be [LOW, HIGH] in C, not {window!r}")
+    if problem := window_problem(*window):
+        raise DesignError(f"{path}: prediction.window = {window}: {problem}")
+    _number(f"{path}: prediction.ntc_weight", prediction["ntc_weight"], float)
+
+    # One row of figures per corner
+    corners = [name for name in prediction if name not in ("window", "ntc_weight")]
+    if not corners:
+        raise DesignError(f"{path}: [prediction] holds no corner")
+    for corner in corners:
+        where, row = f"{path}: prediction.{corner}", prediction[corner]
+        if not isinstance(row, dict):
+            raise DesignError(f"{where} must be a table of {', '.join(BIAS_FIGURES)}")
+        if missing := [name for name in BIAS_FIGURES if name not in row]:
+            raise DesignError(f"{where} lacks {', '.join(missing)}")
+        if extra := set(row) - set(BIAS_FIGURES):
+            raise DesignError(f"{where} has unknown keys {', '.join(sorted(extra))}")
+        for name in BIAS_FIGURES:
+            if name.endswith("_ua"):
+                _number(f"{where}.{name}", row[name], float)
+            elif not _finite(row[name]):
+                raise DesignError(f"{where}.{name} must be a number, not {row[name]!r}")
+        if row["box_ppm"] < 0:
+            raise DesignError(f"{where}.box_ppm must not be negative, not {row['box_ppm']!r}")
+    return prediction
 
 
 # Amplifier design file
@@ -141,23 +212,17 @@ def read_toml(path, error=None, what="design file"):
         return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise error(f"{path}: no such {what}") from None
+    except IsADirectoryError:
+        raise error(f"{path}: is a folder, not a {what}") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: not a text file") from None
     except tomllib.TOMLDecodeError as problem:
         raise error(f"{path}: not valid TOML ({problem})") from None
 
 
 def write_checked(out, text, load):
     """Write text beside out, read it back with load, and only then put it in place of out."""
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    draft = out.with_name(out.name + ".new")
-    draft.write_text(text)
-    try:
-        load(draft)
-    except DesignError:
-        draft.unlink()
-        raise
-    draft.replace(out)
-    return out
+    return files.write_all({out: text}, check=load)[0]
 
 
 def _section(path, data, name):
@@ -169,7 +234,11 @@ def _section(path, data, name):
 
 def load_opamp(path):
     """Read and check design/opamp.toml, and expand its units into devices."""
-    data = read_toml(path)
+    return opamp_values(read_toml(path), path)
+
+
+def opamp_values(data, path):
+    """Check the amplifier's design file as read from path, and expand its units into devices."""
     try:
         kit.check(data.get("kit", ""))
     except kit.KitError as error:
@@ -200,36 +269,46 @@ def load_opamp(path):
     cc = _device(f"{path}: compensation.cc", "cap_cmim", CMIM, compensation.get("cc"))
     if not all(CMIM_SIDE[0] <= cc[key] <= CMIM_SIDE[1] for key in CMIM):
         raise DesignError(f"{path}: compensation.cc sides must lie within {CMIM_SIDE[0]:g} to {CMIM_SIDE[1]:g} um")
-    rz = _device(f"{path}: compensation.rz", "rppd", {"w": float, "l": float}, compensation.get("rz"))
-    if rz["w"] < RPPD_LEAST or rz["l"] < RPPD_LEAST:
-        raise DesignError(f"{path}: compensation.rz is below the least rppd width and length of {RPPD_LEAST} um")
+    rz = _rppd(f"{path}: compensation.rz",
+               _device(f"{path}: compensation.rz", "rppd", {"w": float, "l": float}, compensation.get("rz")))
 
     # Predictions, one table per corner
     prediction = data.get("prediction", {})
     if not isinstance(prediction, dict):
         raise DesignError(f"{path}: [prediction] must be a table")
+    if "spec" in prediction and not isinstance(prediction["spec"], str):
+        raise DesignError(f"{path}: prediction.spec must name the sizing specification, not {prediction['spec']!r}")
     for corner, table in prediction.items():
         if corner == "spec":
             continue
         where = f"{path}: prediction.{corner}"
-        if not isinstance(table, dict) or "gain_change_db" not in table:
+        if not isinstance(table, dict) or "gain_change_db" not in table or len(table) < 2:
             raise DesignError(f"{where} must hold gain_change_db and one table per temperature")
         for key, point in table.items():
             if key == "gain_change_db":
-                if type(point) not in (int, float) or not math.isfinite(point):
+                if not _finite(point):
                     raise DesignError(f"{where}.{key} must be a number, not {point!r}")
                 continue
+            if not _temperature(key):
+                raise DesignError(f"{where}.{key} is no temperature in C")
             if not isinstance(point, dict) or (missing := [name for name in OPAMP_FIGURES if name not in point]):
                 raise DesignError(f"{where}.{key} lacks figures")
             if extra := set(point) - set(OPAMP_FIGURES):
                 raise DesignError(f"{where}.{key} has unknown keys {', '.join(sorted(extra))}")
             for name in OPAMP_FIGURES:
-                if type(point[name]) not in (int, float) or not math.isfinite(point[name]):
+                if not _finite(point[name]):
                     raise DesignError(f"{where}.{key}.{name} must be a number, not {point[name]!r}")
 
     devices = {"diode": nmos, "tail": _times(nmos, counts["tail"]), "sink": _times(nmos, counts["sink"]), **drawn}
     return {"kit": data["kit"], "unit": {"nmos": nmos}, "units": counts, "devices": devices, "cc": cc, "rz": rz,
             "prediction": prediction}
+
+
+def _temperature(key):
+    try:
+        return TEMPERATURE_RANGE[0] <= float(key) <= TEMPERATURE_RANGE[1]
+    except ValueError:
+        return False
 
 
 def _times(unit, count):

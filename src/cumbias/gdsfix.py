@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import files
+
 GATPOLY = (5, 0)
 NSD = (7, 0)
 PSD = (14, 0)
@@ -93,11 +95,23 @@ def add_layers(cell, layout, kind):
 
 
 def fix(source, target):
+    """Add the missing layers to source and write target: 0 when written, 2 with one line on stderr when not."""
     try:
-        layout = read(source)
-    except FixError as error:
-        print(f"gdsfix: error: {error}", file=sys.stderr)
-        return 1
+        return write_fixed(source, target)
+    except (FixError, files.FileError) as error:
+        print(f"cumbias: {error}", file=sys.stderr)
+        return 2
+
+
+def write_fixed(source, target):
+    # Check the target's folder and format before reading
+    target = files.check_target(target)
+    options = db.SaveLayoutOptions()
+    try:
+        options.set_format_from_filename(str(target))
+    except RuntimeError:
+        raise FixError(f"{target}: cannot tell a layout format from the name; end it in .gds or .oas") from None
+    layout = read(source)
 
     # Find the resistor subcells and check them
     resistors, problems = [], []
@@ -112,10 +126,7 @@ def fix(source, target):
         problems.extend(problems_of(cell, layout, kind))
         resistors.append((cell, kind))
     if problems:
-        for problem in problems:
-            print(f"gdsfix: error: {problem}", file=sys.stderr)
-        print(f"gdsfix: error: {source}: {len(problems)} problem(s), wrote nothing", file=sys.stderr)
-        return 1
+        raise FixError(f"{source}: {len(problems)} problem(s), wrote nothing: {'; '.join(problems)}")
 
     # Add the missing layers
     changed = 0
@@ -127,11 +138,11 @@ def fix(source, target):
         else:
             print(f"gdsfix: {cell.name}: {kind}, nothing missing")
 
-    # Write the fixed layout
-    try:
-        layout.write(str(target))
-    except RuntimeError as error:
-        print(f"gdsfix: error: cannot write {target}: {error}", file=sys.stderr)
-        return 1
+    # Write the fixed layout beside the target, in the target's format, and rename it
+    with files.drafts([target]) as drafts:
+        try:
+            layout.write(str(drafts[target]), options)
+        except RuntimeError as error:
+            raise FixError(f"cannot write {target}: {error}") from None
     print(f"gdsfix: wrote {target}, {len(resistors)} resistor cell(s), {changed} changed")
     return 0

@@ -1,8 +1,11 @@
 """Layout generator for Magic"""
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import files
 
 # Routing grid in um
 TRACK_WIDTH = 0.30
@@ -89,7 +92,10 @@ class Device:
 
 def read_netlist(path, cell):
     """Devices of one subcircuit, with series rppd segments joined into chains."""
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise LayoutError(f"{path}: no such netlist") from None
     body = re.search(rf"(?ims)^\.subckt {cell}\b.*?$(.*?)^\.ends", text)
     if not body:
         raise LayoutError(f"{path} has no subcircuit {cell}")
@@ -98,12 +104,14 @@ def read_netlist(path, cell):
         if not line.strip() or line.startswith("*"):
             continue
         fields = line.split()
-        values = dict(field.split("=") for field in fields if "=" in field)
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
         words = [field for field in fields if "=" not in field]
-        number = lambda key: float(values[key].rstrip("u"))
+        number = lambda key: parameter(path, line, values, key, float)
+        if not words:
+            raise LayoutError(f"{path}: cannot draw '{line.strip()}'")
         if words[-1] in ("sg13_hv_nmos", "sg13_hv_pmos") and len(words) == 6:
             name, drain, gate, source, bulk, model = words
-            fingers = int(values["ng"])
+            fingers = parameter(path, line, values, "ng", int)
             devices.append(Device(name, model[-4:], number("w") / fingers, number("l"), fingers,
                                   {"d": drain, "g": gate, "s": source, "b": bulk}))
         elif words[-1] == "cap_cmim" and len(words) == 4:
@@ -123,6 +131,21 @@ def read_netlist(path, cell):
                               {"top": segments[0][0], "bottom": segments[-1][1], "b": segments[0][2]},
                               [segment[0] for segment in segments[1:]]))
     return devices
+
+
+def parameter(path, line, values, key, kind):
+    """A device line's key=value as a positive length in um, or as a whole number for ng."""
+    if key not in values:
+        raise LayoutError(f"{path}: '{line.strip()}' has no {key}=")
+    text = values[key].rstrip("u") if kind is float else values[key]
+    try:
+        value = kind(text)
+    except ValueError:
+        value = None
+    if value is None or not math.isfinite(value) or value <= 0:
+        wanted = "a whole number of at least 1" if kind is int else "a positive length in um"
+        raise LayoutError(f"{path}: '{line.strip()}': {key}={values[key]} is not {wanted}")
+    return value
 
 
 def units_of(devices, rail):
@@ -393,7 +416,7 @@ def generate(netlist_path, cell="cumbias_ref"):
     # Place the two MOS rows back to back, and the bottom row from the left
     nmos_height = max(device.half_height for device in nmos)
     pmos_height = max(device.half_height for device in pmos)
-    bottom_height = max(device.half_height for device in bottom)
+    bottom_height = max((device.half_height for device in bottom), default=0.0)
     place_row(nmos_items, 0.0, 0.0)
     place_row(pmos_items, 0.0, nmos_height + ROW_GAP + pmos_height)
     place_row(bottom_items, 0.0, 0.0)
@@ -477,7 +500,10 @@ def generate(netlist_path, cell="cumbias_ref"):
     lines += ["", "# Ports, then inner nets"]
     done = set()
     for port in ports:
-        net, x, y = next(label for label in labels if label[0] == port)
+        found = [label for label in labels if label[0] == port]
+        if not found:
+            raise LayoutError(f"{cell}: port {port} reaches no device")
+        net, x, y = found[0]
         lines.append(f"pin {port} {snap(x)} {snap(y)}")
         done.add(port)
     for net, x, y in labels:
@@ -520,9 +546,7 @@ proc name {net x y} {
 def write(cell, netlist_path=None, folder="build/layout"):
     cell = {"bias": "cumbias_ref"}.get(cell, cell)
     netlist_path = netlist_path or f"cells/{cell}.spice"
-    text = generate(netlist_path, cell)
-    path = Path(folder) / f"{cell}.tcl"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    path = files.check_target(Path(folder) / f"{cell}.tcl")
+    files.write_all({path: generate(netlist_path, cell)})
     print(f"layout: wrote {path}")
     return path

@@ -4,7 +4,7 @@ import itertools
 import math
 from pathlib import Path
 
-from . import design, kit, ngspice
+from . import design, files, kit, ngspice
 
 DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 CORNERS = ("tt", "ss", "ff")
@@ -14,6 +14,7 @@ GATE_TOP = 3.3
 GATE_STEP = 0.025
 GATE_POINTS = round(GATE_TOP / GATE_STEP) + 1
 WIDTH = 5.0
+ENDS_MARGIN = 1e-9
 FOLDER = Path("tests/cases/lut")
 RUNS = Path("build/lut/runs")
 PLOTS = Path("build/lut")
@@ -41,6 +42,8 @@ def check_lengths(device, lengths):
     if not lengths:
         raise LutError("no L given")
     for length in lengths:
+        if not math.isfinite(length):
+            raise LutError(f"L = {length:g} um is not a length")
         if not length >= least:
             raise LutError(f"L = {length:g} um is below the least {least:g} um of {device}")
     return lengths
@@ -113,11 +116,16 @@ def generate(device, lengths, kit_name=kit.KIT, folder=FOLDER, runs=RUNS):
     kit.check(kit_name)
     check_device(device)
     lengths = check_lengths(device, lengths)
+    paths = {corner: path_of(device, corner, folder) for corner in CORNERS}
+    for path in paths.values():
+        files.check_target(path)
+    kit.root()
+    ngspice.require()
     jobs = [job(device, lengths, corner, temp, runs) for corner in CORNERS for temp in TEMPERATURES]
     outputs = ngspice.run_all(jobs, f"lut: {device}")
 
     # Collect each instance's rows
-    paths = []
+    tables = {}
     for corner in CORNERS:
         rows = []
         for temp in TEMPERATURES:
@@ -127,12 +135,15 @@ def generate(device, lengths, kit_name=kit.KIT, folder=FOLDER, runs=RUNS):
                 if len(printed) != GATE_POINTS:
                     raise ngspice.SimulationError(f"{corner}, {temp} C, {name}: {len(printed)} gate points, not {GATE_POINTS}")
                 rows += [row_of(temp, length, volts, values) for values in printed]
-        rows.sort()
-        path = path_of(device, corner, folder)
-        write(path, command(device, lengths), rows)
+        tables[paths[corner]] = sorted(rows)
+
+    # Write the three tables beside their targets, and rename them only when all are written
+    with files.drafts(tables) as drafts:
+        for path, rows in tables.items():
+            write(drafts[path], command(device, lengths), rows)
+    for path, rows in tables.items():
         print(f"lut: wrote {path} ({len(rows)} rows)", flush=True)
-        paths.append(path)
-    return paths
+    return list(tables)
 
 
 def write(path, header, rows):
@@ -287,8 +298,10 @@ class Table:
         low = max(rows[-1]["gm_id_per_v"] for rows in branches)
 
         # Check the ends, since ID/W falls as gm/ID rises
+        # Allow a rounding margin, because the logarithmic blend returns a row's own density a few ulp short.
         weak, strong = self.at(length, high, temp, vds), self.at(length, low, temp, vds)
-        if not weak["id_w_ua_um"] <= id_w <= strong["id_w_ua_um"]:
+        margin = ENDS_MARGIN * id_w
+        if not weak["id_w_ua_um"] - margin <= id_w <= strong["id_w_ua_um"] + margin:
             raise LutError(f"{self.source}: ID/W = {id_w:.4g} uA/um is outside the table at L = {length:g} um "
                            f"({weak['id_w_ua_um']:.4g} to {strong['id_w_ua_um']:.4g} uA/um)")
 
@@ -318,9 +331,12 @@ def blend(first, second, weight):
 
 def plot(devices=tuple(DEVICES), corner="tt", temp=27, vds=1.65, folder=FOLDER, target=PLOTS):
     """Draw ID/W, gm/gds, ft and VGS against gm/ID, one curve per L."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        from matplotlib import pyplot
+    except ImportError as error:
+        raise LutError(f"--plot needs matplotlib, which does not load here ({error})") from None
 
     charts = (("id_w_ua_um", "ID/W (uA/um)", "log"), ("gm_gds", "gm/gds", "log"),
               ("ft_ghz", "ft (GHz)", "log"), ("vgs_v", "VGS (V)", "linear"))
@@ -337,8 +353,8 @@ def plot(devices=tuple(DEVICES), corner="tt", temp=27, vds=1.65, folder=FOLDER, 
             axis.legend()
         figure.suptitle(f"{device}, {corner}, {temp:g} C, VDS = {vds:g} V, W = {WIDTH:g} um")
         path = Path(target) / f"{device}_{corner}_{temp:g}c_{vds:g}v.png"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        figure.savefig(path, dpi=100)
+        with files.drafts([path]) as drafts:
+            figure.savefig(drafts[path], dpi=100, format="png")
         pyplot.close(figure)
         print(f"lut: drew {path}", flush=True)
         paths.append(path)

@@ -4,11 +4,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit
+from . import design, kit
 
 # Keep in step with the benches: a 1 Tohm shunt lets Newton settle the start-up stacks' nodes
 OPTIONS = ".options reltol=1e-4 rshunt=1e12"
@@ -18,12 +17,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+def require():
+    """Refuse a command that runs ngspice before any work, when ngspice is not on PATH."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+
+
 def corners(limits="signoff/cumbias.limits.toml"):
     """The corners of the limits file, in its order."""
-    data = tomllib.loads(Path(limits).read_text())
+    data = design.read_toml(limits, SimulationError, "limits file")
     found = data.get("corner", [])
     if not found:
         raise SimulationError(f"{limits} names no corner")
+    for corner in found:
+        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
+            raise SimulationError(f"{limits}: every [[corner]] needs a name")
     return found
 
 
@@ -37,7 +45,11 @@ def run(folder, title, body, corner):
     deck = "\n".join([f"* {title}", *kit.model_lines(corner), OPTIONS, body, ".end", ""])
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
     output = result.stdout + result.stderr
     (folder / "run.out").write_text(output)
     errors = [line for line in output.splitlines() if re.match(r"\s*(Error|.*fatal)", line, re.I)]
@@ -50,12 +62,16 @@ def run_all(jobs, phase="ngspice", workers=None):
     """Run (name, folder, title, body, corner) jobs in parallel, one thread each, and report each as it ends."""
     workers = workers or os.cpu_count() or 1
     results, total = {}, len(jobs)
-    with ThreadPoolExecutor(workers) as pool:
+    pool = ThreadPoolExecutor(workers)
+    try:
         futures = {name: pool.submit(run, folder, title, body, corner) for name, folder, title, body, corner in jobs}
         for count, (name, future) in enumerate(futures.items(), 1):
             results[name] = future.result()
             label = " ".join(str(part) for part in name) if isinstance(name, tuple) else str(name)
             print(f"{phase} {count}/{total} {label}", flush=True)
+    finally:
+        # Drop the queued runs on a failure or Ctrl-C, so that only the running ones are waited for
+        pool.shutdown(wait=True, cancel_futures=True)
     return results
 
 

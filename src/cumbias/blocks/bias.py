@@ -1,9 +1,9 @@
 """Reference block"""
 
-import tomllib
+import math
 from pathlib import Path
 
-from .. import accuracy, design, kit, netlist, ngspice
+from .. import accuracy, design, files, kit, netlist, ngspice
 
 # Layout: ports in order, and the nets whose tracks must not run side by side, since their coupling
 # set the supply rejection of the first build
@@ -13,22 +13,34 @@ APART = [("pg2", "ng2")]
 
 # Branch runs
 
-STEP_C = 5.0
+STEP_C = design.STEP_C
 WINDOW = (0.0, 120.0)
+LIMITS = "signoff/cumbias.limits.toml"
+TEMPLATES = ("branch_sweep.sp.j2", "chain_sweep.sp.j2")
 WEIGHTS = [0.80 + 0.01 * k for k in range(46)]
+
+
+def checked_sweep(currents, nominal):
+    """Refuse a sweep that cannot give a coefficient: fewer than two points, a NaN or a zero at 27 C."""
+    if len(currents) < 2:
+        raise ValueError(f"a temperature sweep needs two points or more, this one has {len(currents)}")
+    if not all(math.isfinite(value) for value in currents):
+        raise ValueError("the temperature sweep holds a current that is not a number")
+    if not math.isfinite(nominal):
+        raise ValueError("the current at 27 C is not a number")
+    if not nominal:
+        raise ValueError("the current at 27 C is zero")
 
 
 def box_ppm(currents, nominal, span=120.0):
     """Box coefficient in ppm/C over a window of span C."""
-    if not nominal:
-        raise ValueError("the current at 27 C is zero")
+    checked_sweep(currents, nominal)
     return (max(currents) - min(currents)) / (abs(nominal) * span) * 1e6
 
 
 def slope_ppm(currents, nominal, span=120.0):
     """End-point slope in ppm/C over a window of span C."""
-    if not nominal:
-        raise ValueError("the current at 27 C is zero")
+    checked_sweep(currents, nominal)
     return (currents[-1] - currents[0]) / (abs(nominal) * span) * 1e6
 
 
@@ -106,7 +118,10 @@ def print_summary(rows):
 
 
 def branches(design_path="design/bias.toml", folder="build/branches"):
-    curves = run_branches(design.load_bias(design_path), WINDOW, folder)
+    values = design.load_bias(design_path)
+    netlist.require(*TEMPLATES)
+    ngspice.require()
+    curves = run_branches(values, WINDOW, folder)
     print_summary(summary(curves))
     weight, worst = best_weight(curves)
     print(f"best NTC weight {weight:.2f}: worst box coefficient {worst:.1f} ppm/C")
@@ -126,7 +141,19 @@ def cell_bench(cell, values):
 def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder="build/op",
                     corner_name="tt", temperature=27.0, values=None, quiet=False):
     """Print the reference's running node voltages as the design file's table, and the start-up currents."""
+    # Check the inputs before the run
     values = values or design.load_bias(design_path)
+    if not (math.isfinite(temperature) and design.TEMPERATURE_RANGE[0] <= temperature <= design.TEMPERATURE_RANGE[1]):
+        raise ngspice.SimulationError(f"--temp {temperature:g}: the temperature must lie within "
+                                      f"{design.TEMPERATURE_RANGE[0]:g} to {design.TEMPERATURE_RANGE[1]:g} C")
+    corners = {corner["name"]: corner for corner in ngspice.corners()}
+    if corner_name not in corners:
+        raise ngspice.SimulationError(f"--corner {corner_name}: the limits file has no such corner; "
+                                      f"use {', '.join(corners)}")
+    files.existing(cell, "netlist")
+    ngspice.require()
+
+    # Print the node voltages and the start-up currents at the operating point
     nodes = design.NODES
     body = "\n".join([
         *cell_bench(cell, values),
@@ -134,9 +161,6 @@ def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.tom
         *(f"print v(xref.{node})" for node in nodes), "echo end nodes", "echo begin startup",
         *(f"print @n.xref.x{name.lower()}.nsg13_hv_{kind}[ids]" for name, kind in STARTUP.items()),
         "echo end startup", ".endc"])
-    corners = {corner["name"]: corner for corner in ngspice.corners()}
-    if corner_name not in corners:
-        raise ngspice.SimulationError(f"no corner {corner_name} in the limits file")
     output = ngspice.run(Path(folder), f"cumbias_ref operating point at {corner_name}", body, corners[corner_name])
     volts = [row[-1] for row in ngspice.table(output, "nodes")]
     currents = [row[-1] for row in ngspice.table(output, "startup")]
@@ -208,12 +232,26 @@ def parse_window(text):
         low, high = (float(part) for part in parts)
     except ValueError:
         raise SizingError(f"--tc-window takes LOW:HIGH in C, not '{text}'") from None
-    if not low < high:
-        raise SizingError(f"--tc-window {text}: the low end must lie below the high end")
-    steps = (high - low) / STEP_C
-    if abs(steps - round(steps)) > 1e-9 or not (-55 <= low and high <= 150):
-        raise SizingError(f"--tc-window {text}: the ends must lie on a {STEP_C:g} C grid within -55 to 150 C")
+    if problem := design.window_problem(low, high):
+        raise SizingError(f"--tc-window {text}: {problem}")
     return low, high
+
+
+def coefficient_limit(max_ppm=None, limits=LIMITS):
+    """The box coefficient to meet in ppm/C: max_ppm, or the iref_tc row of the limits file."""
+    if max_ppm is None:
+        data = design.read_toml(limits, SizingError, "limits file")
+        rows = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("name") == "iref_tc"]
+        if not rows or "max" not in rows[0]:
+            raise SizingError(f"{limits} has no iref_tc row with a max; give --max-ppm")
+        max_ppm, where = rows[0]["max"], f"{limits}: iref_tc max"
+    else:
+        where = "--max-ppm"
+    if type(max_ppm) not in (int, float):
+        raise SizingError(f"{where} {max_ppm!r}: the box coefficient to meet must be a number above 0 ppm/C")
+    if not (math.isfinite(max_ppm) and max_ppm > 0):
+        raise SizingError(f"{where} {max_ppm:g}: the box coefficient to meet must be a number above 0 ppm/C")
+    return float(max_ppm)
 
 
 def least_worst(options):
@@ -224,6 +262,8 @@ def least_worst(options):
     for label, boxes in options:
         if not boxes:
             raise SizingError(f"option {label} has no corner")
+        if not all(math.isfinite(box) for box in boxes.values()):
+            raise SizingError(f"option {label} has a corner whose coefficient is not a number")
         worst = max(boxes.values())
         if best is None or worst < best[1]:
             best = (label, worst)
@@ -339,14 +379,17 @@ def render(values, window, rows):
 
 
 def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_bias", kit_name=kit.KIT):
+    # Check every input before the sweeps
     kit.check(kit_name)
     window = parse_window(window_text)
-    if max_ppm is None:
-        limits = tomllib.loads(Path("signoff/cumbias.limits.toml").read_text())
-        max_ppm = next(row["max"] for row in limits["spec"] if row["name"] == "iref_tc")
+    max_ppm = coefficient_limit(max_ppm)
     corners = [corner["name"] for corner in ngspice.corners()]
     if "tt" not in corners:
         raise SizingError("the limits file has no tt corner")
+    files.check_target(out)
+    netlist.require(*TEMPLATES, "cumbias_ref.spice.j2")
+    kit.root()
+    ngspice.require()
 
     # Sweep both branches over the resistor grid and choose, three times, since the cascode bias of the PTC
     # and output runs comes from an NTC loop at the R0 of the pass before
@@ -364,8 +407,7 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
     values["units"].update(ntc_copy=copy, ntc_mirror=mirror)
     expand(values)
     cell = Path(folder) / "cells" / "cumbias_ref.spice"
-    cell.parent.mkdir(parents=True, exist_ok=True)
-    cell.write_text(netlist.render("cumbias_ref.spice.j2", values))
+    files.write_all({cell: netlist.render("cumbias_ref.spice.j2", values)})
     values["operating_point"] = operating_point(cell=cell, values=values, folder=Path(folder) / "op", quiet=True)
 
     # Record the chosen design's own branch runs, which must still meet the limit after snapping
@@ -394,6 +436,8 @@ def accuracy_of(design_path="design/bias.toml", cell="cells/cumbias_ref.spice", 
     if "window" not in prediction or "tt" not in prediction:
         raise design.DesignError(f"{design_path} holds no prediction at tt; run cumbias size bias")
     low, high = prediction["window"]
+    files.existing(cell, "netlist")
+    ngspice.require()
 
     # Sweep the whole cell and read each branch's copy into n1 from the device's own current
     body = "\n".join([

@@ -7,13 +7,15 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-from .. import accuracy, design, kit, lut, netlist, ngspice
+from .. import accuracy, design, files, kit, lut, netlist, ngspice
 
 CELL = "cumbias_amp"
 LIMITS = "signoff/cumbias.limits.toml"
 TABLE_VDS = 1.65
+TEMPLATES = ("cumbias_opamp.spice.j2", "cumbias_amp.spice.j2", "cumbias_ref.spice.j2")
 
 # Loop scan of the small-signal model
 SCAN_START_HZ = 100.0
@@ -623,12 +625,17 @@ def worst(predictions, drifts, target):
 
 def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT):
     """Size the amplifier from its spec, write the design file and render its netlists."""
+    # Check every input and output before the search
     kit.check(kit_name)
     spec = load_spec(spec_path)
-    for template in ("cumbias_opamp.spice.j2", "cumbias_amp.spice.j2", "cumbias_ref.spice.j2"):
-        if not (netlist.TEMPLATES / template).is_file():
-            raise SizingError(f"template {template} is missing from {netlist.TEMPLATES}")
-    bias = design.load_bias(spec["bias"])
+    targets = [out, Path(cells) / "cumbias_opamp.spice", Path(cells) / "cumbias_amp.spice"]
+    for target in targets:
+        files.check_target(target)
+    netlist.require(*TEMPLATES)
+    try:
+        bias = design.load_bias(spec["bias"])
+    except design.DesignError as error:
+        raise SpecError(f"{spec_path}: bias = {spec['bias']!r}: {error}") from None
     references = reference_currents(bias, spec["corners"])
     if "tt" not in references:
         raise SizingError("the limits file has no tt corner")
@@ -655,11 +662,13 @@ def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT):
     halved = min(figures["half_cc_pm_deg"] for points in predictions.values() for figures in points.values())
     print(f"size opamp: with Cc halved the least phase margin is {halved:.1f} deg")
 
-    # Check the text as a design file before it replaces the old one
-    out = design.write_checked(out, render(spec, sizes, predictions, drifts), design.load_opamp)
-    print(f"size opamp: wrote {out}")
-    netlist.write_amplifier(out, spec["bias"], cells)
-    return out
+    # Check the text as a design file, then write it and its netlists together
+    text = render(spec, sizes, predictions, drifts)
+    values = design.opamp_values(tomllib.loads(text), out)
+    files.write_all({out: text, **netlist.amplifier_texts(values, bias, cells)})
+    for target in targets:
+        print(f"{'size opamp' if target == out else 'netlist'}: wrote {target}")
+    return Path(out)
 
 
 # Accuracy against the schematic
@@ -672,6 +681,9 @@ BENCH_FIGURES = {"dc_gain_db": ("loop", "dc_gain_db"), "ugf_mhz": ("loop", "ugf_
                  "phase_margin_deg": ("loop", "phase_margin_deg"), "half_cc_pm_deg": ("halved", "phase_margin_deg"),
                  "idd_ua": ("supply", "idd_ua"), "slew_vus": ("step", "slew_vus"),
                  "gain_change_db": ("drift", "gain_change_db")}
+
+# Deck of each bench above, where the two differ
+BENCH_DECKS = {"halved": "loop"}
 
 
 def figures_of(output):
@@ -719,9 +731,8 @@ def halved_cell(design_path, bias_path, folder):
     amplifier = netlist.render("cumbias_opamp.spice.j2", values)
     reference = netlist.render("cumbias_ref.spice.j2", design.load_bias(bias_path))
     path = Path(folder) / "cumbias_amp_halved.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(netlist.render("cumbias_amp.spice.j2", {"reference": reference.rstrip("\n"),
-                                                            "amplifier": amplifier.rstrip("\n")}))
+    files.write_all({path: netlist.render("cumbias_amp.spice.j2", {"reference": reference.rstrip("\n"),
+                                                                   "amplifier": amplifier.rstrip("\n")})})
     return path
 
 
@@ -749,7 +760,9 @@ def operating_figures(cell, folder, corner):
 def accuracy_of(design_path="design/opamp.toml", bias_path="design/bias.toml", cell="cells/cumbias_amp.spice",
                 folder="build/accuracy/opamp"):
     """Every predicted figure at tt and 27 C against ngspice on the schematic."""
+    # Read both design files before any run
     values = design.load_opamp(design_path)
+    design.load_bias(bias_path)
     predicted = dict(values["prediction"].get("tt", {}).get("27", {}))
     if not predicted:
         raise design.DesignError(f"{design_path} holds no prediction at tt and 27 C; run cumbias size opamp")
@@ -758,12 +771,21 @@ def accuracy_of(design_path="design/opamp.toml", bias_path="design/bias.toml", c
     if corner is None:
         raise ngspice.SimulationError("the limits file has no tt corner")
 
+    # Check the cell, the decks and the templates before the first run
+    files.existing(cell, "netlist")
+    decks = sorted({BENCH_DECKS.get(bench, bench) for bench, _ in BENCH_FIGURES.values()})
+    for name in ("cumbias_ref_state.spice", *(f"{deck}.sp" for deck in decks)):
+        files.existing(Path("benches") / name, "bench file")
+    netlist.require(*TEMPLATES)
+    kit.root()
+    ngspice.require()
+
     # Run the operating point, the benches, and the loop again with Cc halved
     simulated = operating_figures(cell, folder, corner)
     cells = {"halved": halved_cell(design_path, bias_path, Path(folder) / "halved_cc")}
     runs = {}
     for bench in sorted({bench for bench, _ in BENCH_FIGURES.values()}):
-        deck = "loop" if bench == "halved" else bench
+        deck = BENCH_DECKS.get(bench, bench)
         print(f"accuracy opamp: {bench} at tt", flush=True)
         runs[bench] = run_bench(deck, cells.get(bench, cell), Path(folder) / bench)
     for name, (bench, printed) in BENCH_FIGURES.items():
@@ -795,6 +817,8 @@ def bench(short=True, config="signoff/cumbias.toml", folder="build/bench/opamp")
     """Run the amplifier's benches on the schematic with signoff sim, and pass its output through."""
     if shutil.which("signoff") is None:
         raise ngspice.SimulationError("the sign-off command signoff is not on PATH")
+    ngspice.require()
+    files.existing(config, "sign-off configuration")
     arguments = ["signoff", "sim", config, *BENCHES, "--schematic", "--out", str(folder)]
     if not short:
         arguments += ["--samples", "300", "--at", LONG_TEMPS]

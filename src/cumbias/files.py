@@ -1,0 +1,70 @@
+"""Whole-file writes"""
+
+import contextlib
+import os
+from pathlib import Path
+
+
+class FileError(ValueError):
+    pass
+
+
+def existing(path, what="file"):
+    """Refuse an input file that is missing, before any work."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileError(f"{path}: no such {what}")
+    return path
+
+
+def check_target(path):
+    """Refuse an output path that cannot take a file, before any work."""
+    path = Path(path)
+    if path.is_dir():
+        raise FileError(f"{path}: is a folder, not a file")
+    for parent in path.parents:
+        if not parent.exists():
+            continue
+        if not parent.is_dir():
+            raise FileError(f"{path}: {parent} is a file, not a folder")
+        if not os.access(parent, os.W_OK | os.X_OK):
+            raise FileError(f"{path}: cannot write in {parent}")
+        break
+    return path
+
+
+def draft_of(path):
+    return Path(path).with_name(Path(path).name + ".new")
+
+
+@contextlib.contextmanager
+def drafts(targets, draft=draft_of):
+    """Give a draft path beside each target, and rename every draft into place only when the block ends
+    without an error. On any error, Ctrl-C included, remove the drafts and leave every target as it was."""
+    targets = [Path(target) for target in targets]
+    for target in targets:
+        check_target(target)
+    found = {target: Path(draft(target)) for target in targets}
+    try:
+        for target in targets:
+            target.parent.mkdir(parents=True, exist_ok=True)
+        yield found
+        for target, path in found.items():
+            path.replace(target)
+    except OSError as error:
+        names = ", ".join(str(target) for target in targets)
+        raise FileError(f"cannot write {names}: {error.strerror or error}") from None
+    finally:
+        for path in found.values():
+            path.unlink(missing_ok=True)
+
+
+def write_all(texts, check=None):
+    """Write each path's text whole, all of them or none; check(draft) may refuse a draft first."""
+    texts = {Path(path): text for path, text in texts.items()}
+    with drafts(texts) as found:
+        for target, path in found.items():
+            path.write_text(texts[target])
+            if check is not None:
+                check(path)
+    return list(texts)

@@ -1,0 +1,330 @@
+"""Reference sizer checks"""
+
+import math
+
+import pytest
+
+from cumbias import design, ngspice
+from cumbias.blocks import bias
+
+
+def ramp(nominal, rise, points=3):
+    """A sweep rising linearly by rise over the window, and its value at 27 C."""
+    return [nominal - rise / 2 + rise * k / (points - 1) for k in range(points)], nominal
+
+
+def flat(nominal, points=3):
+    return [nominal] * points, nominal
+
+
+# Box and slope figures
+
+@pytest.mark.parametrize("figure", [bias.box_ppm, bias.slope_ppm])
+def test_zero_nominal_is_refused_by_both_figures(figure):
+    for nominal in (0.0, -0.0):
+        with pytest.raises(ValueError, match="the current at 27 C is zero") as error:
+            figure([9.0e-6, 10.2e-6], nominal, 120)
+        print(f"{figure.__name__}, nominal {nominal}: {error.value}")
+
+
+def test_box_of_an_empty_sweep_fails():
+    with pytest.raises(ValueError) as error:
+        bias.box_ppm([], 10.0e-6, 120)
+    print(f"box_ppm of no points: {error.value}")
+
+
+def test_slope_of_an_empty_sweep_fails_with_a_message():
+    with pytest.raises(ValueError, match="two points") as error:
+        bias.slope_ppm([], 10.0e-6, 120)
+    print(f"slope_ppm of no points: {error.value}")
+
+
+@pytest.mark.parametrize("figure", [bias.box_ppm, bias.slope_ppm])
+def test_one_point_is_refused(figure):
+    with pytest.raises(ValueError) as error:
+        figure([10.0e-6], 10.0e-6, 120)
+    print(f"{figure.__name__} of one point: {error.value}")
+
+
+@pytest.mark.parametrize("currents", [[math.nan, 10.0e-6, 10.1e-6], [9.9e-6, math.nan, 10.1e-6]])
+def test_nan_current_is_refused(currents):
+    with pytest.raises(ValueError) as error:
+        bias.box_ppm(currents, 10.0e-6, 120)
+    print(f"box_ppm of {currents}: {error.value}")
+
+
+def test_figures_of_two_points_in_both_orders():
+    # 9.9 and 10.1 uA around 10.0 uA at 27 C over 60 C: 0.2 / (10 x 60) x 1e6 = 333.3 ppm/C
+    for currents, slope in (([9.9, 10.1], 333.333), ([10.1, 9.9], -333.333)):
+        box, found = bias.box_ppm(currents, 10.0, 60), bias.slope_ppm(currents, 10.0, 60)
+        print(f"{currents}: box {box:.3f}, slope {found:.3f} ppm/C")
+        assert box == pytest.approx(333.333, abs=1e-3)
+        assert found == pytest.approx(slope, abs=1e-3)
+
+
+# Best NTC weight
+
+# Currents in uA at 0, 60 and 120 C. Corner a alone is flat at weight 0.8 and corner b at 1.2. At 1.0 the
+# boxes are 0.4 / (9.8 x 120) and 0.4 / (10.2 x 120), so the least worst is 340.1 ppm/C, below 793.7
+# at 0.8 and 574.7 at 1.2
+NTC = ([10.0, 9.0, 8.0], 9.0)
+GAIN = ([1.0, 1.0, 1.0], 1.0)
+CORNER_A = (NTC, ([0.0, 0.8, 1.6], 0.8), GAIN)
+CORNER_B = (NTC, ([0.0, 1.2, 2.4], 1.2), GAIN)
+
+
+@pytest.mark.parametrize("curves", [{"a": CORNER_A, "b": CORNER_B}, {"b": CORNER_B, "a": CORNER_A}])
+@pytest.mark.parametrize("weights", [[0.8, 1.0, 1.2], [1.2, 1.0, 0.8]])
+def test_best_weight_is_the_least_worst_over_corners(curves, weights):
+    weight, worst = bias.best_weight(curves, weights)
+    print(f"corners {list(curves)}, weights {weights}: weight {weight}, worst {worst:.1f} ppm/C")
+    assert weight == 1.0
+    assert worst == pytest.approx(0.4 / (9.8 * 120) * 1e6)
+
+
+@pytest.mark.parametrize("corner, expected", [(CORNER_A, 0.8), (CORNER_B, 1.2)])
+def test_best_weight_of_each_corner_alone(corner, expected):
+    for weights in ([0.8, 1.0, 1.2], [1.2, 1.0, 0.8]):
+        weight, worst = bias.best_weight({"only": corner}, weights)
+        print(f"weights {weights}: weight {weight}, worst {worst:.3g} ppm/C")
+        assert weight == expected and worst == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("curves, weights", [({}, [1.0]), ({"a": CORNER_A}, [])])
+def test_best_weight_without_corners_or_weights_fails(curves, weights):
+    with pytest.raises(ValueError) as error:
+        bias.best_weight(curves, weights)
+    print(f"corners {list(curves)}, weights {weights}: {error.value}")
+
+
+# Point count of a branch sweep
+
+def sweep_output(points):
+    rows = "".join(f"{k}\t{5.0 * k}\t{1.0e-6 + 1.0e-8 * k}\n" for k in range(points))
+    return f"begin sweep0\n{rows}end sweep0\nbegin nominal0\ni(vout) = 1.05e-6\nend nominal0\n"
+
+
+def test_sweep_of_the_right_count_reads():
+    found = bias.read_sweeps(sweep_output(25), 1, 25)
+    print(f"{len(found[0][0])} points, nominal {found[0][1]}")
+    assert len(found[0][0]) == 25 and found[0][1] == 1.05e-6
+
+
+@pytest.mark.parametrize("printed, message", [(26, "26 points, not 25"), (24, "24 points, not 25")])
+def test_sweep_with_a_point_more_or_less_fails(printed, message):
+    with pytest.raises(ngspice.SimulationError, match=message) as error:
+        bias.read_sweeps(sweep_output(printed), 1, 25)
+    print(f"{printed} points: {error.value}")
+
+
+def test_sweep_without_its_nominal_fails():
+    output = sweep_output(25).split("begin nominal0")[0]
+    with pytest.raises(ngspice.SimulationError, match="no table nominal0"):
+        bias.read_sweeps(output, 1, 25)
+
+
+# Window of the sizer
+
+@pytest.mark.parametrize("text, expected", [("-55:150", (-55.0, 150.0)), ("-55:-50", (-55.0, -50.0)),
+                                            ("145:150", (145.0, 150.0))])
+def test_window_at_its_bounds_is_accepted(text, expected):
+    window = bias.parse_window(text)
+    print(f"{text}: {window}")
+    assert window == expected
+
+
+@pytest.mark.parametrize("text", ["-60:150", "-55:155", "-60:-55", "150:155", "0:117.5", "0:120.01", "2.5:5",
+                                  "nan:120", "0:inf", "-inf:0", "0:120:"])
+def test_window_past_its_bounds_or_off_the_grid_is_refused(text):
+    with pytest.raises(bias.SizingError) as error:
+        bias.parse_window(text)
+    print(f"{text}: {error.value}")
+
+
+# Interpolation between grid lengths
+
+GRID = [10.0, 10.5, 11.0]
+CURVES = [([1.0, 2.0], 1.5), ([3.0, 4.0], 3.5), ([7.0, 8.0], 7.5)]
+
+
+@pytest.mark.parametrize("length, expected", [
+    (10.0, ([1.0, 2.0], 1.5)),
+    (11.0, ([7.0, 8.0], 7.5)),
+    (10.5, ([3.0, 4.0], 3.5)),
+    (10.25, ([2.0, 3.0], 2.5)),
+    (10.75, ([5.0, 6.0], 5.5)),
+])
+def test_between_at_the_grid_ends_and_inside(length, expected):
+    sweep, nominal = bias.between(CURVES, GRID, length)
+    print(f"L {length}: {sweep}, {nominal}")
+    assert sweep == pytest.approx(expected[0]) and nominal == pytest.approx(expected[1])
+
+
+def test_between_at_the_ends_of_the_sizer_grid():
+    curves = [flat(float(k), 2) for k in range(len(bias.SEGMENTS))]
+    for length, expected in ((bias.SEGMENTS[0], 0.0), (bias.SEGMENTS[-1], len(bias.SEGMENTS) - 1.0)):
+        sweep, nominal = bias.between(curves, bias.SEGMENTS, length)
+        print(f"L {length}: nominal {nominal}")
+        assert nominal == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("length", [9.99, 11.01, math.nan])
+def test_between_past_the_grid_is_refused(length):
+    with pytest.raises(bias.SizingError, match="outside the grid") as error:
+        bias.between(CURVES, GRID, length)
+    print(f"L {length}: {error.value}")
+
+
+# Nearest RP and the current band
+
+def use_small_grid(monkeypatch):
+    """Three grid lengths that the search also takes as its fine steps, and one NTC ratio of weight 1."""
+    monkeypatch.setattr(bias, "SEGMENTS", [10.0, 11.0, 12.0])
+    monkeypatch.setattr(bias, "FINE", 1.0)
+    monkeypatch.setattr(bias, "ratios", lambda: [(1, 1)])
+
+
+@pytest.fixture
+def small_grid(monkeypatch):
+    use_small_grid(monkeypatch)
+
+
+def sweeps_of(ntc, ptc):
+    """Search input at tt: an NTC curve per R0 length, a PTC curve per RP length, and a flat output stage."""
+    return {("tt", "ntc"): ntc, ("tt", "ptc"): ptc, ("tt", "chain"): [flat(1.0)]}
+
+
+# 6 uA of NTC current leaves 4 uA wanted from the PTC branch: the nearest lies below it in the first
+# two cases and above it in the last two, each with RP's lengths in both orders
+@pytest.mark.parametrize("ptc_ua, rp", [
+    ([3.97, 4.05, 5.00], 10.0),
+    ([5.00, 4.05, 3.97], 12.0),
+    ([3.95, 4.03, 5.00], 11.0),
+    ([5.00, 4.03, 3.95], 11.0),
+])
+def test_rp_nearest_the_target_is_taken(small_grid, ptc_ua, rp):
+    sweeps = sweeps_of([flat(6.0e-6)] * 3, [flat(value * 1e-6) for value in ptc_ua])
+    found = bias.search(sweeps, ["tt"], (0.0, 120.0), 100.0)[3]
+    print(f"PTC {ptc_ua} uA at RP 10, 11, 12 um: took RP {found} um")
+    assert found == rp
+
+
+@pytest.mark.parametrize("ntc_ua, r0", [(6.199, 10.0), (6.201, 11.0), (5.801, 10.0), (5.799, 11.0)])
+def test_total_within_two_percent_is_kept(small_grid, ntc_ua, r0):
+    # R0 10 um is flat but its total sits near the 2 % edge; R0 11 um meets 10 uA exactly with an
+    # 83.3 ppm/C box, and R0 12 um misses by 9 %
+    ntc = [flat(ntc_ua * 1e-6), ramp(6.0e-6, 0.1e-6), flat(7.1e-6)]
+    ptc = [flat(2.0e-6), flat(4.0e-6), flat(6.0e-6)]
+    _, _, found, rp, worst = bias.search(sweeps_of(ntc, ptc), ["tt"], (0.0, 120.0), 100.0)
+    total = ntc_ua + 4.0
+    print(f"R0 10 um total {total:.3f} uA ({(total - 10) * 10:+.2f} %): took R0 {found} um, RP {rp} um, "
+          f"worst {worst:.1f} ppm/C")
+    assert (found, rp) == (r0, 11.0)
+
+
+def test_no_total_in_the_band_fails(small_grid):
+    ntc = [flat(6.201e-6), flat(5.799e-6), flat(7.1e-6)]
+    ptc = [flat(2.0e-6), flat(4.0e-6), flat(6.0e-6)]
+    with pytest.raises(bias.SizingError, match="no length on the grid gives 10 uA") as error:
+        bias.search(sweeps_of(ntc, ptc), ["tt"], (0.0, 120.0), 100.0)
+    print(error.value)
+
+
+@pytest.mark.parametrize("options", [
+    [("a", {"tt": math.nan, "ss": 5.0}), ("b", {"tt": 10.0, "ss": 10.0})],
+    [("b", {"ss": 10.0, "tt": 10.0}), ("a", {"ss": 5.0, "tt": math.nan})],
+])
+def test_nan_box_is_refused(options):
+    with pytest.raises(bias.SizingError):
+        print(f"chose {bias.least_worst(options)}")
+
+
+# Snapped design over the corners
+
+CORNERS = ["tt", "ss_rhigh", "ff_rlow", "ss_rlow", "ff_rhigh"]
+POINTS = 25
+
+
+def output_stage(box_ppm):
+    """An output stage whose gain rises linearly over 0 to 120 C to give the output this box."""
+    rise = box_ppm * 120 / 1e6
+    return [1.0 + rise * k / (POINTS - 1) for k in range(POINTS)], 1.0
+
+
+def run_size(monkeypatch, tmp_path, boxes, max_ppm, stage=output_stage):
+    """size with the branch runs replaced: flat sweeps for the search, and the snapped runs given per corner."""
+    use_small_grid(monkeypatch)
+
+    def grid_runs(values, window, folder):
+        found = {}
+        for name in CORNERS:
+            found[(name, "ntc")] = [flat(6.0e-6, POINTS)] * 3
+            found[(name, "ptc")] = [flat((3.9 + 0.1 * k) * 1e-6, POINTS) for k in range(3)]
+            found[(name, "chain")] = [flat(1.0, POINTS)]
+        return found
+
+    def snapped_runs(values, window, folder):
+        return {name: [flat(6.0e-6, POINTS), flat(4.0e-6, POINTS), stage(box)] for name, box in boxes.items()}
+
+    monkeypatch.setattr(bias, "sweep_branches", grid_runs)
+    monkeypatch.setattr(bias, "run_branches", snapped_runs)
+    monkeypatch.setattr(bias, "operating_point", lambda **arguments: dict(bias.GUESS))
+    out = tmp_path / "bias.toml"
+    return out, lambda: bias.size("0:120", out, max_ppm=max_ppm, folder=tmp_path / "runs")
+
+
+BOXES = {"tt": 25.0, "ss_rhigh": 50.0, "ff_rlow": 8.0, "ss_rlow": 17.0, "ff_rhigh": 0.0}
+ORDERS = [BOXES, dict(reversed(BOXES.items()))]
+
+
+@pytest.mark.parametrize("boxes", ORDERS)
+def test_snapped_design_over_the_limit_is_refused(root, tmp_path, monkeypatch, boxes):
+    monkeypatch.chdir(root)
+    out, size = run_size(monkeypatch, tmp_path, boxes, 49.9)
+    with pytest.raises(bias.SizingError, match=r"the snapped design reaches 50\.0 ppm/C, over 49\.9") as error:
+        size()
+    print(f"corners {list(boxes)}: {error.value}")
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("boxes", ORDERS)
+def test_snapped_design_at_or_under_the_limit_is_written(root, tmp_path, monkeypatch, boxes):
+    monkeypatch.chdir(root)
+
+    # The limit at the worst box itself, as size computes it, and just above
+    worst = bias.box_ppm(*bias.output_curve(flat(6.0e-6, POINTS), flat(4.0e-6, POINTS), output_stage(50.0)), 120)
+    for limit in (worst, 50.1):
+        out, size = run_size(monkeypatch, tmp_path, boxes, limit)
+        size()
+        written = {name: design.load_bias(out)["prediction"][name]["box_ppm"] for name in CORNERS}
+        print(f"corners {list(boxes)}, limit {limit!r}: written boxes {written}")
+        assert max(written.values()) == 50.0
+        out.unlink()
+
+
+def test_snapped_run_with_zero_nominal_fails(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    dead = lambda box: (output_stage(box)[0], 0.0) if box == 17.0 else output_stage(box)
+    out, size = run_size(monkeypatch, tmp_path, BOXES, 100.0, stage=dead)
+    with pytest.raises(ValueError, match="the current at 27 C is zero") as error:
+        size()
+    print(error.value)
+    assert not out.exists()
+
+
+def test_snapped_run_with_a_nan_current_fails(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+
+    def broken(box):
+        sweep, nominal = output_stage(box)
+        if box == 50.0:
+            sweep[POINTS // 2] = math.nan
+        return sweep, nominal
+
+    out, size = run_size(monkeypatch, tmp_path, BOXES, 100.0, stage=broken)
+    try:
+        size()
+    except ValueError as error:
+        print(f"refused: {error}")
+    print(f"design written: {out.exists()}")
+    assert not out.exists()

@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 TEMPLATES := $(wildcard src/cumbias/templates/*.j2)
 SOURCES := $(wildcard src/cumbias/*.py src/cumbias/blocks/*.py)
 
-.PHONY: all venv netlists designs design accuracy bench cells layouts views lut check test signoff clean
+.PHONY: all venv netlists designs design accuracy bench cells layouts check-layout views lut check test signoff clean
 .SECONDARY:
 
 all: venv netlists designs layouts
@@ -55,8 +55,12 @@ bench: $(VENV)/ready
 cells: $(VENV)/ready
 	$(CUMBIAS) netlist
 
-# Layouts and their LEF abstracts
-layouts: build/gds/cumbias_ref.gds build/lef/cumbias_ref.lef
+# Layouts, their LEF abstracts and the project's own layout checks
+LAID_OUT := cumbias_ref cumbias_opamp cumbias_amp
+PAIRED := cumbias_opamp cumbias_amp
+LAYOUT_CHECKS := $(LAID_OUT:%=build/checks/%.rings) $(PAIRED:%=build/checks/%.centroid)
+layouts: $(LAID_OUT:%=build/gds/%.gds) $(LAID_OUT:%=build/lef/%.lef) $(LAYOUT_CHECKS)
+check-layout: $(LAYOUT_CHECKS)
 build/layout/%.tcl: cells/%.spice $(SOURCES) $(VENV)/ready
 	$(CUMBIAS) layout $*
 build/gds/%.gds: build/layout/%.tcl
@@ -67,6 +71,14 @@ build/gds/%.gds: build/layout/%.tcl
 build/lef/%.lef: build/gds/%.gds
 	mkdir -p build/lef
 	(echo "# $* abstract, written by Magic's lef write in build/layout/$*.tcl"; cat build/magic/$*.lef) > $@
+build/checks/%.rings: build/gds/%.gds
+	mkdir -p build/checks
+	$(CUMBIAS) rings $< > $@.out || (cat $@.out; false)
+	cat $@.out && mv $@.out $@
+build/checks/%.centroid: build/gds/%.gds
+	mkdir -p build/checks
+	$(CUMBIAS) centroid $< > $@.out || (cat $@.out; false)
+	cat $@.out && mv $@.out $@
 
 # Committed views, after a change of layout
 views: layouts

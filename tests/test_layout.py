@@ -5,6 +5,7 @@ import re
 import pytest
 
 from cumbias import layout, netlist
+from cumbias.blocks import opamp
 
 
 def known_cell(root, tmp_path):
@@ -144,3 +145,104 @@ def test_chains_of_one_length_interleave(first, second):
     nets = sorted(terminal.net for _, terminal, _ in ends)
     print(nets)
     assert nets == ["VSS", "VSS", "VSS", "r0", "rp"]
+
+
+# Two-row items and the input pair
+
+def pair_device(name, gate, fingers=8):
+    return layout.Device(name, "nmos", 7.2, 2.0, fingers, {"d": name.lower(), "g": gate, "s": "tail", "b": "VSS"})
+
+
+def test_pair_rows_swap_a_and_b():
+    rows = opamp.common_centroid(pair_device("XMN1", "INN"), pair_device("XMN2", "INP"), "VSS")
+    names = [["D" if "DUMMY" in device.name else "A" if device.nets["g"] == "INN" else "B" for device in row]
+             for row in rows]
+    print(" / ".join("".join(row) for row in names))
+    assert names == [list("DABBAABBAD"), list("DBAABBAABD")]
+    assert [rows[1][0].name, rows[1][-1].name] == ["XMN1_DUMMY_LEFT_2", "XMN1_DUMMY_RIGHT_2"]
+    assert len({device.name for row in rows for device in row}) == 20
+
+
+@pytest.mark.parametrize("fingers", [(8, 6), (6, 8), (6, 6)])
+def test_pair_of_unequal_or_odd_fingers_is_refused(fingers):
+    with pytest.raises(layout.LayoutError, match="multiple of 4") as error:
+        opamp.common_centroid(pair_device("XMN1", "INN", fingers[0]), pair_device("XMN2", "INP", fingers[1]), "VSS")
+    print(error.value)
+
+
+def test_unit_rows_split_fingers_evenly():
+    devices = [unit("XA", "b", 1, kind="nmos"), unit("XB", "b", 2, kind="nmos"), unit("XC", "b", 15, kind="nmos")]
+    rows = layout.unit_rows(devices, "VSS", 2)
+    print(" / ".join(" ".join(device.name for device in row) for row in rows))
+    assert [len(row) for row in rows] == [11, 11]
+    assert all(row[0].name.startswith("XA_DUMMY_LEFT") and row[-1].name.startswith("XA_DUMMY_RIGHT") for row in rows)
+    assert [sum(device.name.startswith("XB_") for device in row) for row in rows] == [1, 1]
+    with pytest.raises(layout.LayoutError, match="do not fill 2 equal rows"):
+        layout.unit_rows(devices[:2], "VSS", 2)
+
+
+def test_rows_of_one_item_share_their_ring():
+    rows = opamp.common_centroid(pair_device("XMN1", "INN"), pair_device("XMN2", "INP"), "VSS")
+    region = layout.Region([rows], (-1, +1))
+    layout.place_region(region, 0.0)
+    lower, upper = rows
+    print(f"rows at y {lower[0].y} and {upper[0].y} um")
+    assert upper[0].y - lower[0].y == pytest.approx(2 * lower[0].half_height)
+    assert [device.x for device in lower] == [device.x for device in upper]
+
+
+# Short devices and odd resistor chains
+
+@pytest.mark.parametrize("length, far", [(0.40, True), (0.43, True), (0.44, False), (0.45, False), (1.0, False)])
+def test_gates_leave_on_the_far_side_below_the_metal2_space(length, far):
+    device = unit("XM", "g", 4, l=length)
+    gates = [terminal for terminal in layout.terminals(device, +1) if terminal.net == "g"]
+    print(f"L {length} um: {len(gates)} gate terminal(s) of kind {gates[0].kind} at y {gates[0].y:.2f} um")
+    assert layout.far_gate(device) is far
+    if far:
+        assert len(gates) == 1 and gates[0].kind == "far" and gates[0].y < device.y
+    else:
+        assert len(gates) == 4 and all(gate.kind == "gate" and gate.y > device.y for gate in gates)
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_odd_chain_takes_its_far_end_aside(fingers):
+    resistor = layout.Device("XRZ", "rppd", 1.0, 16.0, fingers, {"top": "a", "bottom": "b", "b": "VSS"})
+    ends = {terminal.net: terminal for terminal in layout.terminals(resistor, +1)}
+    print(f"{fingers} stripe(s): a at ({ends['a'].x:.2f}, {ends['a'].y:.2f}), b at ({ends['b'].x:.2f}, {ends['b'].y:.2f})")
+    last = (fingers - 1) * (1.0 + 0.48) / 2
+    assert (ends["a"].kind, ends["b"].kind) == ("end", "jog")
+    assert ends["a"].y == pytest.approx(8.24) and ends["b"].y == pytest.approx(-8.24)
+    assert ends["b"].x == pytest.approx(last + layout.RESISTOR_JOG)
+
+
+# Amplifier and central block
+
+def placed_devices(text):
+    return {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^place \S+ (\S+) (\S+) (\S+)$", text)}
+
+
+def test_amplifier_rows_and_ports(root):
+    text = layout.generate(root / "cells/cumbias_opamp.spice", "cumbias_opamp")
+    found = placed_devices(text)
+    pins = {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^pin (\S+) (\S+) (\S+)$", text)}
+    print(f"{len(found)} instances; pins {pins}")
+    assert list(pins) == ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
+    assert all(x == -0.25 for x, _ in pins.values())
+    rows = sorted({y for _, y in found.values()})
+    assert found["xcc"][1] == found["xrz"][1] == rows[0] < 0
+    assert found["xmn1_1"][1] == 0.0 and found["xmn2_5"][1] > 0
+    assert found["xmp6"][1] == rows[-1] > found["xmn2_5"][1]
+
+    # Four dummies end the pair's rows, four the sources' and two the mirror load's
+    assert sum("dummy" in name for name in found) == 10
+
+
+def test_central_block_stacks_its_parts(root):
+    text = layout.generate(root / "cells/cumbias_amp.spice", "cumbias_amp")
+    parts = {name: float(y) for name, y in re.findall(r"(?m)^place (cumbias_\w+) x\w+ 0 (\S+)$", text)}
+    pins = re.findall(r"(?m)^pin (\S+) ", text.split("# cumbias_amp\n")[-1])
+    print(f"parts at y {parts}; ports {pins}")
+    assert list(parts) == ["cumbias_opamp", "cumbias_ref"] and parts["cumbias_ref"] > parts["cumbias_opamp"]
+    assert pins == ["VDD", "VSS", "INP", "INN", "OUT", "IREF"]
+    assert text.count("cellname create") == 3 and text.count("gds write") == 1

@@ -66,10 +66,17 @@ def parser_of():
     point.add_argument("--corner", default="tt")
     point.add_argument("--temp", type=float, default=27.0)
     draw = commands.add_parser("layout", help="write build/layout/CELL.tcl for Magic")
-    draw.add_argument("cell", choices=["bias", "cumbias_ref"])
+    draw.add_argument("cell", choices=["bias", "opamp", "amp", "cumbias_ref", "cumbias_opamp", "cumbias_amp"])
     fix = commands.add_parser("gdsfix", help="add the resistor layers that Magic leaves out of a GDS")
     fix.add_argument("source")
     fix.add_argument("target")
+    guard = commands.add_parser("rings", help="check that each MOS gate sits in a closed, contacted and "
+                                              "strapped guard ring")
+    guard.add_argument("gds", nargs="+", help="layouts to check")
+    pair = commands.add_parser("centroid", help="check the common-centroid placement of the input pair")
+    pair.add_argument("gds", help="layout to check")
+    pair.add_argument("--pair", nargs=2, default=["INP", "INN"], metavar=("FIRST", "SECOND"),
+                      help="the pair's two gate nets, by default INP INN")
     table = commands.add_parser("lut", help="sweep a device into gm/ID tables, or draw their charts")
     table.add_argument("--dev", help="sg13_hv_nmos or sg13_hv_pmos")
     table.add_argument("--l", help="lengths in um, separated by commas")
@@ -111,6 +118,20 @@ def run(arguments):
             raise MissingTool(f"gdsfix needs KLayout's Python module klayout.db, which does not load here "
                               f"({error})") from None
         return gdsfix.fix(arguments.source, arguments.target)
+    elif arguments.command == "rings":
+        try:
+            from . import rings
+        except ImportError as error:
+            raise MissingTool(f"rings needs KLayout's Python module klayout.db, which does not load here "
+                              f"({error})") from None
+        return rings.check_files(arguments.gds)
+    elif arguments.command == "centroid":
+        try:
+            from . import centroid
+        except ImportError as error:
+            raise MissingTool(f"centroid needs KLayout's Python module klayout.db, which does not load here "
+                              f"({error})") from None
+        return centroid.check(arguments.gds, tuple(arguments.pair))
     elif arguments.command == "size" and arguments.block == "bias":
         if arguments.tc_window is None or arguments.spec is not None:
             raise bias.SizingError("size bias takes --tc-window LOW:HIGH and no --spec")

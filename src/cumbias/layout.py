@@ -31,6 +31,24 @@ CMIM_VIA4_CLEAR = 1.30
 CMIM_WIDE_SPACE = 0.60
 TOPMETAL_WIDTH = 1.64
 
+# Far end of an odd rppd chain, taken aside over the stripe so that its riser clears the near end's
+RESISTOR_JOG = 0.60
+
+# Gates of a device whose source and drain stubs stand too close for a gate stub between them leave
+# through the far side in Metal4 (M2.b, 0.21 um)
+METAL2_SPACE = 0.21
+
+# Metal2 pad that takes a far gate's via stack outward, clear of the source and drain Metal2
+FAR_PAD = 0.75
+
+CHANNEL = "channel"
+
+# Wells reach this far past a device's ring centre line
+WELL_MARGIN = 0.80
+
+# Central block: space between stacked parts, and the first joining line's distance left of the parts
+PART_GAP = 2.00
+LINE_START = 1.50
 
 
 class LayoutError(ValueError):
@@ -47,6 +65,16 @@ class Terminal:
     x: float
     y: float
     kind: str
+
+
+@dataclass
+class Region:
+    """Items placed left to right; an item is a list of rows of devices, bottom first, whose rings are shared.
+    Each row's terminals leave towards the channel on its exit side."""
+    items: list
+    exits: tuple = (-1,)
+    rises: bool = False
+    blocks: list = field(default_factory=list)
 
 
 @dataclass
@@ -177,9 +205,24 @@ def units_of(devices, rail):
     return items
 
 
-def dummy(device, rail, end):
+def unit_rows(devices, rail, rows):
+    """Matched devices of one kind, finger and gate as one item of unit fingers in rows, bottom first, each
+    device's fingers spread evenly over the rows and a dummy at each end of each row."""
+    spread = sorted(((k + 0.5) / member.fingers, order, k, member) for order, member in enumerate(devices)
+                    for k in range(member.fingers))
+    if len(spread) % rows:
+        raise LayoutError(f"{devices[0].name}: {len(spread)} unit fingers do not fill {rows} equal rows")
+    units = [Device(f"{member.name}_{k + 1}", member.kind, member.w, member.l, 1, dict(member.nets))
+             for _, _, k, member in spread]
+    size = len(units) // rows
+    return [[dummy(devices[0], rail, "left", row), *units[row * size:(row + 1) * size], dummy(devices[0], rail, "right", row)]
+            for row in range(rows)]
+
+
+def dummy(device, rail, end, row=0):
     nets = {"d": rail, "g": rail, "s": rail, "b": device.nets["b"]}
-    return Device(f"{device.name}_DUMMY_{end}".upper(), device.kind, device.w, device.l, 1, nets)
+    suffix = f"_{row + 1}" if row else ""
+    return Device(f"{device.name}_DUMMY_{end}{suffix}".upper(), device.kind, device.w, device.l, 1, nets)
 
 
 def place_row(items, x_start, y):
@@ -194,6 +237,46 @@ def place_row(items, x_start, y):
     return x - DEVICE_GAP
 
 
+def item_height(item):
+    return max(device.half_height for row in item for device in row)
+
+
+def place_region(region, x_start):
+    """Place a region's items from x_start, each row of an item on the one below it with their rings shared;
+    y is relative to the first row's centre."""
+    x = x_start
+    for item in region.items:
+        widths = {round(sum(2 * device.half_width for device in row), 6) for row in item}
+        if len(widths) > 1:
+            raise LayoutError(f"{item[0][0].name}: the rows of one item differ in width")
+        for k, row in enumerate(item):
+            place_row([row], x, 2 * k * item_height(item))
+        x += widths.pop() + DEVICE_GAP
+        for row in item:
+            for device in row:
+                device.rises = region.rises
+
+
+def shift_region(region, y):
+    """Move a placed region so that its first row's centre lies at y."""
+    for item in region.items:
+        for k, row in enumerate(item):
+            for device in row:
+                device.y = snap(y + 2 * k * item_height(item))
+
+
+def region_extent(region):
+    """Lowest and highest ring edge of a placed region."""
+    devices = [device for item in region.items for row in item for device in row]
+    return (min(device.y - device.half_height for device in devices),
+            max(device.y + device.half_height for device in devices))
+
+
+def far_gate(device):
+    """Whether the device's gate stubs would stand too close to its source and drain stubs."""
+    return device.kind in ("nmos", "pmos") and (device.l + 0.38) / 2 - 0.20 < METAL2_SPACE - EPSILON
+
+
 def terminals(device, side, ring=True):
     """Where each net leaves the device, as metal2 points; side +1 leaves upward, -1 downward."""
     found = []
@@ -203,9 +286,15 @@ def terminals(device, side, ring=True):
         for k in range(device.fingers + 1):
             net = device.nets["d"] if k % 2 == 0 else device.nets["s"]
             found.append(Terminal(net, device.x + first + k * pitch, device.y + side * (device.w / 2 - 0.03), "stub"))
-        for k in range(device.fingers):
-            found.append(Terminal(device.nets["g"], device.x + first + (k + 0.5) * pitch,
-                                  device.y + side * (device.w / 2 + 0.22), "gate"))
+
+        # Take a short device's gate from the middle finger on the far side
+        if far_gate(device):
+            found.append(Terminal(device.nets["g"], device.x + first + (device.fingers // 2 + 0.5) * pitch,
+                                  device.y - side * (device.w / 2 + 0.22), "far"))
+        else:
+            for k in range(device.fingers):
+                found.append(Terminal(device.nets["g"], device.x + first + (k + 0.5) * pitch,
+                                      device.y + side * (device.w / 2 + 0.22), "gate"))
     elif device.kind == "cap_cmim":
         tap = cap_tap_y(device, side)
         found.append(Terminal(device.nets["bottom"], device.x - device.w / 2 - CMIM_VIA4_CLEAR, tap, "plate"))
@@ -214,13 +303,21 @@ def terminals(device, side, ring=True):
     else:
         stripe = device.w + 0.48
         first = -(device.fingers - 1) * stripe / 2
-        pad = device.y + side * (device.l / 2 + 0.24)
-        found.append(Terminal(device.nets["top"], device.x + first, pad, "end"))
-        found.append(Terminal(device.nets["bottom"], device.x - first, pad, "end"))
+        pad = device.l / 2 + 0.24
+        found.append(Terminal(device.nets["top"], device.x + first, device.y + side * pad, "end"))
+        if device.fingers % 2:
+            found.append(Terminal(device.nets["bottom"], device.x - first + RESISTOR_JOG, device.y - side * pad, "jog"))
+        else:
+            found.append(Terminal(device.nets["bottom"], device.x - first, device.y + side * pad, "end"))
     if ring:
         found.append(Terminal(device.nets["b"], device.x + device.half_width + 0.30,
                               device.y + side * (device.half_height - 0.30), "ring"))
     return found
+
+
+def riser(device, terminal):
+    """Whether the terminal reaches its track in Metal4."""
+    return device.rises or terminal.kind in ("far", "jog")
 
 
 def pack(spans, apart=()):
@@ -307,10 +404,17 @@ def route(device, terminal, track_y, side, drawing):
         drawing.via("via1", x, y, 0.1, 0.105, 0.1, 0.145)
         drawing.rect("metal1", ring_x - 0.08, y - 0.105, x + 0.15, y + 0.105)
         start = y - side * 0.145
+    elif terminal.kind == "far":
+        outward = -side
+        drawing.via("via1", x, y, 0.15, 0.105, 0.1, 0.145)
+        drawing.rect("metal2", x - 0.1, y - outward * 0.145, x + 0.1, y + outward * FAR_PAD)
+        y += outward * (FAR_PAD - 0.15)
+    elif terminal.kind == "jog":
+        drawing.rect("metal2", x - RESISTOR_JOG, y - 0.185, x + 0.1, y + 0.185)
 
     # Rise from the bottom row in Metal4, clear of the Metal2 stubs that come down into the same channel
-    if device.rises:
-        if terminal.kind in ("ring", "stub", "gate"):
+    if riser(device, terminal):
+        if device.rises and terminal.kind in ("ring", "stub", "gate"):
             drawing.rect("metal2", x - 0.2, start, x + 0.2, y + side * 0.45)
             y += side * 0.25
         if terminal.kind != "plate":
@@ -321,6 +425,16 @@ def route(device, terminal, track_y, side, drawing):
         return
     drawing.rect("metal2", x - 0.1, start, x + 0.1, track_y + side * 0.145)
     drawing.via("via2", x, track_y, 0.1, 0.145, 0.15, 0.15)
+
+
+def join_gates(device, drawing):
+    """Join a far-gated device's gate contacts on both sides in Metal1, since each finger's own contact is
+    smaller than the Metal1 area rule."""
+    pitch = device.l + 0.38
+    reach = (device.fingers - 1) * pitch / 2 + device.l / 2 - 0.02
+    for side in (-1, +1):
+        y = device.y + side * (device.w / 2 + 0.22)
+        drawing.rect("metal1", device.x - reach, y - 0.08, device.x + reach, y + 0.08)
 
 
 def join_stripes(device, drawing):
@@ -379,140 +493,212 @@ def generate(netlist_path, cell="cumbias_ref"):
     if cell not in CELLS:
         raise LayoutError(f"no port order is known for {cell}")
     owner = CELLS[cell]
-    devices = read_netlist(netlist_path, cell)
-    pmos = [device for device in devices if device.kind == "pmos"]
-    nmos = [device for device in devices if device.kind == "nmos"]
-    resistors = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
-    if not pmos or not nmos:
-        raise LayoutError(f"{cell} needs both a PMOS and an NMOS row")
-    for device in resistors:
-        if device.kind == "rppd" and device.fingers % 2:
-            raise LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
+    if hasattr(owner, "STACKED"):
+        parts = [(name, CELLS[name].floorplan(read_netlist(netlist_path, name)), CELLS[name].PORTS, CELLS[name].APART)
+                 for name in owner.STACKED]
+        body = assemble(cell, parts, owner.NETS, owner.PORTS)
+    else:
+        body, _, _ = draw(cell, owner.floorplan(read_netlist(netlist_path, cell)), owner.PORTS, owner.APART)
+    return "\n".join([f"# {cell} layout, generated by `cumbias layout` from cells/{cell}.spice", "", PRELUDE.strip(), "",
+                      *body, "", *WRITE.format(cell=cell).strip().splitlines(), ""])
 
-    # Split matched devices into interdigitated unit rows, and interleave the rppd chains of one length
-    pmos_items, nmos_items = units_of(pmos, "VDD"), units_of(nmos, "VSS")
-    chains = [device for device in resistors if device.kind == "rppd"]
-    lengths = {device.l for device in chains}
-    block = interleave(chains) if len(chains) == 2 and len(lengths) == 1 else []
-    bottom_items = [[device] for device in resistors if not block or device.kind != "rppd"]
-    if block:
-        bottom_items.append(block)
 
-    # Move the widest PMOS items down to the resistors' row while the PMOS row is the widest
-    def width(items):
-        return sum(2 * device.half_width for item in items for device in item) + DEVICE_GAP * max(len(items) - 1, 0)
-    while len(pmos_items) > 1:
-        widest = max(pmos_items, key=lambda item: width([item]))
-        if width(pmos_items) <= width(nmos_items) or width(bottom_items + [widest]) > width(nmos_items):
-            break
-        pmos_items.remove(widest)
-        bottom_items.append(widest)
-    pmos = [device for item in pmos_items for device in item]
-    nmos = [device for item in nmos_items for device in item]
-    bottom = [device for item in bottom_items for device in item]
-    for device in bottom:
-        device.rises = True
+def region_terminals(region):
+    """Each row's terminals with the side that they leave on."""
+    found = []
+    for item in region.items:
+        for row, side in zip(item, region.exits):
+            chains = next((chains for stripes, chains in region.blocks if stripes is row), None)
+            if chains:
+                found += [(device, terminal, side) for device, terminal, _ in chain_terminals(row, chains)]
+                continue
+            found += [(device, terminal, side) for device in row for terminal in terminals(device, side, device is row[-1])]
+    return found
 
-    # Place the two MOS rows back to back, and the bottom row from the left
-    nmos_height = max(device.half_height for device in nmos)
-    pmos_height = max(device.half_height for device in pmos)
-    bottom_height = max((device.half_height for device in bottom), default=0.0)
-    place_row(nmos_items, 0.0, 0.0)
-    place_row(pmos_items, 0.0, nmos_height + ROW_GAP + pmos_height)
-    place_row(bottom_items, 0.0, 0.0)
-    top_of_pmos = nmos_height + ROW_GAP + 2 * pmos_height
-    lower_terminals = [(device, t, -1) for item in nmos_items for device in item
-                       for t in terminals(device, -1, device is item[-1])]
-    upper_terminals = [(device, t, +1) for item in pmos_items for device in item
-                       for t in terminals(device, +1, device is item[-1])]
 
-    def rising(items):
-        found = [(device, t, +1) for item in items if item is not block for device in item
-                 for t in terminals(device, +1, device is item[-1])]
-        return found + (chain_terminals(block, chains) if block else [])
-    resistor_terminals = rising(bottom_items)
+def channel_terminals(plan):
+    """The terminals that each channel of the plan takes, by the channel's place in the plan."""
+    found = {k: [] for k, element in enumerate(plan) if element == CHANNEL}
+    for k, element in enumerate(plan):
+        if element == CHANNEL:
+            continue
+        for device, terminal, side in region_terminals(element):
+            if k + side not in found:
+                raise LayoutError(f"{device.name} leaves {'up' if side > 0 else 'down'} where the plan has no channel")
+            found[k + side].append((device, terminal, side))
+    return found
 
-    # Join nets that reach both channels with Metal4 trunks over the rows, each near its net's middle
-    lower_nets = {t.net for _, t, _ in lower_terminals + resistor_terminals}
-    shared = [net for net in dict.fromkeys(t.net for _, t, _ in upper_terminals) if net in lower_nets]
-    risers = [t.x for _, t, _ in resistor_terminals]
+
+def place_vertically(plan, tracks):
+    """Stack the plan from its first MOS region, whose first row lies at y 0: channels take their tracks
+    outward from it and regions sit CHANNEL_CLEARANCE beyond a channel's last track, or ROW_GAP beyond a
+    region. Returns each channel's track of each net."""
+    core = next(k for k, element in enumerate(plan) if element != CHANNEL and not element.rises)
+    shift_region(plan[core], 0.0)
+    placed = {}
+    for step in (+1, -1):
+        low, high = region_extent(plan[core])
+        edge = high if step > 0 else low
+        after_region = True
+        k = core + step
+        while 0 <= k < len(plan):
+            element = plan[k]
+            if element == CHANNEL:
+                placed[k] = {net: snap(edge + step * (CHANNEL_CLEARANCE + index * TRACK_PITCH))
+                             for net, index in tracks[k].items()}
+                edge = (max if step > 0 else min)(placed[k].values(), default=edge) + step * CHANNEL_CLEARANCE
+                after_region = False
+            else:
+                edge += step * ROW_GAP if after_region else 0.0
+                shift_region(element, 0.0)
+                low, high = region_extent(element)
+                shift_region(element, edge - (low if step > 0 else high))
+                low, high = region_extent(element)
+                edge = high if step > 0 else low
+                after_region = True
+            k += step
+    return placed
+
+
+def draw(cell, plan, ports, apart=()):
+    """The Tcl lines that build one cell from its plan, each port's label point and the cell's box."""
+    regions = [element for element in plan if element != CHANNEL]
+    for region in regions:
+        place_region(region, 0.0)
+    devices = [device for region in reversed(regions) for item in region.items for row in item for device in row]
+    edge = min(device.x - device.half_width for device in devices)
+    found = channel_terminals(plan)
+    channels = sorted(found, reverse=True)
+
+    # Join nets that reach more than one channel with Metal4 trunks over the rows, each near its net's middle
+    risers = [terminal.x for k in channels for device, terminal, _ in found[k] if riser(device, terminal)]
+    order = dict.fromkeys(terminal.net for k in channels for _, terminal, _ in found[k])
+    reach = {net: [k for k in channels if any(terminal.net == net for _, terminal, _ in found[k])] for net in order}
     trunks = {}
-    for net in shared:
-        xs = sorted(t.x for _, t, _ in upper_terminals + lower_terminals + resistor_terminals if t.net == net)
+    for net in (net for net in order if len(reach[net]) > 1):
+        xs = sorted(terminal.x for k in channels for _, terminal, _ in found[k] if terminal.net == net)
         x = snap(xs[len(xs) // 2])
         while any(abs(x - other) < TRUNK_PITCH for other in [*trunks.values(), *risers]):
             x = snap(x + TRUNK_PITCH)
         trunks[net] = x
 
-    # Pack each channel's nets onto tracks
-    upper_spans, lower_spans = {}, {}
-    for spans, found in ((upper_spans, upper_terminals), (lower_spans, lower_terminals + resistor_terminals)):
-        for _, terminal, _ in found:
-            spans.setdefault(terminal.net, []).append(terminal.x)
+    # Pack each channel's nets onto tracks, each port reaching the cell's left edge in its first channel
+    spans, tracks = {}, {}
+    for k in channels:
+        xs = {}
+        for _, terminal, _ in found[k]:
+            xs.setdefault(terminal.net, []).append(terminal.x)
         for net, x in trunks.items():
-            spans[net].append(x)
-    upper_spans = {net: (min(xs), max(xs)) for net, xs in upper_spans.items()}
-    lower_spans = {net: (min(xs), max(xs)) for net, xs in lower_spans.items()}
-    apart = owner.APART
-    upper_track = {net: top_of_pmos + CHANNEL_CLEARANCE + k * TRACK_PITCH for net, k in pack(upper_spans, apart).items()}
-    lower_track = {net: -nmos_height - CHANNEL_CLEARANCE - k * TRACK_PITCH for net, k in pack(lower_spans, apart).items()}
-
-    # Put the bottom row below the lower channel
-    channel_bottom = min(lower_track.values())
-    for device in bottom:
-        device.y = snap(channel_bottom - CHANNEL_CLEARANCE - bottom_height)
-    resistor_terminals = rising(bottom_items)
+            if k in reach[net]:
+                xs[net].append(x)
+        for port in ports:
+            if port in xs and reach[port][0] == k:
+                xs[port].append(edge)
+        spans[k] = {net: (min(values), max(values)) for net, values in xs.items()}
+        tracks[k] = pack(spans[k], apart)
+    placed = place_vertically(plan, tracks)
 
     # Take every terminal to its track
     drawing = Drawing(cell)
-    for found, tracks in ((upper_terminals, upper_track), (lower_terminals + resistor_terminals, lower_track)):
-        for device, terminal, side in found:
-            route(device, terminal, tracks[terminal.net], side, drawing)
-    for device in resistors:
-        if device.kind == "cap_cmim":
-            draw_cap_taps(device, +1, drawing)
-        elif not block:
-            join_stripes(device, drawing)
-    if block:
-        join_block(block, chains, drawing)
+    found = channel_terminals(plan)
+    for k in channels:
+        for device, terminal, side in found[k]:
+            route(device, terminal, placed[k][terminal.net], side, drawing)
+    for region in regions:
+        blocks = {id(stripes): chains for stripes, chains in region.blocks}
+        for item in region.items:
+            for row, side in zip(item, region.exits):
+                if id(row) in blocks:
+                    join_block(row, blocks[id(row)], drawing)
+                    continue
+                for device in row:
+                    if far_gate(device):
+                        join_gates(device, drawing)
+                    if device.kind == "cap_cmim":
+                        draw_cap_taps(device, side, drawing)
+                    elif device.kind == "rppd":
+                        join_stripes(device, drawing)
     for net, x in trunks.items():
-        drawing.rect("metal4", x - TRUNK_WIDTH / 2, lower_track[net] - 0.2, x + TRUNK_WIDTH / 2, upper_track[net] + 0.2)
-        for tracks in (upper_track, lower_track):
-            drawing.via("via3", x, tracks[net], 0.2, 0.15, 0.2, 0.2)
+        ys = [placed[k][net] for k in reach[net]]
+        drawing.rect("metal4", x - TRUNK_WIDTH / 2, min(ys) - 0.2, x + TRUNK_WIDTH / 2, max(ys) + 0.2)
+        for y in ys:
+            drawing.via("via3", x, y, 0.2, 0.15, 0.2, 0.2)
 
     # Draw the tracks and label every net on its track
     labels = []
-    for tracks, spans in ((upper_track, upper_spans), (lower_track, lower_spans)):
-        for net, y in tracks.items():
-            low, high = spans[net]
+    for k in channels:
+        for net, y in placed[k].items():
+            low, high = spans[k][net]
             drawing.rect("metal3", low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
             labels.append((net, low - 0.25, y))
-    placed = pmos + nmos + bottom
-    generators = list(dict.fromkeys(device.generator() for device in placed))
-    ports = owner.PORTS
-    lines = [f"# {cell} layout, generated by `cumbias layout` from cells/{cell}.spice", "", PRELUDE.strip(), ""]
-    lines += ["# Device subcells"]
+    generators = list(dict.fromkeys(device.generator() for device in devices))
+    lines = ["# Device subcells"]
     lines += [f"set cell({k}) [magic::gencell_makecell {generator}]" for k, generator in enumerate(generators)]
     lines += ["", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place devices"]
-    for device in placed:
+    for device in devices:
         lines.append(f"place $cell({generators.index(device.generator())}) {device.name.lower()} {device.x} {device.y}")
     lines += ["", "# Wires"] + drawing.lines
     lines += ["", "# Ports, then inner nets"]
-    done = set()
+    done, pins = set(), {}
     for port in ports:
-        found = [label for label in labels if label[0] == port]
-        if not found:
+        found_label = [label for label in labels if label[0] == port]
+        if not found_label:
             raise LayoutError(f"{cell}: port {port} reaches no device")
-        net, x, y = found[0]
+        net, x, y = found_label[0]
         lines.append(f"pin {port} {snap(x)} {snap(y)}")
+        pins[port] = (snap(x), snap(y))
         done.add(port)
     for net, x, y in labels:
         if net not in done and not re.fullmatch(r"r[0p]_\d+", net):
             lines.append(f"name {net} {snap(x)} {snap(y)}")
             done.add(net)
-    lines += ["", "# Write GDS and the LEF abstract", "select top cell", f"gds write {cell}.gds", f"lef write {cell}.lef -hide",
-              f'puts "layout: wrote {cell}.gds"', "quit -noprompt", ""]
-    return "\n".join(lines)
+
+    # Bound the cell by its wires and its devices' wells
+    corners = [[float(value) for value in line.split()[2:]] for line in drawing.lines]
+    box = (min([device.x - device.half_width - WELL_MARGIN for device in devices] + [c[0] for c in corners]),
+           min([device.y - device.half_height - WELL_MARGIN for device in devices] + [c[1] for c in corners]),
+           max([device.x + device.half_width + WELL_MARGIN for device in devices] + [c[2] for c in corners]),
+           max([device.y + device.half_height + WELL_MARGIN for device in devices] + [c[3] for c in corners]))
+    return lines, pins, box
+
+
+def assemble(cell, parts, nets, ports):
+    """Tcl lines for a top cell of parts stacked bottom first on one left edge, each drawn from its plan, with
+    their ports taken out to the left on Metal3 and the nets that join parts run up Metal4 lines."""
+    lines, placed, y = [], [], 0.0
+    for name, plan, part_ports, apart in parts:
+        body, pins, box = draw(name, plan, part_ports, apart)
+        offset = snap(y - box[1])
+        lines += [f"# {name}", *body, ""]
+        placed.append((name, offset, pins))
+        y = offset + box[3] + PART_GAP
+
+    # Give each net that joins parts a Metal4 line left of the parts, and end every stub past the lines
+    joined = [net for net in dict.fromkeys(net for part in nets.values() for net in part.values())
+              if sum(net in part.values() for part in nets.values()) > 1]
+    lines_x = {net: snap(-LINE_START - k * TRUNK_PITCH) for k, net in enumerate(joined)}
+    far = snap(min(lines_x.values(), default=-LINE_START) - LINE_START)
+    drawing, stubs = Drawing(cell), {}
+    for name, offset, pins in placed:
+        for port, (x, y) in pins.items():
+            net = nets[name][port]
+            y = snap(y + offset)
+            end = far if net in ports else lines_x[net] - 0.2
+            drawing.rect("metal3", end, y - TRACK_WIDTH / 2, x + 0.25, y + TRACK_WIDTH / 2)
+            if net in lines_x:
+                drawing.via("via3", lines_x[net], y, 0.2, 0.15, 0.2, 0.2)
+            stubs.setdefault(net, []).append(y)
+    for net, x in lines_x.items():
+        drawing.rect("metal4", x - TRUNK_WIDTH / 2, min(stubs[net]) - 0.2, x + TRUNK_WIDTH / 2, max(stubs[net]) + 0.2)
+
+    lines += [f"# {cell}", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place parts"]
+    lines += [f"place {name} x{name.split('_', 1)[1]} 0 {offset}" for name, offset, _ in placed]
+    lines += ["", "# Wires"] + drawing.lines + ["", "# Ports"]
+    for port in ports:
+        if port not in stubs:
+            raise LayoutError(f"{cell}: port {port} reaches no part")
+        lines.append(f"pin {port} {far} {stubs[port][0]}")
+    return lines
 
 
 PRELUDE = """
@@ -543,8 +729,18 @@ proc name {net x y} {
 """
 
 
+WRITE = """
+# Write GDS and the LEF abstract
+select top cell
+gds write {cell}.gds
+lef write {cell}.lef -hide
+puts "layout: wrote {cell}.gds"
+quit -noprompt
+"""
+
+
 def write(cell, netlist_path=None, folder="build/layout"):
-    cell = {"bias": "cumbias_ref"}.get(cell, cell)
+    cell = {"bias": "cumbias_ref", "opamp": "cumbias_opamp", "amp": "cumbias_amp"}.get(cell, cell)
     netlist_path = netlist_path or f"cells/{cell}.spice"
     path = files.check_target(Path(folder) / f"{cell}.tcl")
     files.write_all({path: generate(netlist_path, cell)})

@@ -1,6 +1,6 @@
 """Blocks"""
 
-from . import bias, opamp
+from . import amp, bias, opamp
 
 # The block that draws each laid-out cell
-CELLS = {"cumbias_ref": bias}
+CELLS = {"cumbias_ref": bias, "cumbias_opamp": opamp, "cumbias_amp": amp}

@@ -3,12 +3,50 @@
 import math
 from pathlib import Path
 
-from .. import accuracy, design, files, kit, netlist, ngspice
+from .. import accuracy, design, files, kit, layout, netlist, ngspice
 
 # Layout: ports in order, and the nets whose tracks must not run side by side, since their coupling
 # set the supply rejection of the first build
 PORTS = ["VDD", "VSS", "IOUT_AMP", "IOUT_DIST"]
 APART = [("pg2", "ng2")]
+
+
+def floorplan(devices):
+    """The reference's rows, bottom first: capacitor, resistors and the widest PMOS items rising into the
+    lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper channel."""
+    pmos = [device for device in devices if device.kind == "pmos"]
+    nmos = [device for device in devices if device.kind == "nmos"]
+    resistors = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
+    if not pmos or not nmos:
+        raise layout.LayoutError("cumbias_ref needs both a PMOS and an NMOS row")
+    for device in resistors:
+        if device.kind == "rppd" and device.fingers % 2:
+            raise layout.LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
+
+    # Split matched devices into interdigitated unit rows, and interleave the rppd chains of one length
+    pmos_items, nmos_items = layout.units_of(pmos, "VDD"), layout.units_of(nmos, "VSS")
+    chains = [device for device in resistors if device.kind == "rppd"]
+    lengths = {device.l for device in chains}
+    block = layout.interleave(chains) if len(chains) == 2 and len(lengths) == 1 else []
+    bottom_items = [[device] for device in resistors if not block or device.kind != "rppd"]
+    if block:
+        bottom_items.append(block)
+
+    # Move the widest PMOS items down to the resistors' row while the PMOS row is the widest
+    def width(items):
+        return sum(2 * device.half_width for item in items for device in item) + layout.DEVICE_GAP * max(len(items) - 1, 0)
+    while len(pmos_items) > 1:
+        widest = max(pmos_items, key=lambda item: width([item]))
+        if width(pmos_items) <= width(nmos_items) or width(bottom_items + [widest]) > width(nmos_items):
+            break
+        pmos_items.remove(widest)
+        bottom_items.append(widest)
+
+    bottom = layout.Region([[item] for item in bottom_items], (+1,), rises=True,
+                           blocks=[(block, chains)] if block else [])
+    rows = [layout.CHANNEL, layout.Region([[item] for item in nmos_items], (-1,)),
+            layout.Region([[item] for item in pmos_items], (+1,)), layout.CHANNEL]
+    return [bottom, *rows] if bottom_items else rows
 
 
 # Branch runs

@@ -10,7 +10,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .. import accuracy, design, files, kit, lut, netlist, ngspice
+from .. import accuracy, design, files, kit, layout, lut, netlist, ngspice
 
 CELL = "cumbias_amp"
 LIMITS = "signoff/cumbias.limits.toml"
@@ -37,6 +37,58 @@ SEARCH_COUNTS = ("tail_units", "sink_units", "cc_side_um")
 
 class SpecError(ValueError):
     pass
+
+
+# Layout: ports in order, and the input pair's gates
+PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
+APART = []
+PAIR = ("INP", "INN")
+
+
+def common_centroid(first, second, rail):
+    """The input pair as one item of two rows of unit fingers, ABBA along the lower row and the upper row
+    with A and B swapped, so that both centroids fall on the array's centre, and a dummy at each row end."""
+    if first.fingers != second.fingers or first.fingers % 4:
+        raise layout.LayoutError(f"{first.name} and {second.name}: the input pair needs equal finger counts "
+                                 f"that are a multiple of 4, not {first.fingers} and {second.fingers}")
+    counts = {first.name: 0, second.name: 0}
+
+    def unit(device):
+        counts[device.name] += 1
+        return layout.Device(f"{device.name}_{counts[device.name]}", device.kind, device.w, device.l, 1, dict(device.nets))
+
+    lower = [first, second, second, first] * (first.fingers // 4)
+    upper = [second if device is first else first for device in lower]
+    return [[layout.dummy(first, rail, "left", row), *[unit(device) for device in order],
+             layout.dummy(first, rail, "right", row)] for row, order in enumerate((lower, upper))]
+
+
+def floorplan(devices):
+    """The amplifier's rows, bottom first: Cc and Rz rising into the lower channel, the NMOS rows around the
+    input pair leaving down into it and up into the middle channel, and the PMOS row leaving up into the top
+    channel. Rows that face each other across one channel would bring their Metal2 stubs side by side."""
+    nmos = [device for device in devices if device.kind == "nmos"]
+    pmos = [device for device in devices if device.kind == "pmos"]
+    passive = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
+    pair = [device for device in nmos if device.nets["g"] in PAIR]
+    if sorted(device.nets["g"] for device in pair) != sorted(PAIR) or not pmos or not passive:
+        raise layout.LayoutError("cumbias_opamp needs an NMOS pair on INP and INN, PMOS devices, Cc and Rz")
+
+    # Build the current sources of one size from unit fingers in two rows, and keep any other NMOS alone
+    groups = {}
+    for device in nmos:
+        if device not in pair:
+            groups.setdefault((device.w, device.l, device.nets["g"]), []).append(device)
+    sources = []
+    for members in groups.values():
+        fingers = sum(member.fingers for member in members)
+        sources.append(layout.unit_rows(members, "VSS", 2 if fingers % 2 == 0 and fingers > 2 else 1)
+                       if len(members) > 1 else [[members[0]]])
+
+    nmos_region = layout.Region([common_centroid(*pair, "VSS"), *sources], (-1, +1))
+    pmos_region = layout.Region([[item] for item in layout.units_of(pmos, "VDD")], (+1,))
+    bottom = layout.Region([[[device]] for device in passive], (+1,), rises=True)
+    return [bottom, layout.CHANNEL, nmos_region, layout.CHANNEL, pmos_region, layout.CHANNEL]
 
 
 class SizingError(ValueError):

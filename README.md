@@ -4,7 +4,7 @@ cumbias is a Python tool that sizes 3.3 V amplifiers and their bias on IHP SG13G
 
 ## The design
 
-The project builds three blocks on the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos. The reference is laid out and measured after extraction, the amplifier is sized and measured on its schematic, and the distribution cell is not built yet. What is not met stands in `signoff/pending`.
+The project builds three blocks on the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos. The reference, the amplifier and the central block are laid out and measured after extraction, and the distribution cell is not built yet. What is not met stands in `signoff/pending`.
 
 | Cell | Function | Guide |
 |---|---|---|
@@ -22,7 +22,7 @@ The reference sums two currents at node N1. The NTC branch is a threshold-refere
 | IOUT_AMP | current output | sourced (PMOS) into the amplifier's bias diode |
 | IOUT_DIST | current output | sourced (PMOS) into the distribution cell's input |
 
-The amplifier is an NMOS pair with a PMOS mirror load, followed by a PMOS common-source stage on an NMOS sink, compensated by Cc in series with Rz. Its tail and sink repeat the bias diode's unit, so its currents follow the reference. The amplifier is not laid out yet, so its rows run on the schematic and stand in `signoff/pending`.
+The amplifier is an NMOS pair with a PMOS mirror load, followed by a PMOS common-source stage on an NMOS sink, compensated by Cc in series with Rz. Its tail and sink repeat the bias diode's unit, so its currents follow the reference. The input pair is a common-centroid array with dummies, and every device group sits in its own guard ring.
 
 | Port of cumbias_amp | Kind | Function |
 |---|---|---|
@@ -49,7 +49,7 @@ make
 make check
 ```
 
-`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI, and installs cumbias into it from `src/` with its `cumbias` command. It then renders the netlists into `build/rebuilt`, runs both sizers again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, and writes its LEF into `build/lef`. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
+`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI, and installs cumbias into it from `src/` with its `cumbias` command. It then renders the netlists into `build/rebuilt`, runs both sizers again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, writes its LEF into `build/lef`, and runs the project's own layout checks on each layout. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
 
 Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the design is not finished. SIGNOFF FAIL and SIGNOFF ERROR stop `make check`.
 
@@ -64,7 +64,8 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 | `design` | sizes both blocks into the committed `design/bias.toml` and `design/opamp.toml`, and renders the amplifier's netlists |
 | `accuracy` | runs `cumbias accuracy bias` and `cumbias accuracy opamp` |
 | `bench` | runs `cumbias bench opamp --short` |
-| `layouts` | draws `build/gds/cumbias_ref.gds` with Magic, adds the resistor layers, and writes `build/lef/cumbias_ref.lef` |
+| `layouts` | draws `cumbias_ref`, `cumbias_opamp` and `cumbias_amp` into `build/gds` with Magic, adds the resistor layers, writes their LEF into `build/lef`, and runs the layout checks |
+| `check-layout` | runs `cumbias rings` on every layout and `cumbias centroid` on the two that hold the input pair, rebuilding the layouts first where a source changed |
 | `views` | builds the layouts and copies `build/lef/*.lef` into the committed `lef/` |
 | `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` |
 | `test` | runs pytest |
@@ -86,7 +87,9 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 | `cumbias accuracy bias` | sweeps the whole cell at tt and prints each predicted branch slope beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy opamp` | runs the central block's schematic at tt and 27 C and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints |
-| `cumbias layout bias` | writes `build/layout/cumbias_ref.tcl` from `cells/cumbias_ref.spice` for Magic |
+| `cumbias layout bias`, `opamp` or `amp` | writes `build/layout/CELL.tcl` for Magic from `cells/CELL.spice`, for cumbias_ref, cumbias_opamp or cumbias_amp |
+| `cumbias rings GDS ...` | checks that every MOS gate lies in a closed guard ring of its tap kind (p+ around NMOS, n+ in NWell around PMOS), contacted and strapped in Metal1, and prints "guard ring missing" with the gate's place where one does not |
+| `cumbias centroid GDS [--pair INP INN]` | finds the input pair's gates and their nets in the layout, prints the distance between the gate-area centroids of INP and INN, and prints "centroid broken" where it exceeds 0.05 um, the counts or areas differ, or a row lacks a dummy at an end |
 | `cumbias lut --dev DEVICE --l L1,L2,...` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `tests/cases/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS |
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
 | `cumbias gdsfix IN OUT` | adds EXTBlock to every rppd and rhigh and nSD to rhigh alone, because Magic writes neither, and writes nothing when a resistor's kind is unclear |
@@ -99,7 +102,7 @@ These options and rules hold for the commands above.
 - `cumbias branches` runs the committed design's own branches, so the NTC weight that it prints is a factor on the design's weight, not a weight of its own.
 - `cumbias lut` rewrites the committed tables in `tests/cases/lut/`, all three corners of a device or none.
 
-A command ends with exit status 0 when it has done its work. It refuses a bad input or a failed simulation with one line that starts with `cumbias:` and names what is wrong, exit status 2, and no file changed. Ctrl-C ends it with exit status 130.
+A command ends with exit status 0 when it has done its work. `cumbias rings` and `cumbias centroid` end with exit status 1 when the layout breaks their rule. A command refuses a bad input or a failed simulation with one line that starts with `cumbias:` and names what is wrong, exit status 2, and no file changed. Ctrl-C ends it with exit status 130.
 
 ## Changing the design
 
@@ -144,12 +147,15 @@ Every deck of `cumbias_ref` and `cumbias_amp` sets `.options rshunt=1e12`. Keep 
 
 ## Planted faults
 
-Sign-off plants each fault in a copy of the project, rebuilds it with `make cells layouts`, and expects the named check to turn from pass to fail.
+Sign-off plants each fault in a copy of the project. A design or template fault is rebuilt with `make cells layouts` and must turn the named sign-off check from pass to fail. A layout fault must make `make check-layout` fail with the named message.
 
-| Fault | Patch | Check that must fail |
+| Fault | Patch | Caught by |
 |---|---|---|
 | ptc_widened | `tests/faults/ptc_widened.patch` widens RP from 1.00 um to 1.50 um in `design/bias.toml` | `spec:iref_tc` |
 | startup_cut | `tests/faults/startup_cut.patch` cuts MN13, the NMOS of the PTC loop's start-up stack, from the template | `spec:startup` |
+| cc_halved | `tests/faults/cc_halved.patch` halves Cc's area in `design/opamp.toml` | `spec:phase_margin` |
+| guard_ring | `tests/faults/guard_ring.patch` draws the input pair's devices without their guard ring | `make check-layout`, "guard ring missing" |
+| centroid | `tests/faults/centroid.patch` places the pair AABB in both rows, without swapping A and B in the upper row | `make check-layout`, "centroid broken" |
 
 ## Open items
 

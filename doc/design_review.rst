@@ -26,7 +26,7 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - The budgets for unity-gain frequency and phase margin named the wrong corners. The reference current and Cc move together, so the frequency is lowest at ff_rhigh and 120 C, and the margin is lowest at ss_rlow and 0 C, where the supply current is also highest.
      - high
      - The sizing budgets the unity-gain frequency at ff_rhigh and 120 C and the phase margin at ss_rlow and 0 C, with the reference's corner current and Cc at its corner.
-     - ``cumbias size opamp``, which holds the unity-gain and phase-margin targets at every corner and temperature and prints where each binds, and the ugf and phase_margin rows, which run on the schematic until the amplifier is laid out.
+     - ``cumbias size opamp``, which holds the unity-gain and phase-margin targets at every corner and temperature and prints where each binds, and the ugf and phase_margin rows on the extracted cumbias_amp.
    * - R4
      - The start-up row compared the deck with its own operating point. The zero state is a valid DC solution, so the operating point could stick with a loop off, give a ratio of one, and let a part far below its current pass.
      - high
@@ -41,17 +41,17 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - Halving Cc might leave the phase margin above its limit, depending on the rule chosen for Rz, so the planted fault could pass.
      - medium
      - The sizing predicts and records the margin with Cc halved at every corner, and chooses Rz for the design's own margin. If the halved case still passes, the fault is a listed miss.
-     - ``cumbias size opamp``, which records the margin with Cc halved at every corner and temperature in design/opamp.toml, and ``cumbias accuracy opamp``, which runs the loop bench on a copy of the cell with Cc halved. The cc_halved fault comes with the amplifier's layout and stands in ``signoff/pending``.
+     - ``cumbias size opamp``, which records the margin with Cc halved at every corner and temperature in design/opamp.toml, ``cumbias accuracy opamp``, which runs the loop bench on a copy of the cell with Cc halved, and the cc_halved fault, which must fail ``spec:phase_margin``. The predicted halved margin is 45.0 to 55.7 degrees, so the fault is planted and not a listed miss.
    * - R7
      - A patch from ABBA to AABB with the rows still mirrored keeps a common centroid, so the placement check would catch nothing.
      - low
      - The planted patch places AABB in every row without mirroring, and the check's tests hold both placements.
-     - Not built yet. The placement check and the centroid fault stand in ``signoff/pending``.
+     - ``cumbias centroid``, run by make on every layout that holds the pair, its tests in ``tests/test_centroid.py`` with both placements, and the centroid fault, which must make ``make check-layout`` print "centroid broken".
    * - R8
      - The CI time budget assumed 8 cores, and on 2 cores the parallel part runs four times longer.
      - low
      - The budget is set for 2 cores, CI prints each stage's time, and each fault rebuilds only the targets that its patch touches.
-     - Partly. ``make check`` prints each stage's time and ``.ci/run`` the whole run's. The amplifier and the distribution cell, which the budget includes, are not built yet.
+     - Partly. ``make check`` prints each stage's time and ``.ci/run`` the whole run's. The distribution cell, which the budget includes, is not built yet.
    * - S1
      - The supply ramps of the start-up bench can start a loop through the ramp's coupling alone, so a start-up circuit too weak to pull a loop out of the zero state could pass.
      - medium

@@ -501,9 +501,11 @@ def test_ctrl_c_at_the_terminal_during_size_bias(tmp_path):
     work = project(tmp_path / "work", "signoff")
     out = tmp_path / "bias.toml"
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    # Give the child the terminal's default Ctrl-C, since a shell that runs the tests in the background
+    # passes SIGINT ignored, and Python then installs no handler for it
     process = subprocess.Popen([sys.executable, "-m", "cumbias", "size", "bias", "--tc-window", "0:120", "--out", str(out)],
                                cwd=work, env=environment, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               start_new_session=True)
+                               start_new_session=True, preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
 
     # Press Ctrl-C once the first grid run has ended, as the terminal does, to the whole process group
     for line in process.stdout:

@@ -102,7 +102,78 @@ The loop probe combines a voltage and a current injection, T = (Tv Ti - 1)/(Tv +
 | ff_rhigh | 27 | 77.88 (79.15) | 21.87 (21.07) | 75.35 (80.87) | 259.05 (246.50) | 14.40 (16.02) | 85.8 |
 | ff_rhigh | 120 | 77.01 (78.80) | 17.44 (16.54) | 73.44 (78.68) | 252.05 (246.50) | 14.24 (16.02) | 83.8 |
 
-The gain drift over 0 to 120 C was 0.83 dB at tt, 0.77 at ss_rhigh, 0.92 at ff_rlow, 0.71 at ss_rlow and 1.00 at ff_rhigh, against 0.32 to 0.38 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -3.23 and +3.26 mV. Every amplifier row, the stretch rows included, is met on the schematic. The rows stay open until the layout of cumbias_amp is extracted.
+The gain drift over 0 to 120 C was 0.83 dB at tt, 0.77 at ss_rhigh, 0.92 at ff_rlow, 0.71 at ss_rlow and 1.00 at ff_rhigh, against 0.32 to 0.38 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -3.23 and +3.26 mV. Every amplifier row, the stretch rows included, is met on the schematic.
+
+## Layout
+
+`cumbias layout opamp` writes `build/layout/cumbias_opamp.tcl` from `cells/cumbias_opamp.spice`, and `make layouts` runs it in Magic, adds the resistor layers with `cumbias gdsfix`, and writes the GDS and the LEF. Every device is a kit generator with its own guard ring, and the rings of neighbouring devices in one group overlap, so that a group forms one ring with a hole around each device. The cell has three rows and three routing channels, bottom first.
+
+| Row | Devices | Terminals leave |
+|---|---|---|
+| passive | Cc, then Rz | up in Metal4 into the lower channel |
+| NMOS, two rows | the input pair's array, then the current sources' array | the lower row down into the lower channel, the upper row up into the middle channel |
+| PMOS | the mirror load's array, then MP6 | up into the top channel |
+
+No two rows face each other across a channel, because their Metal2 stubs would then stand side by side. A net that reaches more than one channel runs over the rows on a Metal4 trunk. Every port's Metal3 track runs to the cell's left edge, where the port is labelled.
+
+| Group | Array | Unit |
+|---|---|---|
+| MN1 (A, gate INN) and MN2 (B, gate INP) | lower row D A B B A A B B A D, upper row D B A A B B A A B D | 7.20/2, one finger |
+| MN8, MN5 and MN7 | 18 units spread evenly over two rows of nine, a dummy at each row end | 6.37/1, the bias diode |
+| MP3 and MP4 | six units alternating between two dummies | 7.47/1 |
+| MP6 | one device of 12 fingers | 7.86/0.4 per finger |
+
+The pair's upper row swaps A and B, so both centroids fall on the array's centre, and every unit has one orientation. The dummies tie drain, gate and source to the rail, so LVS drops them. MP6's fingers stand too close for a gate stub between its source and drain stubs, so its gate leaves from the middle finger on the far side through Metal4, and Metal1 bars join its gate contacts on both sides. Rz is one rppd stripe, so its far end is taken aside over the stripe before it rises.
+
+`cumbias layout amp` writes the central block. It places cumbias_opamp at the bottom and cumbias_ref 2 um above it, both with their left edge at x = 0. VDD, VSS and the bias net, which joins the reference's IOUT_AMP to the amplifier's IBIAS, run up Metal4 lines left of the parts. Every port stub ends at x = -4.6 um, where the central block's ports are labelled. `signoff run` at commit 8ac8c26 measured cumbias_opamp at 62.9 by 67.7 um (4260 um2) and cumbias_amp at 142.3 by 116.0 um (16512 um2). The reference is 138.5 um wide and the amplifier 62.9 um, so most of the block's area beside the amplifier holds no shape.
+
+## Layout checks
+
+The sign-off command does not check guard rings or placement, so the project checks both with KLayout. `make layouts` runs them on every layout, and `make check-layout` runs them alone.
+
+| Check | Command | Rule | Fails with |
+|---|---|---|---|
+| guard rings | `cumbias rings GDS` | every MOS gate lies in a hole of a closed tap of its kind, p+ around NMOS and n+ in NWell around PMOS, with Cont under Metal1 on it and a closed Metal1 loop over it | "guard ring missing", with the gate's place and the reason |
+| placement | `cumbias centroid GDS` | the gate-area centroids of INP and INN lie within 0.05 um, both sides have equal counts and areas, and every row of the pair ends in a dummy at each end | "centroid broken", with the figures |
+
+The placement check finds each gate's net by connecting the gate poly through the contacts and vias to the labelled tracks, so it reads what is drawn, not what the generator meant. At commit 8ac8c26 the guard-ring rule passed 62 gates in cumbias_opamp and 147 in cumbias_amp, and the placement check found 8 gates on each side in 2 rows with end dummies and the centroids 0.000 um apart in both cells.
+
+## Results after extraction
+
+`signoff run signoff/cumbias.toml` in `.ci/run` at commit 8ac8c26 measured the extracted cumbias_amp at the five corners and three temperatures.
+
+| Corner | Temp (C) | DC gain (dB) | UGF (MHz) | Phase margin (deg) | Supply (uA) | Slew (V/us) | PSRR 1 kHz (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 78.01 | 26.57 | 68.67 | 304.05 | 17.53 | 86.0 |
+| tt | 27 | 77.90 | 25.02 | 68.20 | 302.85 | 17.56 | 85.6 |
+| tt | 120 | 77.18 | 20.38 | 66.56 | 298.00 | 17.57 | 84.0 |
+| ss_rhigh | 0 | 77.90 | 23.61 | 73.71 | 287.29 | 15.04 | 84.1 |
+| ss_rhigh | 27 | 77.80 | 22.16 | 73.18 | 285.99 | 15.06 | 83.8 |
+| ss_rhigh | 120 | 77.13 | 17.89 | 71.28 | 280.74 | 15.06 | 82.5 |
+| ff_rlow | 0 | 78.09 | 30.20 | 62.97 | 324.23 | 20.72 | 88.4 |
+| ff_rlow | 27 | 77.97 | 28.52 | 62.58 | 323.17 | 20.75 | 87.8 |
+| ff_rlow | 120 | 77.17 | 23.45 | 61.21 | 318.91 | 20.77 | 85.8 |
+| ss_rlow | 0 | 77.97 | 30.83 | 63.22 | 357.92 | 22.80 | 84.7 |
+| ss_rlow | 27 | 77.88 | 29.20 | 62.81 | 357.43 | 22.88 | 84.4 |
+| ss_rlow | 120 | 77.26 | 24.26 | 61.46 | 355.79 | 23.11 | 83.3 |
+| ff_rhigh | 0 | 78.01 | 23.01 | 73.52 | 260.74 | 13.64 | 86.3 |
+| ff_rhigh | 27 | 77.88 | 21.52 | 72.98 | 259.05 | 13.63 | 85.7 |
+| ff_rhigh | 120 | 77.01 | 17.17 | 71.03 | 252.05 | 13.49 | 83.8 |
+
+The gain drift was 0.83 dB at tt, 0.77 at ss_rhigh, 0.92 at ff_rlow, 0.71 at ss_rlow and 1.00 at ff_rhigh. The offset over 30 mismatch samples at tt had 3-sigma bounds of -3.58 and +3.94 mV. Extraction leaves the DC figures as they were on the schematic and costs up to 2.6 degrees of phase margin, 0.6 MHz of unity-gain frequency and 1.5 V/us of slew rate.
+
+| Row | Limit | After extraction | Schematic, commit 2c377ca | Prediction |
+|---|---|---|---|---|
+| dc_gain | at least 60 dB | 77.01 at ff_rhigh, 120 C | 77.01 at ff_rhigh, 120 C | 78.52 at ss_rhigh, 120 C |
+| ugf | at least 15 MHz | 17.17 at ff_rhigh, 120 C | 17.44 at ff_rhigh, 120 C | 16.54 at ff_rhigh, 120 C |
+| phase_margin | at least 55 deg | 61.21 at ff_rlow, 120 C | 63.80 at ff_rlow, 120 C | 69.98 at ff_rlow, 120 C |
+| gain_drift | at most 2.5 dB | 1.00 at ff_rhigh | 1.00 at ff_rhigh | 0.38 at ff_rhigh |
+| supply_current | at most 600 uA | 357.92 at ss_rlow, 0 C | 357.92 at ss_rlow, 0 C | 345.83 at ss_rlow |
+| slew_rate (stretch) | at least 10 V/us | 13.49 at ff_rhigh, 120 C | 14.24 at ff_rhigh, 120 C | 16.02 at ff_rhigh |
+| psrr_1k (stretch) | at least 60 dB | 82.47 at ss_rhigh, 120 C | 82.5 at ss_rhigh, 120 C | not predicted |
+| offset_3sigma (stretch) | within 5 mV | +3.94 at tt | +3.26 at tt | not predicted |
+
+Every binding amplifier row and every amplifier stretch row is met after extraction.
 
 ## Accuracy
 
@@ -122,4 +193,14 @@ The gain drift over 0 to 120 C was 0.83 dB at tt, 0.77 at ss_rhigh, 0.92 at ff_r
 
 Two misses come from the tables. They hold VSB = 0, while the pair's source sits near 0.8 V, so the body effect raises the pair's VGS by about 0.2 V and the tail has that much less headroom than predicted. They hold VDS of 0.3 V and 1.65 V only, while the mirror load runs at about 0.8 V, so the first stage's gain and its fall with temperature are not modelled closely. Treat the predicted drift as about half the simulated one.
 
-With Cc halved, the schematic's phase margin at tt and 27 C falls to 42.5 degrees, under the 55 degree limit, so a halved Cc is expected to fail the phase-margin row.
+With Cc halved, the schematic's phase margin at tt and 27 C falls to 42.5 degrees, under the 55 degree limit. The planted fault cc_halved halves Cc's area in design/opamp.toml and rebuilds the cells and layouts. In `.ci/run` at commit 8ac8c26 it failed the phase-margin row at all 15 points after extraction, from 33.5 degrees at ff_rlow and 120 C to 44.5 degrees, against 45.0 to 55.7 degrees predicted.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| cc_halved | halves Cc's area in design/opamp.toml | `spec:phase_margin` |
+| guard_ring | draws the input pair's units without their guard ring | `make check-layout`, "guard ring missing" |
+| centroid | places the pair AABB in both rows without swapping A and B in the upper row | `make check-layout`, "centroid broken" |
+
+With the centroid fault, the placement check reads the INP and INN centroids 6.800 um apart. That is two unit pitches of 3.4 um, since each row puts A's units at 0, 1, 4 and 5 pitches and B's at 2, 3, 6 and 7.

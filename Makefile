@@ -27,25 +27,29 @@ $(VENV)/ready: pyproject.toml setup.py
 
 # Netlists rendered apart, for the rebuilt check against cells/
 netlists: build/rebuilt/cells/cumbias_ref.spice
-build/rebuilt/cells/cumbias_ref.spice: design/bias.toml design/opamp.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
+build/rebuilt/cells/cumbias_ref.spice: design/bias.toml design/opamp.toml design/dist.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
 	$(CUMBIAS) netlist --root build/rebuilt
 
 # Sized designs rebuilt apart, for the rebuilt check against design/
-designs: build/rebuilt/design/bias.toml build/rebuilt/design/opamp.toml
+designs: build/rebuilt/design/bias.toml build/rebuilt/design/opamp.toml build/rebuilt/design/dist.toml
 build/rebuilt/design/bias.toml: $(TEMPLATES) $(SOURCES) signoff/cumbias.limits.toml $(VENV)/ready
 	$(CUMBIAS) size bias --tc-window 0:120 --out $@
 build/rebuilt/design/opamp.toml: spec/opamp_hv33.toml design/bias.toml $(TEMPLATES) $(SOURCES) signoff/cumbias.limits.toml $(VENV)/ready
 	$(CUMBIAS) size opamp --spec spec/opamp_hv33.toml --out $@ --cells build/sized/cells
+build/rebuilt/design/dist.toml: spec/dist_hv33.toml design/bias.toml $(TEMPLATES) $(SOURCES) signoff/cumbias.limits.toml $(VENV)/ready
+	$(CUMBIAS) size dist --spec spec/dist_hv33.toml --out $@ --cells build/sized/cells
 
 # Committed designs and their netlists, after a change of a sizer or a spec
 design: $(VENV)/ready
 	$(CUMBIAS) size bias --tc-window 0:120
 	$(CUMBIAS) size opamp --spec spec/opamp_hv33.toml
+	$(CUMBIAS) size dist --spec spec/dist_hv33.toml
 
 # Predictions against the schematic; a miss is printed, listed and does not stop the run
 accuracy: $(VENV)/ready
 	$(CUMBIAS) accuracy bias
 	$(CUMBIAS) accuracy opamp
+	$(CUMBIAS) accuracy dist
 
 # Amplifier benches on the schematic, in the form that CI runs
 bench: $(VENV)/ready
@@ -56,7 +60,7 @@ cells: $(VENV)/ready
 	$(CUMBIAS) netlist
 
 # Layouts, their LEF abstracts and the project's own layout checks
-LAID_OUT := cumbias_ref cumbias_opamp cumbias_amp
+LAID_OUT := cumbias_ref cumbias_opamp cumbias_amp cumbias_dist
 PAIRED := cumbias_opamp cumbias_amp
 LAYOUT_CHECKS := $(LAID_OUT:%=build/checks/%.rings) $(PAIRED:%=build/checks/%.centroid)
 layouts: $(LAID_OUT:%=build/gds/%.gds) $(LAID_OUT:%=build/lef/%.lef) $(LAYOUT_CHECKS)
@@ -87,7 +91,7 @@ views: layouts
 
 # Committed gm/ID tables, after a change of kit or sweep
 lut: $(VENV)/ready
-	$(CUMBIAS) lut --dev sg13_hv_nmos --l 0.45,1,2
+	$(CUMBIAS) lut --dev sg13_hv_nmos --l 0.45,1,2,4,8
 	$(CUMBIAS) lut --dev sg13_hv_pmos --l 0.4,1,2
 
 # Tests, then sign-off, each stage timed

@@ -16,7 +16,7 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - The outputs came from the NMOS diode at N1 and sank current, while the amplifier's bias input and the distribution cell's input sink too. Two sinks on one node settle at zero current, and the bench's 1.0 V source hid this.
      - high
      - Both outputs are PMOS sources mirrored from a PMOS diode off N1. They must hold their current up to 2.3 V, where the distribution cell's input sits at ss and 0 C.
-     - The iref bench at the five corners, which prints the sourced current as positive at 1.0 V and at 2.3 V. The dist bench is not built yet.
+     - The iref bench at the five corners, which prints the sourced current as positive at 1.0 V and at 2.3 V, and the dist bench, which feeds the extracted distribution cell from the extracted reference.
    * - R2
      - The square-law slope of the PTC branch was 20 to 70 percent above the kit's at a few microamps, so a branch ratio taken from the rule put the coefficient over its limit at some corners.
      - high
@@ -51,7 +51,7 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - The CI time budget assumed 8 cores, and on 2 cores the parallel part runs four times longer.
      - low
      - The budget is set for 2 cores, CI prints each stage's time, and each fault rebuilds only the targets that its patch touches.
-     - Partly. ``make check`` prints each stage's time and ``.ci/run`` the whole run's. The distribution cell, which the budget includes, is not built yet.
+     - ``make check`` prints each stage's time and ``.ci/run`` the whole run's. At commit 4940389 ``.ci/run`` took 12 min 44 s under ``taskset -c 0,1``, on two of this machine's cores.
    * - S1
      - The supply ramps of the start-up bench can start a loop through the ramp's coupling alone, so a start-up circuit too weak to pull a loop out of the zero state could pass.
      - medium

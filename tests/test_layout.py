@@ -124,7 +124,7 @@ def test_missing_subcircuit_is_refused(root):
 
 def test_cell_without_port_order_is_refused(root):
     with pytest.raises(layout.LayoutError, match="no port order"):
-        layout.generate(root / "cells/cumbias_ref.spice", "cumbias_dist")
+        layout.generate(root / "cells/cumbias_ref.spice", "cumbias_other")
 
 
 def chain(name, fingers, top):

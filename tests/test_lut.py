@@ -94,7 +94,7 @@ def test_broken_table_fails_to_load(root, tmp_path, change, message):
 
 
 @pytest.mark.parametrize("length, gm_id, message", [
-    (3.0, 10.0, "L = 3 um is outside the table's 0.45 to 2 um"),
+    (8.5, 10.0, "L = 8.5 um is outside the table's 0.45 to 8 um"),
     (0.3, 10.0, "L = 0.3 um is outside"),
     (1.0, 40.0, "gm/ID = 40 /V is outside"),
 ])

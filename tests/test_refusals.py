@@ -328,7 +328,8 @@ def test_layout_without_its_netlist_is_refused(capsys, monkeypatch, tmp_path):
 
 # Resistors at and past the least size
 
-RESISTORS = [("bias.toml", "r0", "ntc.r0"), ("bias.toml", "rp", "ptc.rp"), ("opamp.toml", "rz", "compensation.rz")]
+RESISTORS = [("bias.toml", "r0", "ntc.r0"), ("bias.toml", "rp", "ptc.rp"), ("opamp.toml", "rz", "compensation.rz"),
+             ("dist.toml", "r", "resistor.r")]
 
 
 @pytest.mark.parametrize("file, name, where", RESISTORS)
@@ -341,10 +342,11 @@ def test_rppd_at_and_past_the_least_size(capsys, monkeypatch, tmp_path, file, na
     if held:
         assert cli.main(["netlist"]) == 0
         print(f"{where}.{key} = {value}: accepted, {capsys.readouterr().out.count('netlist: wrote')} netlists written")
-        assert listing(work / "cells") == ["cumbias_amp.spice", "cumbias_opamp.spice", "cumbias_ref.spice"]
+        assert listing(work / "cells") == ["cumbias_amp.spice", "cumbias_dist.spice", "cumbias_opamp.spice",
+                                           "cumbias_ref.spice"]
         return
     refused(capsys, ["netlist"], f"design/{file}: {where}.{key} = 0.49 um is below the least rppd {side} of 0.5 um")
-    assert listing(work) == ["design", "design/bias.toml", "design/opamp.toml"]
+    assert listing(work) == ["design", "design/bias.toml", "design/dist.toml", "design/opamp.toml"]
 
 
 # Predictions
@@ -638,7 +640,7 @@ def test_netlist_writes_no_reference_when_the_amplifier_is_refused(capsys, monke
     replace(work / "design/opamp.toml", r"^tail = \d+", "tail = 0")
     monkeypatch.chdir(work)
     refused(capsys, ["netlist"], "design/opamp.toml: units.tail must be a whole number of at least 1")
-    assert listing(work) == ["design", "design/bias.toml", "design/opamp.toml"]
+    assert listing(work) == ["design", "design/bias.toml", "design/dist.toml", "design/opamp.toml"]
 
 
 def test_write_all_keeps_every_target_when_one_fails(monkeypatch, tmp_path):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import design, kit, netlist, ngspice
-from .blocks import bias, opamp
+from .blocks import bias, dist, opamp
 
 # Options whose value may start with a minus
 SIGNED = ("--tc-window", "--max-ppm", "--temp")
@@ -66,7 +66,8 @@ def parser_of():
     point.add_argument("--corner", default="tt")
     point.add_argument("--temp", type=float, default=27.0)
     draw = commands.add_parser("layout", help="write build/layout/CELL.tcl for Magic")
-    draw.add_argument("cell", choices=["bias", "opamp", "amp", "cumbias_ref", "cumbias_opamp", "cumbias_amp"])
+    draw.add_argument("cell", choices=["bias", "opamp", "amp", "dist", "cumbias_ref", "cumbias_opamp", "cumbias_amp",
+                                       "cumbias_dist"])
     fix = commands.add_parser("gdsfix", help="add the resistor layers that Magic leaves out of a GDS")
     fix.add_argument("source")
     fix.add_argument("target")
@@ -83,15 +84,15 @@ def parser_of():
     table.add_argument("--kit", default=kit.KIT, help="process kit")
     table.add_argument("--plot", action="store_true", help="draw the gm/ID charts into build/lut/")
     sizer = commands.add_parser("size", help="size a block from its specification")
-    sizer.add_argument("block", choices=["bias", "opamp"])
+    sizer.add_argument("block", choices=["bias", "opamp", "dist"])
     sizer.add_argument("--tc-window", help="bias: LOW:HIGH in C, the window of the box coefficient")
     sizer.add_argument("--max-ppm", type=float, help="bias: box coefficient to meet, by default the iref_tc limit")
-    sizer.add_argument("--spec", help="opamp: the sizing specification, such as spec/opamp_hv33.toml")
+    sizer.add_argument("--spec", help="opamp, dist: the sizing specification, such as spec/opamp_hv33.toml")
     sizer.add_argument("--out", help="design file to write, by default design/BLOCK.toml")
-    sizer.add_argument("--cells", default="cells", help="opamp: folder that receives the rendered netlists")
+    sizer.add_argument("--cells", default="cells", help="opamp, dist: folder that receives the rendered netlists")
     sizer.add_argument("--kit", default=kit.KIT)
     check = commands.add_parser("accuracy", help="compare a block's predictions with ngspice on the schematic")
-    check.add_argument("block", choices=["bias", "opamp"])
+    check.add_argument("block", choices=["bias", "opamp", "dist"])
     runner = commands.add_parser("bench", help="run a block's benches on the schematic through signoff sim")
     runner.add_argument("block", choices=["opamp"])
     runner.add_argument("--short", action="store_true", help="the form that CI runs, without the long sweeps")
@@ -103,7 +104,8 @@ def run(arguments):
         root = Path(arguments.root)
         netlist.write({**netlist.reference_texts(root=root),
                        **netlist.amplifier_texts(design.load_opamp("design/opamp.toml"),
-                                                 design.load_bias("design/bias.toml"), root / "cells")})
+                                                 design.load_bias("design/bias.toml"), root / "cells"),
+                       **netlist.distribution_texts(design.load_dist("design/dist.toml"), root / "cells")})
     elif arguments.command == "branches":
         bias.branches()
     elif arguments.command == "op":
@@ -137,11 +139,15 @@ def run(arguments):
             raise bias.SizingError("size bias takes --tc-window LOW:HIGH and no --spec")
         bias.size(arguments.tc_window, arguments.out or "design/bias.toml", arguments.max_ppm, kit_name=arguments.kit)
     elif arguments.command == "size":
+        block = arguments.block
         if arguments.spec is None or arguments.tc_window is not None or arguments.max_ppm is not None:
-            raise opamp.SizingError("size opamp takes --spec FILE and neither --tc-window nor --max-ppm")
-        opamp.size(arguments.spec, arguments.out or "design/opamp.toml", arguments.cells, kit_name=arguments.kit)
+            raise opamp.SizingError(f"size {block} takes --spec FILE and neither --tc-window nor --max-ppm")
+        sizer = {"opamp": opamp, "dist": dist}[block]
+        sizer.size(arguments.spec, arguments.out or f"design/{block}.toml", arguments.cells, kit_name=arguments.kit)
     elif arguments.command == "accuracy" and arguments.block == "bias":
         bias.accuracy_of()
+    elif arguments.command == "accuracy" and arguments.block == "dist":
+        dist.accuracy_of()
     elif arguments.command == "accuracy":
         opamp.accuracy_of()
     elif arguments.command == "bench":

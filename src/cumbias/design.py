@@ -204,6 +204,35 @@ OPAMP_FIGURES = ("iref_ua", "gm_pair_us", "gm_load_us", "gm_tail_us", "gm_second
                  "dc_gain_db", "ugf_mhz", "phase_margin_deg", "half_cc_pm_deg", "idd_ua", "slew_vus", "tail_headroom_v")
 
 
+def check_number(where, value, low=None, high=None, error=DesignError):
+    """A finite number within low to high, where they are given."""
+    if type(value) not in (int, float) or not math.isfinite(value):
+        raise error(f"{where} must be a number, not {value!r}")
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise error(f"{where} = {value:g} lies outside {low:g} to {high:g}")
+    return float(value)
+
+
+def check_table(where, value, keys, error=DesignError):
+    """A table with exactly these keys."""
+    if not isinstance(value, dict):
+        raise error(f"{where} must be a table with {', '.join(keys)}")
+    if extra := set(value) - set(keys):
+        raise error(f"{where} has unknown keys {', '.join(sorted(extra))}")
+    if missing := [key for key in keys if key not in value]:
+        raise error(f"{where} lacks {', '.join(missing)}")
+    return value
+
+
+def check_span(where, value, kind=int, error=DesignError):
+    """[LOW, HIGH] of two numbers of one kind, rising from a positive low end."""
+    if not isinstance(value, list) or len(value) != 2 or any(type(end) is not kind for end in value):
+        raise error(f"{where} must be [LOW, HIGH] of two {'whole numbers' if kind is int else 'numbers'}")
+    if not 0 < value[0] <= value[1]:
+        raise error(f"{where} = {value} must rise from a positive low end")
+    return value
+
+
 def read_toml(path, error=None, what="design file"):
     """A TOML file's table, or error (DesignError by default) naming the file."""
     error = error or DesignError
@@ -313,3 +342,67 @@ def _temperature(key):
 
 def _times(unit, count):
     return {"w": round(unit["w"] * count, 2), "l": unit["l"], "ng": unit["ng"] * count}
+
+
+# Distribution design file
+DIST_UNITS = ("main", "cascode")
+DIST_FIGURES = ("iin_ua", "vin_v", "vc_v", "main_headroom_v", "cascode_headroom_v", "copy_1v_pct", "copy_3v_pct",
+                "rout_mohm")
+
+
+def load_dist(path):
+    """Read and check design/dist.toml, and expand its units into devices."""
+    return dist_values(read_toml(path), path)
+
+
+def dist_values(data, path):
+    """Check the distribution cell's design file as read from path, and expand its units into devices."""
+    try:
+        kit.check(data.get("kit", ""))
+    except kit.KitError as error:
+        raise DesignError(f"{path}: {error}") from None
+    if extra := set(data) - {"kit", "unit", "units", "resistor", "prediction"}:
+        raise DesignError(f"{path}: unknown sections {', '.join(sorted(extra))}")
+
+    # Units and the count of each branch
+    unit = _section(path, data, "unit")
+    if extra := set(unit) - set(DIST_UNITS):
+        raise DesignError(f"{path}: [unit] has unknown keys {', '.join(sorted(extra))}")
+    units = {name: _device(f"{path}: unit.{name}", "nmos", MOS, unit.get(name)) for name in DIST_UNITS}
+    counts = _section(path, data, "units")
+    if set(counts) != {"branch"}:
+        raise DesignError(f"{path}: [units] must hold branch alone")
+    branch = _number(f"{path}: units.branch", counts["branch"], int)
+
+    # Cascode bias resistor
+    table = _section(path, data, "resistor")
+    if extra := set(table) - {"r"}:
+        raise DesignError(f"{path}: [resistor] has unknown keys {', '.join(sorted(extra))}")
+    resistor = _rppd(f"{path}: resistor.r", _device(f"{path}: resistor.r", "rppd", RES, table.get("r")))
+
+    # Predictions, one table per temperature of each corner
+    prediction = data.get("prediction", {})
+    if not isinstance(prediction, dict):
+        raise DesignError(f"{path}: [prediction] must be a table")
+    if "spec" in prediction and not isinstance(prediction["spec"], str):
+        raise DesignError(f"{path}: prediction.spec must name the sizing specification, not {prediction['spec']!r}")
+    for corner, rows in prediction.items():
+        if corner == "spec":
+            continue
+        where = f"{path}: prediction.{corner}"
+        if not isinstance(rows, dict) or not rows:
+            raise DesignError(f"{where} must hold one table per temperature")
+        for key, point in rows.items():
+            if not _temperature(key):
+                raise DesignError(f"{where}.{key} is no temperature in C")
+            if not isinstance(point, dict) or (missing := [name for name in DIST_FIGURES if name not in point]):
+                raise DesignError(f"{where}.{key} lacks figures")
+            if extra := set(point) - set(DIST_FIGURES):
+                raise DesignError(f"{where}.{key} has unknown keys {', '.join(sorted(extra))}")
+            for name in DIST_FIGURES:
+                if not _finite(point[name]):
+                    raise DesignError(f"{where}.{key}.{name} must be a number, not {point[name]!r}")
+
+    devices = {name: _times(units[name], branch) for name in DIST_UNITS}
+    return {"kit": data["kit"], "unit": units, "units": {"branch": branch}, "devices": devices, "resistor": resistor,
+            "prediction": prediction}

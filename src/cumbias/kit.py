@@ -77,3 +77,8 @@ GATE_DRAIN_OVERLAP_FF_PER_UM = {"nmos": 0.3, "pmos": 0.17}
 CMIM_EDGE_FF_PER_UM = 0.04
 RPPD_HEADS_OHM_UM = 55.0
 RPPD_TC1 = 170e-6
+
+# Rise of an sg13_hv_nmos's VGS per volt of source-to-bulk voltage from 0 to 0.4 V at fixed current, which the
+# tables leave out: 0.27 to 0.32 in an ngspice run of a 7.39/2 um diode at 5 uA at tt, ss_rlow and ff_rhigh, 0 to
+# 120 C
+NMOS_BODY_V_PER_V = 0.28

@@ -43,6 +43,9 @@ FAR_PAD = 0.75
 
 CHANNEL = "channel"
 
+# Length of the stub of a port that reaches no device
+LOOSE_STUB = 1.00
+
 # Wells reach this far past a device's ring centre line
 WELL_MARGIN = 0.80
 
@@ -582,17 +585,19 @@ def draw(cell, plan, ports, apart=()):
             x = snap(x + TRUNK_PITCH)
         trunks[net] = x
 
-    # Pack each channel's nets onto tracks, each port reaching the cell's left edge in its first channel
+    # Pack each channel's nets onto tracks, each port reaching the cell's left edge in its first channel, and a
+    # port that reaches no device on a stub at that edge of the top channel
+    loose = [port for port in ports if port not in order]
     spans, tracks = {}, {}
     for k in channels:
-        xs = {}
+        xs = {port: [edge, edge + LOOSE_STUB] for port in loose if k == channels[0]}
         for _, terminal, _ in found[k]:
             xs.setdefault(terminal.net, []).append(terminal.x)
         for net, x in trunks.items():
             if k in reach[net]:
                 xs[net].append(x)
         for port in ports:
-            if port in xs and reach[port][0] == k:
+            if port in reach and reach[port][0] == k:
                 xs[port].append(edge)
         spans[k] = {net: (min(values), max(values)) for net, values in xs.items()}
         tracks[k] = pack(spans[k], apart)
@@ -740,7 +745,7 @@ quit -noprompt
 
 
 def write(cell, netlist_path=None, folder="build/layout"):
-    cell = {"bias": "cumbias_ref", "opamp": "cumbias_opamp", "amp": "cumbias_amp"}.get(cell, cell)
+    cell = {"bias": "cumbias_ref", "opamp": "cumbias_opamp", "amp": "cumbias_amp", "dist": "cumbias_dist"}.get(cell, cell)
     netlist_path = netlist_path or f"cells/{cell}.spice"
     path = files.check_target(Path(folder) / f"{cell}.tcl")
     files.write_all({path: generate(netlist_path, cell)})

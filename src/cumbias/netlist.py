@@ -58,6 +58,12 @@ def amplifier_texts(values, bias_values, cells="cells"):
                                                                                 "amplifier": amplifier.rstrip("\n")})}
 
 
+def distribution_texts(values, cells="cells"):
+    """The distribution cell's schematic in cells, by path."""
+    require("cumbias_dist.spice.j2")
+    return {Path(cells) / "cumbias_dist.spice": render("cumbias_dist.spice.j2", values)}
+
+
 def write(texts):
     """Write every netlist whole, all of them or none."""
     paths = files.write_all(texts)

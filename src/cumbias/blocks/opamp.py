@@ -98,29 +98,15 @@ class SizingError(ValueError):
 # Specification
 
 def _number(where, value, low=None, high=None):
-    if type(value) not in (int, float) or not math.isfinite(value):
-        raise SpecError(f"{where} must be a number, not {value!r}")
-    if (low is not None and value < low) or (high is not None and value > high):
-        raise SpecError(f"{where} = {value:g} lies outside {low:g} to {high:g}")
-    return float(value)
+    return design.check_number(where, value, low, high, SpecError)
 
 
 def _table(where, value, keys):
-    if not isinstance(value, dict):
-        raise SpecError(f"{where} must be a table with {', '.join(keys)}")
-    if extra := set(value) - set(keys):
-        raise SpecError(f"{where} has unknown keys {', '.join(sorted(extra))}")
-    if missing := [key for key in keys if key not in value]:
-        raise SpecError(f"{where} lacks {', '.join(missing)}")
-    return value
+    return design.check_table(where, value, keys, SpecError)
 
 
 def _span(where, value, kind=int):
-    if not isinstance(value, list) or len(value) != 2 or any(type(end) is not kind for end in value):
-        raise SpecError(f"{where} must be [LOW, HIGH] of two {'whole numbers' if kind is int else 'numbers'}")
-    if not 0 < value[0] <= value[1]:
-        raise SpecError(f"{where} = {value} must rise from a positive low end")
-    return value
+    return design.check_span(where, value, kind, SpecError)
 
 
 def read_limits(limits=LIMITS):
@@ -236,11 +222,11 @@ class Tables:
             self.loaded[key] = lut.load(f"sg13_hv_{kind}", process, self.folder)
         return self.loaded[key]
 
-    def operate(self, kind, size, current_ua, process, temp):
+    def operate(self, kind, size, current_ua, process, temp, vds=TABLE_VDS):
         """gm, gds, gate capacitance, VGS and VDSAT of a device carrying current_ua."""
-        key = (kind, size["l"], round(current_ua / size["w"], 9), process, temp)
+        key = (kind, size["l"], round(current_ua / size["w"], 9), process, temp, vds)
         if key not in self.points:
-            self.points[key] = self.table(kind, process).density(size["l"], current_ua / size["w"], temp, TABLE_VDS)
+            self.points[key] = self.table(kind, process).density(size["l"], current_ua / size["w"], temp, vds)
         row = self.points[key]
         gm = row["gm_id_per_v"] * current_ua * 1e-6
         return {"gm": gm, "gds": gm / row["gm_gds"], "cgg": gm / (2 * math.pi * row["ft_ghz"] * 1e9),

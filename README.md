@@ -4,14 +4,14 @@ cumbias is a Python tool that sizes 3.3 V amplifiers and their bias on IHP SG13G
 
 ## The design
 
-The project builds three blocks on the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos. The reference, the amplifier and the central block are laid out and measured after extraction, and the distribution cell is not built yet. What is not met stands in `signoff/pending`.
+The project builds three blocks on the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos, and the central block that joins two of them. Each is laid out and measured after extraction. What is not met stands in `signoff/pending`.
 
 | Cell | Function | Guide |
 |---|---|---|
 | `cumbias_ref` | temperature-compensated current reference with two 10 uA PMOS outputs | `doc/reference.md` |
 | `cumbias_opamp` | two-stage Miller op-amp, biased by a current into an NMOS diode | `doc/amplifier.md` |
 | `cumbias_amp` | the central block, the reference and the amplifier with IOUT_AMP wired to IBIAS | `doc/amplifier.md` |
-| `cumbias_dist` | cascoded four-output distribution cell | not built yet |
+| `cumbias_dist` | cascoded four-output distribution cell | `doc/distribution.md` |
 
 The reference sums two currents at node N1. The NTC branch is a threshold-referenced self-bias, in which MN11 holds its gate-source voltage across R0, with a cap_cmim on its loop's gate node g2 for phase margin. The PTC branch is a beta multiplier with resistor RP. Each loop has its own three-device start-up stack, and both resistors are rppd chains, interleaved in one block. The sum at N1 is mirrored into a PMOS diode, and both outputs are PMOS sources from it. Every device whose drain would follow the supply has a low-voltage cascode, and every ratio that sets the output repeats one unit device.
 
@@ -31,7 +31,16 @@ The amplifier is an NMOS pair with a PMOS mirror load, followed by a PMOS common
 | OUT | analog output | drives 5 pF parallel to 50 kohm to VSS |
 | IREF | current output | the reference's IOUT_DIST, for the distribution cell |
 
-`cumbias size bias` writes the reference's sizes into `design/bias.toml`, and `cumbias size opamp` writes the amplifier's into `design/opamp.toml` from the sizing specification `spec/opamp_hv33.toml`.
+The distribution cell sinks the reference's IOUT_DIST into a cascoded NMOS diode and gives four 1:1 cascoded copies. The input current through a resistor sets the cascodes' gate above the mains', so the cell needs no other bias.
+
+| Port of cumbias_dist | Kind | Function |
+|---|---|---|
+| VDD | supply | 3.3 V, not used inside the cell |
+| VSS | supply | ground and substrate |
+| IIN | current input | the reference's IOUT_DIST |
+| OUT1 to OUT4 | current outputs | cascoded sinks, 1:1 copies of IIN, from 1.0 V up to VDD |
+
+`cumbias size bias` writes the reference's sizes into `design/bias.toml`. `cumbias size opamp` writes the amplifier's into `design/opamp.toml` from the sizing specification `spec/opamp_hv33.toml`, and `cumbias size dist` writes the distribution cell's into `design/dist.toml` from `spec/dist_hv33.toml`.
 
 ## Setting up
 
@@ -60,11 +69,11 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 | `all` | the default, runs `venv`, `netlists`, `designs` and `layouts` |
 | `cells` | renders the committed netlists in `cells/` and `benches/cumbias_ref_state.spice` from the design files |
 | `netlists` | renders the same files into `build/rebuilt` for the rebuilt check |
-| `designs` | sizes the reference and the amplifier into `build/rebuilt/design` for the rebuilt check |
-| `design` | sizes both blocks into the committed `design/bias.toml` and `design/opamp.toml`, and renders the amplifier's netlists |
-| `accuracy` | runs `cumbias accuracy bias` and `cumbias accuracy opamp` |
+| `designs` | sizes the three blocks into `build/rebuilt/design` for the rebuilt check |
+| `design` | sizes the three blocks into the committed `design/bias.toml`, `design/opamp.toml` and `design/dist.toml`, and renders the amplifier's and the distribution cell's netlists |
+| `accuracy` | runs `cumbias accuracy bias`, `cumbias accuracy opamp` and `cumbias accuracy dist` |
 | `bench` | runs `cumbias bench opamp --short` |
-| `layouts` | draws `cumbias_ref`, `cumbias_opamp` and `cumbias_amp` into `build/gds` with Magic, adds the resistor layers, writes their LEF into `build/lef`, and runs the layout checks |
+| `layouts` | draws `cumbias_ref`, `cumbias_opamp`, `cumbias_amp` and `cumbias_dist` into `build/gds` with Magic, adds the resistor layers, writes their LEF into `build/lef`, and runs the layout checks |
 | `check-layout` | runs `cumbias rings` on every layout and `cumbias centroid` on the two that hold the input pair, rebuilding the layouts first where a source changed |
 | `views` | builds the layouts and copies `build/lef/*.lef` into the committed `lef/` |
 | `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` |
@@ -79,15 +88,17 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 
 | Command | What it does |
 |---|---|
-| `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice`, `benches/cumbias_ref_state.spice`, `cells/cumbias_opamp.spice` and `cells/cumbias_amp.spice` under DIR, by default the root |
+| `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice`, `benches/cumbias_ref_state.spice`, `cells/cumbias_opamp.spice`, `cells/cumbias_amp.spice` and `cells/cumbias_dist.spice` under DIR, by default the root |
 | `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, in `build/branches`, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
 | `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
 | `cumbias size bias --tc-window 0:120 [--max-ppm P] [--out FILE]` | sizes the reference from branch runs at the five corners and writes the design file; by default it must meet the iref_tc limit |
 | `cumbias size opamp --spec FILE [--out FILE] [--cells DIR]` | sizes the amplifier from the tables at every corner and temperature, writes `design/opamp.toml` with its predictions, and renders the amplifier's netlists into `cells/` |
+| `cumbias size dist --spec FILE [--out FILE] [--cells DIR]` | sizes the distribution cell from the tables at every corner and temperature, writes `design/dist.toml` with its predictions, and renders `cells/cumbias_dist.spice` |
 | `cumbias accuracy bias` | sweeps the whole cell at tt and prints each predicted branch slope beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy opamp` | runs the central block's schematic at tt and 27 C and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
+| `cumbias accuracy dist` | runs the distribution cell's schematic at tt and each temperature of its spec, fed by the predicted current, and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints |
-| `cumbias layout bias`, `opamp` or `amp` | writes `build/layout/CELL.tcl` for Magic from `cells/CELL.spice`, for cumbias_ref, cumbias_opamp or cumbias_amp |
+| `cumbias layout bias`, `opamp`, `amp` or `dist` | writes `build/layout/CELL.tcl` for Magic from `cells/CELL.spice`, for cumbias_ref, cumbias_opamp, cumbias_amp or cumbias_dist |
 | `cumbias rings GDS ...` | checks that every MOS gate lies in a closed guard ring of its tap kind (p+ around NMOS, n+ in NWell around PMOS), contacted and strapped in Metal1, and prints "guard ring missing" with the gate's place where one does not |
 | `cumbias centroid GDS [--pair INP INN]` | finds the input pair's gates and their nets in the layout, prints the distance between the gate-area centroids of INP and INN, and prints "centroid broken" where it exceeds 0.05 um, the counts or areas differ, or a row lacks a dummy at an end |
 | `cumbias lut --dev DEVICE --l L1,L2,...` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `tests/cases/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS |
@@ -108,7 +119,7 @@ A command ends with exit status 0 when it has done its work. `cumbias rings` and
 
 The design files are written by the sizers, so you change a sizer, its window or its specification, not the files.
 
-1. Run `make design`, which sizes the reference into `design/bias.toml` and the amplifier into `design/opamp.toml`, and renders the amplifier's netlists.
+1. Run `make design`, which sizes the reference, the amplifier and the distribution cell into `design/`, and renders the amplifier's and the distribution cell's netlists.
 2. Run `make cells` to re-render every committed netlist and `benches/cumbias_ref_state.spice`.
 3. Run `make views` to refresh the committed `lef/`.
 4. Run `make check`, and commit the design files with the files they changed.
@@ -117,7 +128,7 @@ Never edit a design file, a netlist or the state file by hand. The rebuilt check
 
 ## Benches
 
-Sign-off runs every bench on the extracted netlist at the five corners, and on the schematic where a cell has no layout yet. The limits are in `signoff/cumbias.limits.toml`. Each bench is a file in `benches/`: `iref.sp`, `startup.sp` and the command `refloop.py` for the reference, and `loop.sp`, `drift.sp`, `supply.sp`, `step.sp`, `psrr.sp` and `offset.sp` for the amplifier. A deck includes its cell through one line at its top, `.include ../cells/CELL.spice`, so a test points it at another netlist by placing that netlist where the line looks.
+Sign-off runs every bench on the extracted netlist at the five corners, and on the schematic where a cell has no layout yet. The limits are in `signoff/cumbias.limits.toml`. Each bench is a file in `benches/`: `iref.sp`, `startup.sp` and the command `refloop.py` for the reference, `loop.sp`, `drift.sp`, `supply.sp`, `step.sp`, `psrr.sp` and `offset.sp` for the amplifier, and `dist.sp` for the distribution cell. A deck includes its cell through one line at its top, `.include ../cells/CELL.spice`, so a test points it at another netlist by placing that netlist where the line looks.
 
 The iref bench holds IOUT_AMP at 1.0 V and feeds IOUT_DIST into a source at 1.0 V and then at 2.3 V. The startup bench compares the reference after a supply ramp, or after a loop was held off, with a reference point. That point is an operating point started by `.nodeset` from the running voltages.
 
@@ -143,7 +154,14 @@ The six amplifier benches run cumbias_amp as a unity-gain follower with INP at v
 | psrr | `psrr_1k_db` | -20 log10 of OUT over VDD at 1 kHz |
 | offset | `vos_mv` | OUT minus the input, under mismatch |
 
-Every deck of `cumbias_ref` and `cumbias_amp` sets `.options rshunt=1e12`. Keep it in any deck you add, because the inner nodes of the start-up stacks carry femtoamps and otherwise stall Newton at the operating point.
+The dist bench feeds cumbias_dist from cumbias_ref, holds IOUT_AMP at 1.0 V, and holds the four outputs together at 1.0 V, 1.5 V and 3.0 V through one ammeter each.
+
+| Bench | Figure | Meaning |
+|---|---|---|
+| dist | `copy_error_pct` | the worst of the four outputs' copy errors, the absolute value of Iout over Iin less one, at 1.0 V and at 3.0 V, in % |
+| dist | `rout_mohm` | the least of the four output resistances from 1.5 V to 3.0 V, in Mohm |
+
+Every deck sets `.options rshunt=1e12`. Keep it in any deck you add, because the inner nodes of the start-up stacks carry femtoamps and otherwise stall Newton at the operating point.
 
 ## Planted faults
 

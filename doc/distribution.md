@@ -92,4 +92,4 @@ Each device's two units are mirrored about the array's centre, so every main's c
 
 ## Accuracy
 
-`cumbias accuracy dist` runs the schematic at tt and at each temperature of the spec, fed by an ideal source of the predicted input current, with the four outputs held together at 1.0 V, 3.0 V, 1.5 V and again 3.0 V. It compares each predicted figure with ngspice, and prints a figure more than 20 % off as a miss, which stands in signoff/pending under sizing:prediction. At commit COMMIT the input voltage and the mains' drain voltage came within 4.4 % at 0, 27 and 120 C. The copy errors and the output resistance missed at most points. The mains run near 0.45 V, between the tables' VDS of 0.3 V and 1.65 V, where their output conductance changes steeply, so the predicted resistance falls from 210 to 68 Mohm over 0 to 120 C while ngspice gives 124 to 150 Mohm. The copy errors follow from the resistance and are a few hundredths of a percent, so a small offset in either reads as a large relative error.
+`cumbias accuracy dist` runs the schematic at tt and at each temperature of the spec, fed by an ideal source of the predicted input current, with the four outputs held together at 1.0 V, 3.0 V, 1.5 V and again 3.0 V. It compares each predicted figure with ngspice, and prints a figure more than 20 % off as a miss, which stands in signoff/pending under sizing:prediction. In `.ci/run` at commit 26a55d3 the input voltage and the mains' drain voltage came within 4.4 % at 0, 27 and 120 C. The copy errors and the output resistance missed at most points. The mains run near 0.45 V, between the tables' VDS of 0.3 V and 1.65 V, where their output conductance changes steeply, so the predicted resistance falls from 210 to 68 Mohm over 0 to 120 C while ngspice gives 124 to 150 Mohm. The copy errors follow from the resistance and are a few hundredths of a percent, so a small offset in either reads as a large relative error.

@@ -10,10 +10,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 TEMPLATES := $(wildcard src/cumbias/templates/*.j2)
 SOURCES := $(wildcard src/cumbias/*.py src/cumbias/blocks/*.py)
 
-.PHONY: all venv netlists designs design accuracy bench cells layouts check-layout views lut check test signoff clean
+.PHONY: all venv netlists designs design accuracy bench cells layouts check-layout symbols views lut check test signoff datasheet clean
 .SECONDARY:
 
-all: venv netlists designs layouts
+all: venv netlists designs layouts build/model/cumbias_amp.osdi
 
 # Python environment, with cumbias installed from src in development mode and its command from the
 # entry point in pyproject.toml. The venv's own setuptools does it, because pip's editable install
@@ -29,6 +29,7 @@ $(VENV)/ready: pyproject.toml setup.py
 netlists: build/rebuilt/cells/cumbias_ref.spice
 build/rebuilt/cells/cumbias_ref.spice: design/bias.toml design/opamp.toml design/dist.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
 	$(CUMBIAS) netlist --root build/rebuilt
+	$(CUMBIAS) symbols --root build/rebuilt
 
 # Sized designs rebuilt apart, for the rebuilt check against design/
 designs: build/rebuilt/design/bias.toml build/rebuilt/design/opamp.toml build/rebuilt/design/dist.toml
@@ -46,10 +47,11 @@ design: $(VENV)/ready
 	$(CUMBIAS) size dist --spec spec/dist_hv33.toml
 
 # Predictions against the schematic; a miss is printed, listed and does not stop the run
-accuracy: $(VENV)/ready
+accuracy: $(VENV)/ready build/gds/cumbias_amp.gds build/model/cumbias_amp.osdi
 	$(CUMBIAS) accuracy bias
 	$(CUMBIAS) accuracy opamp
 	$(CUMBIAS) accuracy dist
+	$(CUMBIAS) accuracy model
 
 # Amplifier benches on the schematic, in the form that CI runs
 bench: $(VENV)/ready
@@ -84,8 +86,17 @@ build/checks/%.centroid: build/gds/%.gds
 	$(CUMBIAS) centroid $< > $@.out || (cat $@.out; false)
 	cat $@.out && mv $@.out $@
 
-# Committed views, after a change of layout
-views: layouts
+# Behavioural model; OpenVAF tunes for the build machine's own CPU unless told otherwise
+build/model/cumbias_amp.osdi: veriloga/cumbias_amp.va
+	mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@
+
+# Committed xschem symbols, after a change of a cell's ports
+symbols: $(VENV)/ready
+	$(CUMBIAS) symbols
+
+# Committed views, after a change of layout or of a cell's ports
+views: layouts symbols build/model/cumbias_amp.osdi
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
@@ -107,6 +118,10 @@ test: $(VENV)/ready
 
 signoff:
 	signoff run signoff/cumbias.toml
+
+# Datasheet from the last full sign-off run, on a committed work tree
+datasheet: $(VENV)/ready
+	$(CUMBIAS) datasheet --run build/signoff/cumbias --out doc/datasheet.md
 
 clean:
 	rm -rf build src/cumbias.egg-info

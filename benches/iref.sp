@@ -43,6 +43,13 @@ print iref_ua
 * box coefficient at 1.0 V over 0 to 120 C
 alter vdist dc=1.0
 dc temp 0 120 5
+
+* Write the current over temperature for the datasheet
+let iout_ua = i(vdist) * 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata iref_temp.data iout_ua
+
 let greatest = vecmax(i(vdist))
 let least = vecmin(i(vdist))
 set greatest = $&greatest

@@ -61,5 +61,10 @@ let dc_gain_db = probe_gain_db
 let ugf_mhz = probe_unity_hz / 1e6
 let phase_margin_deg = 180 + probe_unity_phase_deg
 print dc_gain_db ugf_mhz phase_margin_deg
+
+* Write the loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.data loop_gain_db loop_phase_deg
 .endc
 .end

@@ -36,6 +36,11 @@ set num_threads=1
 option noinit
 tran 1n 7u 0 1n
 
+* Write the step response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step_response.data v(inp) v(out)
+
 * Find the rising edge's 20 and 80 percent levels
 meas tran rise_low_s when v(out)=1.35 rise=1
 meas tran rise_high_s when v(out)=1.95 rise=1

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Committed files that no refusal may touch
 COMMITTED = ("design/*", "cells/*", "benches/*", "lef/*", "spec/*", "signoff/*", "tests/cases/lut/*",
-             "src/cumbias/templates/*")
+             "src/cumbias/templates/*", "symbols/*", "veriloga/*", "doc/*")
 
 
 def snapshot():

@@ -68,6 +68,8 @@ def parser_of():
     draw = commands.add_parser("layout", help="write build/layout/CELL.tcl for Magic")
     draw.add_argument("cell", choices=["bias", "opamp", "amp", "dist", "cumbias_ref", "cumbias_opamp", "cumbias_amp",
                                        "cumbias_dist"])
+    drawn = commands.add_parser("symbols", help="write symbols/CELL.sym for xschem from cells/CELL.spice")
+    drawn.add_argument("--root", default=".", help="folder that holds cells/ and receives symbols/")
     fix = commands.add_parser("gdsfix", help="add the resistor layers that Magic leaves out of a GDS")
     fix.add_argument("source")
     fix.add_argument("target")
@@ -92,10 +94,13 @@ def parser_of():
     sizer.add_argument("--cells", default="cells", help="opamp, dist: folder that receives the rendered netlists")
     sizer.add_argument("--kit", default=kit.KIT)
     check = commands.add_parser("accuracy", help="compare a block's predictions with ngspice on the schematic")
-    check.add_argument("block", choices=["bias", "opamp", "dist"])
+    check.add_argument("block", choices=["bias", "opamp", "dist", "model"])
     runner = commands.add_parser("bench", help="run a block's benches on the schematic through signoff sim")
     runner.add_argument("block", choices=["opamp"])
     runner.add_argument("--short", action="store_true", help="the form that CI runs, without the long sweeps")
+    sheet = commands.add_parser("datasheet", help="write the datasheet and its plots from a sign-off run")
+    sheet.add_argument("--run", default="build/signoff/cumbias", help="folder of a finished sign-off run")
+    sheet.add_argument("--out", default="doc/datasheet.md", help="datasheet to write; its plots go beside it")
     return parser
 
 
@@ -113,6 +118,9 @@ def run(arguments):
     elif arguments.command == "layout":
         from . import layout
         layout.write(arguments.cell)
+    elif arguments.command == "symbols":
+        from . import symbols
+        symbols.write(arguments.root)
     elif arguments.command == "gdsfix":
         try:
             from . import gdsfix
@@ -148,10 +156,16 @@ def run(arguments):
         bias.accuracy_of()
     elif arguments.command == "accuracy" and arguments.block == "dist":
         dist.accuracy_of()
+    elif arguments.command == "accuracy" and arguments.block == "model":
+        from . import model
+        model.accuracy_of()
     elif arguments.command == "accuracy":
         opamp.accuracy_of()
     elif arguments.command == "bench":
         opamp.bench(short=arguments.short)
+    elif arguments.command == "datasheet":
+        from . import datasheet
+        datasheet.generate(arguments.run, arguments.out)
     elif arguments.command == "lut":
         from . import lut
         kit.check(arguments.kit)

@@ -1,0 +1,85 @@
+// cumbias_amp behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module cumbias_amp(VDD, VSS, INP, INN, OUT, IREF);
+    inout VDD, VSS, INP, INN, OUT, IREF;
+    electrical VDD, VSS, INP, INN, OUT, IREF;
+    electrical first, second;
+
+    // Figures at tt and 27 C after extraction
+    parameter real dc_gain_db = 77.90163 from (0:inf);         // dc_gain, 77.90 dB
+    parameter real ugf = 25.01897e6 from (0:inf);              // ugf, 25.02 MHz
+    parameter real phase_margin_deg = 68.2006 from (0:90);     // phase_margin, 68.20 deg
+    parameter real slew_rate = 17.557721e6 from (0:inf);       // slew_rate, 17.56 V/us
+    parameter real supply_current = 259.837e-6 from [0:inf);   // supply_current, 302.846 uA less the load's 33.000 uA and IREF's 10.009 uA
+    parameter real iref = 10.009e-6 from [0:inf);              // iref_value at 1.0 V, 10.009 uA
+    parameter real swing_high = 15.32e-3 from [0:inf);         // not characterised: measured once below VDD on the extracted netlist by benches/model/swing.sp
+    parameter real swing_low = 0 from [0:inf);                 // not characterised: measured there at 7 nV above VSS, so at the rail
+
+    // Internal scale
+    localparam real first_c = 1e-12;
+    localparam real second_r = 1e3;
+    localparam real clamp_g = 1e-2;
+    localparam real clamp_v = 5e-3;
+    localparam real split_i = 1e-9;
+    localparam real headroom = 0.1;
+
+    // Keep the output resistance at 1 ohm: the characterised gain and poles already hold the
+    // 5 pF and 50 kohm bench load, so a real output resistance would count that load twice.
+    localparam real output_r = 1;
+
+    real gain, angle_sum, angle_spread, first_pole, second_pole;
+    real first_r, transconductance, slew_i, second_c;
+    real knee, drive, span, rest, high, low, out_i, spread_i;
+
+    analog begin
+        // Derive both poles from gain, crossing and margin
+        // cos(a1) cos(a2) = 1/gain and a1 + a2 = 180 - margin, where a = atan(ugf / pole).
+        gain = pow(10, dc_gain_db / 20);
+        angle_sum = `M_PI * (180 - phase_margin_deg) / 180;
+        angle_spread = acos(2 / gain - cos(angle_sum));
+        first_pole = ugf / tan((angle_sum + angle_spread) / 2);
+        second_pole = ugf / tan((angle_sum - angle_spread) / 2);
+
+        // Scale the first stage
+        first_r = 1 / (2 * `M_PI * first_pole * first_c);
+        transconductance = gain / first_r;
+        slew_i = slew_rate * first_c;
+        second_c = 1 / (2 * `M_PI * second_pole * second_r);
+
+        // Set the rest point and swing
+        // Move each clamp's knee outward so that the full slew current holds the node at its limit.
+        knee = -clamp_v * ln(exp(slew_i / (clamp_g * clamp_v)) - 1);
+        span = V(VDD, VSS);
+        rest = span / 2;
+        high = span - swing_high + knee;
+        low = swing_low - knee;
+
+        // Limit the first stage's current
+        drive = transconductance * V(INP, INN) / slew_i;
+        I(VSS, first) <+ slew_i * drive / sqrt(sqrt(1 + pow(drive, 4)));
+
+        // Integrate on the first pole
+        I(first, VSS) <+ (V(first, VSS) - rest) / first_r + ddt(first_c * V(first, VSS));
+
+        // Clamp at the swing limits
+        I(first, VSS) <+ clamp_g * clamp_v * ln(1 + limexp((V(first, VSS) - high) / clamp_v));
+        I(first, VSS) <+ -clamp_g * clamp_v * ln(1 + limexp((low - V(first, VSS)) / clamp_v));
+
+        // Follow on the second pole
+        I(second, VSS) <+ (V(second, VSS) - V(first, VSS)) / second_r + ddt(second_c * V(second, VSS));
+
+        // Source from VDD, sink into VSS
+        out_i = (V(second, VSS) - V(OUT, VSS)) / output_r;
+        spread_i = sqrt(out_i * out_i + split_i * split_i);
+        I(VDD, OUT) <+ (spread_i + out_i) / 2;
+        I(OUT, VSS) <+ (spread_i - out_i) / 2;
+
+        // Draw the quiescent current and source IREF
+        // Both fade out below 0.1 V of headroom, a guard for supply ramps rather than a measured knee.
+        I(VDD, VSS) <+ supply_current * tanh(span / headroom);
+        I(VDD, IREF) <+ iref * tanh(V(VDD, IREF) / headroom);
+    end
+endmodule

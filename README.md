@@ -46,7 +46,7 @@ The distribution cell sinks the reference's IOUT_DIST into a cascoded NMOS diode
 
 The machine must already provide these, and `.ci/run` checks each before it builds.
 
-- ngspice, Magic, Netgen and KLayout on the PATH
+- ngspice, Magic, Netgen, KLayout, xschem and OpenVAF on the PATH
 - the IHP SG13G2 kit under `PDK_ROOT` (the default is `/opt/pdk`)
 - the sign-off command `signoff`, which the project needs and does not ship
 - Python 3.11 or later, with venv
@@ -66,16 +66,18 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 
 | Target | What it does |
 |---|---|
-| `all` | the default, runs `venv`, `netlists`, `designs` and `layouts` |
+| `all` | the default, runs `venv`, `netlists`, `designs` and `layouts`, and compiles the behavioural model into `build/model/cumbias_amp.osdi` with OpenVAF |
 | `cells` | renders the committed netlists in `cells/` and `benches/cumbias_ref_state.spice` from the design files |
 | `netlists` | renders the same files into `build/rebuilt` for the rebuilt check |
 | `designs` | sizes the three blocks into `build/rebuilt/design` for the rebuilt check |
 | `design` | sizes the three blocks into the committed `design/bias.toml`, `design/opamp.toml` and `design/dist.toml`, and renders the amplifier's and the distribution cell's netlists |
-| `accuracy` | runs `cumbias accuracy bias`, `cumbias accuracy opamp` and `cumbias accuracy dist` |
+| `accuracy` | runs `cumbias accuracy bias`, `opamp`, `dist` and `model` |
 | `bench` | runs `cumbias bench opamp --short` |
 | `layouts` | draws `cumbias_ref`, `cumbias_opamp`, `cumbias_amp` and `cumbias_dist` into `build/gds` with Magic, adds the resistor layers, writes their LEF into `build/lef`, and runs the layout checks |
 | `check-layout` | runs `cumbias rings` on every layout and `cumbias centroid` on the two that hold the input pair, rebuilding the layouts first where a source changed |
-| `views` | builds the layouts and copies `build/lef/*.lef` into the committed `lef/` |
+| `symbols` | writes the committed xschem symbols in `symbols/` from the netlists |
+| `views` | builds the layouts, the symbols and the behavioural model, and copies `build/lef/*.lef` into the committed `lef/` |
+| `datasheet` | writes `doc/datasheet.md` and its plots from the last full sign-off run in `build/signoff/cumbias`, on a work tree without uncommitted changes |
 | `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` |
 | `test` | runs pytest |
 | `signoff` | runs `signoff run signoff/cumbias.toml` |
@@ -97,12 +99,15 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 | `cumbias accuracy bias` | sweeps the whole cell at tt and prints each predicted branch slope beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy opamp` | runs the central block's schematic at tt and 27 C and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy dist` | runs the distribution cell's schematic at tt and each temperature of its spec, fed by the predicted current, and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
+| `cumbias accuracy model` | runs the loop and step benches on the Verilog-A model of cumbias_amp and, through `signoff sim`, on the extracted transistor netlist at tt and 27 C, and prints both side by side, with a miss where they differ by more than 20 % |
 | `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints |
 | `cumbias layout bias`, `opamp`, `amp` or `dist` | writes `build/layout/CELL.tcl` for Magic from `cells/CELL.spice`, for cumbias_ref, cumbias_opamp, cumbias_amp or cumbias_dist |
 | `cumbias rings GDS ...` | checks that every MOS gate lies in a closed guard ring of its tap kind (p+ around NMOS, n+ in NWell around PMOS), contacted and strapped in Metal1, and prints "guard ring missing" with the gate's place where one does not |
 | `cumbias centroid GDS [--pair INP INN]` | finds the input pair's gates and their nets in the layout, prints the distance between the gate-area centroids of INP and INN, and prints "centroid broken" where it exceeds 0.05 um, the counts or areas differ, or a row lacks a dummy at an end |
 | `cumbias lut --dev DEVICE --l L1,L2,...` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `tests/cases/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS |
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
+| `cumbias symbols [--root DIR]` | writes `symbols/CELL.sym` for the four cells from `cells/CELL.spice`, with the pins in the subcircuit's port order |
+| `cumbias datasheet [--run DIR] [--out FILE]` | writes the datasheet and its plots from a finished sign-off run, and refuses a run that lacks a figure or a work tree with uncommitted changes |
 | `cumbias gdsfix IN OUT` | adds EXTBlock to every rppd and rhigh and nSD to rhigh alone, because Magic writes neither, and writes nothing when a resistor's kind is unclear |
 
 These options and rules hold for the commands above.
@@ -162,6 +167,19 @@ The dist bench feeds cumbias_dist from cumbias_ref, holds IOUT_AMP at 1.0 V, and
 | dist | `rout_mohm` | the least of the four output resistances from 1.5 V to 3.0 V, in Mohm |
 
 Every deck sets `.options rshunt=1e12`. Keep it in any deck you add, because the inner nodes of the start-up stacks carry femtoamps and otherwise stall Newton at the operating point.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| LEF abstracts | `lef/CELL.lef` | Magic's `lef write`, copied by `make views`; the rebuilt check holds them |
+| xschem symbols | `symbols/CELL.sym` | `cumbias symbols`; the rebuilt check holds them |
+| Verilog-A model of cumbias_amp | `veriloga/cumbias_amp.va` | written from the figures at tt and 27 C after extraction, compiled into `build/model/cumbias_amp.osdi` |
+| Datasheet | `doc/datasheet.md` and `doc/datasheet/` | `make datasheet`, from a full sign-off run |
+
+A symbol's instance line in xschem's SPICE netlist lists the nets in the subcircuit's port order. The symbols do not define the subcircuits, so include `cells/CELL.spice` in your testbench.
+
+To use the model in ngspice, load the compiled file with `osdi build/model/cumbias_amp.osdi` in a `.control` block or with `pre_osdi` in a `.spiceinit`, and include `benches/model/cumbias_amp.spice`, which wraps it as a subcircuit cumbias_amp with the cell's ports. The model holds at tt and 27 C with the benches' load of 5 pF parallel to 50 kohm. `doc/amplifier.md` gives its parameters and how it compares with the transistors.
 
 ## Planted faults
 

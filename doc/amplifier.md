@@ -204,3 +204,29 @@ With Cc halved, the schematic's phase margin at tt and 27 C falls to 42.5 degree
 | centroid | places the pair AABB in both rows without swapping A and B in the upper row | `make check-layout`, "centroid broken" |
 
 With the centroid fault, the placement check reads the INP and INN centroids 6.800 um apart. That is two unit pitches of 3.4 um, since each row puts A's units at 0, 1, 4 and 5 pitches and B's at 2, 3, 6 and 7.
+
+## Behavioural model
+
+`veriloga/cumbias_amp.va` models cumbias_amp with its own ports, for system simulations where the transistors are too slow. It has a finite DC gain, two poles, a slew-rate limit, output swing limits, the supply current drawn from VDD, and IREF as a current source. Its parameters are the figures at tt and 27 C after extraction, and the model works out both poles from the gain, the unity-gain frequency and the phase margin.
+
+| Parameter | Value | Taken from |
+|---|---|---|
+| dc_gain_db | 77.90 dB | the dc_gain row at tt, 27 C |
+| ugf | 25.02 MHz | the ugf row at tt, 27 C |
+| phase_margin_deg | 68.20 deg | the phase_margin row at tt, 27 C |
+| slew_rate | 17.56 V/us | the slew_rate row at tt, 27 C |
+| supply_current | 259.8 uA | the supply_current row, 302.8 uA, less the load's 33.0 uA and IREF's 10.0 uA |
+| iref | 10.01 uA | the iref_value row at 1.0 V |
+| swing_high | 15.3 mV below VDD | `benches/model/swing.sp` on the extracted netlist |
+| swing_low | at VSS | the same deck |
+
+The model holds only at tt and 27 C and with the benches' load of 5 pF parallel to 50 kohm, because the characterised gain and poles already contain that load. It has no output current limit, input common-mode limit, supply rejection, offset or noise.
+
+`make` compiles it with OpenVAF into `build/model/cumbias_amp.osdi`. `cumbias accuracy model` runs the loop and step benches on the model, and through `signoff sim` on the extracted transistor netlist, both at tt and 27 C. At commit 4509bc9 it gave the following.
+
+| Figure | Model | Transistors | Error |
+|---|---|---|---|
+| DC gain (dB) | 77.90 | 77.90 | 0.0 % |
+| Unity-gain frequency (MHz) | 25.02 | 25.02 | 0.0 % |
+| Phase margin (deg) | 68.16 | 68.20 | -0.1 % |
+| Slew rate (V/us) | 17.53 | 17.56 | -0.2 % |

@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PD
 TEMPLATES := $(wildcard src/cumbias/templates/*.j2)
 SOURCES := $(wildcard src/cumbias/*.py src/cumbias/blocks/*.py)
 
-.PHONY: all venv netlists designs design accuracy bench cells layouts check-layout symbols views lut check test signoff datasheet clean
+.PHONY: all venv netlists designs design accuracy bench cells layouts check-layout symbols views lut check test signoff crossings datasheet clean
 .SECONDARY:
 
 all: venv netlists designs layouts build/model/cumbias_amp.osdi
@@ -118,6 +118,17 @@ test: $(VENV)/ready
 
 signoff:
 	signoff run signoff/cumbias.toml
+
+# Crossing study outside CI: the shortest bench of each block at slow and cold, fast and hot, and the
+# passives against the transistors, each at 2.97 V, 3.3 V and 3.63 V, and tt at both supply ends
+CROSSING_BENCHES := iref startup loop step dist
+crossings: layouts
+	signoff sim study/crossings.toml $(CROSSING_BENCHES) --samples 0 --at temp=0 --out build/crossings/cold \
+		--corner ss_rhigh,ss_rlow,ss_rhigh_low,ss_rlow_low,ss_rhigh_high,ss_rlow_high,ff_rhigh,ff_rhigh_low,ff_rhigh_high
+	signoff sim study/crossings.toml $(CROSSING_BENCHES) --samples 0 --at temp=120 --out build/crossings/hot \
+		--corner ff_rhigh,ff_rlow,ff_rhigh_low,ff_rlow_low,ff_rhigh_high,ff_rlow_high,ss_rlow,ss_rlow_low,ss_rlow_high
+	signoff sim study/crossings.toml $(CROSSING_BENCHES) --samples 0 --at temp=27 --out build/crossings/typical \
+		--corner tt_low,tt_high
 
 # Datasheet from the last full sign-off run, on a committed work tree
 datasheet: $(VENV)/ready

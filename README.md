@@ -77,6 +77,7 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 | `check-layout` | runs `cumbias rings` on every layout and `cumbias centroid` on the two that hold the input pair, rebuilding the layouts first where a source changed |
 | `symbols` | writes the committed xschem symbols in `symbols/` from the netlists |
 | `views` | builds the layouts, the symbols and the behavioural model, and copies `build/lef/*.lef` into the committed `lef/` |
+| `crossings` | runs the crossing study outside CI into `build/crossings`, as `doc/crossings.md` describes |
 | `datasheet` | writes `doc/datasheet.md` and its plots from the last full sign-off run in `build/signoff/cumbias`, on a work tree without uncommitted changes |
 | `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` |
 | `test` | runs pytest |
@@ -192,6 +193,10 @@ Sign-off plants each fault in a copy of the project. A design or template fault 
 | cc_halved | `tests/faults/cc_halved.patch` halves Cc's area in `design/opamp.toml` | `spec:phase_margin` |
 | guard_ring | `tests/faults/guard_ring.patch` draws the input pair's devices without their guard ring | `make check-layout`, "guard ring missing" |
 | centroid | `tests/faults/centroid.patch` places the pair AABB in both rows, without swapping A and B in the upper row | `make check-layout`, "centroid broken" |
+
+## Crossing study
+
+`doc/crossings.md` gives the shortest benches of each block at the supply's ends, 2.97 V and 3.63 V, crossed with the slow and cold, fast and hot, and passive-against-transistor corners. `study/crossings.toml` adds those corners on top of `signoff/cumbias.toml` without changing a limit, and `make crossings` runs them.
 
 ## Open items
 

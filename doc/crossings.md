@@ -1,0 +1,138 @@
+# Crossing study
+
+This study runs each block's shortest benches once, outside CI, at the crossings of the specification's ranges that its own corners leave out. The specification's corners hold the supply at 3.3 V and cross the transistor corners with the passive corners at 0, 27 and 120 C. The study adds the supply 10 % low at 2.97 V and 10 % high at 3.63 V.
+
+## Crossings
+
+`study/crossings.toml` includes `signoff/cumbias.toml` and adds each corner of the specification at 2.97 V and at 3.63 V, named with `_low` and `_high`. It changes no limit. `make crossings` runs the iref, startup, loop, step and dist benches on the extracted netlists with `signoff sim`, without mismatch samples, in three runs.
+
+| Run | Temp (C) | Corners, each at 3.3, 2.97 and 3.63 V | Crossings |
+|---|---|---|---|
+| cold | 0 | ss_rhigh, ss_rlow, ff_rhigh | slow and cold with each passive corner, slow and cold at low and high supply, and fast transistors against slow passives when cold |
+| hot | 120 | ff_rhigh, ff_rlow, ss_rlow | fast and hot with each passive corner, fast and hot at low and high supply, and slow transistors against fast passives when hot |
+| typical | 27 | tt at 2.97 and 3.63 V only | the supply's ends at the typical corner |
+
+The typical run is the project's own addition. It shows how much of a change at the other crossings comes from the supply alone.
+
+## Results
+
+`make crossings` at commit d30420d gave the figures below, each the worst of its bench at that crossing. The reference's iref figure is the least and the greatest output current at 1.0 V and 2.3 V. The line figure sweeps the supply from 3.0 V to 3.6 V itself, and the coefficient sweeps the temperature from 0 to 120 C itself, so both depend only on the corner and not on the crossing's supply or temperature.
+
+### Reference, iref and startup benches
+
+| Corner | Supply (V) | Temp (C) | iref least (uA) | iref greatest (uA) | tc (ppm/C) | start-up ratio | settle (us) | line (%/V) |
+|---|---|---|---|---|---|---|---|---|
+| ss_rhigh | 3.30 | 0 | 9.39 | 9.39 | 39.0 | 1.00000 | 35.0 | 0.121 |
+| ss_rlow | 3.30 | 0 | 12.10 | 12.10 | 124.2 | 1.00000 | 30.2 | 0.119 |
+| ss_rhigh | 2.97 | 0 | 9.38 | 9.39 | 39.0 | 1.00000 | 144.1 | 0.121 |
+| ss_rlow | 2.97 | 0 | 12.09 | 12.10 | 122.4 | 1.00000 | 140.5 | 0.119 |
+| ss_rhigh | 3.63 | 0 | 9.39 | 9.39 | 38.6 | 0.99999 | 8.5 | 0.121 |
+| ss_rlow | 3.63 | 0 | 12.11 | 12.11 | 124.5 | 0.99999 | 8.4 | 0.119 |
+| ff_rhigh | 3.30 | 0 | 8.33 | 8.33 | 116.4 | 0.99999 | 1.8 | 0.163 |
+| ff_rhigh | 2.97 | 0 | 8.32 | 8.32 | 119.2 | 1.00000 | 6.6 | 0.163 |
+| ff_rhigh | 3.63 | 0 | 8.33 | 8.33 | 93.2 | 1.00000 | 0.7 | 0.163 |
+| ff_rhigh | 3.30 | 120 | 8.21 | 8.21 | 116.4 | 1.00000 | 0.4 | 0.595 |
+| ff_rlow | 3.30 | 120 | 10.81 | 10.81 | 50.3 | 1.00000 | 0.4 | 0.224 |
+| ff_rhigh | 2.97 | 120 | 8.20 | 8.20 | 119.2 | 1.00000 | 0.5 | 0.595 |
+| ff_rlow | 2.97 | 120 | 10.79 | 10.81 | 49.6 | 1.00000 | 0.5 | 0.224 |
+| ff_rhigh | 3.63 | 120 | 8.24 | 8.24 | 93.2 | 1.00000 | 0.3 | 0.595 |
+| ff_rlow | 3.63 | 120 | 10.82 | 10.82 | 54.3 | 1.00000 | 0.3 | 0.224 |
+| ss_rlow | 3.30 | 120 | 12.28 | 12.29 | 124.2 | 1.00000 | 0.8 | 0.155 |
+| ss_rlow | 2.97 | 120 | 12.25 | 12.28 | 122.4 | 1.00000 | 1.3 | 0.155 |
+| ss_rlow | 3.63 | 120 | 12.29 | 12.29 | 124.5 | 1.00000 | 0.5 | 0.155 |
+| tt | 2.97 | 27 | 10.00 | 10.01 | 11.7 | 1.00000 | 9.3 | 0.124 |
+| tt | 3.63 | 27 | 10.01 | 10.01 | 11.7 | 0.99999 | 1.1 | 0.124 |
+
+### Amplifier, loop and step benches on cumbias_amp
+
+| Corner | Supply (V) | Temp (C) | DC gain (dB) | UGF (MHz) | Phase margin (deg) | Slew (V/us) |
+|---|---|---|---|---|---|---|
+| ss_rhigh | 3.30 | 0 | 77.90 | 23.61 | 73.71 | 15.04 |
+| ss_rlow | 3.30 | 0 | 77.97 | 30.83 | 63.22 | 22.80 |
+| ss_rhigh | 2.97 | 0 | 77.55 | 23.05 | 73.33 | 15.04 |
+| ss_rlow | 2.97 | 0 | 77.59 | 30.20 | 62.93 | 22.79 |
+| ss_rhigh | 3.63 | 0 | 78.16 | 24.14 | 74.09 | 15.05 |
+| ss_rlow | 3.63 | 0 | 78.25 | 31.42 | 63.51 | 22.81 |
+| ff_rhigh | 3.30 | 0 | 78.01 | 23.01 | 73.52 | 13.64 |
+| ff_rhigh | 2.97 | 0 | 77.70 | 22.45 | 73.10 | 13.64 |
+| ff_rhigh | 3.63 | 0 | 78.24 | 23.56 | 73.93 | 13.65 |
+| ff_rhigh | 3.30 | 120 | 77.01 | 17.17 | 71.03 | 13.49 |
+| ff_rlow | 3.30 | 120 | 77.17 | 23.45 | 61.21 | 20.77 |
+| ff_rhigh | 2.97 | 120 | 76.74 | 16.82 | 70.65 | 13.48 |
+| ff_rlow | 2.97 | 120 | 76.87 | 23.03 | 60.94 | 20.76 |
+| ff_rhigh | 3.63 | 120 | 77.21 | 17.54 | 71.42 | 13.54 |
+| ff_rlow | 3.63 | 120 | 77.38 | 23.86 | 61.49 | 20.79 |
+| ss_rlow | 3.30 | 120 | 77.26 | 24.26 | 61.46 | 23.11 |
+| ss_rlow | 2.97 | 120 | 76.92 | 23.83 | 61.21 | 23.09 |
+| ss_rlow | 3.63 | 120 | 77.51 | 24.65 | 61.72 | 23.12 |
+| tt | 2.97 | 27 | 77.57 | 24.48 | 67.86 | 17.55 |
+| tt | 3.63 | 27 | 78.14 | 25.53 | 68.54 | 17.56 |
+
+### Distribution cell, dist bench
+
+| Corner | Supply (V) | Temp (C) | Copy error (%) | Output resistance (Mohm) |
+|---|---|---|---|---|
+| ss_rhigh | 3.30 | 0 | 0.124 | 136.3 |
+| ss_rlow | 3.30 | 0 | 0.100 | 131.7 |
+| ss_rhigh | 2.97 | 0 | 0.124 | 136.3 |
+| ss_rlow | 2.97 | 0 | 0.100 | 131.8 |
+| ss_rhigh | 3.63 | 0 | 0.124 | 136.4 |
+| ss_rlow | 3.63 | 0 | 0.100 | 131.9 |
+| ff_rhigh | 3.30 | 0 | 0.163 | 118.4 |
+| ff_rhigh | 2.97 | 0 | 0.163 | 118.4 |
+| ff_rhigh | 3.63 | 0 | 0.162 | 118.5 |
+| ff_rhigh | 3.30 | 120 | 0.147 | 138.2 |
+| ff_rlow | 3.30 | 120 | 0.116 | 135.3 |
+| ff_rhigh | 2.97 | 120 | 0.147 | 138.1 |
+| ff_rlow | 2.97 | 120 | 0.116 | 135.1 |
+| ff_rhigh | 3.63 | 120 | 0.146 | 138.7 |
+| ff_rlow | 3.63 | 120 | 0.116 | 135.4 |
+| ss_rlow | 3.30 | 120 | 0.081 | 167.2 |
+| ss_rlow | 2.97 | 120 | 0.081 | 167.0 |
+| ss_rlow | 3.63 | 120 | 0.081 | 167.2 |
+| tt | 2.97 | 27 | 0.125 | 128.8 |
+| tt | 3.63 | 27 | 0.125 | 129.0 |
+
+Every binding row held at every crossing.
+
+| Row | Limit | Worst over the crossings | Where |
+|---|---|---|---|
+| dc_gain | at least 60 dB | 76.74 | ff_rhigh, 2.97 V, 120 C |
+| ugf | at least 15 MHz | 16.82 | ff_rhigh, 2.97 V, 120 C |
+| phase_margin | at least 55 deg | 60.94 | ff_rlow, 2.97 V, 120 C |
+| iref_tc | at most 500 ppm/C | 124.5 | ss_rlow, 3.63 V |
+| iref_value | 5 to 20 uA | 8.20 | ff_rhigh, 2.97 V, 120 C |
+| startup | 0.95 to 1.05 | 0.99999 | |
+| dist_copy | at most 5 % | 0.163 | ff_rhigh, 2.97 V, 0 C |
+| dist_rout | at least 20 Mohm | 118.4 | ff_rhigh, 2.97 V, 0 C |
+
+## What failed
+
+Two stretch rows missed at crossings. Neither is a binding row, so the design was not changed, and no crossing was added as a corner of the project's configuration.
+
+| Row | Limit | Worst at a crossing | Where | At the specification's corners |
+|---|---|---|---|---|
+| startup_time | at most 50 us | 144.1 us | ss_rhigh, 2.97 V, 0 C | 35.0 us, met |
+| iref_line | at most 0.1 %/V | 0.595 %/V | ff_rhigh, 120 C | 0.164 %/V, missed |
+
+The start-up is slow at low supply because each loop's kick is a stack of three diode-connected devices, whose current at 2.97 V and ss at 0 C comes from about 1 V across each. Both loops were slow, the PTC loop held off taking 144 us and the NTC loop 106 us. Three stack sizes were tried, on a scratch work tree over commit 19a44ca with the start-up devices changed in design/bias.toml, through `signoff sim study/crossings.toml startup iref --corner ss_rhigh_low,ss_rlow_low --at temp=0`.
+
+| Attempt | NTC stack | PTC stack | Settle at ss_rhigh, 2.97 V, 0 C | At ff_rhigh, 3.63 V, 120 C |
+|---|---|---|---|---|
+| 1, as built | 12/0.65 um, 3 fingers | 6/1 um, 2 fingers | 144.1 us | 8.24 uA, 93.2 ppm/C |
+| 2 | 36/0.65 um, 9 fingers | 24/0.65 um, 6 fingers | 65.4 us | not run |
+| 3 | 60/0.65 um, 15 fingers | 36/0.65 um, 9 fingers | 51.7 us | 8.46 uA, 142.6 ppm/C |
+
+The third stack still missed 50 us, and its leakage once the reference runs raised the output at ff_rhigh, 3.63 V and 120 C by 2.6 % and the coefficient there from 93.2 to 142.6 ppm/C. A diode stack strong enough for 2.97 V leaks at 3.63 V, so meeting the row at low supply needs a start-up that turns itself off, which is a redesign of the reference and not a resizing. The design keeps the first stack.
+
+The line sensitivity at ff_rhigh and 120 C is more than three times that at 27 C. The specification measures the row at 27 C, where it already misses, and the study did not look for its cause.
+
+## Not run
+
+These crossings were not run.
+
+- The resistor and capacitor corners apart, such as wcs resistors with bcs capacitors, because the limits file moves them together.
+- The sf and fs transistor corners.
+- ss_rhigh when hot and ff_rlow when cold, and tt at 0 and 120 C.
+- Supplies beyond 10 % from 3.3 V.
+- Mismatch samples, and the drift, supply, psrr and offset benches and the refloop command, at any crossing.

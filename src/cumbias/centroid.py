@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import files
+from . import gdsfix
 
 PAIR = ("INP", "INN")
 
@@ -62,19 +62,7 @@ class Judgement:
 # Extraction
 
 def read(path):
-    path = files.existing(path)
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"{path}: cannot read it as a layout: {error}") from None
-    tops = layout.top_cells()
-    if not tops:
-        raise CentroidError(f"{path}: holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise CentroidError(f"{path}: holds {len(tops)} top cells ({names}); the check reads one")
-    return layout, tops[0]
+    return gdsfix.read_single(path, CentroidError)
 
 
 def flat_copy(layout, top):

@@ -15,6 +15,23 @@ EXTBLOCK = (111, 0)
 POLYRES = (128, 0)
 NAMES = {NSD: "nSD", PSD: "pSD", SALBLOCK: "SalBlock", EXTBLOCK: "EXTBlock", POLYRES: "PolyRes"}
 
+def read_single(path, error):
+    """A layout and its one top cell, or error naming the file."""
+    path = files.existing(path)
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path}: cannot read it as a layout: {problem}") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise error(f"{path}: holds no cell")
+    if len(tops) > 1:
+        names = ", ".join(cell.name for cell in tops)
+        raise error(f"{path}: holds {len(tops)} top cells ({names}); a check reads a layout with one")
+    return layout, tops[0]
+
+
 # Layers that the kit's LVS deck wants on each kind and Magic does not write
 MISSING = {"rppd": (EXTBLOCK,), "rhigh": (EXTBLOCK, NSD)}
 

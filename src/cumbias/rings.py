@@ -1,9 +1,10 @@
 """Guard-ring rule"""
 
 from collections import namedtuple
-from pathlib import Path
 
 import klayout.db as db
+
+from . import gdsfix
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -28,23 +29,7 @@ class RingError(ValueError):
 
 def read(path):
     """Read a layout and return it with its one top cell."""
-    path = Path(path)
-    if not path.exists():
-        raise RingError(f"{path}: no such file")
-    if not path.is_file():
-        raise RingError(f"{path}: not a file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{path}: cannot read it as a layout: {error}") from None
-    tops = layout.top_cells()
-    if not tops:
-        raise RingError(f"{path}: holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(cell.name for cell in tops)
-        raise RingError(f"{path}: holds {len(tops)} top cells ({names}); the rule checks a layout with one")
-    return layout, tops[0]
+    return gdsfix.read_single(path, RingError)
 
 
 def flat(layout, cell, layer):

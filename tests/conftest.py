@@ -1,5 +1,6 @@
 """Shared test helpers"""
 
+import math
 import os
 import re
 import shutil
@@ -36,6 +37,22 @@ def run_deck_output(folder, deck):
     environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
+
+
+def two_pole_figures(gain, first_pole, second_pole):
+    """DC gain at 10 Hz, unity crossing in MHz and phase margin of A / ((1 + jf/p1)(1 + jf/p2))."""
+    # |T|^2 = 1 is a quadratic in f^2: f^4 / (p1 p2)^2 + f^2 (1/p1^2 + 1/p2^2) + 1 - A^2 = 0
+    a = 1 / (first_pole * second_pole) ** 2
+    b = 1 / first_pole ** 2 + 1 / second_pole ** 2
+    c = 1 - gain ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossing / first_pole)) - math.degrees(math.atan(crossing / second_pole))
+    dc_gain = 20 * math.log10(gain) - 10 * math.log10((1 + (10 / first_pole) ** 2) * (1 + (10 / second_pole) ** 2))
+    return {"dc_gain_db": dc_gain, "ugf_mhz": crossing / 1e6, "phase_margin_deg": margin}
+
+
+def pole(resistance, capacitance):
+    return 1 / (2 * math.pi * resistance * capacitance)
 
 
 @pytest.fixture

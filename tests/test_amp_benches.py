@@ -7,7 +7,7 @@ import shutil
 
 import pytest
 
-from conftest import run_deck, run_deck_output
+from conftest import pole, run_deck, run_deck_output, two_pole_figures
 
 TEMPERATURES = list(range(0, 121, 10))
 
@@ -42,22 +42,6 @@ def drift_table(output):
     """{temperature: loop gain in dB} from the drift bench's printed table."""
     rows = re.findall(r"(?m)^\d+\t(\S+)\t(\S+)\t?$", output)
     return {round(float(temperature)): float(gain) for temperature, gain in rows}
-
-
-def two_pole_figures(gain, first_pole, second_pole):
-    """DC gain at 10 Hz, unity crossing in MHz and phase margin of A / ((1 + jf/p1)(1 + jf/p2))."""
-    # |T|^2 = 1 is a quadratic in f^2: f^4 / (p1 p2)^2 + f^2 (1/p1^2 + 1/p2^2) + 1 - A^2 = 0
-    a = 1 / (first_pole * second_pole) ** 2
-    b = 1 / first_pole ** 2 + 1 / second_pole ** 2
-    c = 1 - gain ** 2
-    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(crossing / first_pole)) - math.degrees(math.atan(crossing / second_pole))
-    dc_gain = 20 * math.log10(gain) - 10 * math.log10((1 + (10 / first_pole) ** 2) * (1 + (10 / second_pole) ** 2))
-    return {"dc_gain_db": dc_gain, "ugf_mhz": crossing / 1e6, "phase_margin_deg": margin}
-
-
-def pole(resistance, capacitance):
-    return 1 / (2 * math.pi * resistance * capacitance)
 
 
 @pytest.mark.parametrize("case", ["amp_two_pole", "amp_two_pole_swapped"])

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import run_deck
+from conftest import pole, run_deck, two_pole_figures
 from cumbias import kit
 
 # Give the ideal cases a header without the kit's models, since they define their own sg13_hv_nmos.
@@ -52,28 +52,14 @@ def case(root, name):
     return root / "tests" / "cases" / name / "cumbias_ref.spice"
 
 
-def two_pole_figures(gain, first_pole, second_pole):
-    """Unity crossing in MHz and phase margin of A / ((1 + jf/p1)(1 + jf/p2))."""
-    # |T|^2 = 1 is a quadratic in f^2: f^4 / (p1 p2)^2 + f^2 (1/p1^2 + 1/p2^2) + 1 - A^2 = 0
-    a = 1 / (first_pole * second_pole) ** 2
-    b = 1 / first_pole ** 2 + 1 / second_pole ** 2
-    c = 1 - gain ** 2
-    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(crossing / first_pole)) - math.degrees(math.atan(crossing / second_pole))
-    return crossing / 1e6, margin
-
-
-def pole(resistance, capacitance):
-    return 1 / (2 * math.pi * resistance * capacitance)
-
-
 @pytest.mark.parametrize("name, r0_capacitance, g2_capacitance",
                          [("refloop_two_pole", 1.59155e-9, 159.155e-15), ("refloop_two_pole_swapped", 1.59155e-12, 159.155e-12)],
                          ids=["refloop_two_pole", "refloop_two_pole_swapped"])
 def test_two_poles(root, tmp_path, name, r0_capacitance, g2_capacitance):
     # T = gm12 R0 gm11 (200 kohm || 200 kohm) = 1 mS 10 kohm 1 mS 100 kohm = 1000, with the poles
     # of 10 kohm on r0 and of 100 kohm on g2, 10 kHz and 10 MHz in either order.
-    unity, margin = two_pole_figures(1000, pole(10e3, r0_capacitance), pole(100e3, g2_capacitance))
+    hand = two_pole_figures(1000, pole(10e3, r0_capacitance), pole(100e3, g2_capacitance))
+    unity, margin = hand["ugf_mhz"], hand["phase_margin_deg"]
     print(f"hand: unity at {unity:.4f} MHz, margin {margin:.3f} deg")
     assert unity == pytest.approx(7.86, abs=0.01)
     assert margin == pytest.approx(51.9, abs=0.1)
@@ -81,7 +67,8 @@ def test_two_poles(root, tmp_path, name, r0_capacitance, g2_capacitance):
     # Voltage injection alone would see the gate's 200 kohm on the probe's side, not on g2, and
     # read T = 2000 with the g2 pole at 5 MHz. Only the first order shows the difference.
     voltage_only = two_pole_figures(2000, pole(10e3, r0_capacitance), pole(200e3, g2_capacitance))
-    print(f"hand, voltage injection alone: unity at {voltage_only[0]:.4f} MHz, margin {voltage_only[1]:.3f} deg")
+    print(f"hand, voltage injection alone: unity at {voltage_only['ugf_mhz']:.4f} MHz, "
+          f"margin {voltage_only['phase_margin_deg']:.3f} deg")
 
     measured_margin, measured_unity = run_figures(root, tmp_path / "run", case(root, name), IDEAL_HEADER)
     print(f"bench: unity at {measured_unity} MHz, margin {measured_margin} deg")

@@ -5,16 +5,15 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import gdsfix
+from . import gdsfix, kit
 
 PAIR = ("INP", "INN")
 
 # SG13G2 layers as Magic writes them
-ACTIV = (1, 0)
-STACK = (("GatPoly", (5, 0)), ("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)), ("Metal2", (10, 0)),
-         ("Via2", (29, 0)), ("Metal3", (30, 0)), ("Via3", (49, 0)), ("Metal4", (50, 0)), ("Via4", (66, 0)),
-         ("Metal5", (67, 0)))
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+ACTIV = kit.LAYERS["Activ"]
+STACK = tuple((name, kit.LAYERS[name]) for name in ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+                                                    "Via3", "Metal4", "Via4", "Metal5"))
+LABELS = kit.TEXTS
 
 # Limits
 LIMIT_UM = 0.05

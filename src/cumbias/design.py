@@ -233,6 +233,70 @@ def check_span(where, value, kind=int, error=DesignError):
     return value
 
 
+def read_limits(limits, error=DesignError):
+    """The limits file's rows by name, and its corners."""
+    data = read_toml(limits, error, "limits file")
+    return {row["name"]: row for row in data.get("spec", [])}, data.get("corner", [])
+
+
+def spec_header(path, data, sections, error):
+    """Check a sizing specification's sections, kit and reference design file, and start its table."""
+    if extra := set(data) - {"kit", "bias", *sections}:
+        raise error(f"{path}: unknown keys {', '.join(sorted(extra))}")
+    try:
+        kit.check(data.get("kit", ""))
+    except kit.KitError as problem:
+        raise error(f"{path}: {problem}") from None
+    if not isinstance(data.get("bias"), str):
+        raise error(f"{path}: bias must name the reference's design file")
+    return {"kit": data["kit"], "bias": data["bias"], "path": str(path)}
+
+
+def spec_temperatures(path, temps, error):
+    """A specification's temperatures in C, rising and without repeats."""
+    if not isinstance(temps, list) or not temps:
+        raise error(f"{path}: conditions.temps_c must be a list of temperatures in C")
+    found = [check_number(f"{path}: conditions.temps_c", temp, *TEMPERATURE_RANGE, error) for temp in temps]
+    if found != sorted(set(found)):
+        raise error(f"{path}: conditions.temps_c must rise, without repeats")
+    return found
+
+
+def spec_targets(path, data, limits, cell, label, figure_of, error):
+    """Each target of a specification held against its row of the limits file, and the limits file's corners.
+    figure_of(where, name, row) names the figure that the sizer predicts for a row, or refuses it."""
+    rows, corners = read_limits(limits, error)
+    if not corners:
+        raise error(f"{limits} names no corner")
+    targets = data.get("targets")
+    if not isinstance(targets, dict):
+        raise error(f"{path}: section [targets] is missing")
+    binding = [name for name, row in rows.items() if row.get("cell") == cell and not row.get("stretch")]
+    if missing := [name for name in binding if name not in targets]:
+        raise error(f"{path}: [targets] lacks the row {', '.join(missing)} of {limits}")
+    found = {}
+    for name, target in targets.items():
+        where = f"{path}: targets.{name}"
+        row = rows.get(name)
+        if row is None or row.get("cell") != cell:
+            raise error(f"{where} is no {label} row of {limits}")
+        figure = figure_of(where, name, row)
+        bound = "min" if "min" in row else "max"
+        if "min" in row and "max" in row:
+            raise error(f"{where}: the row {name} has two bounds, which the sizer cannot target")
+        check_table(where, target, ["unit", bound], error)
+        if target["unit"] != row.get("unit"):
+            raise error(f"{where}.unit is {target['unit']!r}, but the row {name} is in {row.get('unit')!r}")
+        if isinstance(target[bound], str):
+            raise error(f"{where}.{bound} must be a number in {row['unit']}, not {target[bound]!r}")
+        value = check_number(f"{where}.{bound}", target[bound], error=error)
+        if (bound == "min" and value < row["min"]) or (bound == "max" and value > row["max"]):
+            raise error(f"{where}.{bound} = {value:g} lies beyond the row's limit of {row[bound]:g} {row['unit']}")
+        found[name] = {"figure": figure, "bound": bound, "value": value, "unit": row["unit"],
+                       "stretch": bool(row.get("stretch"))}
+    return found, corners
+
+
 def read_toml(path, error=None, what="design file"):
     """A TOML file's table, or error (DesignError by default) naming the file."""
     error = error or DesignError

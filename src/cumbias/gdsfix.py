@@ -5,14 +5,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import files
+from . import files, kit
 
-GATPOLY = (5, 0)
-NSD = (7, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
+GATPOLY, NSD, PSD, SALBLOCK, EXTBLOCK, POLYRES = (kit.LAYERS[name] for name in ("GatPoly", "nSD", "pSD", "SalBlock",
+                                                                                  "EXTBlock", "PolyRes"))
 NAMES = {NSD: "nSD", PSD: "pSD", SALBLOCK: "SalBlock", EXTBLOCK: "EXTBlock", POLYRES: "PolyRes"}
 
 def read_single(path, error):

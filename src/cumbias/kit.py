@@ -82,3 +82,10 @@ RPPD_TC1 = 170e-6
 # tables leave out: 0.27 to 0.32 in an ngspice run of a 7.39/2 um diode at 5 uA at tt, ss_rlow and ff_rhigh, 0 to
 # 120 C
 NMOS_BODY_V_PER_V = 0.28
+
+# GDS layers of SG13G2 as Magic writes them, and the text layers of the metals
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+          "pSD": (14, 0), "Via1": (19, 0), "SalBlock": (28, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "EXTBlock": (111, 0),
+          "PolyRes": (128, 0)}
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}

@@ -1,7 +1,6 @@
 """Behavioural model of cumbias_amp"""
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -106,20 +105,7 @@ def run_model_bench(bench, compiled, folder, benches="benches", wrapper=WRAPPER)
     init = kit.spiceinit().read_text().rstrip("\n")
     (folder / "bench" / ".spiceinit").write_text(f"{init}\nosdi '{Path(compiled).resolve()}'\n")
 
-    # Run the deck
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder / "bench", env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ngspice.SimulationError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    (folder / "bench" / "run.out").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*(Error|.*fatal)", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise ngspice.SimulationError(f"{folder}: {bench} on the model failed: "
-                                      f"{errors[0].strip() if errors else 'exit ' + str(result.returncode)}")
-    return opamp.figures_of(output)
+    return opamp.figures_of(ngspice.run_deck(folder / "bench", f"{bench}.sp", f"{bench} on the model"))
 
 
 def signoff_figures(output):

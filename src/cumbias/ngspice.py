@@ -44,17 +44,23 @@ def run(folder, title, body, corner):
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     deck = "\n".join([f"* {title}", *kit.model_lines(corner), OPTIONS, body, ".end", ""])
     (folder / "deck.sp").write_text(deck)
+    return run_deck(folder, "deck.sp", "ngspice")
+
+
+def run_deck(folder, deck, what):
+    """Run ngspice on a deck in its folder, keep what it printed in run.out, and return it; what names the run
+    in the failure."""
+    folder = Path(folder)
     environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
     output = result.stdout + result.stderr
     (folder / "run.out").write_text(output)
     errors = [line for line in output.splitlines() if re.match(r"\s*(Error|.*fatal)", line, re.I)]
     if result.returncode != 0 or errors:
-        raise SimulationError(f"{folder}: ngspice failed: {errors[0] if errors else 'exit ' + str(result.returncode)}")
+        raise SimulationError(f"{folder}: {what} failed: {errors[0].strip() if errors else 'exit ' + str(result.returncode)}")
     return output
 
 

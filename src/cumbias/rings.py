@@ -4,14 +4,10 @@ from collections import namedtuple
 
 import klayout.db as db
 
-from . import gdsfix
+from . import gdsfix, kit
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (kit.LAYERS[name] for name in ("Activ", "GatPoly", "Cont", "Metal1",
+                                                                             "pSD", "NWell"))
 
 # Diffusion classes, with the tap each gate kind needs
 P_TAP = "p+ tap"

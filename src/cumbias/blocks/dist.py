@@ -44,19 +44,18 @@ def _pair_of_voltages(where, value):
     return [low, high]
 
 
+def predicted_figure(where, name, row):
+    """The figure that the sizer predicts for a limits row, or a refusal."""
+    if name not in TARGETS:
+        raise SpecError(f"{where}: the sizer predicts no {row['figure'].split('.')[-1]}")
+    return TARGETS[name]
+
+
 def load_spec(path, limits=LIMITS):
     """Read and check a distribution cell sizing specification against the limits file."""
     path = Path(path)
     data = design.read_toml(path, SpecError, "spec file")
-    if extra := set(data) - {"kit", "bias", "conditions", "targets", "devices", "resistor"}:
-        raise SpecError(f"{path}: unknown keys {', '.join(sorted(extra))}")
-    try:
-        kit.check(data.get("kit", ""))
-    except kit.KitError as error:
-        raise SpecError(f"{path}: {error}") from None
-    if not isinstance(data.get("bias"), str):
-        raise SpecError(f"{path}: bias must name the reference's design file")
-    spec = {"kit": data["kit"], "bias": data["bias"], "path": str(path)}
+    spec = design.spec_header(path, data, {"conditions", "targets", "devices", "resistor"}, SpecError)
 
     # Conditions
     conditions = design.check_table(f"{path}: [conditions]", data.get("conditions"),
@@ -65,39 +64,11 @@ def load_spec(path, limits=LIMITS):
                           for key in ("copy_v", "rout_v")}
     spec["conditions"]["input_max_v"] = design.check_number(f"{path}: conditions.input_max_v",
                                                             conditions["input_max_v"], 0.5, 3.6, SpecError)
-    temps = conditions["temps_c"]
-    if not isinstance(temps, list) or not temps:
-        raise SpecError(f"{path}: conditions.temps_c must be a list of temperatures in C")
-    spec["conditions"]["temps_c"] = [design.check_number(f"{path}: conditions.temps_c", temp, -55, 150, SpecError)
-                                     for temp in temps]
-    if spec["conditions"]["temps_c"] != sorted(set(spec["conditions"]["temps_c"])):
-        raise SpecError(f"{path}: conditions.temps_c must rise, without repeats")
+    spec["conditions"]["temps_c"] = design.spec_temperatures(path, conditions["temps_c"], SpecError)
 
     # Targets against the limits file's rows
-    rows, corners = opamp.read_limits(limits)
-    if not corners:
-        raise SpecError(f"{limits} names no corner")
-    spec["corners"] = corners
-    targets = data.get("targets")
-    if not isinstance(targets, dict):
-        raise SpecError(f"{path}: section [targets] is missing")
-    binding = [name for name, row in rows.items() if row.get("cell") == CELL and not row.get("stretch")]
-    if missing := [name for name in binding if name not in targets]:
-        raise SpecError(f"{path}: [targets] lacks the row {', '.join(missing)} of {limits}")
-    spec["targets"] = {}
-    for name, target in targets.items():
-        where = f"{path}: targets.{name}"
-        row = rows.get(name)
-        if row is None or row.get("cell") != CELL or name not in TARGETS:
-            raise SpecError(f"{where} is no distribution row of {limits} that the sizer predicts")
-        bound = "min" if "min" in row else "max"
-        design.check_table(where, target, ["unit", bound], SpecError)
-        if target["unit"] != row.get("unit"):
-            raise SpecError(f"{where}.unit is {target['unit']!r}, but the row {name} is in {row.get('unit')!r}")
-        value = design.check_number(f"{where}.{bound}", target[bound], error=SpecError)
-        if (bound == "min" and value < row["min"]) or (bound == "max" and value > row["max"]):
-            raise SpecError(f"{where}.{bound} = {value:g} lies beyond the row's limit of {row[bound]:g} {row['unit']}")
-        spec["targets"][name] = {"figure": TARGETS[name], "bound": bound, "value": value, "unit": row["unit"]}
+    spec["targets"], spec["corners"] = design.spec_targets(path, data, limits, CELL, "distribution",
+                                                           predicted_figure, SpecError)
 
     # Device choices
     devices = design.check_table(f"{path}: [devices]", data.get("devices"), list(DEVICE_KEYS), SpecError)

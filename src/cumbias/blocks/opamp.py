@@ -2,7 +2,6 @@
 
 import cmath
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -109,70 +108,29 @@ def _span(where, value, kind=int):
     return design.check_span(where, value, kind, SpecError)
 
 
-def read_limits(limits=LIMITS):
-    """The limits file's rows by name."""
-    data = design.read_toml(limits, SpecError, "limits file")
-    return {row["name"]: row for row in data.get("spec", [])}, data.get("corner", [])
+def predicted_figure(where, name, row):
+    """The figure that the sizer predicts for a limits row, or a refusal."""
+    figure = row["figure"].split(".")[-1]
+    if figure not in PREDICTED:
+        raise SpecError(f"{where}: the sizer predicts no {figure}")
+    return figure
 
 
 def load_spec(path, limits=LIMITS):
     """Read and check an amplifier sizing specification against the limits file."""
     path = Path(path)
     data = design.read_toml(path, SpecError, "spec file")
-    if extra := set(data) - {"kit", "bias", "conditions", "targets", "devices", "search"}:
-        raise SpecError(f"{path}: unknown keys {', '.join(sorted(extra))}")
-    try:
-        kit.check(data.get("kit", ""))
-    except kit.KitError as error:
-        raise SpecError(f"{path}: {error}") from None
-    if not isinstance(data.get("bias"), str):
-        raise SpecError(f"{path}: bias must name the reference's design file")
-    spec = {"kit": data["kit"], "bias": data["bias"], "path": str(path)}
+    spec = design.spec_header(path, data, {"conditions", "targets", "devices", "search"}, SpecError)
 
     # Conditions
     conditions = _table(f"{path}: [conditions]", data.get("conditions"), [*CONDITIONS, "temps_c"])
     spec["conditions"] = {key: _number(f"{path}: conditions.{key}", conditions[key], *CONDITIONS[key])
                           for key in CONDITIONS}
-    temps = conditions["temps_c"]
-    if not isinstance(temps, list) or not temps:
-        raise SpecError(f"{path}: conditions.temps_c must be a list of temperatures in C")
-    spec["conditions"]["temps_c"] = [_number(f"{path}: conditions.temps_c", temp, -55, 150) for temp in temps]
-    if spec["conditions"]["temps_c"] != sorted(set(spec["conditions"]["temps_c"])):
-        raise SpecError(f"{path}: conditions.temps_c must rise, without repeats")
+    spec["conditions"]["temps_c"] = design.spec_temperatures(path, conditions["temps_c"], SpecError)
 
     # Targets against the limits file's rows
-    rows, corners = read_limits(limits)
-    if not corners:
-        raise SpecError(f"{limits} names no corner")
-    spec["corners"] = corners
-    targets = data.get("targets")
-    if not isinstance(targets, dict):
-        raise SpecError(f"{path}: section [targets] is missing")
-    binding = [name for name, row in rows.items() if row.get("cell") == CELL and not row.get("stretch")]
-    if missing := [name for name in binding if name not in targets]:
-        raise SpecError(f"{path}: [targets] lacks the row {', '.join(missing)} of {limits}")
-    spec["targets"] = {}
-    for name, target in targets.items():
-        where = f"{path}: targets.{name}"
-        row = rows.get(name)
-        if row is None or row.get("cell") != CELL:
-            raise SpecError(f"{where} is no amplifier row of {limits}")
-        figure = row["figure"].split(".")[-1]
-        if figure not in PREDICTED:
-            raise SpecError(f"{where}: the sizer predicts no {figure}")
-        bound = "min" if "min" in row else "max"
-        if "min" in row and "max" in row:
-            raise SpecError(f"{where}: the row {name} has two bounds, which the sizer cannot target")
-        _table(where, target, ["unit", bound])
-        if target["unit"] != row.get("unit"):
-            raise SpecError(f"{where}.unit is {target['unit']!r}, but the row {name} is in {row.get('unit')!r}")
-        if isinstance(target[bound], str):
-            raise SpecError(f"{where}.{bound} must be a number in {row['unit']}, not {target[bound]!r}")
-        value = _number(f"{where}.{bound}", target[bound])
-        if (bound == "min" and value < row["min"]) or (bound == "max" and value > row["max"]):
-            raise SpecError(f"{where}.{bound} = {value:g} lies beyond the row's limit of {row[bound]:g} {row['unit']}")
-        spec["targets"][name] = {"figure": figure, "bound": bound, "value": value, "unit": row["unit"],
-                                 "stretch": bool(row.get("stretch"))}
+    spec["targets"], spec["corners"] = design.spec_targets(path, data, limits, CELL, "amplifier", predicted_figure,
+                                                           SpecError)
 
     # Device choices
     devices = _table(f"{path}: [devices]", data.get("devices"), [*CHOICES, "finger_max_um", "headroom_v"])
@@ -748,18 +706,7 @@ def run_bench(bench, cell, folder):
     shutil.copy(Path("benches") / "cumbias_ref_state.spice", folder / "bench")
     shutil.copy(Path("benches") / f"{bench}.sp", folder / "bench")
     shutil.copy(kit.spiceinit(), folder / "bench" / ".spiceinit")
-    environment = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.root().parent))
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder / "bench", env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ngspice.SimulationError("ngspice is not on PATH") from None
-    output = result.stdout + result.stderr
-    (folder / "bench" / "run.out").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*(Error|.*fatal)", line, re.I)]
-    if result.returncode != 0 or errors:
-        raise ngspice.SimulationError(f"{folder}: {bench} failed: {errors[0] if errors else 'exit ' + str(result.returncode)}")
-    return figures_of(output)
+    return figures_of(ngspice.run_deck(folder / "bench", f"{bench}.sp", bench))
 
 
 def halved_cell(design_path, bias_path, folder):

@@ -96,14 +96,13 @@ symbols: $(VENV)/ready
 	$(CUMBIAS) symbols
 
 # Committed views, after a change of layout or of a cell's ports
-views: layouts symbols build/model/cumbias_amp.osdi
-	mkdir -p lef
-	cp build/lef/*.lef lef/
+views: layouts build/model/cumbias_amp.osdi
+	$(CUMBIAS) views
 
 # Committed gm/ID tables, after a change of kit or sweep
 lut: $(VENV)/ready
-	$(CUMBIAS) lut --dev sg13_hv_nmos --l 0.45,1,2,4,8
-	$(CUMBIAS) lut --dev sg13_hv_pmos --l 0.4,1,2
+	$(CUMBIAS) lut --dev sg13_hv_nmos --l 0.45,1,2,4,8 --commit
+	$(CUMBIAS) lut --dev sg13_hv_pmos --l 0.4,1,2 --commit
 
 # Tests, then sign-off, each stage timed
 check:
@@ -113,8 +112,10 @@ check:
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
 	done
 
-test: $(VENV)/ready
-	$(PY) -m pytest -q -rP
+# One line per test as it runs, failures in full, and the printed figures of every test in build/test/figures.txt
+test: $(VENV)/ready build/gds/cumbias_ref.gds
+	$(PY) -m pytest -v -p no:cacheprovider
+	@echo "test: the figures that each test printed are in build/test/figures.txt"
 
 signoff:
 	signoff run signoff/cumbias.toml

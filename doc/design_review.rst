@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, and the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, each with its fix and what checks it in the repository now.
+This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, and finding C8 of the review of the first release, each with its fix and what checks it in the repository now.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,8 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - low
      - MP21 is cascoded with the others.
      - The iref bench's line figure at every corner.
+   * - C8
+     - Two commands wrote committed files that they were not asked to. ``cumbias size opamp --out`` rewrote the netlists in ``cells/``, ``cumbias lut --dev sg13_hv_nmos --l 0.45,1,2`` dropped the committed L = 4 and 8 um curves, and two ``cumbias size bias`` runs started at once shared one run folder and failed.
+     - high
+     - A sizer given ``--out`` writes its netlists beside the design file or where ``--cells`` says. ``cumbias lut`` writes ``build/lut/`` unless given ``--commit``, and then refuses to drop a length that a committed design or specification uses. Every command runs ngspice in a folder of its own process. The accuracy commands refuse a netlist that differs from the one that their design files render.
+     - ``tests/test_work_tree.py``, which sizes both blocks with ``--out`` and finds the committed files unchanged, starts two ``cumbias size bias`` at once and finds both designs equal to the committed one, and holds each accuracy command to a netlist of another design; ``tests/test_lut_commit.py``, which refuses each dropped length in use in either order and writes ``build/lut/`` without ``--commit``.

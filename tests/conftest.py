@@ -58,3 +58,19 @@ def pole(resistance, capacitance):
 @pytest.fixture
 def root():
     return ROOT
+
+
+# Figures printed by each test, kept out of the console
+FIGURES = ROOT / "build" / "test" / "figures.txt"
+
+
+def pytest_sessionstart(session):
+    FIGURES.parent.mkdir(parents=True, exist_ok=True)
+    FIGURES.write_text("")
+
+
+def pytest_runtest_logreport(report):
+    """Keep what each test printed, passed or failed, so that a passing run still shows its numbers."""
+    if report.when == "call" and report.capstdout:
+        with FIGURES.open("a") as figures:
+            figures.write(f"{report.nodeid} {report.outcome.upper()}\n{report.capstdout.rstrip()}\n\n")

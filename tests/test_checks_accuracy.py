@@ -2,7 +2,7 @@
 
 import pytest
 
-from cumbias import accuracy, design, ngspice
+from cumbias import accuracy, design, netlist, ngspice
 from cumbias.blocks import bias
 
 KNOWN = "tests/cases/bias_known/bias.toml"
@@ -98,6 +98,13 @@ def printed_sweep(name, slopes_ppm, points=25):
     return f"begin {name}\nIndex   temp-sweep   {name}\n{'-' * 40}\n{rows}end {name}\n"
 
 
+def known_cell(root, tmp_path):
+    """The known design's own schematic, which the accuracy command holds it to."""
+    cell = tmp_path / "cumbias_ref.spice"
+    cell.write_text(netlist.render("cumbias_ref.spice.j2", design.load_bias(root / KNOWN)))
+    return cell
+
+
 def accuracy_with(root, tmp_path, monkeypatch, ntc_ppm, ptc_ppm, points=25):
     monkeypatch.chdir(root)
     bodies = []
@@ -107,7 +114,7 @@ def accuracy_with(root, tmp_path, monkeypatch, ntc_ppm, ptc_ppm, points=25):
         return printed_sweep("ntc", ntc_ppm, points) + printed_sweep("ptc", ptc_ppm, points)
 
     monkeypatch.setattr(ngspice, "run", run)
-    rows = bias.accuracy_of(root / KNOWN, root / "cells/cumbias_ref.spice", tmp_path / "runs")
+    rows = bias.accuracy_of(root / KNOWN, known_cell(root, tmp_path), tmp_path / "runs")
     assert "dc temp 0 120 5" in bodies[0]
     return {branch: (simulated, error, held) for branch, _, simulated, error, held in rows}
 

@@ -279,6 +279,103 @@ def test_unreachable_target_fails_and_writes_nothing(root, tmp_path, monkeypatch
     assert not (tmp_path / "opamp.toml").exists()
 
 
+@pytest.mark.parametrize("old, new, named", [
+    ('ugf = {unit = "MHz", min = 16.5}', 'ugf = {unit = "MHz", min = 500}', "the farthest out of reach is ugf at least "
+                                                                             "500 MHz, whose best was"),
+    ('supply_current = {unit = "uA", max = 430}', 'supply_current = {unit = "uA", max = 150}',
+     "the farthest out of reach is supply_current at most 150 uA, whose best was"),
+])
+def test_failed_search_names_the_target_farthest_out_of_reach(root, tmp_path, monkeypatch, capsys, old, new, named):
+    monkeypatch.chdir(root)
+    spec = spec_variant(root, tmp_path, old, new)
+    assert cli.main(["size", "opamp", "--spec", str(spec), "--out", str(tmp_path / "opamp.toml")]) == 2
+    err = capsys.readouterr().err.strip()
+    print(err)
+    assert err.startswith("cumbias: no design in the search ranges meets the targets; ") and named in err
+    assert not (tmp_path / "opamp.toml").exists()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("bound, values, best", [
+    ("min", [(40.0, "tt 27 C"), (45.0, "ff 120 C")], "45"), ("max", [(200.0, "tt 27 C"), (180.0, "ss 0 C")], "180"),
+])
+def test_reach_keeps_the_best_value_in_either_order(order, bound, values, best):
+    goal = {"bound": bound, "value": 50.0 if bound == "min" else 150.0, "unit": "X"}
+    reach = opamp.Reach({"figure": goal})
+    for value, where in values[::-1] if order else values:
+        reach.design = where
+        reach.note({"figure": (value, where)})
+    sentence = reach.farthest()
+    print(sentence)
+    assert f"whose best was {best} X" in sentence
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_reach_names_the_relatively_farthest_goal(order):
+    # Gain misses by 10 %, supply by 20 %
+    goals = {"gain": {"bound": "min", "value": 60.0, "unit": "dB"},
+             "supply": {"bound": "max", "value": 400.0, "unit": "uA"}}
+    reach = opamp.Reach(goals)
+    notes = [{"gain": (54.0, "tt 27 C")}, {"supply": (480.0, "ss 0 C")}]
+    for values in notes[::-1] if order else notes:
+        reach.note(values)
+    print(reach.farthest())
+    assert "farthest out of reach is supply at most 400 uA, whose best was 480 uA" in reach.farthest()
+
+
+def test_reach_of_goals_each_met_once_says_so():
+    reach = opamp.Reach({"gain": {"bound": "min", "value": 60.0, "unit": "dB"}})
+    reach.note({"gain": (60.0, "tt 27 C")})
+    assert reach.farthest() == "every target was met by some design, but none met all"
+
+
+@pytest.mark.parametrize("old, new, named", [
+    ("temps_c = [0, 27, 120]", "temps_c = [0, 27, 85]", "table error: tests/cases/lut/sg13_hv_nmos_tt.csv: temp_c = 85 "
+                                                        "is not in the table (0, 27, 120)"),
+    ("temps_c = [0, 27, 120]", "temps_c = [-5, 27, 120]", "temp_c = -5 is not in the table"),
+], ids=["85 C", "-5 C"])
+def test_temperature_outside_the_tables_is_a_table_error(root, tmp_path, monkeypatch, capsys, old, new, named):
+    monkeypatch.chdir(root)
+    spec = spec_variant(root, tmp_path, old, new)
+    monkeypatch.setattr(opamp, "search", lambda *arguments: pytest.fail("the search ran"))
+    assert cli.main(["size", "opamp", "--spec", str(spec), "--out", str(tmp_path / "opamp.toml")]) == 2
+    err = capsys.readouterr().err.strip()
+    print(err)
+    assert err == f"cumbias: {named}" or named in err
+
+
+# The PMOS tables hold L = 0.4 to 2 um
+@pytest.mark.parametrize("length, held", [(2.0, True), (2.01, False), (0.4, True), (0.39, False)])
+def test_length_outside_the_tables_is_a_table_error(root, length, held):
+    spec = opamp.load_spec(root / SPEC, root / opamp.LIMITS)
+    spec["devices"]["load"]["l"] = length
+    tables = opamp.Tables(root / "tests/cases/lut")
+    references = {"out_ua": 10.0, "supply_ua": 100.0}
+    points = [opamp.Point(corner, 27.0, references, tables) for corner in spec["corners"]]
+    if held:
+        opamp.check_tables(spec, tables, points)
+        return
+    with pytest.raises(opamp.TableError, match=f"table error: .*L = {length:g} um is outside") as error:
+        opamp.check_tables(spec, tables, points)
+    print(error.value)
+
+
+def test_search_prints_one_short_line_per_count_and_reasons_with_verbose(root, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(root)
+    for verbose in (False, True):
+        options = ["-v"] if verbose else []
+        assert cli.main(["size", "opamp", "--spec", SPEC, "--out", str(tmp_path / "opamp.toml"), *options]) == 0
+        lines = [line for line in capsys.readouterr().out.splitlines() if "units of current" in line or "  tail" in line]
+        print(f"verbose {verbose}: {len(lines)} lines, the longest {max(map(len, lines))} characters")
+        counts = [line for line in lines if "units of current" in line]
+        reasons = [line for line in lines if line.startswith("size opamp:   tail")]
+        assert len(counts) == len({line.split(" units")[0] for line in counts})
+        assert max(map(len, counts)) < 120
+        assert bool(reasons) is verbose
+        if verbose:
+            assert any("Rz leaves its search range" in line for line in reasons)
+
+
 def design_variant(root, tmp_path, pattern, new):
     text, count = re.subn(pattern, new, (root / "design/opamp.toml").read_text(), count=1, flags=re.M)
     assert count == 1, pattern

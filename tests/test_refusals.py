@@ -489,14 +489,15 @@ def test_gdsfix_failed_write_keeps_the_old_target(capsys, monkeypatch, tmp_path)
 # Ctrl-C
 
 def test_ctrl_c_during_size_bias(capsys, monkeypatch, tmp_path):
-    monkeypatch.chdir(ROOT)
+    monkeypatch.chdir(project(tmp_path / "work", "signoff"))
 
     def interrupted(*arguments, **options):
         raise KeyboardInterrupt
 
     monkeypatch.setattr(ngspice, "run_all", interrupted)
-    refused(capsys, ["size", "bias", "--tc-window", "0:120", "--out", tmp_path / "bias.toml"], "interrupted", status=130)
-    assert listing(tmp_path) == []
+    refused(capsys, ["size", "bias", "--tc-window", "0:120", "--out", tmp_path / "out" / "bias.toml"], "interrupted",
+            status=130)
+    assert not (tmp_path / "out").exists()
 
 
 def test_ctrl_c_at_the_terminal_during_size_bias(tmp_path):
@@ -521,11 +522,16 @@ def test_ctrl_c_at_the_terminal_during_size_bias(tmp_path):
     assert not out.exists() and not files.draft_of(out).exists()
 
 
+def old_table(corner):
+    """A committed table of one row at L = 1 um, so that a sweep at L = 1 um drops no length."""
+    return f"# old {corner}\n{','.join(lut.COLUMNS)}\n27,1.65,1,0.5,1,20,50,1,0.6,0.1\n"
+
+
 def old_tables(work):
     folder = work / "tests/cases/lut"
     folder.mkdir(parents=True)
     for corner in lut.CORNERS:
-        (folder / f"sg13_hv_nmos_{corner}.csv").write_text(f"old {corner}\n")
+        (folder / f"sg13_hv_nmos_{corner}.csv").write_text(old_table(corner))
     return folder
 
 
@@ -544,15 +550,15 @@ def failing_after_first(monkeypatch, failure):
 
 
 def test_ctrl_c_while_lut_writes_keeps_the_old_tables(capsys, monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
+    monkeypatch.chdir(project(tmp_path, "design", "spec", "signoff"))
     folder = old_tables(tmp_path)
     written = failing_after_first(monkeypatch, lambda path: KeyboardInterrupt())
-    refused(capsys, ["lut", "--dev", "sg13_hv_nmos", "--l", "1"], "interrupted", status=130)
+    refused(capsys, ["lut", "--dev", "sg13_hv_nmos", "--l", "1", "--commit"], "interrupted", status=130)
     print(f"one draft written before Ctrl-C: {[path.name for path in written]}")
     assert len(written) == 1
     assert listing(folder) == [f"sg13_hv_nmos_{corner}.csv" for corner in sorted(lut.CORNERS)]
     for corner in lut.CORNERS:
-        assert (folder / f"sg13_hv_nmos_{corner}.csv").read_text() == f"old {corner}\n"
+        assert (folder / f"sg13_hv_nmos_{corner}.csv").read_text() == old_table(corner)
 
 
 def test_ctrl_c_during_layout_keeps_the_old_script(capsys, monkeypatch, tmp_path):
@@ -588,20 +594,20 @@ def test_ctrl_c_while_a_design_file_is_checked_keeps_the_old_one(tmp_path):
 # Whole writes
 
 def test_lut_failure_after_the_first_table_keeps_the_old_tables(capsys, monkeypatch, tmp_path):
-    monkeypatch.chdir(tmp_path)
+    monkeypatch.chdir(project(tmp_path, "design", "spec", "signoff"))
     folder = old_tables(tmp_path)
     written = failing_after_first(monkeypatch, lambda path: OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(path)))
-    refused(capsys, ["lut", "--dev", "sg13_hv_nmos", "--l", "1"], "cannot write tests/cases/lut/sg13_hv_nmos_tt.csv",
-            "No space left on device")
+    refused(capsys, ["lut", "--dev", "sg13_hv_nmos", "--l", "1", "--commit"],
+            "cannot write tests/cases/lut/sg13_hv_nmos_tt.csv", "No space left on device")
     assert len(written) == 1
     assert listing(folder) == [f"sg13_hv_nmos_{corner}.csv" for corner in sorted(lut.CORNERS)]
     for corner in lut.CORNERS:
-        assert (folder / f"sg13_hv_nmos_{corner}.csv").read_text() == f"old {corner}\n"
+        assert (folder / f"sg13_hv_nmos_{corner}.csv").read_text() == old_table(corner)
 
     # Write all three when nothing fails
     monkeypatch.undo()
     monkeypatch.chdir(tmp_path)
-    assert cli.main(["lut", "--dev", "sg13_hv_nmos", "--l", "1"]) == 0
+    assert cli.main(["lut", "--dev", "sg13_hv_nmos", "--l", "1", "--commit"]) == 0
     print(capsys.readouterr().out.strip().splitlines()[-3:])
     assert listing(folder) == [f"sg13_hv_nmos_{corner}.csv" for corner in sorted(lut.CORNERS)]
     for corner in lut.CORNERS:
@@ -621,7 +627,7 @@ def test_size_opamp_failure_while_writing_keeps_design_and_cells(capsys, monkeyp
 
     def write_text(self, text, *arguments, **options):
         if self.name.endswith(".new"):
-            drafts.append(self.name)
+            drafts.append(self.name.replace(f".{os.getpid()}.new", ".new"))
             if len(drafts) == 2:
                 raise OSError(errno.ENOSPC, os.strerror(errno.ENOSPC), str(self))
         return real(self, text, *arguments, **options)
@@ -650,7 +656,7 @@ def test_write_all_keeps_every_target_when_one_fails(monkeypatch, tmp_path):
     real = Path.write_text
 
     def write_text(self, text, *arguments, **options):
-        if self.name == "second.txt.new":
+        if self.name == f"second.txt.{os.getpid()}.new":
             real(self, text[:3])
             raise OSError(errno.EIO, os.strerror(errno.EIO), str(self))
         return real(self, text, *arguments, **options)
@@ -708,7 +714,7 @@ def test_accuracy_opamp_refusals(capsys, monkeypatch, tmp_path, parts, message):
     (["op", "--temp", "nan"], "--temp nan"),
     (["op", "--temp", "200"], "--temp 200"),
     (["op", "--corner", "nocorner"], "--corner nocorner: the limits file has no such corner; use tt, ss_rhigh"),
-    (["lut", "--dev", "sg13_hv_nmos", "--l", "inf"], "L = inf um is not a length"),
+    (["lut", "--dev", "sg13_hv_nmos", "--l", "inf", "--commit"], "L = inf um is not a length"),
 ])
 def test_bad_arguments_are_refused_on_one_line(capsys, monkeypatch, tmp_path, arguments, named):
     monkeypatch.chdir(project(tmp_path, "design", "cells", "signoff"))

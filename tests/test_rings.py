@@ -255,9 +255,8 @@ def test_two_top_cells_are_refused(tmp_path, capsys):
 
 @pytest.fixture
 def reference():
-    if not REFERENCE.exists():
-        print(f"skipped: {REFERENCE} is absent; make layouts draws it")
-        pytest.skip(f"{REFERENCE} is absent; make layouts draws it")
+    print(f"reference layout: {REFERENCE}")
+    assert REFERENCE.is_file(), f"{REFERENCE} is absent; make layouts draws it, and make test builds it first"
     return REFERENCE
 
 

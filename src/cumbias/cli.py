@@ -1,11 +1,8 @@
 """cumbias command line"""
 
-import argparse
 import sys
-from pathlib import Path
 
-from . import design, kit, netlist, ngspice
-from .blocks import bias, dist, opamp
+from . import kit
 
 # Options whose value may start with a minus
 SIGNED = ("--tc-window", "--max-ppm", "--temp")
@@ -17,11 +14,6 @@ class UsageError(ValueError):
 
 class MissingTool(ValueError):
     pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(f"{message}; see {self.prog} --help")
 
 
 def joined(argv):
@@ -40,13 +32,36 @@ def one_line(error):
 
 
 def main(argv=None):
-    parser = parser_of()
+    """Run one command, and turn Ctrl-C at any point after the start into one line and exit status 130."""
     try:
-        arguments = parser.parse_args(joined(sys.argv[1:] if argv is None else argv))
-        return run(arguments)
+        return reported(sys.argv[1:] if argv is None else argv)
     except KeyboardInterrupt:
         print("cumbias: interrupted", file=sys.stderr)
         return 130
+
+
+def guarded(argv):
+    """Run one command in this process's run folder, which stays when the command fails, for the reader of its
+    message."""
+    from . import ngspice
+
+    try:
+        arguments = parser_of().parse_args(joined(argv))
+        status = run(arguments)
+        ngspice.release()
+        return status
+    except BaseException:
+        ngspice.release(keep=True)
+        raise
+
+
+def reported(argv):
+    """Run one command, and print a refusal or a failed run as one line with exit status 2."""
+    # Import here rather than at the top, so that Ctrl-C while the modules load is caught too
+    from . import ngspice
+
+    try:
+        return guarded(argv)
     except (ValueError, ngspice.SimulationError) as error:
         print(f"cumbias: {one_line(error)}", file=sys.stderr)
         return 2
@@ -57,6 +72,12 @@ def main(argv=None):
 
 
 def parser_of():
+    import argparse
+
+    class Parser(argparse.ArgumentParser):
+        def error(self, message):
+            raise UsageError(f"{message}; see {self.prog} --help")
+
     parser = Parser(prog="cumbias", description="Sizes 3.3 V amplifiers and their bias on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
     render = commands.add_parser("netlist", help="render cells/*.spice from design/*.toml")
@@ -85,14 +106,18 @@ def parser_of():
     table.add_argument("--l", help="lengths in um, separated by commas")
     table.add_argument("--kit", default=kit.KIT, help="process kit")
     table.add_argument("--plot", action="store_true", help="draw the gm/ID charts into build/lut/")
+    table.add_argument("--commit", action="store_true", help="write the committed tables in tests/cases/lut/ "
+                                                             "rather than build/lut/")
     sizer = commands.add_parser("size", help="size a block from its specification")
     sizer.add_argument("block", choices=["bias", "opamp", "dist"])
     sizer.add_argument("--tc-window", help="bias: LOW:HIGH in C, the window of the box coefficient")
     sizer.add_argument("--max-ppm", type=float, help="bias: box coefficient to meet, by default the iref_tc limit")
     sizer.add_argument("--spec", help="opamp, dist: the sizing specification, such as spec/opamp_hv33.toml")
     sizer.add_argument("--out", help="design file to write, by default design/BLOCK.toml")
-    sizer.add_argument("--cells", default="cells", help="opamp, dist: folder that receives the rendered netlists")
+    sizer.add_argument("--cells", help="opamp, dist: folder that receives the rendered netlists, by default cells/, "
+                                       "or the design file's folder when --out is given")
     sizer.add_argument("--kit", default=kit.KIT)
+    sizer.add_argument("-v", "--verbose", action="store_true", help="opamp: print why each count of current fails")
     check = commands.add_parser("accuracy", help="compare a block's predictions with ngspice on the schematic")
     check.add_argument("block", choices=["bias", "opamp", "dist", "model"])
     runner = commands.add_parser("bench", help="run a block's benches on the schematic through signoff sim")
@@ -101,10 +126,17 @@ def parser_of():
     sheet = commands.add_parser("datasheet", help="write the datasheet and its plots from a sign-off run")
     sheet.add_argument("--run", default="build/signoff/cumbias", help="folder of a finished sign-off run")
     sheet.add_argument("--out", default="doc/datasheet.md", help="datasheet to write; its plots go beside it")
+    views = commands.add_parser("views", help="write the symbols, LEF and datasheet, and compile the model")
+    views.add_argument("--run", default="build/signoff/cumbias", help="folder of the last sign-off run")
     return parser
 
 
 def run(arguments):
+    from pathlib import Path
+
+    from . import design, netlist
+    from .blocks import bias, dist, opamp
+
     if arguments.command == "netlist":
         root = Path(arguments.root)
         netlist.write({**netlist.reference_texts(root=root),
@@ -151,7 +183,12 @@ def run(arguments):
         if arguments.spec is None or arguments.tc_window is not None or arguments.max_ppm is not None:
             raise opamp.SizingError(f"size {block} takes --spec FILE and neither --tc-window nor --max-ppm")
         sizer = {"opamp": opamp, "dist": dist}[block]
-        sizer.size(arguments.spec, arguments.out or f"design/{block}.toml", arguments.cells, kit_name=arguments.kit)
+        out = arguments.out or f"design/{block}.toml"
+
+        # Keep the netlists of a design file written elsewhere beside it, out of the committed cells/
+        cells = arguments.cells or (str(Path(out).parent) if arguments.out else "cells")
+        options = {"verbose": arguments.verbose} if block == "opamp" else {}
+        sizer.size(arguments.spec, out, cells, kit_name=arguments.kit, **options)
     elif arguments.command == "accuracy" and arguments.block == "bias":
         bias.accuracy_of()
     elif arguments.command == "accuracy" and arguments.block == "dist":
@@ -172,9 +209,14 @@ def run(arguments):
         if arguments.l is not None:
             if arguments.dev is None:
                 raise lut.LutError("--l needs --dev")
-            lut.generate(arguments.dev, lut.parse_lengths(arguments.l), arguments.kit)
+            lut.generate(arguments.dev, lut.parse_lengths(arguments.l), arguments.kit, commit=arguments.commit)
         elif not arguments.plot:
             raise lut.LutError("give --dev and --l to sweep, or --plot to draw")
+        elif arguments.commit:
+            raise lut.LutError("--commit needs --dev and --l, since --plot draws from the committed tables")
         if arguments.plot:
             lut.plot([lut.check_device(arguments.dev)] if arguments.dev else lut.DEVICES)
+    elif arguments.command == "views":
+        from . import views
+        views.write(arguments.run)
     return 0

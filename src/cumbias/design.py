@@ -27,6 +27,8 @@ BIAS = {
 
 # Least drawn length of the 3.3 V devices, and the finger width the models cover
 LEAST_L = {"nmos": 0.45, "pmos": 0.40}
+# Longest drawn length, the kit's PCell limits nmosHV_maxL and pmosHV_maxL
+LONGEST_L = {"nmos": 10.0, "pmos": 10.0}
 FINGER_W = (0.30, 10.0)
 
 # Least drawn width and length of an rppd, and the side range of a cap_cmim, in um
@@ -91,6 +93,9 @@ def _device(where, kind, keys, table):
     if kind in LEAST_L:
         if device["l"] < LEAST_L[kind]:
             raise DesignError(f"{where}.l = {device['l']} um is below the least {LEAST_L[kind]} um of sg13_hv_{kind}")
+        if device["l"] > LONGEST_L[kind]:
+            raise DesignError(f"{where}.l = {device['l']} um is above the longest {LONGEST_L[kind]} um of "
+                              f"sg13_hv_{kind}")
         finger = device["w"] / device["ng"]
         if not FINGER_W[0] <= finger <= FINGER_W[1]:
             raise DesignError(f"{where}: a finger of {finger:g} um lies outside {FINGER_W[0]} to {FINGER_W[1]} um")

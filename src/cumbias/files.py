@@ -2,6 +2,8 @@
 
 import contextlib
 import os
+import signal
+import threading
 from pathlib import Path
 
 
@@ -34,13 +36,32 @@ def check_target(path):
 
 
 def draft_of(path):
-    return Path(path).with_name(Path(path).name + ".new")
+    """A draft name of this process beside path, so that two commands at once never write one draft."""
+    return Path(path).with_name(f"{Path(path).name}.{os.getpid()}.new")
+
+
+@contextlib.contextmanager
+def held_interrupt():
+    """Hold Ctrl-C while the block runs and raise it when the block ends, so that a set of files that has
+    begun to be replaced is replaced whole."""
+    if threading.current_thread() is not threading.main_thread() or signal.getsignal(signal.SIGINT) is None:
+        yield
+        return
+    caught = []
+    previous = signal.signal(signal.SIGINT, lambda number, frame: caught.append(number))
+    try:
+        yield
+    finally:
+        signal.signal(signal.SIGINT, previous)
+    if caught:
+        raise KeyboardInterrupt
 
 
 @contextlib.contextmanager
 def drafts(targets, draft=draft_of):
     """Give a draft path beside each target, and rename every draft into place only when the block ends
-    without an error. On any error, Ctrl-C included, remove the drafts and leave every target as it was."""
+    without an error. On any error, Ctrl-C included, remove the drafts and leave every target as it was. Ctrl-C
+    during the renames is held until the last one."""
     targets = [Path(target) for target in targets]
     for target in targets:
         check_target(target)
@@ -49,8 +70,9 @@ def drafts(targets, draft=draft_of):
         for target in targets:
             target.parent.mkdir(parents=True, exist_ok=True)
         yield found
-        for target, path in found.items():
-            path.replace(target)
+        with held_interrupt():
+            for target, path in found.items():
+                path.replace(target)
     except OSError as error:
         names = ", ".join(str(target) for target in targets)
         raise FileError(f"cannot write {names}: {error.strerror or error}") from None

@@ -16,12 +16,17 @@ GATE_POINTS = round(GATE_TOP / GATE_STEP) + 1
 WIDTH = 5.0
 ENDS_MARGIN = 1e-9
 FOLDER = Path("tests/cases/lut")
-RUNS = Path("build/lut/runs")
-PLOTS = Path("build/lut")
+BUILT = Path("build/lut")
+PLOTS = BUILT
+
+# Committed design files, and the amplifier's devices that repeat its NMOS unit
+DESIGNS = {"bias": Path("design/bias.toml"), "opamp": Path("design/opamp.toml"), "dist": Path("design/dist.toml")}
+OPAMP_UNIT_KINDS = {"diode": "nmos", "tail": "nmos", "sink": "nmos"}
 
 COLUMNS = ("temp_c", "vds_v", "l_um", "vgs_v", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz", "vth_v", "vdsat_v")
 KEYS = ("temp_c", "vds_v", "l_um")
 LOGARITHMIC = {"id_w_ua_um", "gm_gds", "ft_ghz"}
+POSITIVE = {"l_um", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz", "vdsat_v"}
 PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
 BISECTIONS = 40
 
@@ -38,6 +43,7 @@ def check_device(device):
 
 def check_lengths(device, lengths):
     least = design.LEAST_L[DEVICES[device]]
+    longest = design.LONGEST_L[DEVICES[device]]
     lengths = sorted(set(float(length) for length in lengths))
     if not lengths:
         raise LutError("no L given")
@@ -46,6 +52,8 @@ def check_lengths(device, lengths):
             raise LutError(f"L = {length:g} um is not a length")
         if not length >= least:
             raise LutError(f"L = {length:g} um is below the least {least:g} um of {device}")
+        if length > longest:
+            raise LutError(f"L = {length:g} um is above the longest {longest:g} um of {device}")
     return lengths
 
 
@@ -56,8 +64,12 @@ def parse_lengths(text):
         raise LutError(f"--l takes lengths in um separated by commas, not '{text}'") from None
 
 
+def joined(lengths):
+    return ",".join(f"{length:g}" for length in lengths)
+
+
 def command(device, lengths):
-    return f"cumbias lut --dev {device} --l {','.join(f'{length:g}' for length in lengths)}"
+    return f"cumbias lut --dev {device} --l {joined(lengths)}"
 
 
 def path_of(device, corner, folder=FOLDER):
@@ -66,6 +78,74 @@ def path_of(device, corner, folder=FOLDER):
 
 def load(device, corner, folder=FOLDER):
     return Table.load(path_of(device, corner, folder))
+
+
+# Lengths in use
+
+def lengths_by_kind(pairs):
+    """The lengths in um of (kind, device) pairs by MOS kind, leaving out the passives."""
+    found = {kind: set() for kind in design.LEAST_L}
+    for kind, device in pairs:
+        if kind in found:
+            found[kind].add(round(device["l"], 6))
+    return found
+
+
+def lengths_in_use():
+    """The lengths in um by MOS kind that each committed design file uses, and the sizing specification that
+    it names."""
+    # Import the blocks here, since the amplifier's block imports this module
+    from .blocks import dist, opamp
+
+    try:
+        # Read the design files
+        bias = design.load_bias(DESIGNS["bias"])
+        amplifier = design.load_opamp(DESIGNS["opamp"])
+        distribution = design.load_dist(DESIGNS["dist"])
+        users = {
+            str(DESIGNS["bias"]): lengths_by_kind(
+                [(kind, bias["devices"][name]) for name, kind in design.UNIT_COUNTS.items()]
+                + [(kind, bias[group][name]) for group, devices in design.BIAS.items()
+                   for name, (kind, _) in devices.items()]),
+            str(DESIGNS["opamp"]): lengths_by_kind(
+                [(kind, amplifier["devices"][name]) for name, kind in {**OPAMP_UNIT_KINDS, **design.OPAMP_DEVICES}.items()]),
+            str(DESIGNS["dist"]): lengths_by_kind([("nmos", device) for device in distribution["unit"].values()]),
+        }
+
+        # Read the specifications that they name
+        for name, block, loaded in (("opamp", opamp, amplifier), ("dist", dist, distribution)):
+            path = loaded["prediction"].get("spec")
+            if path is None:
+                raise LutError(f"{DESIGNS[name]}: prediction.spec names no sizing specification")
+            found = block.spec_lengths(block.load_spec(path))
+            users[path] = {kind: {round(length, 6) for length in found[kind]} for kind in design.LEAST_L}
+    except ValueError as error:
+        raise LutError(f"{error}; --commit reads it to keep the lengths in use") from None
+    return users
+
+
+def first_dropped(device, kept, lengths, users):
+    """The first length of kept, in rising order, that lengths lacks and that a file of users uses for the
+    device's kind, with the first such file, or None."""
+    kind = DEVICES[device]
+    given = {round(length, 6) for length in lengths}
+    for length in sorted(kept):
+        if round(length, 6) in given:
+            continue
+        for path, used in users.items():
+            if round(length, 6) in used[kind]:
+                return length, path
+    return None
+
+
+def check_kept(device, lengths, folder):
+    """Refuse to drop a length of the committed table that a committed design file or specification uses."""
+    users = lengths_in_use()
+    path = path_of(device, "tt", folder)
+    kept = Table.load(path).lengths(27, 1.65) if path.exists() else []
+    if found := first_dropped(device, kept, lengths, users):
+        length, user = found
+        raise LutError(f"--l {joined(lengths)} drops L = {length:g} um of {device}, which {user} uses")
 
 
 # Sweep
@@ -111,16 +191,23 @@ def job(device, lengths, corner, temp, runs):
             deck_body(device, lengths, temp), {"process": corner})
 
 
-def generate(device, lengths, kit_name=kit.KIT, folder=FOLDER, runs=RUNS):
-    """Sweep the device at every corner and temperature and write one table per corner."""
+def generate(device, lengths, kit_name=kit.KIT, commit=False, folder=None, runs=None):
+    """Sweep the device at every corner and temperature and write one table per corner, into the committed
+    tables with commit and into build/lut otherwise, unless folder is given."""
     kit.check(kit_name)
     check_device(device)
     lengths = check_lengths(device, lengths)
+    if folder is None:
+        folder = FOLDER if commit else BUILT
+    folder = Path(folder)
     paths = {corner: path_of(device, corner, folder) for corner in CORNERS}
     for path in paths.values():
         files.check_target(path)
+    if commit:
+        check_kept(device, lengths, folder)
     kit.root()
     ngspice.require()
+    runs = ngspice.own_folder("lut") if runs is None else runs
     jobs = [job(device, lengths, corner, temp, runs) for corner in CORNERS for temp in TEMPERATURES]
     outputs = ngspice.run_all(jobs, f"lut: {device}")
 
@@ -143,6 +230,11 @@ def generate(device, lengths, kit_name=kit.KIT, folder=FOLDER, runs=RUNS):
             write(drafts[path], command(device, lengths), rows)
     for path, rows in tables.items():
         print(f"lut: wrote {path} ({len(rows)} rows)", flush=True)
+    if commit:
+        print(f"lut: the committed tables of {device} in {folder} are replaced", flush=True)
+    else:
+        print(f"lut: the tables of {device} are in {folder}; without --commit the ones in {FOLDER} stay as they were",
+              flush=True)
     return list(tables)
 
 
@@ -198,6 +290,8 @@ class Table:
                     value = math.nan
                 if not math.isfinite(value):
                     raise LutError(f"{path} line {number}: '{field.strip()}' in column {name} is not a number")
+                if name in POSITIVE and not value > 0:
+                    raise LutError(f"{path} line {number}: '{field.strip()}' in column {name} is not positive")
                 row[name] = value
             rows.append(row)
         return cls(rows, str(path))

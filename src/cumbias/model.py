@@ -13,7 +13,6 @@ SOURCE = "veriloga/cumbias_amp.va"
 COMPILED = "build/model/cumbias_amp.osdi"
 WRAPPER = "benches/model/cumbias_amp.spice"
 CONFIG = "signoff/cumbias.toml"
-FOLDER = "build/accuracy/model"
 
 # Figures compared, with the bench that prints each
 FIGURES = {"dc_gain_db": "loop", "ugf_mhz": "loop", "phase_margin_deg": "loop", "slew_vus": "step"}
@@ -34,15 +33,15 @@ class ModelError(ValueError):
     pass
 
 
-def compile_model(source=SOURCE, compiled=COMPILED):
+def compile_model(source=SOURCE, compiled=COMPILED, phase="accuracy model"):
     """Compile the Verilog-A model with OpenVAF when the compiled file is missing or older than the source."""
     source, compiled = files.existing(source, "Verilog-A model"), Path(compiled)
     if compiled.is_file() and compiled.stat().st_mtime >= source.stat().st_mtime:
-        print(f"accuracy model: {compiled} is up to date", flush=True)
+        print(f"{phase}: {compiled} is up to date", flush=True)
         return compiled
     if shutil.which("openvaf") is None:
         raise ModelError("openvaf is not on PATH")
-    print(f"accuracy model: compiling {source} into {compiled}", flush=True)
+    print(f"{phase}: compiling {source} into {compiled} with OpenVAF", flush=True)
 
     # Compile into a draft that replaces the old file only on success, and for a generic CPU, since
     # OpenVAF otherwise tunes the code for the build machine's own.
@@ -192,7 +191,7 @@ def print_rows(rows, misses):
           + (f"; misses: {', '.join(misses)}" if misses else ""), flush=True)
 
 
-def accuracy_of(source=SOURCE, compiled=COMPILED, folder=FOLDER, config=CONFIG):
+def accuracy_of(source=SOURCE, compiled=COMPILED, folder=None, config=CONFIG):
     """The model's loop and step figures against the extracted transistor netlist's, at tt and 27 C."""
     # Check the tools and files before the first run
     files.existing(source, "Verilog-A model")
@@ -209,6 +208,7 @@ def accuracy_of(source=SOURCE, compiled=COMPILED, folder=FOLDER, config=CONFIG):
     compiled = compile_model(source, compiled)
 
     # Run the benches on the model
+    folder = folder or ngspice.own_folder("accuracy_model")
     runs = {}
     for bench in BENCHES:
         print(f"accuracy model: {bench} on the model", flush=True)

@@ -14,6 +14,10 @@ class TemplateError(ValueError):
     pass
 
 
+class StaleNetlist(ValueError):
+    pass
+
+
 def environment():
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)
@@ -62,6 +66,16 @@ def distribution_texts(values, cells="cells"):
     """The distribution cell's schematic in cells, by path."""
     require("cumbias_dist.spice.j2")
     return {Path(cells) / "cumbias_dist.spice": render("cumbias_dist.spice.j2", values)}
+
+
+def check_rendered(cell, text, sources):
+    """Refuse a netlist that differs from the one that its design files render, since a figure of one design
+    would then be held against another's netlist."""
+    found = files.existing(cell, "netlist").read_text()
+    if found != text:
+        raise StaleNetlist(f"{cell} does not equal the netlist rendered from {' and '.join(map(str, sources))}; "
+                           "run cumbias netlist, or size the design again")
+    return Path(cell)
 
 
 def write(texts):

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +12,10 @@ from . import design, kit
 
 # Keep in step with the benches: a 1 Tohm shunt lets Newton settle the start-up stacks' nodes
 OPTIONS = ".options reltol=1e-4 rshunt=1e12"
+
+# Run folders of every process, each made on first use
+RUNS = Path("build/runs")
+_own = {"folder": None, "keep": False}
 
 
 class SimulationError(RuntimeError):
@@ -21,6 +26,36 @@ def require():
     """Refuse a command that runs ngspice before any work, when ngspice is not on PATH."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
+
+
+def own_folder(name):
+    """A folder for one step's runs inside this process's own run folder, so that two commands started at once
+    never share a file."""
+    if _own["folder"] is None:
+        RUNS.mkdir(parents=True, exist_ok=True)
+        _own["folder"] = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=RUNS))
+    return _own["folder"] / name
+
+
+def keep_runs():
+    """Keep this process's run folder after the command ends, since it holds what the command reports."""
+    _own["keep"] = True
+
+
+def release(keep=False):
+    """End this process's run folder after a command, and remove it unless kept; the next command makes another."""
+    folder, kept = _own["folder"], keep or _own["keep"]
+    _own.update(folder=None, keep=False)
+    if folder is not None and not kept:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+def cores():
+    """The cores that this process may run on."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 def corners(limits="signoff/cumbias.limits.toml"):
@@ -66,9 +101,8 @@ def run_deck(folder, deck, what):
 
 def run_all(jobs, phase="ngspice", workers=None):
     """Run (name, folder, title, body, corner) jobs in parallel, one thread each, and report each as it ends."""
-    workers = workers or os.cpu_count() or 1
     results, total = {}, len(jobs)
-    pool = ThreadPoolExecutor(workers)
+    pool = ThreadPoolExecutor(workers or cores())
     try:
         futures = {name: pool.submit(run, folder, title, body, corner) for name, folder, title, body, corner in jobs}
         for count, (name, future) in enumerate(futures.items(), 1):

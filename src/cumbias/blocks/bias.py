@@ -128,7 +128,8 @@ def output_curve(ntc, ptc, chain, weight=1.0):
     return [(weight * a + b) * g for a, b, g in zip(ntc, ptc, gain)], (weight * ntc27 + ptc27) * gain27
 
 
-def run_branches(values, window=WINDOW, folder="build/branches"):
+def run_branches(values, window=WINDOW, folder=None):
+    folder = folder or ngspice.own_folder("branches")
     outputs = ngspice.run_all(jobs_of(values, window, folder), "branches:")
     points = round((window[1] - window[0]) / STEP_C) + 1
     return {corner["name"]: [read_sweeps(outputs[(corner["name"], part)], 1, points)[0] for part in PARTS]
@@ -155,7 +156,7 @@ def print_summary(rows):
               f"{row['gain_ppm']:6.0f} {row['out_ua']:7.3f} {row['box_ppm']:6.1f}")
 
 
-def branches(design_path="design/bias.toml", folder="build/branches"):
+def branches(design_path="design/bias.toml", folder=None):
     values = design.load_bias(design_path)
     netlist.require(*TEMPLATES)
     ngspice.require()
@@ -176,7 +177,7 @@ def cell_bench(cell, values):
             "XREF vdd 0 amp dist cumbias_ref", f".nodeset {guess}"]
 
 
-def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder="build/op",
+def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder=None,
                     corner_name="tt", temperature=27.0, values=None, quiet=False):
     """Print the reference's running node voltages as the design file's table, and the start-up currents."""
     # Check the inputs before the run
@@ -199,7 +200,8 @@ def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.tom
         *(f"print v(xref.{node})" for node in nodes), "echo end nodes", "echo begin startup",
         *(f"print @n.xref.x{name.lower()}.nsg13_hv_{kind}[ids]" for name, kind in STARTUP.items()),
         "echo end startup", ".endc"])
-    output = ngspice.run(Path(folder), f"cumbias_ref operating point at {corner_name}", body, corners[corner_name])
+    output = ngspice.run(Path(folder or ngspice.own_folder("op")), f"cumbias_ref operating point at {corner_name}", body,
+                         corners[corner_name])
     volts = [row[-1] for row in ngspice.table(output, "nodes")]
     currents = [row[-1] for row in ngspice.table(output, "startup")]
     if len(volts) != len(nodes) or len(currents) != len(STARTUP):
@@ -416,7 +418,7 @@ def render(values, window, rows):
     return "\n".join(lines) + "\n"
 
 
-def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_bias", kit_name=kit.KIT):
+def size(window_text, out="design/bias.toml", max_ppm=None, folder=None, kit_name=kit.KIT):
     # Check every input before the sweeps
     kit.check(kit_name)
     window = parse_window(window_text)
@@ -428,6 +430,8 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
     netlist.require(*TEMPLATES, "cumbias_ref.spice.j2")
     kit.root()
     ngspice.require()
+
+    folder = folder or ngspice.own_folder("size_bias")
 
     # Sweep both branches over the resistor grid and choose, three times, since the cascode bias of the PTC
     # and output runs comes from an NTC loop at the R0 of the pass before
@@ -467,7 +471,7 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder="build/size_b
 COPIES = {"ntc": "xmp3", "ptc": "xmp23"}
 
 
-def accuracy_of(design_path="design/bias.toml", cell="cells/cumbias_ref.spice", folder="build/accuracy/bias"):
+def accuracy_of(design_path="design/bias.toml", cell="cells/cumbias_ref.spice", folder=None):
     """Predicted branch slopes of design/bias.toml against the whole cell at tt."""
     values = design.load_bias(design_path)
     prediction = values["prediction"]
@@ -475,6 +479,7 @@ def accuracy_of(design_path="design/bias.toml", cell="cells/cumbias_ref.spice", 
         raise design.DesignError(f"{design_path} holds no prediction at tt; run cumbias size bias")
     low, high = prediction["window"]
     files.existing(cell, "netlist")
+    netlist.check_rendered(cell, netlist.render("cumbias_ref.spice.j2", values), (design_path,))
     ngspice.require()
 
     # Sweep the whole cell and read each branch's copy into n1 from the device's own current
@@ -488,7 +493,8 @@ def accuracy_of(design_path="design/bias.toml", cell="cells/cumbias_ref.spice", 
            f"echo end {branch}")),
         ".endc"])
     corner = next(corner for corner in ngspice.corners() if corner["name"] == "tt")
-    output = ngspice.run(Path(folder), "cumbias_ref branch currents at tt", body, corner)
+    output = ngspice.run(Path(folder or ngspice.own_folder("accuracy_bias")), "cumbias_ref branch currents at tt", body,
+                         corner)
     span = high - low
     points = round(span / STEP_C) + 1
     rows, misses = [], 0

@@ -101,6 +101,11 @@ def load_spec(path, limits=LIMITS):
     return spec
 
 
+def spec_lengths(spec):
+    """The lengths in um that a specification gives its devices, by MOS kind; every device is an NMOS."""
+    return {"nmos": {spec["devices"][name]["l"] for name in ("main", "cascode")}, "pmos": set()}
+
+
 # Sizing
 
 def unit_of(tables, choice, current_ua, vds, finger_max):
@@ -365,7 +370,7 @@ def accuracy_deck(cell, current_ua, temp, voltages):
         ".endc"])
 
 
-def accuracy_of(design_path="design/dist.toml", cell="cells/cumbias_dist.spice", folder="build/accuracy/dist"):
+def accuracy_of(design_path="design/dist.toml", cell="cells/cumbias_dist.spice", folder=None):
     """Every predicted figure at tt over the spec's temperatures against ngspice on the schematic."""
     values = design.load_dist(design_path)
     rows = values["prediction"].get("tt", {})
@@ -376,10 +381,12 @@ def accuracy_of(design_path="design/dist.toml", cell="cells/cumbias_dist.spice",
     if corner is None:
         raise ngspice.SimulationError("the limits file has no tt corner")
     files.existing(cell, "netlist")
+    netlist.check_rendered(cell, netlist.distribution_texts(values, ".")[Path("cumbias_dist.spice")], (design_path,))
     kit.root()
     ngspice.require()
 
     # Run each temperature at the predicted input current, outputs at both copy voltages and the two resistance ones
+    folder = folder or ngspice.own_folder("accuracy_dist")
     copy_v, rout_v = spec["conditions"]["copy_v"], spec["conditions"]["rout_v"]
     voltages = [*copy_v, *rout_v]
     jobs = [(temp, Path(folder) / f"tt_{temp}", f"cumbias_dist at tt and {temp} C",

@@ -94,6 +94,10 @@ class SizingError(ValueError):
     pass
 
 
+class TableError(ValueError):
+    pass
+
+
 # Specification
 
 def _number(where, value, low=None, high=None):
@@ -162,6 +166,14 @@ def load_spec(path, limits=LIMITS):
     if spec["search"]["rz"]["l"][0] < design.RPPD_LEAST:
         raise SpecError(f"{path}: search.rz.l starts below the least rppd length of {design.RPPD_LEAST} um")
     return spec
+
+
+def spec_lengths(spec):
+    """The lengths in um that a specification gives its devices, by MOS kind."""
+    found = {kind: set() for kind in design.LEAST_L}
+    for name in CHOICES:
+        found[spec["devices"][name]["kind"]].add(spec["devices"][name]["l"])
+    return found
 
 
 # Device operating points from the tables
@@ -410,32 +422,58 @@ def meets(value, target):
     return value >= target["value"] if target["bound"] == "min" else value <= target["value"]
 
 
+def worse(value, known, bound):
+    """Whether value lies further from a bound's good side than known."""
+    return known is None or (value < known if bound == "min" else value > known)
+
+
+def goals_of(spec):
+    """The targets that the search holds, the spec's rows and the tail's and pair's headroom."""
+    headroom = {"bound": "min", "value": spec["devices"]["headroom_v"], "unit": "V"}
+    return {**spec["targets"], "tail_headroom": dict(headroom, figure="tail_headroom_v"),
+            "pair_headroom": dict(headroom, figure="pair_headroom_v")}
+
+
+def worst_values(goals, rows):
+    """Of (figures, where) rows, the worst value and place of each goal whose figure the rows hold."""
+    found = {}
+    for figures, where in rows:
+        for name, goal in goals.items():
+            value = figures.get(goal["figure"])
+            if value is not None and worse(value, found.get(name, (None,))[0], goal["bound"]):
+                found[name] = (value, where)
+    return found
+
+
+def first_miss(goals, values):
+    """The first goal, in the spec's order, whose worst value misses it, as a short reason, or None."""
+    for name, goal in goals.items():
+        if name in values and not meets(values[name][0], goal):
+            value, where = values[name]
+            return f"{name} {value:.3g} {goal['unit']} at {where}"
+    return None
+
+
 def check_static(sizes, points, spec):
-    """Gain, drift, supply and headroom of a shaped design, which Cc and Rz do not move; the first miss or None."""
-    gains = {}
+    """Gain, drift, supply and headroom of a shaped design, which Cc and Rz do not move, as the first miss or
+    None, and the worst value and place of each."""
+    conditions, goals = spec["conditions"], goals_of(spec)
+    rows, gains = [], {}
     for point in points:
         devices, currents = operating_points(sizes, point, spec)
         parts = small_signal(dict(sizes, cc={"w": 10.0, "l": 10.0}, rz={"w": 1.0, "l": 1.0}), point, spec, devices)
         gain_db = 20 * math.log10(parts["gm1"] * parts["gm6"] / (parts["g1"] * parts["g2"]))
         gains.setdefault(point.corner["name"], []).append(gain_db)
-        figures = {"dc_gain_db": gain_db, "idd_ua": point.ref_supply_ua + currents["tail"] + currents["second"]}
-        for name, target in spec["targets"].items():
-            if target["figure"] in figures and not meets(figures[target["figure"]], target):
-                return f"{name} {figures[target['figure']]:.1f} {target['unit']} at {point.name}"
+
         # Keep the tail and the pair saturated with the input at its common mode
-        conditions = spec["conditions"]
         source = conditions["input_v"] - devices["pair"]["vgs"]
-        headrooms = {"tail": source - devices["tail"]["vdsat"],
-                     "pair": conditions["vdd_v"] - devices["load"]["vgs"] - source - devices["pair"]["vdsat"]}
-        for name, headroom in headrooms.items():
-            if headroom < spec["devices"]["headroom_v"]:
-                return f"{name} headroom {headroom:.3f} V at {point.name}"
-    for name, target in spec["targets"].items():
-        if target["figure"] == "gain_change_db":
-            for corner, values in gains.items():
-                if not meets(max(values) - min(values), target):
-                    return f"{name} {max(values) - min(values):.2f} dB at {corner}"
-    return None
+        rows.append(({"dc_gain_db": gain_db, "idd_ua": point.ref_supply_ua + currents["tail"] + currents["second"],
+                      "tail_headroom_v": source - devices["tail"]["vdsat"],
+                      "pair_headroom_v": conditions["vdd_v"] - devices["load"]["vgs"] - source - devices["pair"]["vdsat"]},
+                     point.name))
+    rows += [({"gain_change_db": max(values) - min(values)}, corner) for corner, values in gains.items()]
+    values = worst_values(goals, rows)
+    return first_miss(goals, values), values
 
 
 def rz_on_second_pole(sizes, point, spec, cc):
@@ -454,28 +492,29 @@ def rz_on_second_pole(sizes, point, spec, cc):
 
 
 def loop_at_all(sizes, points, spec, cc, rz):
-    """The first miss of the unity-gain, phase-margin and slew targets over the points, or None."""
-    targets = spec["targets"]
+    """The first miss of the unity-gain, phase-margin and slew targets over the points or None, and the worst
+    value and place of each."""
+    goals = spec["targets"]
     design_sizes = dict(sizes, cc=cc, rz=rz)
+    rows = []
     for point in points:
         devices, currents = operating_points(sizes, point, spec)
         parts = small_signal(design_sizes, point, spec, devices)
         _, ugf, margin = loop_figures(lambda f: response(parts, f))
         if ugf is None:
-            return f"no unity crossing at {point.name}"
+            return f"no unity crossing at {point.name}", worst_values(goals, rows)
 
         # Hold both the crossing and gm1/(2 pi Cc) to the target, so that the zero's lift does not carry it
-        figures = {"ugf_mhz": min(ugf, parts["gm1"] / (2 * math.pi * parts["cc"])) / 1e6,
-                   "phase_margin_deg": margin, "slew_vus": currents["tail"] * 1e-6 / parts["cc"] / 1e6}
-        for name, target in targets.items():
-            value = figures.get(target["figure"])
-            if value is not None and not meets(value, target):
-                return f"{name} {value:.1f} {target['unit']} at {point.name}"
-    return None
+        rows.append(({"ugf_mhz": min(ugf, parts["gm1"] / (2 * math.pi * parts["cc"])) / 1e6,
+                      "phase_margin_deg": margin, "slew_vus": currents["tail"] * 1e-6 / parts["cc"] / 1e6},
+                     point.name))
+    values = worst_values(goals, rows)
+    return first_miss(goals, values), values
 
 
-def compensate(sizes, points, spec, typical):
-    """The largest Cc that meets the unity-gain and slew targets, with Rz on the second pole at tt and 27 C."""
+def compensate(sizes, points, spec, typical, reach=None):
+    """The largest Cc that meets the unity-gain and slew targets, with Rz on the second pole at tt and 27 C.
+    Each loop's worst values go to reach, where given."""
     sides = list(range(spec["search"]["cc_side_um"][0], spec["search"]["cc_side_um"][1] + 1))
     speed = ("ugf_mhz", "slew_vus")
 
@@ -484,8 +523,10 @@ def compensate(sizes, points, spec, typical):
         rz = rz_on_second_pole(sizes, typical, spec, cc)
         if rz is None:
             return "Rz leaves its search range", None
-        found = loop_at_all(sizes, points, dict(spec, targets={name: target for name, target in spec["targets"].items()
-                                                               if target["figure"] in speed}), cc, rz)
+        found, values = loop_at_all(sizes, points, dict(spec, targets={
+            name: target for name, target in spec["targets"].items() if target["figure"] in speed}), cc, rz)
+        if reach is not None:
+            reach.note(values)
         return found, (cc, rz)
 
     # Take the largest side that meets them, since a larger Cc lowers the crossing and the slew
@@ -494,7 +535,10 @@ def compensate(sizes, points, spec, typical):
         return failed, None
 
     # Check every target of the loop with that Cc and Rz
-    return loop_at_all(sizes, points, spec, *chosen), chosen
+    found, values = loop_at_all(sizes, points, spec, *chosen)
+    if reach is not None:
+        reach.note(values)
+    return found, chosen
 
 
 def largest(values, miss):
@@ -518,37 +562,92 @@ def largest(values, miss):
     return None, chosen
 
 
-def search(spec, points, tables, iref_ua):
+class Reach:
+    """The best worst-case value that any design reached for each goal, to name the goal farthest out of reach
+    when no design meets them all."""
+
+    def __init__(self, goals):
+        self.goals = goals
+        self.best = {}
+        self.design = ""
+
+    def note(self, values):
+        for name, (value, where) in values.items():
+            known = self.best.get(name)
+            if known is None or worse(known[0], value, self.goals[name]["bound"]):
+                self.best[name] = (value, f"{self.design}, at {where}")
+
+    def farthest(self):
+        """The goal whose best value lies farthest beyond it, relative to the goal, as a sentence."""
+        beyond = []
+        for name, (value, where) in self.best.items():
+            goal = self.goals[name]
+            gap = (goal["value"] - value if goal["bound"] == "min" else value - goal["value"]) / (abs(goal["value"]) or 1)
+            if gap > 0:
+                beyond.append((gap, name, value, where))
+        if not beyond:
+            return "every target was met by some design, but none met all"
+        _, name, value, where = max(beyond)
+        goal = self.goals[name]
+        return (f"the farthest out of reach is {name} {'at least' if goal['bound'] == 'min' else 'at most'} "
+                f"{goal['value']:g} {goal['unit']}, whose best was {value:.4g} {goal['unit']} ({where})")
+
+
+def check_tables(spec, tables, points):
+    """Refuse a temperature, VDS or length that the tables do not hold, before the search, since the search would
+    read it as a design miss."""
+    for point in points:
+        for kind, wanted in spec_lengths(spec).items():
+            table = tables.table(kind, point.process)
+            try:
+                table.check(point.temp, TABLE_VDS)
+            except lut.LutError as error:
+                raise TableError(f"table error: {error}") from None
+            known = table.lengths(point.temp, TABLE_VDS)
+            for length in sorted(wanted):
+                if not known[0] <= length <= known[-1]:
+                    raise TableError(f"table error: {table.source}: L = {length:g} um is outside the table's "
+                                     f"{known[0]:g} to {known[-1]:g} um")
+
+
+def search(spec, points, tables, iref_ua, verbose=False):
     """The design of least supply current that meets every target, and of largest Cc among equals."""
     tails = range(spec["search"]["tail_units"][0], spec["search"]["tail_units"][1] + 1)
     sinks = range(spec["search"]["sink_units"][0], spec["search"]["sink_units"][1] + 1)
     typical = next(point for point in points if point.corner["name"] == "tt" and point.temp == 27)
-    misses = []
+    reach = Reach(goals_of(spec))
     for total in range(tails[0] + sinks[0], tails[-1] + sinks[-1] + 1):
-        found = []
+        found, misses = [], []
         for tail in tails:
             if total - tail not in sinks:
                 continue
             sizes = shaped(spec, tables, iref_ua, tail, total - tail)
+            reach.design = f"tail {tail}, sink {total - tail}"
+
+            # Take a current that leaves the tables as this design's miss
             try:
-                miss = check_static(sizes, points, spec)
+                miss, values = check_static(sizes, points, spec)
+                reach.note(values)
                 if not miss:
-                    miss, compensation = compensate(sizes, points, spec, typical)
+                    miss, compensation = compensate(sizes, points, spec, typical, reach)
             except lut.LutError as error:
                 miss = str(error)
             if miss:
-                misses.append((tail, total - tail, miss))
+                misses.append(f"tail {tail}, sink {total - tail}: {miss}")
                 continue
             cc, rz = compensation
             found.append((cc["w"], tail, dict(sizes, cc=cc, rz=rz)))
-            print(f"size opamp: tail {tail}, sink {total - tail}: Cc {cc['w']:g} um, Rz {rz['l']:g} um meet every target",
-                  flush=True)
         if found:
-            return choose(found)
-        print(f"size opamp: {total} units of current meet no design; " + "; ".join(
-            f"tail {tail} sink {sink}: {miss}" for tail, sink, miss in misses if tail + sink == total), flush=True)
-    last = "; ".join(f"tail {tail}, sink {sink}: {miss}" for tail, sink, miss in misses[-3:])
-    raise SizingError(f"no design in the search ranges meets the targets; the last tried: {last}")
+            chosen = choose(found)
+            print(f"size opamp: {total} units of current: tail {chosen['units']['tail']}, sink "
+                  f"{chosen['units']['sink']}, Cc {chosen['cc']['w']:g} um and Rz {chosen['rz']['l']:g} um meet every "
+                  f"target ({len(found)} of {len(found) + len(misses)} designs)", flush=True)
+            return chosen
+        print(f"size opamp: {total} units of current: none of {len(misses)} designs meets every target", flush=True)
+        if verbose:
+            for miss in misses:
+                print(f"size opamp:   {miss}", flush=True)
+    raise SizingError(f"no design in the search ranges meets the targets; {reach.farthest()}")
 
 
 def choose(options):
@@ -619,7 +718,7 @@ def worst(predictions, drifts, target):
     return (min if target["bound"] == "min" else max)(values)
 
 
-def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT):
+def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT, verbose=False):
     """Size the amplifier from its spec, write the design file and render its netlists."""
     # Check every input and output before the search
     kit.check(kit_name)
@@ -640,9 +739,10 @@ def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT):
     tables = Tables()
     temps = spec["conditions"]["temps_c"]
     points = [Point(corner, temp, references[corner["name"]], tables) for corner in spec["corners"] for temp in temps]
+    check_tables(spec, tables, points)
     print(f"size opamp: {len(points)} corners and temperatures, reference {references['tt']['out_ua']:.2f} uA at tt",
           flush=True)
-    sizes = search(spec, points, tables, references["tt"]["out_ua"])
+    sizes = search(spec, points, tables, references["tt"]["out_ua"], verbose)
 
     # Predict every figure of the chosen design
     predictions = {corner["name"]: {} for corner in spec["corners"]}
@@ -743,11 +843,11 @@ def operating_figures(cell, folder, corner):
 
 
 def accuracy_of(design_path="design/opamp.toml", bias_path="design/bias.toml", cell="cells/cumbias_amp.spice",
-                folder="build/accuracy/opamp"):
+                folder=None):
     """Every predicted figure at tt and 27 C against ngspice on the schematic."""
     # Read both design files before any run
     values = design.load_opamp(design_path)
-    design.load_bias(bias_path)
+    bias = design.load_bias(bias_path)
     predicted = dict(values["prediction"].get("tt", {}).get("27", {}))
     if not predicted:
         raise design.DesignError(f"{design_path} holds no prediction at tt and 27 C; run cumbias size opamp")
@@ -762,10 +862,13 @@ def accuracy_of(design_path="design/opamp.toml", bias_path="design/bias.toml", c
     for name in ("cumbias_ref_state.spice", *(f"{deck}.sp" for deck in decks)):
         files.existing(Path("benches") / name, "bench file")
     netlist.require(*TEMPLATES)
+    rendered = netlist.amplifier_texts(values, bias, ".")[Path("cumbias_amp.spice")]
+    netlist.check_rendered(cell, rendered, (design_path, bias_path))
     kit.root()
     ngspice.require()
 
     # Run the operating point, the benches, and the loop again with Cc halved
+    folder = folder or ngspice.own_folder("accuracy_opamp")
     simulated = operating_figures(cell, folder, corner)
     cells = {"halved": halved_cell(design_path, bias_path, Path(folder) / "halved_cc")}
     runs = {}
@@ -795,20 +898,41 @@ def accuracy_of(design_path="design/opamp.toml", bias_path="design/bias.toml", c
 # Benches through the sign-off command
 
 BENCHES = ("loop", "drift", "supply", "step", "psrr", "offset")
+
+# A run that ngspice failed on, such as "loop tt temp=0: ngspice: Error: unknown subckt: ..."
+RUN_ERROR = re.compile(r"^\w+ \w+( \S+)?: ngspice: ")
 LONG_TEMPS = "temp=" + ",".join(str(temp) for temp in range(0, 121, 10))
 
 
-def bench(short=True, config="signoff/cumbias.toml", folder="build/bench/opamp"):
+def bench(short=True, config="signoff/cumbias.toml", folder=None):
     """Run the amplifier's benches on the schematic with signoff sim, and pass its output through."""
     if shutil.which("signoff") is None:
         raise ngspice.SimulationError("the sign-off command signoff is not on PATH")
     ngspice.require()
     files.existing(config, "sign-off configuration")
+    if folder is None:
+        folder = ngspice.own_folder("bench")
+        ngspice.keep_runs()
     arguments = ["signoff", "sim", config, *BENCHES, "--schematic", "--out", str(folder)]
     if not short:
         arguments += ["--samples", "300", "--at", LONG_TEMPS]
     print("bench opamp: " + " ".join(arguments), flush=True)
-    result = subprocess.run(arguments, stdout=sys.stdout, stderr=sys.stderr)
-    if result.returncode != 0:
-        raise ngspice.SimulationError(f"signoff sim ended with exit {result.returncode}")
-    return result.returncode
+
+    # Pass the output through as it comes, and keep it to name the first failed run
+    lines = []
+    with subprocess.Popen(arguments, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            print(line, end="", flush=True)
+            lines.append(line.rstrip("\n"))
+    if process.returncode != 0:
+        raise ngspice.SimulationError(f"signoff sim ended with exit {process.returncode}: {failed_run(lines)}")
+    return process.returncode
+
+
+def failed_run(lines):
+    """The first run that ngspice failed on, as signoff sim printed it, or else its last line."""
+    for line in lines:
+        if RUN_ERROR.match(line.strip()):
+            return line.strip()
+    printed = [line.strip() for line in lines if line.strip()]
+    return printed[-1] if printed else "no output"

@@ -60,6 +60,8 @@ make check
 
 `make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI, and installs cumbias into it from `src/` with its `cumbias` command. It then renders the netlists into `build/rebuilt`, runs both sizers again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, writes its LEF into `build/lef`, and runs the project's own layout checks on each layout. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
 
+The tests print one line each as they run and every failure in full. The figures that each test compares go to `build/test/figures.txt`.
+
 Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, so the design is not finished. SIGNOFF FAIL and SIGNOFF ERROR stop `make check`.
 
 ## Make targets
@@ -76,11 +78,11 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 | `layouts` | draws `cumbias_ref`, `cumbias_opamp`, `cumbias_amp` and `cumbias_dist` into `build/gds` with Magic, adds the resistor layers, writes their LEF into `build/lef`, and runs the layout checks |
 | `check-layout` | runs `cumbias rings` on every layout and `cumbias centroid` on the two that hold the input pair, rebuilding the layouts first where a source changed |
 | `symbols` | writes the committed xschem symbols in `symbols/` from the netlists |
-| `views` | builds the layouts, the symbols and the behavioural model, and copies `build/lef/*.lef` into the committed `lef/` |
+| `views` | builds the layouts and the behavioural model, and then runs `cumbias views`, which writes an xschem symbol, LEF, a Verilog-A model compiled by OpenVAF, and a datasheet |
 | `crossings` | runs the crossing study outside CI into `build/crossings`, as `doc/crossings.md` describes |
 | `datasheet` | writes `doc/datasheet.md` and its plots from the last full sign-off run in `build/signoff/cumbias`, on a work tree without uncommitted changes |
-| `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` |
-| `test` | runs pytest |
+| `lut` | regenerates the committed gm/ID tables in `tests/cases/lut/` with `cumbias lut --commit` |
+| `test` | runs pytest, after drawing the reference's layout that two tests read |
 | `signoff` | runs `signoff run signoff/cumbias.toml` |
 | `check` | runs `all`, `test`, `accuracy` and `signoff` in turn and times each |
 | `clean` | removes `build/` |
@@ -92,23 +94,24 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 | Command | What it does |
 |---|---|
 | `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice`, `benches/cumbias_ref_state.spice`, `cells/cumbias_opamp.spice`, `cells/cumbias_amp.spice` and `cells/cumbias_dist.spice` under DIR, by default the root |
-| `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, in `build/branches`, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
+| `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
 | `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
 | `cumbias size bias --tc-window 0:120 [--max-ppm P] [--out FILE]` | sizes the reference from branch runs at the five corners and writes the design file; by default it must meet the iref_tc limit |
-| `cumbias size opamp --spec FILE [--out FILE] [--cells DIR]` | sizes the amplifier from the tables at every corner and temperature, writes `design/opamp.toml` with its predictions, and renders the amplifier's netlists into `cells/` |
+| `cumbias size opamp --spec FILE [--out FILE] [--cells DIR] [-v]` | sizes the amplifier from the tables at every corner and temperature, writes `design/opamp.toml` with its predictions, and renders the amplifier's netlists into `cells/`; it prints one line for each count of current units, and with `-v` one more line for each design of that count that fails, with its reason |
 | `cumbias size dist --spec FILE [--out FILE] [--cells DIR]` | sizes the distribution cell from the tables at every corner and temperature, writes `design/dist.toml` with its predictions, and renders `cells/cumbias_dist.spice` |
 | `cumbias accuracy bias` | sweeps the whole cell at tt and prints each predicted branch slope beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy opamp` | runs the central block's schematic at tt and 27 C and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy dist` | runs the distribution cell's schematic at tt and each temperature of its spec, fed by the predicted current, and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy model` | runs the loop and step benches on the Verilog-A model of cumbias_amp and, through `signoff sim`, on the extracted transistor netlist at tt and 27 C, and prints both side by side, with a miss where they differ by more than 20 % |
-| `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints |
+| `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints; when a run fails, its last line names the first run that ngspice failed on |
 | `cumbias layout bias`, `opamp`, `amp` or `dist` | writes `build/layout/CELL.tcl` for Magic from `cells/CELL.spice`, for cumbias_ref, cumbias_opamp, cumbias_amp or cumbias_dist |
 | `cumbias rings GDS ...` | checks that every MOS gate lies in a closed guard ring of its tap kind (p+ around NMOS, n+ in NWell around PMOS), contacted and strapped in Metal1, and prints "guard ring missing" with the gate's place where one does not |
 | `cumbias centroid GDS [--pair INP INN]` | finds the input pair's gates and their nets in the layout, prints the distance between the gate-area centroids of INP and INN, and prints "centroid broken" where it exceeds 0.05 um, the counts or areas differ, or a row lacks a dummy at an end |
-| `cumbias lut --dev DEVICE --l L1,L2,...` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `tests/cases/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS |
+| `cumbias lut --dev DEVICE --l L1,L2,... [--commit]` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `build/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS, or with `--commit` the committed `tests/cases/lut/DEVICE_CORNER.csv` |
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
 | `cumbias symbols [--root DIR]` | writes `symbols/CELL.sym` for the four cells from `cells/CELL.spice`, with the pins in the subcircuit's port order |
 | `cumbias datasheet [--run DIR] [--out FILE]` | writes the datasheet and its plots from a finished sign-off run, and refuses a run that lacks a figure or a work tree with uncommitted changes |
+| `cumbias views [--run DIR]` | writes an xschem symbol and LEF for each cell, a Verilog-A model compiled by OpenVAF, and a datasheet from the sign-off run in DIR, by default `build/signoff/cumbias`, as the Views section describes |
 | `cumbias gdsfix IN OUT` | adds EXTBlock to every rppd and rhigh and nSD to rhigh alone, because Magic writes neither, and writes nothing when a resistor's kind is unclear |
 
 These options and rules hold for the commands above.
@@ -117,9 +120,13 @@ These options and rules hold for the commands above.
 - `--tc-window LOW:HIGH` takes the coefficient's window in C, low below high, a whole number of 5 C steps long, within -55 to 150 C.
 - `--kit` names the process kit. Only ihp-sg13g2 is installed, and any other name is refused.
 - `cumbias branches` runs the committed design's own branches, so the NTC weight that it prints is a factor on the design's weight, not a weight of its own.
-- `cumbias lut` rewrites the committed tables in `tests/cases/lut/`, all three corners of a device or none.
+- A sizer given `--out` writes nothing else in the work tree. Its netlists go into the folder that `--cells` names, or else beside the design file. Without `--out` the design file goes into `design/` and its netlists into `cells/`.
+- `cumbias size opamp` checks that the tables hold every temperature of the specification and every length that it gives, and ends with a table error before the search when they do not. When no design meets the targets, it names the target farthest out of reach and the best value that any design reached for it.
+- `cumbias accuracy bias`, `opamp` and `dist` refuse a netlist in `cells/` that differs from the one that the design files render, naming both, since its figures would belong to another design.
+- Every command runs ngspice in a folder of its own process, `build/runs/PID-XXXXXXXX`, so two commands started at once never share a file. The command removes the folder when it ends well and keeps it when it fails, for you to read the decks and logs that its message names. `cumbias bench` always keeps it, and prints where.
+- `cumbias lut` writes all three corners of a device or none. Without `--commit` it writes them into `build/lut/`, and the committed tables in `tests/cases/lut/` stay as they were. With `--commit` it replaces the committed tables, but first reads the tt table's lengths and refuses to drop one that a device of that kind uses in `design/bias.toml`, `design/opamp.toml`, `design/dist.toml` or the sizing specification that a design file names. It also refuses when one of those files is missing or unreadable.
 
-A command ends with exit status 0 when it has done its work. `cumbias rings` and `cumbias centroid` end with exit status 1 when the layout breaks their rule. A command refuses a bad input or a failed simulation with one line that starts with `cumbias:` and names what is wrong, exit status 2, and no file changed. Ctrl-C ends it with exit status 130.
+A command ends with exit status 0 when it has done its work. `cumbias rings` and `cumbias centroid` end with exit status 1 when the layout breaks their rule. A command refuses a bad input or a failed simulation with one line that starts with `cumbias:` and names what is wrong, exit status 2, and no file changed. Ctrl-C ends it with `cumbias: interrupted` and exit status 130. A command writes its files together, all of them or none, so Ctrl-C before the first file is replaced leaves every file as it was. Ctrl-C after that is held until the last file is replaced.
 
 ## Changing the design
 
@@ -127,7 +134,7 @@ The design files are written by the sizers, so you change a sizer, its window or
 
 1. Run `make design`, which sizes the reference, the amplifier and the distribution cell into `design/`, and renders the amplifier's and the distribution cell's netlists.
 2. Run `make cells` to re-render every committed netlist and `benches/cumbias_ref_state.spice`.
-3. Run `make views` to refresh the committed `lef/`.
+3. Run `make views` to refresh the committed `lef/` and `symbols/`, and the datasheet where the last sign-off run matches the work tree.
 4. Run `make check`, and commit the design files with the files they changed.
 
 Never edit a design file, a netlist or the state file by hand. The rebuilt check holds each of them and the LEF to the ones just built, and fails on any difference. A build from a design file never sizes again, so a planted fault in a design file reaches the netlist and the layout.
@@ -171,12 +178,18 @@ Every deck sets `.options rshunt=1e12`. Keep it in any deck you add, because the
 
 ## Views
 
+`cumbias views` writes an xschem symbol, LEF, a Verilog-A model compiled by OpenVAF, and a datasheet. Run `make views`, which builds the layouts and the model and then runs the command.
+
 | View | Where | Made by |
 |---|---|---|
-| LEF abstracts | `lef/CELL.lef` | Magic's `lef write`, copied by `make views`; the rebuilt check holds them |
-| xschem symbols | `symbols/CELL.sym` | `cumbias symbols`; the rebuilt check holds them |
-| Verilog-A model of cumbias_amp | `veriloga/cumbias_amp.va` | written from the figures at tt and 27 C after extraction, compiled into `build/model/cumbias_amp.osdi` |
-| Datasheet | `doc/datasheet.md` and `doc/datasheet/` | `make datasheet`, from a full sign-off run |
+| LEF abstracts | `lef/CELL.lef` | Magic's `lef write`, copied from `build/lef/` by `cumbias views`; the rebuilt check holds them |
+| xschem symbols | `symbols/CELL.sym` | `cumbias views` or `cumbias symbols`; the rebuilt check holds them |
+| Verilog-A model of cumbias_amp | `veriloga/cumbias_amp.va` | written from the figures at tt and 27 C after extraction, compiled by OpenVAF into `build/model/cumbias_amp.osdi` by `cumbias views` |
+| Datasheet | `doc/datasheet.md` and `doc/datasheet/` | `cumbias views` or `make datasheet`, from a full sign-off run |
+
+The command checks every cell before it writes anything. It refuses a layout in `build/gds/` older than its netlist in `cells/`, a LEF in `build/lef/` older than its layout, a missing OpenVAF or a missing `veriloga/cumbias_amp.va`, and names the make target to run. It then writes the symbols, the LEF and the datasheet together, all of them or none.
+
+The datasheet comes from the last sign-off run in `build/signoff/cumbias`, or in the folder that `--run` names, and the command prints the run's folder, verdict and commit. When there is no run, or the work tree no longer matches the commit that the run read, the command prints one line saying so, keeps the datasheet as it is, and writes the other views. A garbled report, or one that lacks a figure, is refused like any other bad input.
 
 A symbol's instance line in xschem's SPICE netlist lists the nets in the subcircuit's port order. The symbols do not define the subcircuits, so include `cells/CELL.spice` in your testbench.
 

@@ -27,9 +27,10 @@ $(VENV)/ready: pyproject.toml setup.py
 
 # Netlists rendered apart, for the rebuilt check against cells/
 netlists: build/rebuilt/cells/cumbias_ref.spice
-build/rebuilt/cells/cumbias_ref.spice: design/bias.toml design/opamp.toml design/dist.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
+build/rebuilt/cells/cumbias_ref.spice: design/bias.toml design/opamp.toml design/dist.toml signoff/cumbias.limits.toml $(TEMPLATES) $(SOURCES) $(VENV)/ready
 	$(CUMBIAS) netlist --root build/rebuilt
 	$(CUMBIAS) symbols --root build/rebuilt
+	$(CUMBIAS) model --root build/rebuilt
 
 # Sized designs rebuilt apart, for the rebuilt check against design/
 designs: build/rebuilt/design/bias.toml build/rebuilt/design/opamp.toml build/rebuilt/design/dist.toml

@@ -33,6 +33,14 @@ set num_threads=1
 * Current out of VDD, load and IREF included
 op
 let idd_ua = -i(vdd) * 1e6
-print idd_ua
+
+* Refuse a current below the load's, since only VDD can feed the load, and a cell that is off VDD
+* would read near zero and meet the max row.
+let load_ua = @rl[i] * 1e6
+if idd_ua < load_ua
+  echo Error: supply current $&idd_ua uA is below the load current $&load_ua uA
+else
+  print idd_ua
+end
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, and finding C8 of the review of the first release, each with its fix and what checks it in the repository now.
+This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, and findings C1 to C3, C8, R15 and R17 of the review of the first release and of the plan for the sizer and the variant, each with its fix and what checks it in the repository now.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - The loop probe cannot be placed in a plain deck after extraction, so the binding row could not run.
      - high
      - refloop is a command-form bench that splits the feedback device's gate off g2 and fails unless it finds that device.
-     - ``tests/test_refloop_bench.py``, which runs the probe on ideal loops with the poles in both orders, refuses a netlist without the device or with garbled nets, and agrees within 1 degree with a plain deck on the schematic at tt and 27 C.
+     - ``tests/test_refloop_bench.py``, which runs the probe on ideal loops with the poles in both orders, refuses a netlist without the device or with garbled nets, and agrees within 8 degrees with the equivalent margin from the overshoot of a current step into g2 in a transient of the schematic at tt and 27 C.
    * - R12
      - Cascodes on the named mirrors alone leave the line at 0.10 to 0.14 %/V.
      - low
@@ -107,3 +107,28 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - high
      - A sizer given ``--out`` writes its netlists beside the design file or where ``--cells`` says. ``cumbias lut`` writes ``build/lut/`` unless given ``--commit``, and then refuses to drop a length that a committed design or specification uses. Every command runs ngspice in a folder of its own process. The accuracy commands refuse a netlist that differs from the one that their design files render.
      - ``tests/test_work_tree.py``, which sizes both blocks with ``--out`` and finds the committed files unchanged, starts two ``cumbias size bias`` at once and finds both designs equal to the committed one, and holds each accuracy command to a netlist of another design; ``tests/test_lut_commit.py``, which refuses each dropped length in use in either order and writes ``build/lut/`` without ``--commit``.
+   * - C1
+     - The branch-slope prediction was the simulation it was compared with. ``cumbias accuracy bias`` gave -1361.9 against -1361.8 ppm/C, because the design file recorded the branch runs' own figures.
+     - high
+     - ``cumbias size bias`` keeps its branch runs to choose the sizes, and predicts each branch from the gm/ID tables and the kit's rppd: the NTC loop solved for VGS(MN11) = I1 R0, the PTC loop for VGS(MN21) = VGS(MN22) + I2 RP with MN22's source on RP, at 0, 27 and 120 C. The design file keeps the two apart as ``[prediction]`` and ``[branch_runs]``.
+     - ``cumbias accuracy bias``, which compares the table prediction with the whole cell, and ``tests/test_checks_bias.py``, which holds the loop equations at the solution and the chain resistance to an ngspice segment within 0.5 %.
+   * - C2
+     - A gain compared in dB hid a factor of six: 77.90 + 15.5 dB read as a 19.9 % error and was held.
+     - high
+     - Every gain is compared as its ratio in V/V, with its dB shown beside it. A gain change over temperature stays a difference in dB.
+     - ``tests/test_checks_accuracy.py``, in which 6.02 dB and 15.5 dB off are misses and 1.58 dB up and 1.93 dB down are held.
+   * - C3
+     - The behavioural model was checked only where it was fitted. At ss_rhigh and 120 C it gave 25.02 MHz against 17.89 MHz for the transistors.
+     - medium
+     - The model stays fitted at tt and 27 C and follows corner and temperature by the ratios that the sizer predicts, one ``.lib`` section per corner of its wrapper. ``cumbias accuracy model`` compares it with the extracted transistors at tt and 27 C and at ss_rhigh and 120 C.
+     - ``cumbias accuracy model`` at both points, and ``tests/test_model.py``, which holds the model's figures at ss_rhigh and 120 C to the tt parameters times the ratios.
+   * - R15
+     - The tables' VSB axis ended below the input pair's own point, whose source sits at 0.73 to 0.91 V at 1.65 V common mode.
+     - high
+     - The sg13_hv tables run VSB from 0 to 1.6 V and VDS at 0.3, 0.6 and 1.65 V. A point beyond a table's ends is a table error, never an extrapolation. The amplifier's pair is read at its own VSB and the tail at its VDS, the distribution cell's mains at their VDS and its cascodes at their VSB.
+     - ``tests/test_lut.py``, which holds the tables at a VSB of 1.2 V to an ngspice operating point within 0.1 %, refuses points past each end of VDS and VSB, and keeps each committed table under 2 MB.
+   * - R17
+     - Comparing gains in V/V hides the drift miss, since 0.35 against 0.83 dB differ by 5 % as ratios.
+     - medium
+     - The gain change is compared as a difference in dB. The model stays fitted at tt and scales by the sizer's ratios.
+     - ``tests/test_checks_accuracy.py``, in which 0.35 against 0.83 dB is a miss in either order, and ``cumbias accuracy opamp``'s drift row.

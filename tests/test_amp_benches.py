@@ -13,11 +13,12 @@ TEMPERATURES = list(range(0, 121, 10))
 
 
 def bench_folder(root, tmp_path, bench, cell):
-    """A run folder with the bench's deck and state file, and the cell where ../cells finds it."""
+    """A run folder with the bench's deck and state file, and the cell where ../cells finds it, unless cell is None."""
     folder = tmp_path / "bench"
     folder.mkdir()
     (tmp_path / "cells").mkdir()
-    shutil.copy(cell, tmp_path / "cells" / "cumbias_amp.spice")
+    if cell is not None:
+        shutil.copy(cell, tmp_path / "cells" / "cumbias_amp.spice")
     shutil.copy(root / "benches" / "cumbias_ref_state.spice", folder)
     deck = (root / "benches" / f"{bench}.sp").read_text()
     assert ".include ../cells/cumbias_amp.spice" in deck
@@ -32,7 +33,8 @@ def run_case(root, tmp_path, bench, case):
 
 
 def run_failing_case(root, tmp_path, bench, case):
-    folder, deck = bench_folder(root, tmp_path, bench, root / "tests" / "cases" / case / "cumbias_amp.spice")
+    cell = None if case is None else root / "tests" / "cases" / case / "cumbias_amp.spice"
+    folder, deck = bench_folder(root, tmp_path, bench, cell)
     code, output = run_deck_output(folder, deck)
     print(f"{bench} on {case}, exit code {code}:\n" + "\n".join(re.findall(r"(?m)^.*(?:=|Error).*$", output)))
     return output
@@ -157,6 +159,21 @@ def test_offset(root, tmp_path):
 
     figures = run_case(root, tmp_path, "offset", "amp_offset")
     assert figures["vos_mv"] == [pytest.approx(expected, rel=1e-3)]
+
+
+# Cells without the node or source that a bench measures; None stands for no cell file at all
+@pytest.mark.parametrize("bench, figure, case", [
+    ("psrr", "psrr_1k_db", None), ("psrr", "psrr_1k_db", "amp_no_output_port"),
+    ("psrr", "psrr_1k_db", "amp_undriven_output"),
+    ("supply", "idd_ua", None), ("supply", "idd_ua", "amp_no_supply_port"), ("supply", "idd_ua", "amp_off_supply"),
+    ("offset", "vos_mv", None), ("offset", "vos_mv", "amp_no_output_port"),
+])
+def test_bench_without_its_input_prints_an_error(root, tmp_path, bench, figure, case):
+    output = run_failing_case(root, tmp_path, bench, case)
+    errors = re.findall(r"(?m)^.*(?:Error|Too many).*$", output)
+    print(f"{bench} on {case or 'no cell file'}: {len(errors)} error lines, first {errors[:1]}")
+    assert re.search(r"(?m)^\s*Error\b", output)
+    assert not re.search(rf"(?m)^\s*{figure}\s*=", output)
 
 
 def test_drift_against_separate_loop_runs(root, tmp_path):

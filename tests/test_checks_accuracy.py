@@ -6,8 +6,7 @@ from cumbias import accuracy, design, netlist, ngspice
 from cumbias.blocks import bias
 
 KNOWN = "tests/cases/bias_known/bias.toml"
-TT = ("tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, gain_ppm = 43.2, out_ua = 10.02, "
-      "box_ppm = 10.6}\n")
+TT = "tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, out_ua = 10.02}\n"
 
 
 # Relative error
@@ -59,7 +58,7 @@ def refuse_runs(monkeypatch):
 
 @pytest.mark.parametrize("old, new", [
     (TT, ""),
-    ("window = [0, 120]\n", ""),
+    ("[prediction]\nwindow = [0, 120]\n", "[prediction]\n"),
 ])
 def test_design_without_a_tt_prediction_fails_before_any_run(root, tmp_path, monkeypatch, old, new):
     monkeypatch.chdir(root)
@@ -75,7 +74,7 @@ def test_design_without_any_prediction_fails_before_any_run(root, tmp_path, monk
     refuse_runs(monkeypatch)
     text = (root / KNOWN).read_text()
     path = tmp_path / "bias.toml"
-    path.write_text(text[:text.index("# Branch runs of this design")])
+    path.write_text(text[:text.index("# Prediction of this design")])
     with pytest.raises(design.DesignError, match="holds no prediction at tt") as error:
         bias.accuracy_of(path, root / "cells/cumbias_ref.spice", tmp_path / "runs")
     print(error.value)
@@ -84,7 +83,8 @@ def test_design_without_any_prediction_fails_before_any_run(root, tmp_path, monk
 def test_tt_prediction_without_a_slope_fails_before_any_run(root, tmp_path, monkeypatch):
     monkeypatch.chdir(root)
     refuse_runs(monkeypatch)
-    path = design_with(root, tmp_path, "tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ", "tt = {ntc_ua = 6.75, ")
+    path = design_with(root, tmp_path, "tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, out_ua",
+                       "tt = {ntc_ua = 6.75, ptc_ua = 3.40, ptc_ppm = 2601.5, out_ua")
     with pytest.raises(design.DesignError) as error:
         bias.accuracy_of(path, root / "cells/cumbias_ref.spice", tmp_path / "runs")
     print(error.value)
@@ -137,3 +137,39 @@ def test_cell_sweep_of_the_wrong_length_fails(root, tmp_path, monkeypatch, point
     with pytest.raises(ngspice.SimulationError, match=f"{points} points, not 25") as error:
         accuracy_with(root, tmp_path, monkeypatch, -1374.3, 2601.5, points)
     print(error.value)
+
+
+# Gains in V/V
+
+# 77.90 dB is 7852 V/V; 20 % up is +1.584 dB and 20 % down is -1.938 dB
+@pytest.mark.parametrize("offset_db, held", [
+    (6.02, False), (15.5, False), (1.58, True), (1.59, False), (-1.93, True), (-1.94, False), (-6.02, False),
+])
+def test_gain_is_compared_in_volts_per_volt(offset_db, held):
+    error, found = accuracy.compare_figure("dc_gain_db", 77.90 + offset_db, 77.90)
+    print(f"77.90 dB against {77.90 + offset_db:.2f} dB: error {error * 100:+.1f} % in V/V, held {found}; "
+          f"in dB it would read {offset_db / 77.90 * 100:+.1f} %")
+    assert found is held
+
+
+@pytest.mark.parametrize("predicted, simulated, held", [(0.35, 0.83, False), (0.83, 0.35, False), (0.90, 0.83, True)])
+def test_gain_change_is_compared_as_a_difference_in_db(predicted, simulated, held):
+    error, found = accuracy.compare_figure("gain_change_db", predicted, simulated)
+    ratios = (10 ** (predicted / 20), 10 ** (simulated / 20))
+    print(f"{predicted} against {simulated} dB: error {error * 100:+.1f} %, held {found}; the ratios "
+          f"{ratios[0]:.3f} and {ratios[1]:.3f} differ by {abs(ratios[0] / ratios[1] - 1) * 100:.1f} %")
+    assert found is held
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_gain_that_is_not_a_number_is_refused(value):
+    with pytest.raises(ValueError, match="not a number"):
+        accuracy.compare_figure("dc_gain_db", value, 77.9)
+    with pytest.raises(ValueError, match="not a number"):
+        accuracy.compare_figure("dc_gain_db", 77.9, value)
+
+
+def test_shown_gain_gives_volts_per_volt_and_db():
+    print(accuracy.shown("dc_gain_db", 77.9), accuracy.shown("ugf_mhz", 25.0))
+    assert accuracy.shown("dc_gain_db", 77.9) == "7852 V/V (77.90 dB)"
+    assert accuracy.shown("ugf_mhz", 25.0) == "25.00"

@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from cumbias import design, ngspice
+from conftest import run_deck
+from cumbias import design, lut, ngspice
 from cumbias.blocks import bias
 
 
@@ -269,6 +270,9 @@ def run_size(monkeypatch, tmp_path, boxes, max_ppm, stage=output_stage):
     monkeypatch.setattr(bias, "sweep_branches", grid_runs)
     monkeypatch.setattr(bias, "run_branches", snapped_runs)
     monkeypatch.setattr(bias, "operating_point", lambda **arguments: dict(bias.GUESS))
+    monkeypatch.setattr(bias, "table_prediction", lambda values, corners, tables: {
+        corner["name"]: {"ntc_ua": 6.0, "ntc_ppm": -1400.0, "ptc_ua": 4.0, "ptc_ppm": 2500.0, "out_ua": 10.0}
+        for corner in corners})
     out = tmp_path / "bias.toml"
     return out, lambda: bias.size("0:120", out, max_ppm=max_ppm, folder=tmp_path / "runs")
 
@@ -296,7 +300,7 @@ def test_snapped_design_at_or_under_the_limit_is_written(root, tmp_path, monkeyp
     for limit in (worst, 50.1):
         out, size = run_size(monkeypatch, tmp_path, boxes, limit)
         size()
-        written = {name: design.load_bias(out)["prediction"][name]["box_ppm"] for name in CORNERS}
+        written = {name: design.load_bias(out)["branch_runs"][name]["box_ppm"] for name in CORNERS}
         print(f"corners {list(boxes)}, limit {limit!r}: written boxes {written}")
         assert max(written.values()) == 50.0
         out.unlink()
@@ -328,3 +332,73 @@ def test_snapped_run_with_a_nan_current_fails(root, tmp_path, monkeypatch):
         print(f"refused: {error}")
     print(f"design written: {out.exists()}")
     assert not out.exists()
+
+
+# Table prediction
+
+@pytest.mark.parametrize("temp", [0.0, 27.0, 120.0])
+def test_chain_resistance_matches_an_ngspice_segment(root, tmp_path, temp):
+    segment = {"w": 1.0, "l": 13.45, "segments": 1}
+    deck = "\n".join([
+        "* rppd segment", ".lib cornerRES.lib res_typ", f".temp {temp}", "V1 a 0 0.1", "X1 a 0 0 rppd w=1u l=13.45u",
+        ".control", "set num_threads=1", "op", "let ohms = 0.1 / abs(i(v1))", "print ohms", ".endc", ".end", ""])
+    simulated = run_deck(tmp_path, deck)["ohms"][0]
+    found = bias.chain_ohms(segment, 260.0, temp)
+    print(f"{temp:g} C: chain_ohms {found:.1f} ohm, ngspice {simulated:.1f} ohm")
+    assert found == pytest.approx(simulated, rel=0.005)
+
+
+def test_chain_resistance_follows_both_coefficients():
+    segment = {"w": 1.0, "l": 10.0, "segments": 2}
+    cold, warm, hot = (bias.chain_ohms(segment, 260.0, temp) for temp in (-73.0, 27.0, 127.0))
+
+    # tc2 of 0.4 ppm/K2 bends the body 4000 ppm up at both ends, so the ends' mean lies above the middle
+    print(f"-73 C {cold:.2f}, 27 C {warm:.2f}, 127 C {hot:.2f} ohm")
+    assert (cold + hot) / 2 > warm
+
+
+def test_loop_current_finds_the_root_on_a_log_scale():
+    found = bias.loop_current(lambda current: 1.0 - current * 1e5, what="test loop")
+    print(f"root {found * 1e6:.6f} uA")
+    assert found == pytest.approx(10e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("error", [lambda current: 1.0, lambda current: -1.0, lambda current: current * 1e5 - 1.0])
+def test_loop_without_a_falling_root_is_refused(error):
+    with pytest.raises(bias.SizingError, match="no root") as refused:
+        bias.loop_current(error, what="test loop")
+    print(refused.value)
+
+
+def test_table_prediction_holds_each_loop_equation(root):
+    values = design.load_bias(root / "design/bias.toml")
+    tables = lut.Tables(root / "tests/cases/lut")
+    table = tables.table("nmos", "tt")
+    for temp in bias.TABLE_TEMPS:
+        ntc = bias.ntc_current(values, table, 260.0, temp)
+        wide = values["ntc"]["wide"]
+        vgs = bias.gate_voltage(table, wide, ntc, temp, bias.WIDE_NTC_VDS)
+        ohms = bias.chain_ohms(values["ntc"]["r0"], 260.0, temp)
+        print(f"{temp:g} C: I1 {ntc * 1e6:.4f} uA, VGS {vgs:.5f} V, I1 R0 {ntc * ohms:.5f} V")
+        assert vgs == pytest.approx(ntc * ohms, abs=1e-6)
+
+        ptc = bias.ptc_current(values, table, 260.0, temp)
+        drop = ptc * bias.chain_ohms(values["ptc"]["rp"], 260.0, temp)
+        wide = bias.gate_voltage(table, values["devices"]["ptc_wide"], ptc, temp, bias.WIDE_PTC_VDS, drop)
+        print(f"{temp:g} C: I2 {ptc * 1e6:.4f} uA, I2 RP {drop:.5f} V, VGS of MN22 {wide:.5f} V")
+        assert 0 < drop < lut.SOURCE_VOLTS[-1]
+
+
+def test_table_prediction_outside_the_tables_is_a_table_error(root, tmp_path):
+    values = design.load_bias(root / "design/bias.toml")
+
+    # Keep only the 27 C sweeps, so that 0 C is missing
+    folder = tmp_path / "lut"
+    folder.mkdir()
+    for corner in ("tt",):
+        lines = (root / f"tests/cases/lut/sg13_hv_nmos_{corner}.csv").read_text().splitlines()
+        (folder / f"sg13_hv_nmos_{corner}.csv").write_text(
+            "\n".join(line for line in lines if not line[:1].isdigit() or line.startswith("27,")) + "\n")
+    with pytest.raises(bias.SizingError, match="table error: .*temp_c = 0 is not in the table") as error:
+        bias.table_prediction(values, [{"name": "tt", "process": "tt"}], lut.Tables(folder))
+    print(error.value)

@@ -93,21 +93,39 @@ def test_worst_point_in_either_order(order):
 
 # Resistor window and snapping
 
+class Devices:
+    """Stand-in tables: fixed mains, and cascodes whose VGS rises 0.28 V per volt of their source's rise."""
+
+    body = 0.28
+
+    def __init__(self, main_vgs, main_vdsat, cascode_vgs, cascode_vdsat, main_gds=2e-6, cascode_gds=0.5e-6):
+        self.main = {"vgs": main_vgs, "vdsat": main_vdsat, "gm": 60e-6, "gds": main_gds}
+        self.cascode = {"vgs": cascode_vgs, "vdsat": cascode_vdsat, "gm": 100e-6, "gds": cascode_gds}
+
+    def operate(self, kind, size, current_ua, process, temp, vds=1.65, vsb=0.0):
+        if vsb == 0.0:
+            return dict(self.main)
+        return dict(self.cascode, vgs=self.cascode["vgs"] + self.body * vsb)
+
+
+UNITS = {"main": {"w": 9.0, "l": 8.0, "ng": 1}, "cascode": {"w": 7.0, "l": 2.0, "ng": 1}}
+
+
 def point(main_vgs, main_vdsat, cascode_vgs, cascode_vdsat, current_ua=10.0, name="tt", scale=1.0):
-    return {"corner": name, "temp": 27, "iin_ua": current_ua, "scale": scale,
-            "main": {"vgs": main_vgs, "vdsat": main_vdsat}, "cascode": {"vgs": cascode_vgs, "vdsat": cascode_vdsat}}
+    return {"corner": name, "temp": 27, "iin_ua": current_ua, "scale": scale, "process": "tt",
+            "tables": Devices(main_vgs, main_vdsat, cascode_vgs, cascode_vdsat), "units": UNITS}
 
 
 def test_window_at_one_point_by_hand(root, monkeypatch):
     monkeypatch.chdir(root)
     spec = dist.load_spec(SPEC)
 
-    # Body factor 1.28. Low: ((0.27 + 0.1) 1.28 + 0.77 - 0.90) / 10 uA = 34.36 kohm. High is the least of the input
-    # cascode, (0.90 - 0.18 - 0.05) 1.28 - 0.13 = 0.7276 V; the output at 1.0 V, (1.0 - 0.18 - 0.05) 1.28 - 0.13 =
-    # 0.8556 V; and the input at 2.0 V, 2.0 - 0.90 = 1.1 V, so 72.76 kohm
+    # Low: the mains' drain at 0.27 + 0.1 = 0.37 V, so 0.77 + 0.28 x 0.37 + 0.37 - 0.90 = 0.3436 V over 10 uA is
+    # 34.36 kohm. High is the least of the input cascode, its source at 0.90 - 0.18 - 0.05 = 0.67 V, so
+    # 0.77 + 0.28 x 0.67 + 0.67 - 0.90 = 0.7276 V; the output at 1.0 V, which allows more; and the input at 2.0 V,
+    # 2.0 - 0.90 = 1.1 V, so 72.76 kohm
     low, high = dist.bias_window(spec, point(0.90, 0.27, 0.77, 0.18))
     print(f"window {low / 1e3:.2f} to {high / 1e3:.2f} kohm")
-    assert kit.NMOS_BODY_V_PER_V == 0.28
     assert low == pytest.approx(34.36e3, rel=1e-4) and high == pytest.approx(72.76e3, rel=1e-4)
 
 
@@ -148,17 +166,18 @@ def test_resistor_snaps_to_even_segments(root, monkeypatch):
 
 # Predictions at one point by hand
 
-def test_prediction_at_one_point_by_hand():
+def test_prediction_at_one_point_by_hand(root, monkeypatch):
+    monkeypatch.chdir(root)
+    spec = dist.load_spec(SPEC)
     current = 10.0e-6
     resistor = {"w": 1.0, "l": 20.0, "segments": 8}
-    at = {"iin_ua": 10.0, "sheet": 260.0, "temp": 27, "copy_v": [1.0, 3.0],
-          "main": {"vgs": 0.90, "vdsat": 0.27, "gm": 60e-6, "gds": 2e-6},
-          "cascode": {"vgs": 0.77, "vdsat": 0.18, "gm": 100e-6, "gds": 0.5e-6}}
-    figures = dist.predict(resistor, at)
+    at = dict(point(0.90, 0.27, 0.77, 0.18), sheet=260.0, copy_v=[1.0, 3.0])
+    figures = dist.predict(resistor, at, spec)
     print(figures)
 
-    # R = 8 (260 x 20 + 55) = 42.04 kohm; vin = 0.90 + 0.4204 = 1.3204 V; vc = (1.3204 - 0.77) / 1.28 = 0.4300 V
-    # rout = (1 + 200) / 2 uS + 2 Mohm = 102.5 Mohm; copy at 3.0 V = (3.0 - 0.90) / (102.5 M x 10 uA) = 0.2049 %
+    # R = 8 (260 x 20 + 55) = 42.04 kohm; vin = 0.90 + 0.4204 = 1.3204 V; vc = 0.90 + 0.4204 - 0.77 - 0.28 vc, so
+    # vc = 0.5504 / 1.28 = 0.4300 V; rout = (1 + 200) / 2 uS + 2 Mohm = 102.5 Mohm; copy at 3.0 V = (3.0 - 0.90) /
+    # (102.5 M x 10 uA) = 0.2049 %
     assert figures["vin_v"] == pytest.approx(1.3204, abs=1e-4)
     assert figures["vc_v"] == pytest.approx(0.5504 / 1.28, abs=1e-4)
     assert figures["rout_mohm"] == pytest.approx(102.5, rel=1e-6)

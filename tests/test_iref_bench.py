@@ -107,3 +107,49 @@ def test_supply_back_at_nominal_after_line_sweep(root, tmp_path):
     figures = run_case(root, tmp_path, "iref_line_rising")
     assert figures["iref_ua"] == [pytest.approx(10.0, rel=1e-6), pytest.approx(10.0, rel=1e-6)]
     assert abs(figures["tc_ppm"][0]) < 0.1
+
+
+# Box coefficient with the greatest and least current in either order
+SHAPES = {
+    "iref_cold_greatest": lambda t: 1 - 1e-3 * (t - 27),
+    "iref_hot_greatest": lambda t: 1 + 1e-3 * (t - 27),
+    "iref_peak_middle": lambda t: 1 - 5e-5 * ((t - 45) ** 2 - 324),
+    "iref_dip_middle": lambda t: 1 + 5e-5 * ((t - 45) ** 2 - 324),
+}
+
+
+def box_by_hand(shape):
+    """Box coefficient in ppm/C of 10 uA times shape(T) on the bench's 5 C grid, over its value at 27 C."""
+    values = [shape(temperature) for temperature in range(0, 121, 5)]
+    return (max(values) - min(values)) / (shape(27) * 120) * 1e6
+
+
+def swept_current(folder):
+    """{temperature: current in uA} from the iref_temp.data that the bench writes."""
+    rows = (folder / "iref_temp.data").read_text().split("\n")[1:]
+    return {round(float(row.split()[0])): float(row.split()[1]) for row in rows if row.strip()}
+
+
+# Cold and hot ends read 0.12 apart on 1.0 at 27 C, so 1000 ppm/C. Peak and dip lie at
+# 45 C, 5e-5 * 75^2 = 0.28125 from the value at 120 C, so 2343.75 ppm/C. Taking 0 C as
+# the far end would read 843.75 ppm/C instead.
+@pytest.mark.parametrize("case, greatest_at, least_at, expected", [
+    ("iref_cold_greatest", 0, 120, 1000.0), ("iref_hot_greatest", 120, 0, 1000.0),
+    ("iref_peak_middle", 45, 120, 2343.75), ("iref_dip_middle", 120, 45, 2343.75),
+])
+def test_box_coefficient_in_either_order(root, tmp_path, case, greatest_at, least_at, expected):
+    assert box_by_hand(SHAPES[case]) == pytest.approx(expected, rel=1e-9)
+    print(f"hand: {case} greatest at {greatest_at} C, least at {least_at} C, tc_ppm {expected:.2f}")
+
+    figures = run_case(root, tmp_path, case)
+
+    # Check where the swept current is greatest and least
+    swept = swept_current(tmp_path / "bench")
+    greatest, least = max(swept, key=swept.get), min(swept, key=swept.get)
+    print(f"swept: {len(swept)} points, greatest {swept[greatest]:.4f} uA at {greatest} C, "
+          f"least {swept[least]:.4f} uA at {least} C")
+    assert sorted(swept) == list(range(0, 121, 5))
+    assert (greatest, least) == (greatest_at, least_at)
+
+    assert figures["iref_ua"][0] == pytest.approx(10.0, rel=1e-6)
+    assert figures["tc_ppm"] == [pytest.approx(expected, rel=1e-3)]

@@ -1,6 +1,7 @@
 """gm/ID tables"""
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -51,7 +52,7 @@ def test_gm_id_matches_slope_of_a_fresh_sweep(root, tmp_path):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_interpolation_between_two_rows(tmp_path, order):
-    rows = ["27,1.65,1,0.8,1,20,100,0.1,0.6,0.1", "27,1.65,1,0.9,4,10,50,0.4,0.6,0.2"]
+    rows = ["27,1.65,0,1,0.8,1,20,100,0.1,0.6,0.1", "27,1.65,0,1,0.9,4,10,50,0.4,0.6,0.2"]
     path = tmp_path / "two.csv"
     path.write_text("\n".join(["# two rows", COLUMN_LINE, rows[order[0]], rows[order[1]], ""]))
     point = lut.Table.load(path).at(1.0, 15.0, 27, 1.65)
@@ -76,7 +77,7 @@ def drop_last_column(lines):
 
 def garble_one_number(lines):
     fields = lines[5].split(",")
-    fields[4] = "1.2.3e"
+    fields[lut.COLUMNS.index("id_w_ua_um")] = "1.2.3e"
     return lines[:5] + [",".join(fields)] + lines[6:]
 
 
@@ -128,3 +129,75 @@ def test_gm_gds_matches_difference_over_vds(root, tmp_path):
     ratio = gm / figures["gds"][0]
     print(f"gm/gds at VGS 1 V, VDS 1.65 V, L 1 um: table {row['gm_gds']:.4g}, difference {ratio:.4g}")
     assert abs(row["gm_gds"] / ratio - 1) < 0.10
+
+
+# Source above the bulk
+
+def operating_point(tmp_path, device, vgs, vds, vsb, length=1.0):
+    """ID/W, gm/ID and VTH of one device at VGS, VDS and VSB from an ngspice operating point."""
+    sign = -1 if lut.DEVICES[device] == "pmos" else 1
+    deck = "\n".join([
+        f"* {device} at VSB {vsb} V", ".lib cornerMOShv.lib mos_tt", ".temp 27",
+        f"VS s 0 {sign * vsb}", f"VG g s {sign * vgs}", f"VD d s {sign * vds}",
+        f"X1 d g s 0 {device} w={lut.WIDTH:g}u l={length:g}u ng=1",
+        ".control", "set num_threads=1", "op",
+        f"let idrain = abs(@n.x1.n{device}[ids])", f"let gm = abs(@n.x1.n{device}[gm])",
+        f"let vth = abs(@n.x1.n{device}[vth])", "print idrain gm vth", ".endc", ".end", ""])
+    figures = run_deck(tmp_path, deck)
+    current = figures["idrain"][0]
+    return {"id_w_ua_um": current * 1e6 / lut.WIDTH, "gm_id_per_v": figures["gm"][0] / current,
+            "vth_v": figures["vth"][0]}
+
+
+@pytest.mark.parametrize("device", lut.DEVICES)
+def test_table_at_vsb_of_1v2_matches_an_operating_point(root, tmp_path, device):
+    row = next(row for row in committed(root, device).curve(1.0, 27, 1.65, 1.2) if row["vgs_v"] == 1.0)
+    found = operating_point(tmp_path, device, 1.0, 1.65, 1.2)
+    print(f"{device} at VGS 1 V, VDS 1.65 V, VSB 1.2 V: table ID/W {row['id_w_ua_um']:.5g} uA/um, gm/ID "
+          f"{row['gm_id_per_v']:.5g} /V, VTH {row['vth_v']:.4g} V; operating point {found['id_w_ua_um']:.5g}, "
+          f"{found['gm_id_per_v']:.5g}, {found['vth_v']:.4g}")
+    for name in ("id_w_ua_um", "gm_id_per_v", "vth_v"):
+        assert row[name] == pytest.approx(found[name], rel=1e-3)
+
+    # Check that the body effect is in it, well beyond the tolerance
+    level = next(row for row in committed(root, device).curve(1.0, 27, 1.65, 0.0) if row["vgs_v"] == 1.0)
+    print(f"VTH at VSB 0 V: {level['vth_v']:.4g} V")
+    assert row["vth_v"] > level["vth_v"] + 0.1
+
+
+def test_vgs_between_source_voltages_lies_near_an_operating_point(root, tmp_path):
+    table = committed(root)
+    density = 1.0
+    point = table.density(2.0, density, 27, 1.0, 1.0)
+
+    # Find the VGS that carries that density at VSB 1.0 V by the table, then simulate there
+    found = operating_point(tmp_path, "sg13_hv_nmos", point["vgs_v"], 1.0, 1.0, length=2.0)
+    print(f"L 2 um, VDS 1 V, VSB 1 V: table VGS {point['vgs_v']:.4f} V for {density} uA/um, operating point there "
+          f"{found['id_w_ua_um']:.4g} uA/um")
+    assert found["id_w_ua_um"] == pytest.approx(density, rel=0.05)
+
+
+@pytest.mark.parametrize("vds, vsb, message", [
+    (1.66, 0.0, "vds_v = 1.66 V is outside the table's 0.3 to 1.65 V"),
+    (0.29, 0.0, "vds_v = 0.29 V is outside the table's 0.3 to 1.65 V"),
+    (1.0, 1.61, "vsb_v = 1.61 V is outside the table's 0 to 1.6 V"),
+    (1.0, -0.01, "vsb_v = -0.01 V is outside the table's 0 to 1.6 V"),
+])
+def test_point_beyond_the_vds_or_vsb_grid_is_a_table_error(root, vds, vsb, message):
+    with pytest.raises(lut.LutError, match=message) as error:
+        committed(root).at(1.0, 10.0, 27, vds, vsb)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("vds, vsb", [(1.65, 0.0), (0.3, 0.0), (1.0, 1.6), (1.0, 0.0)])
+def test_point_on_the_grid_ends_is_read(root, vds, vsb):
+    row = committed(root).at(1.0, 10.0, 27, vds, vsb)
+    print(f"VDS {vds} V, VSB {vsb} V: VGS {row['vgs_v']:.4f} V")
+    assert row["gm_id_per_v"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("name", sorted(path.name for path in (Path(__file__).parent / "cases/lut").glob("*.csv")))
+def test_committed_table_stays_under_two_megabytes(root, name):
+    size = (root / "tests/cases/lut" / name).stat().st_size
+    print(f"{name}: {size / 1e6:.2f} MB")
+    assert size < 2e6

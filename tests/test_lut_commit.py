@@ -10,7 +10,7 @@ from cumbias import cli, design, lut, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = "tests/cases/lut"
-ROW = "27,1.65,1,0.5,1,20,50,1,0.6,0.1"
+ROW = "27,1.65,0,1,0.5,1,20,50,1,0.6,0.1"
 POSITIVE = ["ft_ghz", "gm_gds", "gm_id_per_v", "id_w_ua_um", "l_um", "vdsat_v"]
 
 
@@ -132,8 +132,7 @@ def test_commit_that_drops_only_unused_lengths_reaches_the_runs(capsys, monkeypa
 
 # Move the main's length off 8 um in one of the two files, so that the other alone uses it
 @pytest.mark.parametrize("path, old, new, user", [
-    ("design/dist.toml", "main = {w = 9.13, l = 8.00, ng = 1}", "main = {w = 9.13, l = 4.00, ng = 1}",
-     "spec/dist_hv33.toml"),
+    ("design/dist.toml", ", l = 8.00, ng = 1}\ncascode", ", l = 4.00, ng = 1}\ncascode", "spec/dist_hv33.toml"),
     ("spec/dist_hv33.toml", "main = {l = 8.0, gm_id = 6}", "main = {l = 4.0, gm_id = 6}", "design/dist.toml"),
 ])
 def test_a_length_that_only_one_dist_file_uses_is_kept(capsys, monkeypatch, work, path, old, new, user):
@@ -184,7 +183,7 @@ def test_the_first_dropped_length_in_use_is_named(users, found):
     ("design/opamp.toml", ('spec = "spec/opamp_hv33.toml"\n', ""),
      "design/opamp.toml: prediction.spec names no sizing specification"),
     ("design/dist.toml", ('spec = "spec/dist_hv33.toml"', 'spec = "spec/none.toml"'), "spec/none.toml: no such spec file"),
-    (f"{TABLES}/sg13_hv_nmos_tt.csv", ("\n27,1.65,4,0,", "\n27,1.65,x,0,"),
+    (f"{TABLES}/sg13_hv_nmos_tt.csv", ("\n27,1.65,0,4,0,", "\n27,1.65,0,x,0,"),
      "'x' in column l_um is not a number"),
 ])
 def test_missing_or_garbled_input_of_commit_is_refused(capsys, monkeypatch, work, path, change, message):

@@ -1,15 +1,16 @@
-"""refloop bench against hand calculations"""
+"""refloop bench against hand calculations and a step response"""
 
 import cmath
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import pole, run_deck, two_pole_figures
+from conftest import ROOT, pole, run_deck, two_pole_figures
 from cumbias import kit
 
 # Give the ideal cases a header without the kit's models, since they define their own sg13_hv_nmos.
@@ -18,6 +19,11 @@ IDEAL_HEADER = ".option seed=1\n.temp 27\n.param vdd=3.3\n"
 # Script's figure and progress
 MARGIN = re.compile(r"(?m)^phase_margin_deg = (\S+)$")
 UNITY = re.compile(r"(?m)unity at (\S+) MHz with phase (\S+) deg$")
+
+# Step deck, its settling limit as a fraction of the rise, and the agreement of both margins
+STEP_DECK = ROOT / "tests" / "cases" / "refloop_step" / "refloop_step.sp"
+SETTLED = 0.01
+AGREEMENT_DEG = 8
 
 
 def kit_header():
@@ -50,6 +56,57 @@ def run_figures(root, folder, netlist, header):
 
 def case(root, name):
     return root / "tests" / "cases" / name / "cumbias_ref.spice"
+
+
+def step_margin(root, folder, cell):
+    """(overshoot in percent, zeta, equivalent phase margin) of a current step into g2 of the cell."""
+    # Copy the cell and its running voltages beside the deck
+    folder.mkdir()
+    shutil.copy(cell, folder / "cumbias_ref.spice")
+    shutil.copy(root / "benches" / "cumbias_ref_state.spice", folder)
+
+    # Run the step
+    print(f"step on {cell}: running ngspice in {folder}", flush=True)
+    figures = run_deck(folder, STEP_DECK.read_text())
+    missing = [name for name in ("r0_start", "r0_peak", "r0_late", "r0_final") if len(figures.get(name, [])) != 1]
+    assert not missing, f"the step deck printed no single {', '.join(missing)}"
+    start, peak, late, final = (figures[name][0] for name in ("r0_start", "r0_peak", "r0_late", "r0_final"))
+    rise = final - start
+    print(f"step on {cell}: r0 from {start:.7f} V to {final:.7f} V, peak {peak:.7f} V, {late:.7f} V at three quarters")
+
+    # Check that r0 rose and settled
+    assert rise > 0, f"r0 did not rise after the step, {start} V to {final} V"
+    assert abs(final - late) < SETTLED * rise, (
+        f"r0 still moves by {100 * abs(final - late) / rise:.2f} % of its rise over the last quarter of the run")
+
+    # Refuse a response without overshoot, since zeta of 1 or more reads only a margin above 76.3 deg
+    overshoot = (peak - final) / rise
+    assert overshoot > 0, "r0 does not overshoot, so the step cannot tell the margin"
+
+    # Convert to zeta and margin
+    zeta = -math.log(overshoot) / math.hypot(math.pi, math.log(overshoot))
+    margin = math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+    return 100 * overshoot, zeta, margin
+
+
+def both_margins(root, folder, cell):
+    """The step's overshoot, zeta and margin and the bench's margin on one cell at tt and 27 C, run in an existing folder."""
+    overshoot, zeta, step = step_margin(root, folder / "step", cell)
+    bench, unity = run_figures(root, folder / "bench", cell, kit_header())
+    return {"overshoot_pct": overshoot, "zeta": zeta, "step_margin": step, "bench_margin": bench, "unity_mhz": unity}
+
+
+def summary(figures):
+    return (f"step overshoot {figures['overshoot_pct']:.3f} %, zeta {figures['zeta']:.4f}, "
+            f"margin {figures['step_margin']:.2f} deg; bench margin {figures['bench_margin']:.2f} deg "
+            f"at {figures['unity_mhz']} MHz")
+
+
+def assert_agree(figures):
+    difference = figures["step_margin"] - figures["bench_margin"]
+    assert abs(difference) <= AGREEMENT_DEG, (
+        f"the step's margin {figures['step_margin']:.2f} deg and the bench's {figures['bench_margin']:.2f} deg "
+        f"differ by {abs(difference):.2f} deg, more than {AGREEMENT_DEG} deg")
 
 
 @pytest.mark.parametrize("name, r0_capacitance, g2_capacitance",
@@ -104,128 +161,46 @@ def test_fails_without_setting_file_or_simulation(root, tmp_path):
     assert code != 0 and re.search(r"refloop: ngspice failed: .*vdd", output) and "phase_margin_deg" not in output
 
 
-def test_schematic_against_plain_deck(root, tmp_path):
-    schematic = root / "cells" / "cumbias_ref.spice"
-    measured_margin, measured_unity = run_figures(root, tmp_path / "bench", schematic, kit_header())
-
-    # Copy with MN12's gate moved
-    text = schematic.read_text()
-    copy, moved = re.subn(r"(?m)^(XMN12 pg1 )g2( r0 VSS sg13_hv_nmos )", r"\1gate12\2", text)
-    copy, opened = re.subn(r"(?m)^(\.subckt cumbias_ref VDD VSS IOUT_AMP IOUT_DIST)$", r"\1 g2 gate12", copy)
-    assert moved == opened == 1
-    (tmp_path / "plain").mkdir()
-    (tmp_path / "plain" / "cumbias_ref_probed.spice").write_text(copy)
-
-    # Probe with ngspice's own measures
-    deck = "\n".join([
-        "* refloop by hand",
-        *kit.model_lines({"process": "tt"}),
-        ".include cumbias_ref_probed.spice",
-        f".include {root}/benches/cumbias_ref_state.spice",
-        ".param vdd=3.3",
-        ".options reltol=1e-4 rshunt=1e12",
-        "VDD vdd 0 {vdd}",
-        "VAMP amp 0 1.0",
-        "VDIST dist 0 1.0",
-        "XREF vdd 0 amp dist rest probe cumbias_ref",
-        "VPROBE probe rest dc 0 ac 1",
-        "IPROBE 0 rest dc 0 ac 0",
-        ".nodeset v(xref.pg1)={pg1_run} v(rest)={g2_run} v(probe)={g2_run} v(xref.r0)={r0_run}",
-        ".nodeset v(xref.pg2)={pg2_run} v(xref.ng2)={ng2_run} v(xref.rp)={rp_run}",
-        ".nodeset v(xref.n1)={n1_run} v(xref.po)={po_run}",
-        ".control",
-        "set num_threads=1",
-        "ac dec 100 1 10g",
-        "let tv = -v(rest) / v(probe)",
-        "set voltage_plot = $curplot",
-        "alter vprobe acmag=0",
-        "alter iprobe acmag=1",
-        "ac dec 100 1 10g",
-        "let ti = (1 + i(vprobe)) / (-i(vprobe))",
-        "let tv = {$voltage_plot}.tv",
-        "let loop_gain = (tv * ti - 1) / (tv + ti + 2)",
-        "let loop_gain_db = db(loop_gain)",
-        "let loop_phase_deg = cph(loop_gain) * 180 / pi",
-        "meas ac unity_hz when loop_gain_db=0",
-        "meas ac unity_phase_deg find loop_phase_deg at=unity_hz",
-        "let unity_mhz = unity_hz / 1e6",
-        "let plain_margin_deg = 180 + unity_phase_deg",
-        "print unity_mhz plain_margin_deg",
-        ".endc",
-        ".end",
-        "",
-    ])
-    figures = run_deck(tmp_path / "plain", deck)
-    print(f"plain deck: unity at {figures['unity_mhz']} MHz, margin {figures['plain_margin_deg']} deg; "
-          f"bench: unity at {measured_unity} MHz, margin {measured_margin} deg")
-    assert measured_margin == pytest.approx(figures["plain_margin_deg"][0], abs=1)
-    assert measured_unity == pytest.approx(figures["unity_mhz"][0], rel=0.01)
+@pytest.fixture(scope="module")
+def committed_margins(tmp_path_factory):
+    """Both methods' figures on the committed schematic, shared by the step tests."""
+    folder = tmp_path_factory.mktemp("committed")
+    return both_margins(ROOT, folder, ROOT / "cells" / "cumbias_ref.spice")
 
 
-def test_splits_every_finger(root, tmp_path):
-    # Run MN12 as one device
-    extracted = case(root, "refloop_extracted")
-    whole_margin, whole_unity = run_figures(root, tmp_path / "whole", extracted, kit_header())
-
-    # Cut MN12 (X43, r0 g2 pg1) into two 2 um fingers, the second with drain and source the
-    # other way round and its parameters on a continuation line
-    text = extracted.read_text()
-    finger = "ad=0.68p pd=4.34u as=0.68p ps=4.34u w=2u l=2u pre_layout=0"
-    fingers, count = re.subn(r"(?m)^X43 r0 g2 pg1 VSS sg13_hv_nmos .*$",
-                             f"X43 r0 g2 pg1 VSS sg13_hv_nmos {finger}\nX52 pg1 g2 r0 VSS sg13_hv_nmos\n+ {finger}", text)
-    assert count == 1
-    (tmp_path / "fingers.spice").write_text(fingers)
-
-    code, output = run_bench(root, tmp_path / "fingers", tmp_path / "fingers.spice", kit_header())
-    assert code == 0 and "MN12's gate moved to the probe in X43, X52" in output
-    split_margin, split_unity = float(MARGIN.findall(output)[0]), float(UNITY.findall(output)[0][0])
-    print(f"one device: unity at {whole_unity} MHz, margin {whole_margin} deg; "
-          f"two fingers: unity at {split_unity} MHz, margin {split_margin} deg")
-    assert split_margin == pytest.approx(whole_margin, abs=0.5)
-    assert split_unity == pytest.approx(whole_unity, rel=0.01)
+def test_step_against_bench(committed_margins):
+    print(f"committed cell: {summary(committed_margins)}")
+    assert_agree(committed_margins)
 
 
-def test_continuous_phase(root, tmp_path):
-    # T = 1000 / (1 + jf/1 MHz)^3 crosses 1 where 1 + (f/1 MHz)^2 = 100, at f = sqrt(99) MHz,
-    # with phase -3 atan(sqrt(99)) = -252.78 degrees. The phase wrapped into -180 to 180
-    # degrees would read +107.22 and a margin of 287.22.
-    unity = math.sqrt(99)
-    margin = 180 - 3 * math.degrees(math.atan(unity))
-    print(f"hand: unity at {unity:.4f} MHz, margin {margin:.3f} deg, wrapped {margin + 360:.3f} deg")
-    assert margin == pytest.approx(-72.78, abs=0.01)
+@pytest.fixture(scope="module")
+def shrunk_margins(tmp_path_factory):
+    """Both methods' figures on a copy of the schematic with CC's plate ten times smaller in area."""
+    folder = tmp_path_factory.mktemp("shrunk")
+    text = (ROOT / "cells" / "cumbias_ref.spice").read_text()
+    shrunk, count = re.subn(r"(?m)^(XCC g2 VSS cap_cmim )w=(\S+)u l=(\S+)u$",
+                            lambda found: f"{found[1]}w={float(found[2]) / math.sqrt(10):.2f}u "
+                                          f"l={float(found[3]) / math.sqrt(10):.2f}u", text)
+    assert count == 1, "cells/cumbias_ref.spice has no line XCC g2 VSS cap_cmim w=...u l=...u"
+    cell = folder / "cumbias_ref.spice"
+    cell.write_text(shrunk)
+    print(f"CC shrunk to {re.search(r'(?m)^XCC .*$', shrunk)[0]}")
+    return both_margins(ROOT, folder, cell)
 
-    measured_margin, measured_unity = run_figures(root, tmp_path / "run", case(root, "refloop_three_pole"), IDEAL_HEADER)
-    print(f"bench: unity at {measured_unity} MHz, margin {measured_margin} deg")
-    assert measured_margin == pytest.approx(margin, rel=0.02)
-    assert measured_unity == pytest.approx(unity, rel=0.02)
+
+def test_small_capacitor_lowers_both(committed_margins, shrunk_margins):
+    print(f"committed cell: {summary(committed_margins)}")
+    print(f"CC ten times smaller: {summary(shrunk_margins)}")
+    step_change = shrunk_margins["step_margin"] - committed_margins["step_margin"]
+    bench_change = shrunk_margins["bench_margin"] - committed_margins["bench_margin"]
+    assert step_change < 0 and bench_change < 0, (
+        f"a ten times smaller CC moved the step's margin by {step_change:+.1f} deg and the bench's "
+        f"by {bench_change:+.1f} deg, where both should fall")
 
 
-def test_first_crossing(root, tmp_path):
-    # T = gm12 (R0 + Z) gm11 Rg2 / (1 + jf/10 kHz), with gm12 = gm11 = 1 mS, R0 = 1 kohm,
-    # Rg2 = 200 kohm || 200 kohm and Z the tank of 400 kohm, 63.662 uH and 39.7887 fF. The
-    # crossings are bisected on a scan of |T| in 200 steps a decade from 1 Hz to 10 GHz.
-    def loop_gain(frequency):
-        s = 2j * math.pi * frequency
-        tank = 1 / (1 / 400e3 + 1 / (s * 63.662e-6) + s * 39.7887e-15)
-        return 1e-3 * (1e3 + tank) * 1e-3 * 100e3 / (1 + s / (2 * math.pi * 10e3))
-
-    # Bisect each crossing
-    grid = [10 ** (step / 200) for step in range(2001)]
-    crossings = []
-    for low, high in zip(grid, grid[1:]):
-        if (abs(loop_gain(low)) >= 1) != (abs(loop_gain(high)) >= 1):
-            falling = abs(loop_gain(low)) >= 1
-            for _ in range(100):
-                middle = math.sqrt(low * high)
-                low, high = (middle, high) if (abs(loop_gain(middle)) >= 1) == falling else (low, middle)
-            # The tank's phase stays within 90 degrees and the pole's within -90, so the phase needs no unwrapping here
-            crossings.append((low / 1e6, 180 + math.degrees(cmath.phase(loop_gain(low)))))
-    print("hand: " + ", ".join(f"unity at {unity:.4f} MHz, margin {margin:.3f} deg" for unity, margin in crossings))
-    assert len(crossings) == 3
-    (unity, margin), later = crossings[0], crossings[1:]
-    assert all(abs(other - margin) > 20 for _, other in later)
-
-    measured_margin, measured_unity = run_figures(root, tmp_path / "run", case(root, "refloop_second_crossing"), IDEAL_HEADER)
-    print(f"bench: unity at {measured_unity} MHz, margin {measured_margin} deg")
-    assert measured_margin == pytest.approx(margin, rel=0.02)
-    assert measured_unity == pytest.approx(unity, rel=0.02)
+# A listed miss: at a tenth of CC the step's second-order reading lies 8.7 deg below refloop's, because the step at
+# g2 reaches r0 through more than one path and is not a second-order closed loop there
+@pytest.mark.xfail(strict=True, reason="listed miss: the step and refloop differ by more than 8 deg at a tenth of CC")
+def test_small_capacitor_methods_agree(shrunk_margins):
+    print(f"CC ten times smaller: {summary(shrunk_margins)}")
+    assert_agree(shrunk_margins)

@@ -524,7 +524,7 @@ def test_ctrl_c_at_the_terminal_during_size_bias(tmp_path):
 
 def old_table(corner):
     """A committed table of one row at L = 1 um, so that a sweep at L = 1 um drops no length."""
-    return f"# old {corner}\n{','.join(lut.COLUMNS)}\n27,1.65,1,0.5,1,20,50,1,0.6,0.1\n"
+    return f"# old {corner}\n{','.join(lut.COLUMNS)}\n27,1.65,0,1,0.5,1,20,50,1,0.6,0.1\n"
 
 
 def old_tables(work):

@@ -36,7 +36,7 @@ def sides(outer, width, gap=0):
     if gap:
         middle = right.center().y
         boxes += [db.Box(right.left, right.bottom, right.right, middle - gap // 2),
-                  db.Box(right.left, middle + gap // 2, right.right, right.top)]
+                  db.Box(right.left, middle - gap // 2 + gap, right.right, right.top)]
     else:
         boxes.append(right)
     return boxes
@@ -76,15 +76,24 @@ def device_cell(layout, name, kind="nmos", ring="p", activ_gap=0, metal_gap=0, c
 
     # Draw the ring
     if has_ring:
-        activ = sides(OUTER, WIDTH, activ_gap)
-        draw(rings.ACTIV, activ)
-        if ring == "p":
-            draw(rings.PSD, sides(OUTER.enlarged(PSD_OVER, PSD_OVER), WIDTH + 2 * PSD_OVER))
-        if cont:
-            draw(rings.CONT, contacts(activ))
-        edge = (WIDTH - STRAP) // 2
-        draw(rings.METAL1, sides(OUTER.enlarged(-edge, -edge), STRAP, metal_gap))
+        draw_ring(layout, cell, OUTER, ring, activ_gap, metal_gap, cont)
     return cell
+
+
+def draw_ring(layout, cell, outer, ring="p", activ_gap=0, metal_gap=0, cont=True):
+    """One guard ring of WIDTH inside outer, with its pSD, Cont and Metal1 strap."""
+    def draw(layer, boxes):
+        for box in boxes:
+            cell.shapes(layout.layer(*layer)).insert(box)
+
+    activ = sides(outer, WIDTH, activ_gap)
+    draw(rings.ACTIV, activ)
+    if ring == "p":
+        draw(rings.PSD, sides(outer.enlarged(PSD_OVER, PSD_OVER), WIDTH + 2 * PSD_OVER))
+    if cont:
+        draw(rings.CONT, contacts(activ))
+    edge = (WIDTH - STRAP) // 2
+    draw(rings.METAL1, sides(outer.enlarged(-edge, -edge), STRAP, metal_gap))
 
 
 def write(path, cells, steps=None):
@@ -215,6 +224,60 @@ def test_layout_without_gates_fails(tmp_path, capsys):
     code, out, err = run(capsys, write(tmp_path / "resistor.gds", [cell]))
     assert code == 1 and not err
     assert len(out) == 1 and out[0].startswith("rings: ring_top: no MOS gate found")
+
+
+
+# Two rings around one gate, in either order
+
+# Step from the inner ring's outer edge to the outer ring's, leaving 0.6 um between their taps
+NESTED_STEP = 1000
+
+FLAWS = {"good": {}, "open": {"activ_gap": 600}, "uncontacted": {"cont": False}, "unstrapped": {"metal_gap": 600}}
+
+
+def nested_device(tmp_path, inner, outer):
+    """One NMOS inside two p+ rings, the inner drawn first, each with the flaw that FLAWS names."""
+    layout = new_layout()
+    cell = device_cell(layout, "sg13_hv_test", has_ring=False)
+    draw_ring(layout, cell, OUTER, **FLAWS[inner])
+    draw_ring(layout, cell, OUTER.enlarged(NESTED_STEP, NESTED_STEP), **FLAWS[outer])
+    return write(tmp_path / "nested.gds", [cell])
+
+
+@pytest.mark.parametrize("inner, outer", [("good", "open"), ("open", "good"), ("good", "uncontacted"),
+                                          ("uncontacted", "good"), ("good", "unstrapped"), ("unstrapped", "good")])
+def test_good_ring_inside_or_outside_a_bad_one_passes(tmp_path, capsys, inner, outer):
+    print(f"inner ring {inner}, outer ring {outer}")
+    passes(capsys, nested_device(tmp_path, inner, outer), 1)
+
+
+@pytest.mark.parametrize("inner, outer", [("uncontacted", "unstrapped"), ("unstrapped", "uncontacted")])
+def test_two_rings_each_lacking_one_thing_fail(tmp_path, capsys, inner, outer):
+    print(f"inner ring {inner}, outer ring {outer}")
+    fails(capsys, nested_device(tmp_path, inner, outer), "NMOS gate at (0.000, 0.000) um")
+
+
+# A gap of one database unit
+
+@pytest.mark.parametrize("flaw, named", [({"activ_gap": 1}, "open ring"), ({"metal_gap": 1}, "not strapped")],
+                         ids=["activ", "metal1"])
+@pytest.mark.parametrize("gapped_first", [True, False], ids=["gapped_first", "closed_first"])
+def test_one_unit_gap_fails_beside_the_closed_ring(tmp_path, capsys, flaw, named, gapped_first):
+    layout = new_layout()
+    closed = device_cell(layout, "sg13_hv_closed")
+    gapped = device_cell(layout, "sg13_hv_gapped", **flaw)
+    cells = [gapped, closed] if gapped_first else [closed, gapped]
+    path = write(tmp_path / "pair.gds", cells, [0, 3 * SHARED_STEP])
+
+    # Check that the gapped ring's layer has one hole fewer than the closed one's
+    layer = rings.ACTIV if "activ_gap" in flaw else rings.METAL1
+    holes = {cell.name: [polygon.holes() for polygon in rings.flat(layout, cell, layer).each()]
+             for cell in (closed, gapped)}
+    print(f"{flaw}: holes per polygon {holes}")
+    assert sum(holes["sg13_hv_closed"]) == sum(holes["sg13_hv_gapped"]) + 1
+
+    place = 0 if gapped_first else 3 * SHARED_STEP / 1000
+    fails(capsys, path, f"NMOS gate at ({place:.3f}, 0.000) um", named)
 
 
 # Refusals

@@ -43,6 +43,9 @@ def lay_out(folder, cells):
     """Copy the cells, the model's source and the built layouts and LEF into folder, each built file newer."""
     shutil.copytree(cells, folder / "cells")
     shutil.copytree(ROOT / "veriloga", folder / "veriloga")
+    for name in ("design/opamp.toml", "signoff/cumbias.limits.toml"):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, folder / name)
     for kind in ("gds", "lef"):
         shutil.copytree(ROOT / "build" / kind, folder / "build" / kind)
     for cell in symbols.CELLS:
@@ -120,7 +123,7 @@ def committed(tmp_path, monkeypatch):
     """The datasheet case as a committed project with an earlier datasheet, and its run in the ignored build."""
     folder = tmp_path / "project"
     lay_out(folder, CASE / "cells")
-    shutil.copytree(CASE / "signoff", folder / "signoff")
+    shutil.copytree(CASE / "signoff", folder / "signoff", dirs_exist_ok=True)
     shutil.copytree(CASE / "run", folder / RUN)
     (folder / "doc" / "datasheet").mkdir(parents=True)
     (folder / OUT).write_text(EARLIER)

@@ -93,7 +93,7 @@ def amplifier_with_cc(values, bias, side):
 
 @pytest.mark.parametrize("command, cell, render, named", [
     ("opamp", "cells/cumbias_amp.spice",
-     lambda: amplifier_with_cc(design.load_opamp("design/opamp.toml"), design.load_bias("design/bias.toml"), 26.0),
+     lambda: amplifier_with_cc(design.load_opamp("design/opamp.toml"), design.load_bias("design/bias.toml"), 20.0),
      "cells/cumbias_amp.spice does not equal the netlist rendered from design/opamp.toml and design/bias.toml"),
     ("dist", "cells/cumbias_dist.spice",
      lambda: (ROOT / "cells/cumbias_dist.spice").read_text().replace("w=", "w=1", 1),

@@ -18,6 +18,26 @@ module cumbias_amp(VDD, VSS, INP, INN, OUT, IREF);
     parameter real swing_high = 15.32e-3 from [0:inf);         // not characterised: measured once below VDD on the extracted netlist by benches/model/swing.sp
     parameter real swing_low = 0 from [0:inf);                 // not characterised: measured there at 7 nV above VSS, so at the rail
 
+    // Ratios to tt at 27 C, at 0, 27 and 120 C, set for each corner by benches/model/cumbias_amp.spice
+    parameter real dc_gain_ratio_0 = 1 from (0:inf);
+    parameter real dc_gain_ratio_27 = 1 from (0:inf);
+    parameter real dc_gain_ratio_120 = 1 from (0:inf);
+    parameter real ugf_ratio_0 = 1 from (0:inf);
+    parameter real ugf_ratio_27 = 1 from (0:inf);
+    parameter real ugf_ratio_120 = 1 from (0:inf);
+    parameter real phase_margin_ratio_0 = 1 from (0:inf);
+    parameter real phase_margin_ratio_27 = 1 from (0:inf);
+    parameter real phase_margin_ratio_120 = 1 from (0:inf);
+    parameter real slew_rate_ratio_0 = 1 from (0:inf);
+    parameter real slew_rate_ratio_27 = 1 from (0:inf);
+    parameter real slew_rate_ratio_120 = 1 from (0:inf);
+    parameter real supply_current_ratio_0 = 1 from (0:inf);
+    parameter real supply_current_ratio_27 = 1 from (0:inf);
+    parameter real supply_current_ratio_120 = 1 from (0:inf);
+    parameter real iref_ratio_0 = 1 from (0:inf);
+    parameter real iref_ratio_27 = 1 from (0:inf);
+    parameter real iref_ratio_120 = 1 from (0:inf);
+
     // Internal scale
     localparam real first_c = 1e-12;
     localparam real second_r = 1e3;
@@ -30,23 +50,50 @@ module cumbias_amp(VDD, VSS, INP, INN, OUT, IREF);
     // 5 pF and 50 kohm bench load, so a real output resistance would count that load twice.
     localparam real output_r = 1;
 
-    real gain, angle_sum, angle_spread, first_pole, second_pole;
+    real celsius, gain, crossing, margin, slope, quiescent, reference;
+    real angle_sum, angle_spread, first_pole, second_pole;
     real first_r, transconductance, slew_i, second_c;
     real knee, drive, span, rest, high, low, out_i, spread_i;
 
+    // Ratio at a temperature in C
+    // Interpolate linearly between 0, 27 and 120 C, and hold the end ratio outside that range.
+    analog function real ratio_at;
+        input cold, room, hot, celsius;
+        real cold, room, hot, celsius;
+        begin
+            if (celsius <= 0)
+                ratio_at = cold;
+            else if (celsius <= 27)
+                ratio_at = cold + (room - cold) * celsius / 27;
+            else if (celsius <= 120)
+                ratio_at = room + (hot - room) * (celsius - 27) / 93;
+            else
+                ratio_at = hot;
+        end
+    endfunction
+
     analog begin
+        // Scale the figures to the temperature
+        celsius = $temperature - `P_CELSIUS0;
+        gain = pow(10, dc_gain_db / 20) * ratio_at(dc_gain_ratio_0, dc_gain_ratio_27, dc_gain_ratio_120, celsius);
+        crossing = ugf * ratio_at(ugf_ratio_0, ugf_ratio_27, ugf_ratio_120, celsius);
+        margin = phase_margin_deg * ratio_at(phase_margin_ratio_0, phase_margin_ratio_27, phase_margin_ratio_120, celsius);
+        slope = slew_rate * ratio_at(slew_rate_ratio_0, slew_rate_ratio_27, slew_rate_ratio_120, celsius);
+        quiescent = supply_current * ratio_at(supply_current_ratio_0, supply_current_ratio_27, supply_current_ratio_120,
+                                              celsius);
+        reference = iref * ratio_at(iref_ratio_0, iref_ratio_27, iref_ratio_120, celsius);
+
         // Derive both poles from gain, crossing and margin
-        // cos(a1) cos(a2) = 1/gain and a1 + a2 = 180 - margin, where a = atan(ugf / pole).
-        gain = pow(10, dc_gain_db / 20);
-        angle_sum = `M_PI * (180 - phase_margin_deg) / 180;
+        // cos(a1) cos(a2) = 1/gain and a1 + a2 = 180 - margin, where a = atan(crossing / pole).
+        angle_sum = `M_PI * (180 - margin) / 180;
         angle_spread = acos(2 / gain - cos(angle_sum));
-        first_pole = ugf / tan((angle_sum + angle_spread) / 2);
-        second_pole = ugf / tan((angle_sum - angle_spread) / 2);
+        first_pole = crossing / tan((angle_sum + angle_spread) / 2);
+        second_pole = crossing / tan((angle_sum - angle_spread) / 2);
 
         // Scale the first stage
         first_r = 1 / (2 * `M_PI * first_pole * first_c);
         transconductance = gain / first_r;
-        slew_i = slew_rate * first_c;
+        slew_i = slope * first_c;
         second_c = 1 / (2 * `M_PI * second_pole * second_r);
 
         // Set the rest point and swing
@@ -79,7 +126,7 @@ module cumbias_amp(VDD, VSS, INP, INN, OUT, IREF);
 
         // Draw the quiescent current and source IREF
         // Both fade out below 0.1 V of headroom, a guard for supply ramps rather than a measured knee.
-        I(VDD, VSS) <+ supply_current * tanh(span / headroom);
-        I(VDD, IREF) <+ iref * tanh(V(VDD, IREF) / headroom);
+        I(VDD, VSS) <+ quiescent * tanh(span / headroom);
+        I(VDD, IREF) <+ reference * tanh(V(VDD, IREF) / headroom);
     end
 endmodule

@@ -126,6 +126,8 @@ def parser_of():
     sheet = commands.add_parser("datasheet", help="write the datasheet and its plots from a sign-off run")
     sheet.add_argument("--run", default="build/signoff/cumbias", help="folder of a finished sign-off run")
     sheet.add_argument("--out", default="doc/datasheet.md", help="datasheet to write; its plots go beside it")
+    wrap = commands.add_parser("model", help="render benches/model/cumbias_amp.spice from design/opamp.toml")
+    wrap.add_argument("--root", default=".", help="folder that receives benches/model/")
     views = commands.add_parser("views", help="write the symbols, LEF and datasheet, and compile the model")
     views.add_argument("--run", default="build/signoff/cumbias", help="folder of the last sign-off run")
     return parser
@@ -216,6 +218,9 @@ def run(arguments):
             raise lut.LutError("--commit needs --dev and --l, since --plot draws from the committed tables")
         if arguments.plot:
             lut.plot([lut.check_device(arguments.dev)] if arguments.dev else lut.DEVICES)
+    elif arguments.command == "model":
+        from . import model
+        model.write_wrapper(arguments.root)
     elif arguments.command == "views":
         from . import views
         views.write(arguments.run)

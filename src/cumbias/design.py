@@ -39,8 +39,10 @@ CMIM_SIDE = (7.0, 75.0)
 STEP_C = 5.0
 TEMPERATURE_RANGE = (-55.0, 150.0)
 
-# Reference's predicted figures per corner: currents at 27 C in uA, slopes and box coefficient in ppm/C
-BIAS_FIGURES = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "gain_ppm", "out_ua", "box_ppm")
+# Reference's figures per corner, currents at 27 C in uA and slopes and box coefficient in ppm/C: the prediction
+# from the tables, and the branch runs that chose the sizes
+BIAS_FIGURES = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "out_ua")
+BRANCH_FIGURES = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "gain_ppm", "out_ua", "box_ppm")
 
 
 class DesignError(ValueError):
@@ -114,7 +116,7 @@ def bias_values(data, path):
         kit.check(data.get("kit", ""))
     except kit.KitError as error:
         raise DesignError(f"{path}: {error}") from None
-    if extra := set(data) - {"kit", "unit", "units", "operating_point", "prediction", *BIAS}:
+    if extra := set(data) - {"kit", "unit", "units", "operating_point", "prediction", "branch_runs", *BIAS}:
         raise DesignError(f"{path}: unknown sections {', '.join(sorted(extra))}")
 
     # Units and their counts
@@ -159,47 +161,48 @@ def bias_values(data, path):
         if type(value) not in (int, float) or not 0 <= value <= 3.6:
             raise DesignError(f"{path}: operating_point.{node} must be a voltage from 0 to 3.6 V, not {value!r}")
     design["operating_point"] = {node: float(point[node]) for node in NODES}
-    design["prediction"] = _bias_prediction(path, data.get("prediction", {}))
+    design["prediction"] = _bias_figures(path, data.get("prediction", {}), "prediction", BIAS_FIGURES)
+    design["branch_runs"] = _bias_figures(path, data.get("branch_runs", {}), "branch_runs", BRANCH_FIGURES)
     return design
 
 
-def _bias_prediction(path, prediction):
-    """Check the reference's [prediction]: its window, its NTC weight and a whole row per corner."""
-    if not isinstance(prediction, dict):
-        raise DesignError(f"{path}: [prediction] must be a table")
-    if not prediction:
-        return prediction
-    if missing := [key for key in ("window", "ntc_weight") if key not in prediction]:
-        raise DesignError(f"{path}: [prediction] lacks {', '.join(missing)}")
+def _bias_figures(path, section, name, figures):
+    """Check one of the reference's sections of figures: its window, its NTC weight and a whole row per corner."""
+    if not isinstance(section, dict):
+        raise DesignError(f"{path}: [{name}] must be a table")
+    if not section:
+        return section
+    if missing := [key for key in ("window", "ntc_weight") if key not in section]:
+        raise DesignError(f"{path}: [{name}] lacks {', '.join(missing)}")
 
     # Window and weight
-    window = prediction["window"]
+    window = section["window"]
     if not isinstance(window, list) or len(window) != 2 or not all(_finite(end) for end in window):
-        raise DesignError(f"{path}: prediction.window must be [LOW, HIGH] in C, not {window!r}")
+        raise DesignError(f"{path}: {name}.window must be [LOW, HIGH] in C, not {window!r}")
     if problem := window_problem(*window):
-        raise DesignError(f"{path}: prediction.window = {window}: {problem}")
-    _number(f"{path}: prediction.ntc_weight", prediction["ntc_weight"], float)
+        raise DesignError(f"{path}: {name}.window = {window}: {problem}")
+    _number(f"{path}: {name}.ntc_weight", section["ntc_weight"], float)
 
     # One row of figures per corner
-    corners = [name for name in prediction if name not in ("window", "ntc_weight")]
+    corners = [corner for corner in section if corner not in ("window", "ntc_weight")]
     if not corners:
-        raise DesignError(f"{path}: [prediction] holds no corner")
+        raise DesignError(f"{path}: [{name}] holds no corner")
     for corner in corners:
-        where, row = f"{path}: prediction.{corner}", prediction[corner]
+        where, row = f"{path}: {name}.{corner}", section[corner]
         if not isinstance(row, dict):
-            raise DesignError(f"{where} must be a table of {', '.join(BIAS_FIGURES)}")
-        if missing := [name for name in BIAS_FIGURES if name not in row]:
+            raise DesignError(f"{where} must be a table of {', '.join(figures)}")
+        if missing := [figure for figure in figures if figure not in row]:
             raise DesignError(f"{where} lacks {', '.join(missing)}")
-        if extra := set(row) - set(BIAS_FIGURES):
+        if extra := set(row) - set(figures):
             raise DesignError(f"{where} has unknown keys {', '.join(sorted(extra))}")
-        for name in BIAS_FIGURES:
-            if name.endswith("_ua"):
-                _number(f"{where}.{name}", row[name], float)
-            elif not _finite(row[name]):
-                raise DesignError(f"{where}.{name} must be a number, not {row[name]!r}")
-        if row["box_ppm"] < 0:
+        for figure in figures:
+            if figure.endswith("_ua"):
+                _number(f"{where}.{figure}", row[figure], float)
+            elif not _finite(row[figure]):
+                raise DesignError(f"{where}.{figure} must be a number, not {row[figure]!r}")
+        if row.get("box_ppm", 0) < 0:
             raise DesignError(f"{where}.box_ppm must not be negative, not {row['box_ppm']!r}")
-    return prediction
+    return section
 
 
 # Amplifier design file

@@ -1,5 +1,6 @@
 """Process kit"""
 
+import functools
 import os
 import re
 from pathlib import Path
@@ -76,12 +77,37 @@ GATE_DRAIN_OVERLAP_FF_PER_UM = {"nmos": 0.3, "pmos": 0.17}
 # resistance of an rppd in ohm um, both ends together
 CMIM_EDGE_FF_PER_UM = 0.04
 RPPD_HEADS_OHM_UM = 55.0
-RPPD_TC1 = 170e-6
 
-# Rise of an sg13_hv_nmos's VGS per volt of source-to-bulk voltage from 0 to 0.4 V at fixed current, which the
-# tables leave out: 0.27 to 0.32 in an ngspice run of a 7.39/2 um diode at 5 uA at tt, ss_rlow and ff_rhigh, 0 to
-# 120 C
-NMOS_BODY_V_PER_V = 0.28
+# Growth of an rppd body's drawn width in um, weff = w + 0.006 um in the kit's rppd model
+RPPD_WIDTH_GROWTH_UM = 0.006
+
+def model_parameters(library, model, names):
+    """Named parameters of one .model card of a kit model library, as numbers."""
+    path = root() / "libs.tech" / "ngspice" / "models" / library
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise KitError(f"{path}: no such model library") from None
+    card = re.search(rf"(?ims)^\.model\s+{re.escape(model)}\s+\S+\s*\n((?:\+.*\n?)*)", text)
+    if not card:
+        raise KitError(f"{library} has no model {model}")
+    found = {}
+    for name in names:
+        value = re.search(rf"(?im)^\+\s*{re.escape(name)}\s*=\s*(\S+)", card[1])
+        if not value:
+            raise KitError(f"{library}: model {model} sets no {name}")
+        try:
+            found[name] = float(value[1])
+        except ValueError:
+            raise KitError(f"{library}: model {model}: {name} = {value[1]} is not a number") from None
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def rppd_coefficients():
+    """The rppd body's temperature coefficients tc1 in 1/K and tc2 in 1/K2, and its heads' tc1rc."""
+    return model_parameters("resistors_mod.lib", "res_rppd", ("tc1", "tc2", "tc1rc"))
+
 
 # GDS layers of SG13G2 as Magic writes them, and the text layers of the metals
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),

@@ -21,6 +21,7 @@ DEVICE_GAP = 1.20
 ROW_GAP = 2.50
 CHANNEL_CLEARANCE = 1.00
 GRID = 0.005
+FINGER_DIGITS = 4
 EPSILON = 1e-9
 
 # cap_cmim: Metal5 around the MIM (MIM.c), the tap beyond it on each side, Via4 kept off the MIM
@@ -143,7 +144,9 @@ def read_netlist(path, cell):
         if words[-1] in ("sg13_hv_nmos", "sg13_hv_pmos") and len(words) == 6:
             name, drain, gate, source, bulk, model = words
             fingers = parameter(path, line, values, "ng", int)
-            devices.append(Device(name, model[-4:], number("w") / fingers, number("l"), fingers,
+
+            # Round the finger width, so that 97.35 um in 15 fingers matches 6.49 um in one
+            devices.append(Device(name, model[-4:], round(number("w") / fingers, FINGER_DIGITS), number("l"), fingers,
                                   {"d": drain, "g": gate, "s": source, "b": bulk}))
         elif words[-1] == "cap_cmim" and len(words) == 4:
             name, top, bottom, _ = words

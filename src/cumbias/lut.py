@@ -9,8 +9,12 @@ from . import design, files, kit, ngspice
 DEVICES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (0, 27, 120)
-DRAIN_VOLTS = (0.3, 1.65)
-GATE_TOP = 3.3
+DRAIN_VOLTS = (0.3, 0.6, 1.65)
+SOURCE_VOLTS = (0.0, 0.2, 0.4, 0.8, 1.2, 1.6)
+
+# Sweep the gate to 2 V only, where gm/ID has fallen to about 2 /V at every length, so that a table with six
+# source voltages and five lengths stays under 2 MB
+GATE_TOP = 2.0
 GATE_STEP = 0.025
 GATE_POINTS = round(GATE_TOP / GATE_STEP) + 1
 WIDTH = 5.0
@@ -23,8 +27,9 @@ PLOTS = BUILT
 DESIGNS = {"bias": Path("design/bias.toml"), "opamp": Path("design/opamp.toml"), "dist": Path("design/dist.toml")}
 OPAMP_UNIT_KINDS = {"diode": "nmos", "tail": "nmos", "sink": "nmos"}
 
-COLUMNS = ("temp_c", "vds_v", "l_um", "vgs_v", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz", "vth_v", "vdsat_v")
-KEYS = ("temp_c", "vds_v", "l_um")
+COLUMNS = ("temp_c", "vds_v", "vsb_v", "l_um", "vgs_v", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz", "vth_v",
+           "vdsat_v")
+KEYS = ("temp_c", "vds_v", "vsb_v", "l_um")
 LOGARITHMIC = {"id_w_ua_um", "gm_gds", "ft_ghz"}
 POSITIVE = {"l_um", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz", "vdsat_v"}
 PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
@@ -138,11 +143,30 @@ def first_dropped(device, kept, lengths, users):
     return None
 
 
+def committed_lengths(path):
+    """The lengths of a committed table, read from its l_um column alone, so that a table of an older layout can
+    still be replaced."""
+    lines = [(number, line) for number, line in enumerate(Path(path).read_text().splitlines(), 1)
+             if line.strip() and not line.startswith("#")]
+    columns = [name.strip() for name in lines[0][1].split(",")] if lines else []
+    if "l_um" not in columns:
+        raise LutError(f"{path}: column l_um missing")
+    found = set()
+    for number, line in lines[1:]:
+        fields = line.split(",")
+        field = fields[columns.index("l_um")].strip() if len(fields) == len(columns) else None
+        try:
+            found.add(float(field))
+        except (TypeError, ValueError):
+            raise LutError(f"{path} line {number}: '{field}' in column l_um is not a number") from None
+    return sorted(found)
+
+
 def check_kept(device, lengths, folder):
     """Refuse to drop a length of the committed table that a committed design file or specification uses."""
     users = lengths_in_use()
     path = path_of(device, "tt", folder)
-    kept = Table.load(path).lengths(27, 1.65) if path.exists() else []
+    kept = committed_lengths(path) if path.exists() else []
     if found := first_dropped(device, kept, lengths, users):
         length, user = found
         raise LutError(f"--l {joined(lengths)} drops L = {length:g} um of {device}, which {user} uses")
@@ -151,20 +175,28 @@ def check_kept(device, lengths, folder):
 # Sweep
 
 def instances(lengths):
-    return [(f"x{k}", length, volts) for k, (volts, length) in enumerate(itertools.product(DRAIN_VOLTS, lengths))]
+    """Each instance's name, length, drain and source voltage."""
+    return [(f"x{k}", length, drain, source) for k, (drain, source, length)
+            in enumerate(itertools.product(DRAIN_VOLTS, SOURCE_VOLTS, lengths))]
 
 
 def deck_body(device, lengths, temp):
-    # Drive a PMOS with negative gate and drain so that its table reads as an NMOS
+    # Drive a PMOS with negative voltages so that its table reads as an NMOS
     sign = -1 if DEVICES[device] == "pmos" else 1
     lines = [f".temp {temp}", "VG g 0 0"]
-    for k, volts in enumerate(DRAIN_VOLTS):
-        lines.append(f"VD{k} d{k} 0 {sign * volts:g}")
-    for name, length, volts in instances(lengths):
-        lines.append(f"{name.upper()} d{DRAIN_VOLTS.index(volts)} g 0 0 {device} w={WIDTH:g}u l={length:g}u ng=1")
+
+    # Lift each source above the bulk, and its gate and drain with it, so that VGS follows the sweep
+    for j, source in enumerate(SOURCE_VOLTS):
+        lines += [f"VS{j} s{j} 0 {sign * source:g}", f"VGS{j} g{j} g {sign * source:g}"]
+        for k, drain in enumerate(DRAIN_VOLTS):
+            lines.append(f"VD{k}S{j} d{k}s{j} s{j} {sign * drain:g}")
+    for name, length, drain, source in instances(lengths):
+        j, k = SOURCE_VOLTS.index(source), DRAIN_VOLTS.index(drain)
+        lines.append(f"{name.upper()} d{k}s{j} g{j} s{j} 0 {device} w={WIDTH:g}u l={length:g}u ng=1")
 
     # Print each instance's operating point over the gate sweep
-    vectors = {name: [f"@n.{name}.n{device}[{parameter}]" for parameter in PARAMETERS] for name, _, _ in instances(lengths)}
+    vectors = {name: [f"@n.{name}.n{device}[{parameter}]" for parameter in PARAMETERS]
+               for name, _, _, _ in instances(lengths)}
     lines += [f".save v(g) {' '.join(saved)}" for saved in vectors.values()]
     lines += [".control", "set num_threads=1", "set width=400", "set numdgt=7",
               f"dc VG 0 {sign * GATE_TOP:g} {sign * GATE_STEP:g}"]
@@ -174,15 +206,16 @@ def deck_body(device, lengths, temp):
     return "\n".join(lines)
 
 
-def row_of(temp, length, volts, printed):
+def row_of(temp, length, drain, source, printed):
     _, gate, ids, gm, gds, cgg, cgsol, cgdol, vth, vdss = printed
     ids, gm, gds = abs(ids), abs(gm), abs(gds)
     if ids <= 0 or gds <= 0:
-        raise ngspice.SimulationError(f"L = {length:g} um, VGS = {abs(gate):g} V: no drain current or conductance")
+        raise ngspice.SimulationError(f"L = {length:g} um, VGS = {abs(gate):g} V, VSB = {source:g} V: no drain "
+                                      "current or conductance")
 
     # Take the whole gate capacitance, since PSP's cgg leaves out the gate-source and gate-drain overlaps
     total = cgg + cgsol + cgdol
-    return (temp, volts, length, abs(gate), ids * 1e6 / WIDTH, gm / ids, gm / gds,
+    return (temp, drain, source, length, abs(gate), ids * 1e6 / WIDTH, gm / ids, gm / gds,
             gm / (2 * math.pi * total) / 1e9, abs(vth), abs(vdss))
 
 
@@ -217,11 +250,11 @@ def generate(device, lengths, kit_name=kit.KIT, commit=False, folder=None, runs=
         rows = []
         for temp in TEMPERATURES:
             text = outputs[(corner, temp)]
-            for name, length, volts in instances(lengths):
+            for name, length, drain, source in instances(lengths):
                 printed = ngspice.table(text, name)
                 if len(printed) != GATE_POINTS:
                     raise ngspice.SimulationError(f"{corner}, {temp} C, {name}: {len(printed)} gate points, not {GATE_POINTS}")
-                rows += [row_of(temp, length, volts, values) for values in printed]
+                rows += [row_of(temp, length, drain, source, values) for values in printed]
         tables[paths[corner]] = sorted(rows)
 
     # Write the three tables beside their targets, and rename them only when all are written
@@ -248,8 +281,12 @@ def write(path, header, rows):
 
 # Reader
 
+# Axes read between their grid points, and the unit each is printed in
+BETWEEN = {"vds_v": "V", "vsb_v": "V", "l_um": "um"}
+
+
 class Table:
-    """One device at one corner, interpolated along gm/ID and L."""
+    """One device at one corner, read at a table temperature and interpolated along gm/ID, VDS, VSB and L."""
 
     def __init__(self, rows, source="table"):
         self.source = source
@@ -261,6 +298,15 @@ class Table:
             raise LutError(f"{source}: no rows")
         for curve in self.curves.values():
             curve.sort(key=lambda row: row["vgs_v"])
+
+        # Index the values of each key, over the table and at each temperature
+        self.index = {}
+        for found in self.curves:
+            for temp in (None, found[0]):
+                for position, key in enumerate(KEYS):
+                    self.index.setdefault((temp, key), set()).add(found[position])
+        self.index = {place: sorted(values) for place, values in self.index.items()}
+        self._corners = {}
 
     @classmethod
     def load(cls, path):
@@ -292,39 +338,79 @@ class Table:
                     raise LutError(f"{path} line {number}: '{field.strip()}' in column {name} is not a number")
                 if name in POSITIVE and not value > 0:
                     raise LutError(f"{path} line {number}: '{field.strip()}' in column {name} is not positive")
+                if name == "vsb_v" and value < 0:
+                    raise LutError(f"{path} line {number}: '{field.strip()}' in column vsb_v is negative")
                 row[name] = value
             rows.append(row)
         return cls(rows, str(path))
 
-    def values(self, key):
-        return sorted({found[KEYS.index(key)] for found in self.curves})
+    def values(self, key, temp=None):
+        """The values of one key over the table's sweeps, at one temperature where given."""
+        return self.index.get((None if temp is None else round(temp, 6), key), [])
 
-    def lengths(self, temp, vds):
-        return sorted(length for t, v, length in self.curves if t == round(temp, 6) and v == round(vds, 6))
+    def lengths(self, temp, vds=1.65, vsb=0.0):
+        return sorted(length for t, d, b, length in self.curves
+                      if (t, d, b) == (round(temp, 6), round(vds, 6), round(vsb, 6)))
 
-    def check(self, temp, vds):
-        for key, value in (("temp_c", temp), ("vds_v", vds)):
-            if round(value, 6) not in self.values(key):
-                found = ", ".join(f"{known:g}" for known in self.values(key))
-                raise LutError(f"{self.source}: {key} = {value:g} is not in the table ({found})")
+    def check(self, temp, vds=1.65, vsb=0.0):
+        """Refuse a temperature that the table does not hold, and a VDS or VSB beyond its ends."""
+        if round(temp, 6) not in self.values("temp_c"):
+            found = ", ".join(f"{known:g}" for known in self.values("temp_c"))
+            raise LutError(f"{self.source}: temp_c = {temp:g} is not in the table ({found})")
+        for key, value in (("vds_v", vds), ("vsb_v", vsb)):
+            self.neighbours(key, value, temp)
 
-    def curve(self, length, temp=27, vds=1.65):
-        """Rows of one sweep in VGS order."""
-        self.check(temp, vds)
-        found = self.curves.get((round(temp, 6), round(vds, 6), round(length, 6)))
-        if found is None:
-            raise LutError(f"{self.source}: no sweep at L = {length:g} um")
+    def neighbours(self, key, value, temp):
+        """The grid values of one axis around value, with their weights: one where value is on the grid, two
+        where it lies between, and a refusal beyond the ends."""
+        known = self.values(key, temp)
+        if not known:
+            raise LutError(f"{self.source}: no sweep at {temp:g} C")
+        if not known[0] - 1e-9 <= value <= known[-1] + 1e-9:
+            name = "L" if key == "l_um" else key
+            raise LutError(f"{self.source}: {name} = {value:g} {BETWEEN[key]} is outside the table's {known[0]:g} "
+                           f"to {known[-1]:g} {BETWEEN[key]}")
+        exact = [point for point in known if abs(point - value) < 1e-9]
+        if exact:
+            return [(exact[0], 1.0)]
+        upper = next(point for point in known if point > value)
+        lower = known[known.index(upper) - 1]
+        part = (value - lower) / (upper - lower)
+        return [(lower, 1 - part), (upper, part)]
+
+    def corners_of(self, length, temp, vds, vsb):
+        """The grid sweeps around one point, as ((L, VDS, VSB), weight)."""
+        key = (length, temp, vds, vsb)
+        if key not in self._corners:
+            self._corners[key] = self._around(length, temp, vds, vsb)
+        return self._corners[key]
+
+    def _around(self, length, temp, vds, vsb):
+        self.check(temp, vds, vsb)
+        found = []
+        for (known_length, length_weight) in self.neighbours("l_um", length, temp):
+            for (known_vds, vds_weight) in self.neighbours("vds_v", vds, temp):
+                for (known_vsb, vsb_weight) in self.neighbours("vsb_v", vsb, temp):
+                    found.append(((known_length, known_vds, known_vsb), length_weight * vds_weight * vsb_weight))
         return found
 
-    def branch(self, length, temp=27, vds=1.65):
+    def curve(self, length, temp=27, vds=1.65, vsb=0.0):
+        """Rows of one sweep of the grid in VGS order."""
+        found = self.curves.get((round(temp, 6), round(vds, 6), round(vsb, 6), round(length, 6)))
+        if found is None:
+            self.check(temp, vds, vsb)
+            raise LutError(f"{self.source}: no sweep at L = {length:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        return found
+
+    def branch(self, length, temp=27, vds=1.65, vsb=0.0):
         """The rows from the gm/ID peak on, where gm/ID falls as VGS rises."""
-        key = (round(length, 6), round(temp, 6), round(vds, 6))
+        key = (round(length, 6), round(temp, 6), round(vds, 6), round(vsb, 6))
         if key not in self._branches:
-            self._branches[key] = self._falling(length, temp, vds)
+            self._branches[key] = self._falling(length, temp, vds, vsb)
         return self._branches[key]
 
-    def _falling(self, length, temp, vds):
-        rows = self.curve(length, temp, vds)
+    def _falling(self, length, temp, vds, vsb):
+        rows = self.curve(length, temp, vds, vsb)
         peak = max(range(len(rows)), key=lambda k: rows[k]["gm_id_per_v"])
         kept = [rows[peak]]
         for row in rows[peak + 1:]:
@@ -332,8 +418,8 @@ class Table:
                 kept.append(row)
         return kept
 
-    def _along(self, length, gm_id, temp, vds):
-        rows = self.branch(length, temp, vds)
+    def _along(self, length, gm_id, temp, vds, vsb):
+        rows = self.branch(length, temp, vds, vsb)
         high, low = rows[0]["gm_id_per_v"], rows[-1]["gm_id_per_v"]
         if not low <= gm_id <= high:
             raise LutError(f"{self.source}: gm/ID = {gm_id:g} /V is outside the table at L = {length:g} um "
@@ -345,55 +431,39 @@ class Table:
                 weight = (upper["gm_id_per_v"] - gm_id) / (upper["gm_id_per_v"] - lower["gm_id_per_v"])
                 return blend(upper, lower, weight)
 
-    def at(self, length, gm_id, temp=27, vds=1.65):
-        """All columns at one L and gm/ID, for one temperature and VDS of the table."""
-        return self._between_lengths(length, temp, vds, lambda known: self._along(known, gm_id, temp, vds))
+    def at(self, length, gm_id, temp=27, vds=1.65, vsb=0.0):
+        """All columns at one L, gm/ID, VDS and VSB, for one temperature of the table."""
+        return blend_all([(self._along(known_length, gm_id, temp, known_vds, known_vsb), weight)
+                          for (known_length, known_vds, known_vsb), weight in self.corners_of(length, temp, vds, vsb)])
 
-    def gate(self, length, vgs, temp=27, vds=1.65):
-        """All columns at one L and VGS, for one temperature and VDS of the table."""
-        return self._between_lengths(length, temp, vds, lambda known: self._at_gate(known, vgs, temp, vds))
+    def gate(self, length, vgs, temp=27, vds=1.65, vsb=0.0):
+        """All columns at one L, VGS, VDS and VSB, for one temperature of the table."""
+        return blend_all([(self._at_gate(known_length, vgs, temp, known_vds, known_vsb), weight)
+                          for (known_length, known_vds, known_vsb), weight in self.corners_of(length, temp, vds, vsb)])
 
-    def _between_lengths(self, length, temp, vds, row_at):
-        """row_at(L) at a table length, or blended between the two neighbouring lengths."""
-        self.check(temp, vds)
-        known = self.lengths(temp, vds)
-        if not known[0] <= length <= known[-1]:
-            raise LutError(f"{self.source}: L = {length:g} um is outside the table's {known[0]:g} to {known[-1]:g} um")
-        if round(length, 6) in known:
-            return row_at(length)
-        upper = next(known_length for known_length in known if known_length > length)
-        lower = known[known.index(upper) - 1]
-        return blend(row_at(lower), row_at(upper), (length - lower) / (upper - lower))
-
-    def _at_gate(self, length, vgs, temp, vds):
-        rows = self.curve(length, temp, vds)
+    def _at_gate(self, length, vgs, temp, vds, vsb):
+        rows = self.curve(length, temp, vds, vsb)
         if not rows[0]["vgs_v"] <= vgs <= rows[-1]["vgs_v"]:
             raise LutError(f"{self.source}: VGS = {vgs:g} V is outside the sweep at L = {length:g} um")
         for lower, upper in zip(rows, rows[1:]):
             if lower["vgs_v"] <= vgs <= upper["vgs_v"]:
                 return blend(lower, upper, (vgs - lower["vgs_v"]) / (upper["vgs_v"] - lower["vgs_v"]))
 
-    def density(self, length, id_w, temp=27, vds=1.65):
-        """All columns at one L and current density ID/W in uA/um, found by bisection on gm/ID."""
+    def density(self, length, id_w, temp=27, vds=1.65, vsb=0.0):
+        """All columns at one L, VDS, VSB and current density ID/W in uA/um, found by bisection on gm/ID."""
         if not id_w > 0:
             raise LutError(f"{self.source}: ID/W = {id_w:g} uA/um is not a positive current density")
-        self.check(temp, vds)
-        known = self.lengths(temp, vds)
-        if not known[0] <= length <= known[-1]:
-            raise LutError(f"{self.source}: L = {length:g} um is outside the table's {known[0]:g} to {known[-1]:g} um")
 
-        # Take the gm/ID range that the neighbouring lengths share
-        neighbours = [known_length for known_length in known if abs(known_length - length) < 1e-9]
-        if not neighbours:
-            upper = next(known_length for known_length in known if known_length > length)
-            neighbours = [known[known.index(upper) - 1], upper]
-        branches = [self.branch(neighbour, temp, vds) for neighbour in neighbours]
+        # Take the gm/ID range that the neighbouring sweeps share
+        sweeps = self.corners_of(length, temp, vds, vsb)
+        branches = [self.branch(known_length, temp, known_vds, known_vsb)
+                    for (known_length, known_vds, known_vsb), _ in sweeps]
         high = min(rows[0]["gm_id_per_v"] for rows in branches)
         low = max(rows[-1]["gm_id_per_v"] for rows in branches)
 
         # Check the ends, since ID/W falls as gm/ID rises
         # Allow a rounding margin, because the logarithmic blend returns a row's own density a few ulp short.
-        weak, strong = self.at(length, high, temp, vds), self.at(length, low, temp, vds)
+        weak, strong = self.at(length, high, temp, vds, vsb), self.at(length, low, temp, vds, vsb)
         margin = ENDS_MARGIN * id_w
         if not weak["id_w_ua_um"] - margin <= id_w <= strong["id_w_ua_um"] + margin:
             raise LutError(f"{self.source}: ID/W = {id_w:.4g} uA/um is outside the table at L = {length:g} um "
@@ -402,22 +472,54 @@ class Table:
         # Halve the gm/ID interval a fixed number of times
         for _ in range(BISECTIONS):
             middle = (high + low) / 2
-            if self.at(length, middle, temp, vds)["id_w_ua_um"] > id_w:
+            if self.at(length, middle, temp, vds, vsb)["id_w_ua_um"] > id_w:
                 low = middle
             else:
                 high = middle
-        return self.at(length, (high + low) / 2, temp, vds)
+        return self.at(length, (high + low) / 2, temp, vds, vsb)
+
+
+class Tables:
+    """The tables of both devices at every process corner, each read once, and the operating points read from them."""
+
+    def __init__(self, folder=FOLDER):
+        self.folder = folder
+        self.loaded = {}
+        self.points = {}
+
+    def table(self, kind, process):
+        key = (kind, process)
+        if key not in self.loaded:
+            self.loaded[key] = load(f"sg13_hv_{kind}", process, self.folder)
+        return self.loaded[key]
+
+    def operate(self, kind, size, current_ua, process, temp, vds=1.65, vsb=0.0):
+        """gm, gds, gate capacitance, VGS and VDSAT of a device carrying current_ua."""
+        key = (kind, size["l"], round(current_ua / size["w"], 9), process, temp, vds, vsb)
+        if key not in self.points:
+            self.points[key] = self.table(kind, process).density(size["l"], current_ua / size["w"], temp, vds, vsb)
+        row = self.points[key]
+        gm = row["gm_id_per_v"] * current_ua * 1e-6
+        return {"gm": gm, "gds": gm / row["gm_gds"], "cgg": gm / (2 * math.pi * row["ft_ghz"] * 1e9),
+                "vgs": row["vgs_v"], "vdsat": row["vdsat_v"]}
 
 
 def blend(first, second, weight):
     """Interpolate two rows, by logarithm where a column spans decades."""
+    return blend_all([(first, 1 - weight), (second, weight)])
+
+
+def blend_all(weighted):
+    """The weighted mean of (row, weight) pairs, by logarithm where a column spans decades."""
+    if len(weighted) == 1:
+        return dict(weighted[0][0])
     result = {}
     for name in COLUMNS:
-        a, b = first[name], second[name]
-        if name in LOGARITHMIC and a > 0 and b > 0:
-            result[name] = math.exp((1 - weight) * math.log(a) + weight * math.log(b))
+        values = [(row[name], weight) for row, weight in weighted]
+        if name in LOGARITHMIC and all(value > 0 for value, _ in values):
+            result[name] = math.exp(sum(weight * math.log(value) for value, weight in values))
         else:
-            result[name] = (1 - weight) * a + weight * b
+            result[name] = sum(weight * value for value, weight in values)
     return result
 
 

@@ -70,7 +70,8 @@ def datasheet_of(run):
 
 
 def write(run=RUN):
-    """Write the symbols, the LEF copies and the datasheet whole, all or none, and compile the model."""
+    """Write the symbols, the LEF copies, the model's wrapper and the datasheet whole, all or none, and compile the
+    model."""
     # Check the inputs
     check_layouts()
     check_model()
@@ -87,6 +88,10 @@ def write(run=RUN):
 
     # Build the datasheet from the run
     contents.update(datasheet_of(run))
+
+    # Render the model's wrapper
+    contents[Path(model.WRAPPER)] = model.wrapper_text()
+    say(f"rendered {model.WRAPPER} from {model.DESIGN}")
 
     # Check the targets before the model is compiled
     for path in contents:

@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from .. import accuracy, design, files, kit, layout, netlist, ngspice
+from .. import accuracy, design, files, kit, layout, lut, netlist, ngspice
 
 # Layout: ports in order, and the nets whose tracks must not run side by side, since their coupling
 # set the supply rejection of the first build
@@ -216,6 +216,93 @@ def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.tom
     return dict(zip(nodes, volts))
 
 
+# Table prediction
+
+# Table VDS of the loops' devices, the grid point nearest each one's running drain voltage: MN11's drain sits on g2
+# near 1.7 V, and MN22's between its source on RP and its cascode near 0.6 V. The diode MN21 is read at its own VGS.
+WIDE_NTC_VDS = 1.65
+WIDE_PTC_VDS = 0.6
+DIODE_PASSES = 2
+
+# Bracket of each loop's current in A, and the bisections that halve it on a log scale
+LOOP_AMPS = (0.1e-6, 100e-6)
+BISECTIONS = 30
+TABLE_TEMPS = (0.0, 27.0, 120.0)
+PREDICTED = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "out_ua")
+
+
+def chain_ohms(resistor, sheet, temp):
+    """An rppd chain's resistance at a sheet resistance in ohm/sq and a temperature, from the kit's temperature
+    coefficients of the body and of the heads, and the body's width growth."""
+    coefficients, rise = kit.rppd_coefficients(), temp - 27
+    body = sheet * resistor["l"] / (resistor["w"] + kit.RPPD_WIDTH_GROWTH_UM) \
+        * (1 + coefficients["tc1"] * rise + coefficients["tc2"] * rise ** 2)
+    heads = kit.RPPD_HEADS_OHM_UM / resistor["w"] * (1 + coefficients["tc1rc"] * rise)
+    return resistor["segments"] * (body + heads)
+
+
+def loop_current(error, high=LOOP_AMPS[1], what="loop"):
+    """The current in A at which a falling error(I) crosses zero, by bisection on a log scale."""
+    low = LOOP_AMPS[0]
+    if not error(low) > 0 > error(high):
+        raise SizingError(f"the {what} equation has no root between {low * 1e6:g} and {high * 1e6:g} uA in the tables")
+    for _ in range(BISECTIONS):
+        middle = math.sqrt(low * high)
+        if error(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def gate_voltage(table, device, current, temp, vds, vsb=0.0):
+    return table.density(device["l"], current * 1e6 / device["w"], temp, vds, vsb)["vgs_v"]
+
+
+def ntc_current(values, table, sheet, temp):
+    """I1 of the threshold-referenced loop, where MN11 holds VGS(I1) across R0."""
+    wide, ohms = values["ntc"]["wide"], chain_ohms(values["ntc"]["r0"], sheet, temp)
+    return loop_current(lambda current: gate_voltage(table, wide, current, temp, WIDE_NTC_VDS) - current * ohms,
+                        what="NTC loop")
+
+
+def ptc_current(values, table, sheet, temp):
+    """I2 of the beta multiplier, where VGS(MN21) = VGS(MN22 with its source on RP) + I2 RP."""
+    diode, wide = values["devices"]["ptc_diode"], values["devices"]["ptc_wide"]
+    ohms = chain_ohms(values["ptc"]["rp"], sheet, temp)
+
+    def error(current):
+        drop = current * ohms
+        vds = WIDE_PTC_VDS
+        for _ in range(DIODE_PASSES):
+            vds = min(max(gate_voltage(table, diode, current, temp, vds), lut.DRAIN_VOLTS[0]), lut.DRAIN_VOLTS[-1])
+        return gate_voltage(table, diode, current, temp, vds) - gate_voltage(table, wide, current, temp,
+                                                                              WIDE_PTC_VDS, drop) - drop
+
+    # Keep the source's rise on RP within the tables' VSB
+    return loop_current(error, min(LOOP_AMPS[1], lut.SOURCE_VOLTS[-1] / ohms), what="PTC loop")
+
+
+def table_prediction(values, corners, tables):
+    """Each branch's current at 27 C in uA and its end-point slope over the tables' temperatures in ppm/C, and the
+    output current at 27 C through mirrors of unit ratio, from the gm/ID tables and the kit's rppd, per corner."""
+    weight = values["units"]["ntc_copy"] / values["units"]["ntc_mirror"]
+    span = TABLE_TEMPS[-1] - TABLE_TEMPS[0]
+    rows = {}
+    for corner in corners:
+        table = tables.table("nmos", corner.get("process", "tt"))
+        sheet = kit.corner_parameter("cornerRES.lib", f"res_{corner.get('res', kit.TYPICAL['res'])}", "rsh_rppd")
+        try:
+            ntc = [weight * ntc_current(values, table, sheet, temp) for temp in TABLE_TEMPS]
+            ptc = [ptc_current(values, table, sheet, temp) for temp in TABLE_TEMPS]
+        except lut.LutError as error:
+            raise SizingError(f"table error: {error}") from None
+        rows[corner["name"]] = {"ntc_ua": ntc[1] * 1e6, "ntc_ppm": slope_ppm([ntc[0], ntc[-1]], ntc[1], span),
+                                "ptc_ua": ptc[1] * 1e6, "ptc_ppm": slope_ppm([ptc[0], ptc[-1]], ptc[1], span),
+                                "out_ua": (ntc[1] + ptc[1]) * 1e6}
+    return rows
+
+
 # Sizing
 
 # Unit devices in um, and the unit counts that the search does not choose
@@ -394,7 +481,7 @@ def device_line(name, device):
     return f"{name} = {{w = {device['w']:.2f}, l = {device['l']:.2f}, ng = {device['ng']}}}"
 
 
-def render(values, window, rows):
+def render(values, window, rows, predicted):
     command = f"cumbias size bias --tc-window {window[0]:g}:{window[1]:g}"
     lines = [f"# Generated by `{command}`; change the sizer, not this file", f'kit = "{kit.KIT}"', "",
              "# Unit devices in um", "[unit]", *(device_line(kind, values["unit"][kind]) for kind in ("nmos", "pmos")), "",
@@ -408,14 +495,34 @@ def render(values, window, rows):
     lines += ["# Running node voltages in V at tt and 27 C", "[operating_point]"]
     lines += [f"{node} = {values['operating_point'][node]:.4f}" for node in design.NODES]
     weight = values["units"]["ntc_copy"] / values["units"]["ntc_mirror"]
-    lines += ["", f"# Branch runs of this design over {window[0]:g} to {window[1]:g} C: currents at 27 C in uA, "
-              "end-point slopes of the branches and of the output stage's gain, and the box coefficient of the output, in ppm/C", "[prediction]",
+    lines += ["", f"# Prediction from the gm/ID tables and the kit's rppd over {TABLE_TEMPS[0]:g} to {TABLE_TEMPS[-1]:g} "
+              "C: each branch's current into n1 at 27 C in uA and its end-point slope in ppm/C, and the output current at "
+              "27 C through mirrors of unit ratio", "[prediction]",
+              f"window = [{TABLE_TEMPS[0]:g}, {TABLE_TEMPS[-1]:g}]", f"ntc_weight = {weight:.4f}"]
+    lines += figure_lines(predicted)
+    lines += ["", f"# Branch runs of this design in ngspice over {window[0]:g} to {window[1]:g} C, which chose its sizes: "
+              "currents at 27 C in uA, end-point slopes of the branches and of the output stage's gain, and the box "
+              "coefficient of the output, in ppm/C", "[branch_runs]",
               f"window = [{window[0]:g}, {window[1]:g}]", f"ntc_weight = {weight:.4f}"]
+    lines += figure_lines(rows)
+    return "\n".join(lines) + "\n"
+
+
+def figure_lines(rows):
+    lines = []
     for name, row in rows.items():
         fields = ", ".join(f"{key} = {value:.2f}" if key.endswith("ua") else f"{key} = {value:.1f}"
                            for key, value in row.items())
         lines.append(f"{name} = {{{fields}}}")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def print_prediction(rows):
+    print(f"{'corner':10s} {'I1 uA':>7s} {'slope1':>7s} {'I2 uA':>7s} {'slope2':>7s} {'out uA':>7s}  "
+          "(table prediction, ppm/C)")
+    for name, row in rows.items():
+        print(f"{name:10s} {row['ntc_ua']:7.3f} {row['ntc_ppm']:7.0f} {row['ptc_ua']:7.3f} {row['ptc_ppm']:7.0f} "
+              f"{row['out_ua']:7.3f}")
 
 
 def size(window_text, out="design/bias.toml", max_ppm=None, folder=None, kit_name=kit.KIT):
@@ -459,8 +566,12 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder=None, kit_nam
     if worst > max_ppm:
         raise SizingError(f"the snapped design reaches {worst:.1f} ppm/C, over {max_ppm:g} ppm/C")
 
+    # Predict each branch from the tables
+    predicted = table_prediction(values, ngspice.corners(), lut.Tables())
+    print_prediction(predicted)
+
     # Check the text as a design file before it replaces the old one
-    text = render(values, window, rows)
+    text = render(values, window, rows, predicted)
     out = design.write_checked(out, text, design.load_bias)
     print(f"size bias: wrote {out}")
     return out

@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from .. import accuracy, design, files, kit, layout, netlist, ngspice
+from .. import accuracy, design, files, kit, layout, lut, netlist, ngspice
 from . import opamp
 
 CELL = "cumbias_dist"
@@ -12,9 +12,13 @@ LIMITS = "signoff/cumbias.limits.toml"
 TEMPLATES = ("cumbias_dist.spice.j2",)
 OUTPUTS = 4
 
-# Table VDS of the mains, which run near 0.4 V, and of the cascodes
+# Table VDS at which the units are sized. The predictions read the mains at their own VDS and the cascodes with
+# their source on it, and the output cascodes at the table's highest VDS, 1.65 V, nearest the outputs' 1.5 to 3.0 V.
 MAIN_VDS = 0.3
 CASCODE_VDS = 1.65
+
+# Fixed-point passes for the mains' drain voltage, which moves about 0.3 V per volt through the cascodes' body
+DRAIN_PASSES = 20
 
 # Layout: ports in order
 PORTS = ["VDD", "VSS", "IIN", "OUT1", "OUT2", "OUT3", "OUT4"]
@@ -122,53 +126,76 @@ def resistance_scale(point, temp):
     """The rppd's resistance at a corner and temperature over its value at tt and 27 C."""
     _, sheet = opamp.passives(point)
     _, typical = opamp.passives({})
-    return sheet / typical * (1 + kit.RPPD_TC1 * (temp - 27))
+    return sheet / typical * (1 + kit.rppd_coefficients()["tc1"] * (temp - 27))
 
 
 def segment_resistance(resistor, sheet, temp):
     return opamp.resistance(resistor, sheet, temp)
 
 
-def bias_window(spec, point):
-    """The resistance that sets the cascodes' gate above the mains' at one point, as a (low, high) range in ohm,
-    from the mains' headroom, the input cascode's and an output cascode's at the lowest output voltage, and the
-    highest input voltage. The mains' drain sits at (VGS main + I R - VGS cascode) / (1 + body)."""
-    choice, conditions = spec["devices"], spec["conditions"]
-    current = point["iin_ua"] * 1e-6
-    main, cascode = point["main"], point["cascode"]
-    body = 1 + kit.NMOS_BODY_V_PER_V
-    offset = cascode["vgs"] - main["vgs"]
-    low = ((main["vdsat"] + choice["main_headroom_v"]) * body + offset) / current
-    high = min(((main["vgs"] - cascode["vdsat"] - choice["cascode_headroom_v"]) * body + offset) / current,
-               ((conditions["copy_v"][0] - cascode["vdsat"] - choice["cascode_headroom_v"]) * body + offset) / current,
-               (conditions["input_max_v"] - main["vgs"]) / current)
-    return low, high
-
-
-def operate(tables, units, point, spec):
-    """The mains' and cascodes' operating points at one corner and temperature."""
-    per_unit = point["iin_ua"] / spec["devices"]["units"]
-    whole = spec["devices"]["units"]
+def operate(point, spec, drain):
+    """The mains' and cascodes' operating points at one corner and temperature, with the mains' drain at drain in
+    V: the mains at that VDS, and the cascodes with their source there."""
+    tables, units, whole = point["tables"], point["units"], spec["devices"]["units"]
     found = {}
-    for name, vds in (("main", MAIN_VDS), ("cascode", CASCODE_VDS)):
+    for name, vds, vsb in (("main", drain, 0.0), ("cascode", CASCODE_VDS, drain)):
         size = {"w": units[name]["w"] * whole, "l": units[name]["l"]}
-        found[name] = tables.operate("nmos", size, point["iin_ua"], point["process"], point["temp"], vds)
+        found[name] = tables.operate("nmos", size, point["iin_ua"], point["process"], point["temp"], vds, vsb)
     return found
 
 
-def predict(resistor, point):
-    """Input and node voltages, headrooms, copy errors and output resistance at one point."""
-    main, cascode = point["main"], point["cascode"]
+def drop_for(point, spec, drain):
+    """The drop across the resistor, in V, that puts the mains' drain at drain: VGS cascode + drain - VGS main."""
+    devices = operate(point, spec, drain)
+    return devices["cascode"]["vgs"] + drain - devices["main"]["vgs"], devices
+
+
+def bias_window(spec, point):
+    """The resistance that sets the cascodes' gate above the mains' at one point, as a (low, high) range in ohm,
+    from the mains' headroom, the input cascode's and an output cascode's at the lowest output voltage, and the
+    highest input voltage."""
+    choice, conditions = spec["devices"], spec["conditions"]
+    current = point["iin_ua"] * 1e-6
+
+    # Hold the mains' drain at least their headroom above VDSAT
+    drain = operate(point, spec, lut.DRAIN_VOLTS[0])["main"]["vdsat"] + choice["main_headroom_v"]
+    for _ in range(DRAIN_PASSES):
+        drain = operate(point, spec, drain)["main"]["vdsat"] + choice["main_headroom_v"]
+    low, _ = drop_for(point, spec, drain)
+
+    # Hold the input cascode, whose drain is the mains' gate, and an output cascode at the lowest output voltage
+    drain = lut.DRAIN_VOLTS[0]
+    for _ in range(DRAIN_PASSES):
+        devices = operate(point, spec, drain)
+        drain = min(devices["main"]["vgs"], conditions["copy_v"][0]) - devices["cascode"]["vdsat"] \
+            - choice["cascode_headroom_v"]
+    high, devices = drop_for(point, spec, drain)
+    return low / current, min(high, conditions["input_max_v"] - devices["main"]["vgs"]) / current
+
+
+def predict(resistor, point, spec):
+    """Input and node voltages, headrooms, copy errors and output resistance at one point. The output resistance is
+    the channel's, from the tables; the drain-bulk current of the output cascode, which no table holds, is left out."""
     current = point["iin_ua"] * 1e-6
     drop = current * segment_resistance(resistor, point["sheet"], point["temp"]) * resistor["segments"]
-    vin = main["vgs"] + drop
-    vc = (vin - cascode["vgs"]) / (1 + kit.NMOS_BODY_V_PER_V)
 
-    # Take the output resistance of a cascode over a main, each at its table VDS
+    # Find the mains' drain, where the cascodes' VGS with their source there closes the loop
+    drain = lut.DRAIN_VOLTS[0]
+    for _ in range(DRAIN_PASSES):
+        devices = operate(point, spec, drain)
+        drain = devices["main"]["vgs"] + drop - devices["cascode"]["vgs"]
+        if not lut.DRAIN_VOLTS[0] <= drain <= lut.DRAIN_VOLTS[-1]:
+            raise SizingError(f"the mains' drain would sit at {drain:.3f} V at {point['corner']} {point['temp']:g} C, "
+                              f"outside the tables' VDS")
+    devices = operate(point, spec, drain)
+    main, cascode = devices["main"], devices["cascode"]
+    vin = main["vgs"] + drop
+
+    # Take the output resistance of a cascode over a main
     rout = (1 + cascode["gm"] / cascode["gds"]) / main["gds"] + 1 / cascode["gds"]
     copy = [(voltage - main["vgs"]) / (rout * current) * 100 for voltage in point["copy_v"]]
-    return {"iin_ua": point["iin_ua"], "vin_v": vin, "vc_v": vc, "main_headroom_v": vc - main["vdsat"],
-            "cascode_headroom_v": point["copy_v"][0] - vc - cascode["vdsat"], "copy_1v_pct": copy[0],
+    return {"iin_ua": point["iin_ua"], "vin_v": vin, "vc_v": drain, "main_headroom_v": drain - main["vdsat"],
+            "cascode_headroom_v": point["copy_v"][0] - drain - cascode["vdsat"], "copy_1v_pct": copy[0],
             "copy_3v_pct": copy[1], "rout_mohm": rout / 1e6}
 
 
@@ -185,16 +212,15 @@ def snap_resistor(spec, ohms, sheet):
 
 
 def points_of(spec, references, tables, units):
-    """Every corner and temperature with the reference's current and both devices' operating points."""
+    """Every corner and temperature with the reference's current, the tables and the units."""
     points = []
     for corner in spec["corners"]:
         for temp in spec["conditions"]["temps_c"]:
             _, sheet = opamp.passives(corner)
-            point = {"corner": corner["name"], "temp": temp, "process": corner.get("process", "tt"),
-                     "iin_ua": references[corner["name"]]["out_ua"], "sheet": sheet, "scale": resistance_scale(corner, temp),
-                     "copy_v": spec["conditions"]["copy_v"]}
-            point.update(operate(tables, units, point, spec))
-            points.append(point)
+            points.append({"corner": corner["name"], "temp": temp, "process": corner.get("process", "tt"),
+                           "iin_ua": references[corner["name"]]["out_ua"], "sheet": sheet,
+                           "scale": resistance_scale(corner, temp), "copy_v": spec["conditions"]["copy_v"],
+                           "tables": tables, "units": units})
     return points
 
 
@@ -239,7 +265,9 @@ def render(spec, units, resistor, predictions):
              f"r = {{w = {resistor['w']:.2f}, l = {resistor['l']:.2f}, segments = {resistor['segments']}}}", "",
              "# Predictions from the tables at each corner and temperature in C: input current in uA, input voltage",
              "# and main drain voltage in V, the mains' headroom and an output cascode's at the lowest output voltage",
-             "# in V, copy errors at the two output voltages in %, and output resistance in Mohm",
+             "# in V, copy errors at the two output voltages in %, and output resistance in Mohm. The tables hold the",
+             "# channel alone, so the output cascode's drain-bulk current, which sets the cell's output resistance, is",
+             "# left out of the copy errors and the output resistance",
              "[prediction]", f'spec = "{spec["path"]}"']
     for corner, rows in predictions.items():
         lines += ["", f"[prediction.{corner}]"]
@@ -289,7 +317,10 @@ def size(spec_path, out="design/dist.toml", cells="cells", kit_name=kit.KIT):
           f"cascode unit {units['cascode']['w']:g}/{units['cascode']['l']:g} um", flush=True)
 
     # Put the resistor in the middle of the window that every point allows
-    ohms, (low, low_at), (high, high_at) = choose_resistance(spec, points)
+    try:
+        ohms, (low, low_at), (high, high_at) = choose_resistance(spec, points)
+    except lut.LutError as error:
+        raise SizingError(f"table error: {error}") from None
     _, sheet = opamp.passives({})
     resistor = snap_resistor(spec, ohms, sheet)
     print(f"size dist: resistor window {low / 1e3:.1f} kohm ({low_at}) to {high / 1e3:.1f} kohm ({high_at}); "
@@ -298,7 +329,10 @@ def size(spec_path, out="design/dist.toml", cells="cells", kit_name=kit.KIT):
     # Predict every point, and hold the targets and the headrooms
     predictions = {corner["name"]: {} for corner in spec["corners"]}
     for point in points:
-        predictions[point["corner"]][point["temp"]] = predict(resistor, point)
+        try:
+            predictions[point["corner"]][point["temp"]] = predict(resistor, point, spec)
+        except lut.LutError as error:
+            raise SizingError(f"table error: {error}") from None
     print_predictions(predictions)
     misses = []
     for name, target in spec["targets"].items():
@@ -376,6 +410,8 @@ def accuracy_of(design_path="design/dist.toml", cell="cells/cumbias_dist.spice",
     rows = values["prediction"].get("tt", {})
     if not rows:
         raise design.DesignError(f"{design_path} holds no prediction at tt; run cumbias size dist")
+    if "spec" not in values["prediction"]:
+        raise design.DesignError(f"{design_path}: prediction.spec names no sizing specification; run cumbias size dist")
     spec = load_spec(values["prediction"]["spec"])
     corner = next((corner for corner in ngspice.corners() if corner["name"] == "tt"), None)
     if corner is None:

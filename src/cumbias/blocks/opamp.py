@@ -14,6 +14,7 @@ from .. import accuracy, design, files, kit, layout, lut, netlist, ngspice
 CELL = "cumbias_amp"
 LIMITS = "signoff/cumbias.limits.toml"
 TABLE_VDS = 1.65
+POINT_PASSES = 3
 TEMPLATES = ("cumbias_opamp.spice.j2", "cumbias_amp.spice.j2", "cumbias_ref.spice.j2")
 
 # Loop scan of the small-signal model
@@ -178,29 +179,7 @@ def spec_lengths(spec):
 
 # Device operating points from the tables
 
-class Tables:
-    """The gm/ID tables of both devices at every process corner, read once."""
-
-    def __init__(self, folder=lut.FOLDER):
-        self.folder = folder
-        self.loaded = {}
-        self.points = {}
-
-    def table(self, kind, process):
-        key = (kind, process)
-        if key not in self.loaded:
-            self.loaded[key] = lut.load(f"sg13_hv_{kind}", process, self.folder)
-        return self.loaded[key]
-
-    def operate(self, kind, size, current_ua, process, temp, vds=TABLE_VDS):
-        """gm, gds, gate capacitance, VGS and VDSAT of a device carrying current_ua."""
-        key = (kind, size["l"], round(current_ua / size["w"], 9), process, temp, vds)
-        if key not in self.points:
-            self.points[key] = self.table(kind, process).density(size["l"], current_ua / size["w"], temp, vds)
-        row = self.points[key]
-        gm = row["gm_id_per_v"] * current_ua * 1e-6
-        return {"gm": gm, "gds": gm / row["gm_gds"], "cgg": gm / (2 * math.pi * row["ft_ghz"] * 1e9),
-                "vgs": row["vgs_v"], "vdsat": row["vdsat_v"]}
+Tables = lut.Tables
 
 
 def snap_mos(width, length, finger_max, multiple=1):
@@ -304,7 +283,7 @@ def capacitance(cc, density):
 
 
 def resistance(rz, sheet, temp):
-    return (sheet * rz["l"] / rz["w"] + kit.RPPD_HEADS_OHM_UM / rz["w"]) * (1 + kit.RPPD_TC1 * (temp - 27))
+    return (sheet * rz["l"] / rz["w"] + kit.RPPD_HEADS_OHM_UM / rz["w"]) * (1 + kit.rppd_coefficients()["tc1"] * (temp - 27))
 
 
 # One design at one corner and temperature
@@ -330,7 +309,9 @@ class Point:
 
 
 def operating_points(sizes, point, spec):
-    """Each device's operating point at a point, or a LutError where a current leaves the tables."""
+    """Each device's operating point at a point, or a LutError where a current leaves the tables. The pair is read
+    with its source at the tail's drain, the tail at that VDS, and the diodes at their own VGS; the second stage and
+    the sink at the table's VDS of half the supply, where the output rests."""
     conditions = spec["conditions"]
     load_ua = conditions["input_v"] / conditions["load_kohm"] * 1e3
     half = sizes["units"]["tail"] * point.iref_ua / 2
@@ -338,8 +319,27 @@ def operating_points(sizes, point, spec):
     currents = {"pair": half, "load": half, "tail": 2 * half, "second": sink + load_ua, "sink": sink,
                 "diode": point.iref_ua}
     kinds = {"pair": "nmos", "load": "pmos", "tail": "nmos", "second": "pmos", "sink": "nmos", "diode": "nmos"}
-    return {name: point.tables.operate(kinds[name], sizes["devices"][name], currents[name], point.process, point.temp)
-            for name in DEVICES}, currents
+
+    def operate(name, vds=TABLE_VDS, vsb=0.0):
+        return point.tables.operate(kinds[name], sizes["devices"][name], currents[name], point.process, point.temp,
+                                    within(vds), vsb)
+
+    # Settle the diodes at their own VGS, and the pair's source, a few passes each
+    found = {name: operate(name) for name in DEVICES}
+    for _ in range(POINT_PASSES):
+        for name in ("load", "diode"):
+            found[name] = operate(name, found[name]["vgs"])
+        source = conditions["input_v"] - found["pair"]["vgs"]
+        if not lut.SOURCE_VOLTS[0] <= source <= lut.SOURCE_VOLTS[-1]:
+            raise lut.LutError(f"the pair's source would sit at {source:.3f} V at {point.name}, outside the tables' VSB")
+        found["pair"] = operate("pair", conditions["vdd_v"] - found["load"]["vgs"] - source, source)
+        found["tail"] = operate("tail", source)
+    return found, currents
+
+
+def within(vds):
+    """A drain voltage held within the tables' VDS, where a device in saturation changes little beyond its ends."""
+    return min(max(vds, lut.DRAIN_VOLTS[0]), lut.DRAIN_VOLTS[-1])
 
 
 def small_signal(sizes, point, spec, devices):
@@ -482,7 +482,7 @@ def rz_on_second_pole(sizes, point, spec, cc):
     devices, _ = operating_points(sizes, point, spec)
     parts = small_signal(dict(sizes, cc=cc, rz={"w": rz_search["w"], "l": rz_search["l"][0]}), point, spec, devices)
     wanted = (1 + parts["c2"] / parts["cc"]) / parts["gm6"]
-    length = (wanted / (1 + kit.RPPD_TC1 * (point.temp - 27)) - kit.RPPD_HEADS_OHM_UM / rz_search["w"]) \
+    length = (wanted / (1 + kit.rppd_coefficients()["tc1"] * (point.temp - 27)) - kit.RPPD_HEADS_OHM_UM / rz_search["w"]) \
         * rz_search["w"] / point.sheet
     steps = round((length - rz_search["l"][0]) / rz_search["step"])
     length = round(rz_search["l"][0] + steps * rz_search["step"], 2)
@@ -883,13 +883,14 @@ def accuracy_of(design_path="design/opamp.toml", bias_path="design/bias.toml", c
 
     rows, misses = [], []
     for name in design.OPAMP_FIGURES + ("gain_change_db",):
-        error, held = accuracy.compare(predicted[name], simulated[name])
+        error, held = accuracy.compare_figure(name, predicted[name], simulated[name])
         rows.append((name, predicted[name], simulated[name], error, held))
         if not held:
             misses.append(name)
-    print(f"{'figure':18s} {'predicted':>10s} {'simulated':>10s} {'error':>7s}  (tt, 27 C, schematic)")
+    print(f"{'figure':18s} {'predicted':>24s} {'simulated':>24s} {'error':>7s}  (tt, 27 C, schematic)")
     for name, guess, value, error, held in rows:
-        print(f"{name:18s} {guess:10.2f} {value:10.2f} {error * 100:6.1f}%  {'within 20%' if held else 'MISS'}")
+        print(f"{name:18s} {accuracy.shown(name, guess):>24s} {accuracy.shown(name, value):>24s} {error * 100:6.1f}%  "
+              f"{'within 20%' if held else 'MISS'}")
     print(f"accuracy opamp: {len(rows) - len(misses)} of {len(rows)} within {accuracy.TOLERANCE * 100:.0f}%"
           + (f"; misses: {', '.join(misses)}" if misses else ""))
     return rows

@@ -70,7 +70,7 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 |---|---|
 | `all` | the default, runs `venv`, `netlists`, `designs` and `layouts`, and compiles the behavioural model into `build/model/cumbias_amp.osdi` with OpenVAF |
 | `cells` | renders the committed netlists in `cells/` and `benches/cumbias_ref_state.spice` from the design files |
-| `netlists` | renders the same files into `build/rebuilt` for the rebuilt check |
+| `netlists` | renders the same files, and the behavioural model's wrapper, into `build/rebuilt` for the rebuilt check |
 | `designs` | sizes the three blocks into `build/rebuilt/design` for the rebuilt check |
 | `design` | sizes the three blocks into the committed `design/bias.toml`, `design/opamp.toml` and `design/dist.toml`, and renders the amplifier's and the distribution cell's netlists |
 | `accuracy` | runs `cumbias accuracy bias`, `opamp`, `dist` and `model` |
@@ -96,18 +96,19 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 | `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice`, `benches/cumbias_ref_state.spice`, `cells/cumbias_opamp.spice`, `cells/cumbias_amp.spice` and `cells/cumbias_dist.spice` under DIR, by default the root |
 | `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
 | `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
-| `cumbias size bias --tc-window 0:120 [--max-ppm P] [--out FILE]` | sizes the reference from branch runs at the five corners and writes the design file; by default it must meet the iref_tc limit |
+| `cumbias size bias --tc-window 0:120 [--max-ppm P] [--out FILE]` | sizes the reference from branch runs at the five corners, predicts each branch's current and slope from the tables, and writes both into the design file; by default it must meet the iref_tc limit |
 | `cumbias size opamp --spec FILE [--out FILE] [--cells DIR] [-v]` | sizes the amplifier from the tables at every corner and temperature, writes `design/opamp.toml` with its predictions, and renders the amplifier's netlists into `cells/`; it prints one line for each count of current units, and with `-v` one more line for each design of that count that fails, with its reason |
 | `cumbias size dist --spec FILE [--out FILE] [--cells DIR]` | sizes the distribution cell from the tables at every corner and temperature, writes `design/dist.toml` with its predictions, and renders `cells/cumbias_dist.spice` |
-| `cumbias accuracy bias` | sweeps the whole cell at tt and prints each predicted branch slope beside ngspice's, and a miss where they differ by more than 20 % |
+| `cumbias accuracy bias` | sweeps the whole cell at tt and prints each branch slope predicted from the tables beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy opamp` | runs the central block's schematic at tt and 27 C and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy dist` | runs the distribution cell's schematic at tt and each temperature of its spec, fed by the predicted current, and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |
-| `cumbias accuracy model` | runs the loop and step benches on the Verilog-A model of cumbias_amp and, through `signoff sim`, on the extracted transistor netlist at tt and 27 C, and prints both side by side, with a miss where they differ by more than 20 % |
+| `cumbias accuracy model` | runs the loop and step benches on the Verilog-A model of cumbias_amp and, through `signoff sim`, on the extracted transistor netlist, at tt and 27 C and at ss_rhigh and 120 C, and prints both side by side, with a miss where they differ by more than 20 % |
+| `cumbias model [--root DIR]` | renders the behavioural model's wrapper `benches/model/cumbias_amp.spice` under DIR from `design/opamp.toml` |
 | `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints; when a run fails, its last line names the first run that ngspice failed on |
 | `cumbias layout bias`, `opamp`, `amp` or `dist` | writes `build/layout/CELL.tcl` for Magic from `cells/CELL.spice`, for cumbias_ref, cumbias_opamp, cumbias_amp or cumbias_dist |
 | `cumbias rings GDS ...` | checks that every MOS gate lies in a closed guard ring of its tap kind (p+ around NMOS, n+ in NWell around PMOS), contacted and strapped in Metal1, and prints "guard ring missing" with the gate's place where one does not |
 | `cumbias centroid GDS [--pair INP INN]` | finds the input pair's gates and their nets in the layout, prints the distance between the gate-area centroids of INP and INN, and prints "centroid broken" where it exceeds 0.05 um, the counts or areas differ, or a row lacks a dummy at an end |
-| `cumbias lut --dev DEVICE --l L1,L2,... [--commit]` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C and at VDS of 0.3 V and 1.65 V, and writes `build/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS, or with `--commit` the committed `tests/cases/lut/DEVICE_CORNER.csv` |
+| `cumbias lut --dev DEVICE --l L1,L2,... [--commit]` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C, at VDS of 0.3, 0.6 and 1.65 V and at VSB of 0, 0.2, 0.4, 0.8, 1.2 and 1.6 V, and writes `build/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS from 0 to 2 V, or with `--commit` the committed `tests/cases/lut/DEVICE_CORNER.csv` |
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
 | `cumbias symbols [--root DIR]` | writes `symbols/CELL.sym` for the four cells from `cells/CELL.spice`, with the pins in the subcircuit's port order |
 | `cumbias datasheet [--run DIR] [--out FILE]` | writes the datasheet and its plots from a finished sign-off run, and refuses a run that lacks a figure or a work tree with uncommitted changes |
@@ -122,6 +123,8 @@ These options and rules hold for the commands above.
 - `cumbias branches` runs the committed design's own branches, so the NTC weight that it prints is a factor on the design's weight, not a weight of its own.
 - A sizer given `--out` writes nothing else in the work tree. Its netlists go into the folder that `--cells` names, or else beside the design file. Without `--out` the design file goes into `design/` and its netlists into `cells/`.
 - `cumbias size opamp` checks that the tables hold every temperature of the specification and every length that it gives, and ends with a table error before the search when they do not. When no design meets the targets, it names the target farthest out of reach and the best value that any design reached for it.
+- A table is read at one of its temperatures, and between its points of L, VDS and VSB. A point beyond the table's ends is a table error, never an extrapolation.
+- `cumbias accuracy` compares a gain as its ratio in V/V, with its dB beside it, since 20 % of a figure in dB lets a factor of six pass. A gain change over temperature is a difference, so it is compared as that difference in dB.
 - `cumbias accuracy bias`, `opamp` and `dist` refuse a netlist in `cells/` that differs from the one that the design files render, naming both, since its figures would belong to another design.
 - Every command runs ngspice in a folder of its own process, `build/runs/PID-XXXXXXXX`, so two commands started at once never share a file. The command removes the folder when it ends well and keeps it when it fails, for you to read the decks and logs that its message names. `cumbias bench` always keeps it, and prints where.
 - `cumbias lut` writes all three corners of a device or none. Without `--commit` it writes them into `build/lut/`, and the committed tables in `tests/cases/lut/` stay as they were. With `--commit` it replaces the committed tables, but first reads the tt table's lengths and refuses to drop one that a device of that kind uses in `design/bias.toml`, `design/opamp.toml`, `design/dist.toml` or the sizing specification that a design file names. It also refuses when one of those files is missing or unreadable.
@@ -185,15 +188,16 @@ Every deck sets `.options rshunt=1e12`. Keep it in any deck you add, because the
 | LEF abstracts | `lef/CELL.lef` | Magic's `lef write`, copied from `build/lef/` by `cumbias views`; the rebuilt check holds them |
 | xschem symbols | `symbols/CELL.sym` | `cumbias views` or `cumbias symbols`; the rebuilt check holds them |
 | Verilog-A model of cumbias_amp | `veriloga/cumbias_amp.va` | written from the figures at tt and 27 C after extraction, compiled by OpenVAF into `build/model/cumbias_amp.osdi` by `cumbias views` |
+| Model wrapper, one section per corner | `benches/model/cumbias_amp.spice` | `cumbias views` or `cumbias model [--root DIR]`, from the sizer's predictions in `design/opamp.toml`; the rebuilt check holds it |
 | Datasheet | `doc/datasheet.md` and `doc/datasheet/` | `cumbias views` or `make datasheet`, from a full sign-off run |
 
-The command checks every cell before it writes anything. It refuses a layout in `build/gds/` older than its netlist in `cells/`, a LEF in `build/lef/` older than its layout, a missing OpenVAF or a missing `veriloga/cumbias_amp.va`, and names the make target to run. It then writes the symbols, the LEF and the datasheet together, all of them or none.
+The command checks every cell before it writes anything. It refuses a layout in `build/gds/` older than its netlist in `cells/`, a LEF in `build/lef/` older than its layout, a missing OpenVAF or a missing `veriloga/cumbias_amp.va`, and names the make target to run. It then writes the symbols, the LEF, the model wrapper and the datasheet together, all of them or none.
 
 The datasheet comes from the last sign-off run in `build/signoff/cumbias`, or in the folder that `--run` names, and the command prints the run's folder, verdict and commit. When there is no run, or the work tree no longer matches the commit that the run read, the command prints one line saying so, keeps the datasheet as it is, and writes the other views. A garbled report, or one that lacks a figure, is refused like any other bad input.
 
 A symbol's instance line in xschem's SPICE netlist lists the nets in the subcircuit's port order. The symbols do not define the subcircuits, so include `cells/CELL.spice` in your testbench.
 
-To use the model in ngspice, load the compiled file with `osdi build/model/cumbias_amp.osdi` in a `.control` block or with `pre_osdi` in a `.spiceinit`, and include `benches/model/cumbias_amp.spice`, which wraps it as a subcircuit cumbias_amp with the cell's ports. The model holds at tt and 27 C with the benches' load of 5 pF parallel to 50 kohm. `doc/amplifier.md` gives its parameters and how it compares with the transistors.
+To use the model in ngspice, load the compiled file with `osdi build/model/cumbias_amp.osdi` in a `.control` block or with `pre_osdi` in a `.spiceinit`. Then pick a corner of `signoff/cumbias.limits.toml` with `.lib benches/model/cumbias_amp.spice ss_rhigh`, which defines the subcircuit cumbias_amp with the cell's ports for that corner. The model is fitted to the figures at tt and 27 C after extraction, and follows the corner and ngspice's temperature by the ratios of the sizer's predictions to those at tt and 27 C. It holds with the benches' load of 5 pF parallel to 50 kohm. `doc/amplifier.md` gives its parameters and ratios and how it compares with the transistors at tt and 27 C and at ss_rhigh and 120 C.
 
 ## Planted faults
 

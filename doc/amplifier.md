@@ -220,13 +220,46 @@ With the centroid fault, the placement check reads the INP and INN centroids 6.8
 | swing_high | 15.3 mV below VDD | `benches/model/swing.sp` on the extracted netlist |
 | swing_low | at VSS | the same deck |
 
-The model holds only at tt and 27 C and with the benches' load of 5 pF parallel to 50 kohm, because the characterised gain and poles already contain that load. It has no output current limit, input common-mode limit, supply rejection, offset or noise.
+### Corner and temperature
 
-`make` compiles it with OpenVAF into `build/model/cumbias_amp.osdi`. `cumbias accuracy model` runs the loop and step benches on the model, and through `signoff sim` on the extracted transistor netlist, both at tt and 27 C. At commit 4509bc9 it gave the following.
+You pick the corner when you load the model, and the model takes the temperature from ngspice. The wrapper `benches/model/cumbias_amp.spice` is a library with one section for each corner of `signoff/cumbias.limits.toml`, which are tt, ss_rhigh, ff_rlow, ss_rlow and ff_rhigh. Each section holds the subcircuit cumbias_amp and a `.model` card with that corner's ratios.
+
+```
+.lib benches/model/cumbias_amp.spice ss_rhigh
+.temp 120
+XAMP vdd 0 inp inn out iref cumbias_amp
+```
+
+Load the compiled model first, with `pre_osdi build/model/cumbias_amp.osdi` in a `.spiceinit` or with `osdi build/model/cumbias_amp.osdi` in a `.control` block. An `.include` of the wrapper defines no subcircuit, since every line of it lies in a section.
+
+The model stays fitted at tt and 27 C and follows the rest by the sizer's ratios. A ratio is the sizer's prediction in `design/opamp.toml` at a corner and temperature over its prediction at tt and 27 C, and the model multiplies its parameter by it. The ratios are taken rather than the predictions themselves, because the sizer's slew rate at tt and 27 C in `design/opamp.toml` at commit 7751e9d, 21.26 V/us, lies 21 % above the extracted 17.56 V/us.
+
+| Parameter | Ratio of the prediction |
+|---|---|
+| dc_gain_db | dc_gain_db, taken in V/V |
+| ugf | ugf_mhz |
+| phase_margin_deg | phase_margin_deg |
+| slew_rate | slew_vus |
+| supply_current | idd_ua, which includes the load |
+| iref | iref_ua |
+
+Each card gives the ratios at 0, 27 and 120 C, such as `ugf_ratio_0`, `ugf_ratio_27` and `ugf_ratio_120`. The model interpolates them linearly in temperature between those three points, and holds the ratio of the nearer end below 0 C and above 120 C. At tt and 27 C every ratio is 1. The swing limits do not follow the corner or the temperature.
+
+The wrapper is generated, so you change the design rather than the file. `cumbias views` writes it with the other views, and `cumbias model` writes it alone, or under the folder that `--root` names. Both refuse a design file that lacks a corner, a temperature or a figure, a ratio outside 0.5 to 2, and a ratio that would set the model's phase margin to 90 degrees or more, where the two poles have no solution. The rebuilt check holds the wrapper against the copy that `make` renders into `build/rebuilt`.
+
+The model holds only with the benches' load of 5 pF parallel to 50 kohm, because the characterised gain and poles already contain that load. Away from tt and 27 C it is as close as the sizer's ratios are. It has no output current limit, input common-mode limit, supply rejection, offset or noise.
+
+### Accuracy of the model
+
+`make` compiles the model with OpenVAF into `build/model/cumbias_amp.osdi`. `cumbias accuracy model` runs the loop and step benches on the model, and through `signoff sim` on the extracted transistor netlist, at two points. At tt and 27 C the model is fitted, and at ss_rhigh and 120 C it follows the ratios alone. The command compares a gain as a ratio in V/V, marks a miss as the Accuracy section describes, lists the misses with their points in its last line, and ends with exit status 0 all the same. The command refuses a wrapper that differs from the one that `design/opamp.toml` renders. On the work tree at 7751e9d plus uncommitted changes, with layouts in `build/gds` older than the cells that `design/opamp.toml` now renders, it gave the following.
 
 | Figure | Model | Transistors | Error |
 |---|---|---|---|
-| DC gain (dB) | 77.90 | 77.90 | 0.0 % |
-| Unity-gain frequency (MHz) | 25.02 | 25.02 | 0.0 % |
-| Phase margin (deg) | 68.16 | 68.20 | -0.1 % |
-| Slew rate (V/us) | 17.53 | 17.56 | -0.2 % |
+| DC gain at tt, 27 C | 7853 V/V (77.90 dB) | 7854 V/V (77.90 dB) | -0.0 % |
+| Unity-gain frequency at tt, 27 C (MHz) | 25.02 | 25.02 | 0.0 % |
+| Phase margin at tt, 27 C (deg) | 68.16 | 68.20 | -0.1 % |
+| Slew rate at tt, 27 C (V/us) | 17.53 | 17.56 | -0.2 % |
+| DC gain at ss_rhigh, 120 C | 7096 V/V (77.02 dB) | 7189 V/V (77.13 dB) | -1.3 % |
+| Unity-gain frequency at ss_rhigh, 120 C (MHz) | 17.83 | 17.89 | -0.3 % |
+| Phase margin at ss_rhigh, 120 C (deg) | 70.04 | 71.28 | -1.7 % |
+| Slew rate at ss_rhigh, 120 C (V/us) | 14.95 | 15.06 | -0.8 % |

@@ -13,9 +13,20 @@ from conftest import ROOT
 from cumbias import accuracy, cli, kit, model, ngspice
 
 # Figures of the extracted netlist at tt and 27 C, the model's defaults
-CHARACTERISED = {"dc_gain_db": 77.90163, "ugf_mhz": 25.01897, "phase_margin_deg": 68.2006, "slew_vus": 17.557721}
-QUIESCENT_UA = 259.837
-IREF_UA = 10.009
+
+
+def parameter(name):
+    """A parameter's default in the model's Verilog-A source."""
+    return float(re.search(rf"(?m)^\s*parameter real {name} = (\S+) ", (ROOT / model.SOURCE).read_text())[1])
+
+
+CHARACTERISED = {"dc_gain_db": parameter("dc_gain_db"), "ugf_mhz": parameter("ugf") / 1e6,
+                 "phase_margin_deg": parameter("phase_margin_deg"), "slew_vus": parameter("slew_rate") / 1e6}
+QUIESCENT_UA = parameter("supply_current") * 1e6
+IREF_UA = parameter("iref") * 1e6
+
+# Figures that stand in for both the model and the transistors where neither runs
+STAND_IN = {"dc_gain_db": 77.90163, "ugf_mhz": 25.01897, "phase_margin_deg": 68.2006, "slew_vus": 17.557721}
 
 # Predictions set by hand in a copy of design/opamp.toml: tt at 27 C, and ss_rhigh at 0, 27 and 120 C
 HAND_FITTED = {"dc_gain_db": 80.0, "ugf_mhz": 25.0, "phase_margin_deg": 80.0, "slew_vus": 20.0, "idd_ua": 300.0,
@@ -103,8 +114,8 @@ def garbled(tmp_path):
 
 def test_model_compiles_and_loads(tmp_path, compiled):
     # The follower rests at the input, since the first stage rests at mid-supply. VDD carries the
-    # quiescent 259.837 uA, IREF's 10.009 uA and the load's 1.65 V / 50 kohm = 33.000 uA, which
-    # is the characterised 302.846 uA.
+    # quiescent current, IREF's and the load's 1.65 V / 50 kohm = 33.000 uA, which add up to the
+    # characterised supply current.
     deck = "\n".join([
         "* model at its operating point", f".lib {ROOT / model.WRAPPER} tt", SOURCES,
         "VINP inp 0 1.65", "XAMP vdd 0 inp out out iref cumbias_amp",
@@ -112,8 +123,9 @@ def test_model_compiles_and_loads(tmp_path, compiled):
         "print out_v idd_ua iref_ua", ".endc", ".end", ""])
     figures = run_model_deck(tmp_path / "op", compiled, deck)
     assert figures["out_v"] == pytest.approx(1.65, abs=1e-4)
-    assert figures["idd_ua"] == pytest.approx(302.846, rel=1e-3)
-    assert figures["iref_ua"] == pytest.approx(10.009, rel=1e-3)
+    print(f"idd {figures['idd_ua']:.3f} uA, hand {QUIESCENT_UA + IREF_UA + 33.0:.3f} uA")
+    assert figures["idd_ua"] == pytest.approx(QUIESCENT_UA + IREF_UA + 33.0, rel=1e-3)
+    assert figures["iref_ua"] == pytest.approx(IREF_UA, rel=1e-3)
 
 
 def test_garbled_model_fails_to_compile(tmp_path):
@@ -454,12 +466,16 @@ def test_ratio_just_past_a_bound_is_refused(tmp_path, figure, value, held):
 
 
 def test_margin_at_ninety_degrees_is_refused(tmp_path):
-    # Hand: 68.2006 deg times 1.32 is 90.02 deg, past the two-pole fit, though within the ratio bounds
+    # Hand: the hand design's 80 deg at tt and 27 C raised so that the characterised margin times the ratio lands
+    # just past 90 deg, past the two-pole fit, though within the ratio bounds
+    raised = round(80 * 90.03 / CHARACTERISED["phase_margin_deg"], 2)
+    scaled = CHARACTERISED["phase_margin_deg"] * raised / 80
     path = tmp_path / "opamp.toml"
-    path.write_text(changed(hand_design(tmp_path).read_text(), "ff_rhigh", "120", phase_margin_deg=105.6))
-    with pytest.raises(model.ModelError, match="would set the model's margin to 90.02 deg") as error:
+    path.write_text(changed(hand_design(tmp_path).read_text(), "ff_rhigh", "120", phase_margin_deg=raised))
+    with pytest.raises(model.ModelError, match=f"would set the model's margin to {scaled:.2f} deg") as error:
         model.ratios(path, ROOT / model.LIMITS, ROOT / model.SOURCE)
-    print(f"margin ratio 1.32: {error.value}")
+    print(f"margin ratio {raised / 80:.4f}, scaled {scaled:.3f} deg: {error.value}")
+    assert 90 < scaled < 90.1
 
 
 def drop_corner(text):
@@ -628,8 +644,8 @@ def test_accuracy_reports_both_points(capsys, monkeypatch):
     calls = []
     monkeypatch.setattr(model, "compile_model", lambda *arguments: "compiled.osdi")
     monkeypatch.setattr(model, "run_model_bench", lambda bench, compiled, folder, corner, temperature: {
-        "loop": {name: CHARACTERISED[name] for name in ("dc_gain_db", "ugf_mhz", "phase_margin_deg")},
-        "step": {"slew_vus": CHARACTERISED["slew_vus"]}}[bench])
+        "loop": {name: STAND_IN[name] for name in ("dc_gain_db", "ugf_mhz", "phase_margin_deg")},
+        "step": {"slew_vus": STAND_IN["slew_vus"]}}[bench])
     monkeypatch.setattr(model.subprocess, "run", fake_signoff(calls))
     code = cli.main(["accuracy", "model"])
     captured = capsys.readouterr()
@@ -642,7 +658,7 @@ def test_accuracy_reports_both_points(capsys, monkeypatch):
     assert "(tt, 27 C, extracted)" in captured.out and "(ss_rhigh, 120 C, extracted)" in captured.out
     assert len(re.findall(r"(?m)^ugf_mhz .*MISS$", captured.out)) == 1
     assert len(re.findall(r"(?m)^\w+ .*within 20%$", captured.out)) == 7
-    assert accuracy.shown("dc_gain_db", CHARACTERISED["dc_gain_db"]) == "7854 V/V (77.90 dB)"
+    assert accuracy.shown("dc_gain_db", STAND_IN["dc_gain_db"]) == "7854 V/V (77.90 dB)"
     assert len(re.findall(r"(?m)^dc_gain_db +7854 V/V \(77\.90 dB\) +7854 V/V \(77\.90 dB\) ", captured.out)) == 2
     assert captured.out.rstrip().endswith("accuracy model: 7 of 8 within 20%; misses: ugf_mhz at ss_rhigh and 120 C")
 
@@ -652,8 +668,8 @@ def test_accuracy_refuses_transistors_at_another_point(capsys, monkeypatch):
     calls = []
     monkeypatch.setattr(model, "compile_model", lambda *arguments: "compiled.osdi")
     monkeypatch.setattr(model, "run_model_bench", lambda bench, compiled, folder, corner, temperature: {
-        "loop": {name: CHARACTERISED[name] for name in ("dc_gain_db", "ugf_mhz", "phase_margin_deg")},
-        "step": {"slew_vus": CHARACTERISED["slew_vus"]}}[bench])
+        "loop": {name: STAND_IN[name] for name in ("dc_gain_db", "ugf_mhz", "phase_margin_deg")},
+        "step": {"slew_vus": STAND_IN["slew_vus"]}}[bench])
     monkeypatch.setattr(model.subprocess, "run", fake_signoff(calls, corner_printed="tt"))
     code = cli.main(["accuracy", "model"])
     captured = capsys.readouterr()

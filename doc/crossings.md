@@ -16,7 +16,9 @@ The typical run is the project's own addition. It shows how much of a change at 
 
 ## Results
 
-`make crossings` at commit d30420d gave the figures below, each the worst of its bench at that crossing. The reference's iref figure is the least and the greatest output current at 1.0 V and 2.3 V. The line figure sweeps the supply from 3.0 V to 3.6 V itself, and the coefficient sweeps the temperature from 0 to 120 C itself, so both depend only on the corner and not on the crossing's supply or temperature.
+`make crossings` on the work tree of commit 0fff8d0 gave the figures below, each the worst of its bench at that crossing. The reference's iref figure is the least and the greatest output current at 1.0 V and 2.3 V. The line figure sweeps the supply from 3.0 V to 3.6 V itself at the crossing's temperature, so it depends on the corner and the temperature but not on the crossing's supply. At ff_rhigh, for example, it reads 0.163 %/V at 0 C and 0.595 %/V at 120 C. The coefficient sweeps the temperature from 0 to 120 C itself at the crossing's supply, so it depends on the corner and the supply but not on the crossing's temperature.
+
+The reference's figures are the same, to the digits shown, as those of the earlier run at commit d30420d, since the reference has not changed since. The amplifier and the distribution cell were resized at commit 6d8da08, so their figures are new.
 
 ### Reference, iref and startup benches
 
@@ -47,64 +49,64 @@ The typical run is the project's own addition. It shows how much of a change at 
 
 | Corner | Supply (V) | Temp (C) | DC gain (dB) | UGF (MHz) | Phase margin (deg) | Slew (V/us) |
 |---|---|---|---|---|---|---|
-| ss_rhigh | 3.30 | 0 | 77.90 | 23.61 | 73.71 | 15.04 |
-| ss_rlow | 3.30 | 0 | 77.97 | 30.83 | 63.22 | 22.80 |
-| ss_rhigh | 2.97 | 0 | 77.55 | 23.05 | 73.33 | 15.04 |
-| ss_rlow | 2.97 | 0 | 77.59 | 30.20 | 62.93 | 22.79 |
-| ss_rhigh | 3.63 | 0 | 78.16 | 24.14 | 74.09 | 15.05 |
-| ss_rlow | 3.63 | 0 | 78.25 | 31.42 | 63.51 | 22.81 |
-| ff_rhigh | 3.30 | 0 | 78.01 | 23.01 | 73.52 | 13.64 |
-| ff_rhigh | 2.97 | 0 | 77.70 | 22.45 | 73.10 | 13.64 |
-| ff_rhigh | 3.63 | 0 | 78.24 | 23.56 | 73.93 | 13.65 |
-| ff_rhigh | 3.30 | 120 | 77.01 | 17.17 | 71.03 | 13.49 |
-| ff_rlow | 3.30 | 120 | 77.17 | 23.45 | 61.21 | 20.77 |
-| ff_rhigh | 2.97 | 120 | 76.74 | 16.82 | 70.65 | 13.48 |
-| ff_rlow | 2.97 | 120 | 76.87 | 23.03 | 60.94 | 20.76 |
-| ff_rhigh | 3.63 | 120 | 77.21 | 17.54 | 71.42 | 13.54 |
-| ff_rlow | 3.63 | 120 | 77.38 | 23.86 | 61.49 | 20.79 |
-| ss_rlow | 3.30 | 120 | 77.26 | 24.26 | 61.46 | 23.11 |
-| ss_rlow | 2.97 | 120 | 76.92 | 23.83 | 61.21 | 23.09 |
-| ss_rlow | 3.63 | 120 | 77.51 | 24.65 | 61.72 | 23.12 |
-| tt | 2.97 | 27 | 77.57 | 24.48 | 67.86 | 17.55 |
-| tt | 3.63 | 27 | 78.14 | 25.53 | 68.54 | 17.56 |
+| ss_rhigh | 3.30 | 0 | 77.96 | 21.83 | 74.47 | 14.04 |
+| ss_rlow | 3.30 | 0 | 78.03 | 28.84 | 64.33 | 21.36 |
+| ss_rhigh | 2.97 | 0 | 77.61 | 21.33 | 74.07 | 14.03 |
+| ss_rlow | 2.97 | 0 | 77.65 | 28.27 | 64.03 | 21.35 |
+| ss_rhigh | 3.63 | 0 | 78.22 | 22.30 | 74.86 | 14.04 |
+| ss_rlow | 3.63 | 0 | 78.30 | 29.38 | 64.63 | 21.36 |
+| ff_rhigh | 3.30 | 0 | 78.06 | 21.28 | 74.27 | 12.73 |
+| ff_rhigh | 2.97 | 0 | 77.75 | 20.78 | 73.84 | 12.73 |
+| ff_rhigh | 3.63 | 0 | 78.29 | 21.77 | 74.69 | 12.74 |
+| ff_rhigh | 3.30 | 120 | 77.07 | 16.00 | 71.71 | 12.60 |
+| ff_rlow | 3.30 | 120 | 77.23 | 22.03 | 62.29 | 19.49 |
+| ff_rhigh | 2.97 | 120 | 76.80 | 15.68 | 71.33 | 12.59 |
+| ff_rlow | 2.97 | 120 | 76.93 | 21.64 | 62.02 | 19.48 |
+| ff_rhigh | 3.63 | 120 | 77.26 | 16.33 | 72.10 | 12.64 |
+| ff_rlow | 3.63 | 120 | 77.43 | 22.41 | 62.57 | 19.51 |
+| ss_rlow | 3.30 | 120 | 77.32 | 22.79 | 62.52 | 21.69 |
+| ss_rlow | 2.97 | 120 | 76.98 | 22.40 | 62.28 | 21.67 |
+| ss_rlow | 3.63 | 120 | 77.56 | 23.15 | 62.78 | 21.70 |
+| tt | 2.97 | 27 | 77.63 | 22.82 | 68.76 | 16.41 |
+| tt | 3.63 | 27 | 78.19 | 23.76 | 69.46 | 16.41 |
 
 ### Distribution cell, dist bench
 
 | Corner | Supply (V) | Temp (C) | Copy error (%) | Output resistance (Mohm) |
 |---|---|---|---|---|
-| ss_rhigh | 3.30 | 0 | 0.124 | 136.3 |
-| ss_rlow | 3.30 | 0 | 0.100 | 131.7 |
-| ss_rhigh | 2.97 | 0 | 0.124 | 136.3 |
-| ss_rlow | 2.97 | 0 | 0.100 | 131.8 |
-| ss_rhigh | 3.63 | 0 | 0.124 | 136.4 |
-| ss_rlow | 3.63 | 0 | 0.100 | 131.9 |
-| ff_rhigh | 3.30 | 0 | 0.163 | 118.4 |
-| ff_rhigh | 2.97 | 0 | 0.163 | 118.4 |
-| ff_rhigh | 3.63 | 0 | 0.162 | 118.5 |
-| ff_rhigh | 3.30 | 120 | 0.147 | 138.2 |
-| ff_rlow | 3.30 | 120 | 0.116 | 135.3 |
-| ff_rhigh | 2.97 | 120 | 0.147 | 138.1 |
-| ff_rlow | 2.97 | 120 | 0.116 | 135.1 |
-| ff_rhigh | 3.63 | 120 | 0.146 | 138.7 |
-| ff_rlow | 3.63 | 120 | 0.116 | 135.4 |
-| ss_rlow | 3.30 | 120 | 0.081 | 167.2 |
-| ss_rlow | 2.97 | 120 | 0.081 | 167.0 |
-| ss_rlow | 3.63 | 120 | 0.081 | 167.2 |
-| tt | 2.97 | 27 | 0.125 | 128.8 |
-| tt | 3.63 | 27 | 0.125 | 129.0 |
+| ss_rhigh | 3.30 | 0 | 0.127 | 133.2 |
+| ss_rlow | 3.30 | 0 | 0.103 | 128.4 |
+| ss_rhigh | 2.97 | 0 | 0.127 | 133.1 |
+| ss_rlow | 2.97 | 0 | 0.103 | 128.3 |
+| ss_rhigh | 3.63 | 0 | 0.127 | 133.2 |
+| ss_rlow | 3.63 | 0 | 0.103 | 128.5 |
+| ff_rhigh | 3.30 | 0 | 0.166 | 116.0 |
+| ff_rhigh | 2.97 | 0 | 0.166 | 116.0 |
+| ff_rhigh | 3.63 | 0 | 0.166 | 116.1 |
+| ff_rhigh | 3.30 | 120 | 0.150 | 135.1 |
+| ff_rlow | 3.30 | 120 | 0.119 | 131.8 |
+| ff_rhigh | 2.97 | 120 | 0.150 | 135.0 |
+| ff_rlow | 2.97 | 120 | 0.119 | 131.7 |
+| ff_rhigh | 3.63 | 120 | 0.149 | 135.6 |
+| ff_rlow | 3.63 | 120 | 0.119 | 131.9 |
+| ss_rlow | 3.30 | 120 | 0.084 | 162.3 |
+| ss_rlow | 2.97 | 120 | 0.084 | 162.2 |
+| ss_rlow | 3.63 | 120 | 0.084 | 162.5 |
+| tt | 2.97 | 27 | 0.128 | 125.7 |
+| tt | 3.63 | 27 | 0.127 | 125.9 |
 
 Every binding row held at every crossing.
 
 | Row | Limit | Worst over the crossings | Where |
 |---|---|---|---|
-| dc_gain | at least 60 dB | 76.74 | ff_rhigh, 2.97 V, 120 C |
-| ugf | at least 15 MHz | 16.82 | ff_rhigh, 2.97 V, 120 C |
-| phase_margin | at least 55 deg | 60.94 | ff_rlow, 2.97 V, 120 C |
+| dc_gain | at least 60 dB | 76.80 | ff_rhigh, 2.97 V, 120 C |
+| ugf | at least 15 MHz | 15.68 | ff_rhigh, 2.97 V, 120 C |
+| phase_margin | at least 55 deg | 62.02 | ff_rlow, 2.97 V, 120 C |
 | iref_tc | at most 500 ppm/C | 124.5 | ss_rlow, 3.63 V |
 | iref_value | 5 to 20 uA | 8.20 | ff_rhigh, 2.97 V, 120 C |
 | startup | 0.95 to 1.05 | 0.99999 | |
-| dist_copy | at most 5 % | 0.163 | ff_rhigh, 2.97 V, 0 C |
-| dist_rout | at least 20 Mohm | 118.4 | ff_rhigh, 2.97 V, 0 C |
+| dist_copy | at most 5 % | 0.166 | ff_rhigh, 0 C, at each supply |
+| dist_rout | at least 20 Mohm | 116.0 | ff_rhigh, 3.3 V and 2.97 V, 0 C |
 
 ## What failed
 
@@ -115,7 +117,7 @@ Two stretch rows missed at crossings. Neither is a binding row, so the design wa
 | startup_time | at most 50 us | 144.1 us | ss_rhigh, 2.97 V, 0 C | 35.0 us, met |
 | iref_line | at most 0.1 %/V | 0.595 %/V | ff_rhigh, 120 C | 0.164 %/V, missed |
 
-The start-up is slow at low supply because each loop's kick is a stack of three diode-connected devices, whose current at 2.97 V and ss at 0 C comes from about 1 V across each. Both loops were slow, the PTC loop held off taking 144 us and the NTC loop 106 us. Three stack sizes were tried, on a scratch work tree over commit 19a44ca with the start-up devices changed in design/bias.toml, through `signoff sim study/crossings.toml startup iref --corner ss_rhigh_low,ss_rlow_low --at temp=0`.
+The start-up is slow at low supply because each loop's kick is a stack of three diode-connected devices, whose current at 2.97 V and ss at 0 C comes from about 1 V across each. In the run at commit d30420d both loops were slow. The PTC loop held off took 144 us to settle, and the NTC loop 106 us. Three stack sizes were tried, on a scratch work tree over commit 19a44ca with the start-up devices changed in design/bias.toml, through `signoff sim study/crossings.toml startup iref --corner ss_rhigh_low,ss_rlow_low --at temp=0`.
 
 | Attempt | NTC stack | PTC stack | Settle at ss_rhigh, 2.97 V, 0 C | At ff_rhigh, 3.63 V, 120 C |
 |---|---|---|---|---|
@@ -125,7 +127,7 @@ The start-up is slow at low supply because each loop's kick is a stack of three 
 
 The third stack still missed 50 us, and its leakage once the reference runs raised the output at ff_rhigh, 3.63 V and 120 C by 2.6 % and the coefficient there from 93.2 to 142.6 ppm/C. A diode stack strong enough for 2.97 V leaks at 3.63 V, so meeting the row at low supply needs a start-up that turns itself off, which is a redesign of the reference and not a resizing. The design keeps the first stack.
 
-The line sensitivity at ff_rhigh and 120 C is more than three times that at 27 C. The specification measures the row at 27 C, where it already misses, and the study did not look for its cause.
+The line sensitivity at ff_rhigh and 120 C is more than three times that at 27 C. The specification's iref_line row measures it at 27 C, where it already misses, and its iref_line_ends row at 0 and 120 C reads the same 0.595 %/V at ff_rhigh and 120 C in the sign-off run at commit 0fff8d0. The study did not look for its cause.
 
 ## Not run
 

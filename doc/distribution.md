@@ -17,23 +17,23 @@ The input current flows through the resistor RB from IIN to the node `gate`, the
 
 | Device | W/L (um) | Role |
 |---|---|---|
-| M0 to M4 | 18.26/8, two units of 9.13/8 | mains, the mirror |
-| MC0 to MC4 | 14.78/2, two units of 7.39/2 | cascodes |
-| RB | 8 rppd segments of 1/21.47 | cascode bias, about 45 kohm |
+| M0 to M4 | 18.62/8, two units of 9.31/8 | mains, the mirror |
+| MC0 to MC4 | 15.06/2, two units of 7.53/2 | cascodes |
+| RB | 8 rppd segments of 1/21.28 | cascode bias, 44.7 kohm at the kit's typical sheet resistance |
 
-The input sits at VGS of M0 plus I x RB, which design/dist.toml predicts at 1.18 V (ff_rhigh, 120 C) to 1.48 V (ss_rlow, 0 C), well below the 2.3 V at which the iref bench holds the reference's output to its limits. The mains are 8 um long, because a 1:1 copy's mismatch falls with the gate length at a given gm/ID. At gm/ID of 6 /V, two units of 9.13/8 um give each main 146 um2 of gate.
+These are the sizes that `cumbias size dist` wrote into design/dist.toml at commit 6d8da08. The input sits at VGS of M0 plus I x RB, which the same run predicts at 1.18 V (ff_rhigh, 120 C) to 1.48 V (ss_rlow, 0 C), well below the 2.3 V at which the iref bench holds the reference's output to its limits. The mains are 8 um long, because a 1:1 copy's mismatch falls with the gate length at a given gm/ID. At gm/ID of 6 /V, two units of 9.31/8 um give each main 149 um2 of gate.
 
 ## Sizing
 
 `cumbias size dist --spec spec/dist_hv33.toml` reads the sizing specification, the reference's predicted output current at each corner from design/bias.toml, and the gm/ID tables in tests/cases/lut. It writes design/dist.toml and renders cells/cumbias_dist.spice. The sizer is deterministic, and `make` sizes again into build/rebuilt for the rebuilt check.
 
-1. It sizes one unit of each device at its gm/ID at tt and 27 C, carrying the reference's current over the units in each branch.
-2. At each corner and temperature it reads both devices' VGS and VDSAT at the reference's current there, the mains at the tables' VDS of 0.3 V and the cascodes at 1.65 V.
+1. It sizes one unit of each device at its gm/ID at tt and 27 C, carrying the reference's current over the units in each branch, the main at the tables' VDS of 0.3 V and the cascode at 1.65 V.
+2. At each corner and temperature it reads both devices' VGS and VDSAT at the reference's current there. It reads the mains at their own VDS, the voltage of their drains, and the cascodes at VDS 1.65 V with their source on the mains' drain, and it solves for that drain voltage in a few passes.
 3. From these it finds the range of RB that keeps the mains at least 0.1 V above VDSAT, keeps the input cascode and an output cascode at 1.0 V at least 0.05 V above VDSAT, and keeps the input under 2.0 V. It scales RB by the rppd's corner and temperature.
 4. It takes the geometric middle of the range that every point allows, and draws it as the fewest even count of equal segments no longer than 25 um.
 5. It predicts the input voltage, the mains' drain voltage, both headrooms, the copy errors at 1.0 V and 3.0 V and the output resistance at every corner and temperature, records them in design/dist.toml, and refuses a design that misses a target or a headroom.
 
-The tables hold VSB = 0, while the cascodes' sources sit near 0.45 V. The sizer therefore raises the cascodes' VGS by 0.28 V per volt of source voltage, the body effect of a 7.39/2 um sg13_hv_nmos at 5 uA between 0 and 0.4 V, which an ngspice run put at 0.27 to 0.32 V/V at tt, ss_rlow and ff_rhigh from 0 to 120 C.
+The tables hold VDS of 0.3, 0.6 and 1.65 V and VSB from 0 to 1.6 V, and the sizer reads between their points. It therefore reads the mains at their drain voltage of about 0.47 V and the cascodes with their source there. Before commit 6d8da08 the sizer raised the cascodes' VGS by a fixed body-effect factor, taken from an ngspice deck that was never committed. It no longer uses that factor.
 
 | Section of spec/dist_hv33.toml | Key | Meaning |
 |---|---|---|
@@ -56,40 +56,69 @@ The tables hold VSB = 0, while the cascodes' sources sit near 0.45 V. The sizer 
 
 | Array | Order | Unit |
 |---|---|---|
-| mains | lower row D 0 1 2 3 4 D, upper row D 4 3 2 1 0 D | 9.13/8 |
-| cascodes | D 0 1 2 3 4 4 3 2 1 0 D | 7.39/2 |
+| mains | lower row D 0 1 2 3 4 D, upper row D 4 3 2 1 0 D | 9.31/8 |
+| cascodes | D 0 1 2 3 4 4 3 2 1 0 D | 7.53/2 |
 
 Each device's two units are mirrored about the array's centre, so every main's centroid falls on the same point. The dummies tie drain, gate and source to VSS, and every unit sits in its own guard ring, shared with its neighbours. VDD reaches no device, so it is a Metal3 stub labelled at the cell's left edge, where every port is.
 
 ## Results after extraction
 
-`signoff run signoff/cumbias.toml` in `.ci/run` at commit 26a55d3 measured the extracted cumbias_dist, fed by the extracted cumbias_ref, at the five corners and three temperatures.
+`signoff run signoff/cumbias.toml` in `.ci/run` at commit 0fff8d0 measured the extracted cumbias_dist, fed by the extracted cumbias_ref, at the five corners and three temperatures, and ended SIGNOFF PASS.
 
 | Corner | Temp (C) | Copy error (%) | Output resistance (Mohm) |
 |---|---|---|---|
-| tt | 0 | 0.129 | 123.8 |
-| tt | 27 | 0.125 | 128.8 |
-| tt | 120 | 0.111 | 149.9 |
-| ss_rhigh | 0 | 0.124 | 136.3 |
-| ss_rhigh | 27 | 0.120 | 141.9 |
-| ss_rhigh | 120 | 0.107 | 164.7 |
-| ff_rlow | 0 | 0.135 | 111.4 |
-| ff_rlow | 27 | 0.130 | 116.1 |
-| ff_rlow | 120 | 0.116 | 135.3 |
-| ss_rlow | 0 | 0.100 | 131.7 |
-| ss_rlow | 27 | 0.096 | 138.5 |
-| ss_rlow | 120 | 0.081 | 167.2 |
-| ff_rhigh | 0 | 0.163 | 118.4 |
-| ff_rhigh | 27 | 0.158 | 122.5 |
-| ff_rhigh | 120 | 0.147 | 138.2 |
+| tt | 0 | 0.132 | 120.9 |
+| tt | 27 | 0.128 | 125.8 |
+| tt | 120 | 0.114 | 146.1 |
+| ss_rhigh | 0 | 0.127 | 133.2 |
+| ss_rhigh | 27 | 0.123 | 138.5 |
+| ss_rhigh | 120 | 0.109 | 160.5 |
+| ff_rlow | 0 | 0.138 | 108.9 |
+| ff_rlow | 27 | 0.133 | 113.5 |
+| ff_rlow | 120 | 0.119 | 131.8 |
+| ss_rlow | 0 | 0.103 | 128.4 |
+| ss_rlow | 27 | 0.098 | 134.8 |
+| ss_rlow | 120 | 0.084 | 162.3 |
+| ff_rhigh | 0 | 0.166 | 116.0 |
+| ff_rhigh | 27 | 0.161 | 120.0 |
+| ff_rhigh | 120 | 0.150 | 135.1 |
+
+The prediction comes from `cumbias size dist` at the same commit, and leaves out the drain-bulk current that the Accuracy section describes.
 
 | Row | Limit | After extraction | Prediction |
 |---|---|---|---|
-| dist_copy | at most 5 % | 0.163 at ff_rhigh, 0 C | 0.465 at ss_rlow, 120 C |
-| dist_rout | at least 20 Mohm | 111.4 at ff_rlow, 0 C | 36.2 at ss_rlow, 120 C |
-| dist_copy_mismatch (stretch) | at most 3 % over 30 samples | 1.32 at tt, sample 14 | not predicted |
-| dist_area (stretch) | no limit | 66.8 by 59.6 um, 3963 um2 | |
+| dist_copy | at most 5 % | 0.166 at ff_rhigh, 0 C | 0.061 at ff_rhigh, 120 C |
+| dist_rout | at least 20 Mohm | 108.9 at ff_rlow, 0 C | 368.4 at ff_rlow, 120 C |
+| dist_copy_mismatch (stretch) | at most 3 % over 30 samples | 1.45 at tt, sample 26 | not predicted |
+| dist_area (stretch) | no limit | 3974 um2 | |
 
 ## Accuracy
 
-`cumbias accuracy dist` runs the schematic at tt and at each temperature of the spec, fed by an ideal source of the predicted input current, with the four outputs held together at 1.0 V, 3.0 V, 1.5 V and again 3.0 V. It compares each predicted figure with ngspice, and prints a figure more than 20 % off as a miss, which stands in signoff/pending under sizing:prediction. In `.ci/run` at commit 26a55d3 the input voltage and the mains' drain voltage came within 4.4 % at 0, 27 and 120 C. The copy errors and the output resistance missed at most points. The mains run near 0.45 V, between the tables' VDS of 0.3 V and 1.65 V, where their output conductance changes steeply, so the predicted resistance falls from 210 to 68 Mohm over 0 to 120 C while ngspice gives 124 to 150 Mohm. The copy errors follow from the resistance and are a few hundredths of a percent, so a small offset in either reads as a large relative error.
+`cumbias accuracy dist` runs the schematic at tt and at each temperature of the spec, fed by an ideal source of the predicted input current, with the four outputs held together at 1.0 V, 3.0 V, 1.5 V and again 3.0 V. It compares each predicted figure with ngspice, and prints a figure more than 20 % off as a miss, which stands in signoff/pending under sizing:prediction. At commit 6d8da08 it gave the following.
+
+| Figure | Temp (C) | Predicted | Simulated | Error |
+|---|---|---|---|---|
+| Input voltage (V) | 0 | 1.360 | 1.348 | +0.9 % |
+| Input voltage (V) | 27 | 1.350 | 1.339 | +0.8 % |
+| Input voltage (V) | 120 | 1.310 | 1.305 | +0.4 % |
+| Mains' drain voltage (V) | 0 | 0.470 | 0.454 | +3.6 % |
+| Mains' drain voltage (V) | 27 | 0.470 | 0.457 | +2.9 % |
+| Mains' drain voltage (V) | 120 | 0.490 | 0.473 | +3.7 % |
+| Copy error at 1.0 V (%) | 0 | 0.002 | 0.002 | +32.9 %, a miss |
+| Copy error at 1.0 V (%) | 27 | 0.002 | 0.002 | +13.9 % |
+| Copy error at 1.0 V (%) | 120 | 0.003 | 0.003 | -13.9 % |
+| Copy error at 3.0 V (%) | 0 | 0.037 | 0.127 | -70.9 %, a miss |
+| Copy error at 3.0 V (%) | 27 | 0.040 | 0.123 | -67.4 %, a miss |
+| Copy error at 3.0 V (%) | 120 | 0.048 | 0.109 | -56.0 %, a miss |
+| Output resistance (Mohm) | 0 | 550.8 | 123.4 | +346.3 %, a miss |
+| Output resistance (Mohm) | 27 | 517.3 | 128.5 | +302.5 %, a miss |
+| Output resistance (Mohm) | 120 | 441.7 | 149.8 | +194.9 %, a miss |
+
+The voltages come within 3.7 %, with the mains read at their own VDS and the cascodes with their source on the mains' drain. The output resistance and the copy error at 3.0 V miss, because the cell's output resistance is set by the output cascode's drain-bulk current, which no table holds. An operating point of the cell at commit 6d8da08 at tt and 27 C shows it. It comes from a short ngspice deck with IIN at 10.2 uA and all four outputs at the same voltage, and reads OUT1's current and the ids of MC1 and M1.
+
+| OUT1 voltage (V) | OUT1 current (uA) | Channel current, ids of MC1 and M1 (uA) |
+|---|---|---|
+| 1.5 | 10.20085 | 10.20085 |
+| 3.0 | 10.21253 | 10.20216 |
+
+Of the 11.68 nA rise from 1.5 V to 3.0 V, the channel carries 1.31 nA, so 10.37 nA flows from drain to bulk. The whole rise gives 128 Mohm, as the accuracy run's 128.5 Mohm does. The channel's rise alone would give 1.1 Gohm, and the tables predict 517 Mohm. The copy errors at 1.0 V are a few thousandths of a percent, so a small offset reads as a large relative error.

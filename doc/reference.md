@@ -13,7 +13,7 @@ cumbias_ref is the temperature-compensated current reference of the central bloc
 
 ## Circuit
 
-The NTC branch is a threshold-referenced self-bias. The wide MN11 holds its gate-source voltage across R0, and MN12 closes the loop, so I1 is close to VGS(MN11)/R0. The threshold falls with temperature faster than rppd rises, so I1 falls. The loop has two high-impedance nodes and about 44 dB of gain, so a capacitor on g2, the gate of MN12, sets its dominant pole. Nothing is added on r0, because r0 lies on the loop's negative path alone.
+The NTC branch is a threshold-referenced self-bias. The wide MN11 holds its gate-source voltage across R0, and MN12 closes the loop, so I1 is close to VGS(MN11)/R0. The threshold falls with temperature faster than rppd rises, so I1 falls. The loop has two high-impedance nodes and 42.2 to 43.6 dB of gain at 1 Hz over the corners and temperatures, from the refloop bench after extraction in the sign-off run at commit 0fff8d0. A capacitor on g2, the gate of MN12, therefore sets its dominant pole. Nothing is added on r0, because r0 lies on the loop's negative path alone.
 
 The PTC branch is a beta multiplier. MN21 is the diode, MN22 repeats it four times, and RP sets the current. At these currents both devices sit in moderate inversion and I2 rises with temperature.
 
@@ -30,7 +30,7 @@ Each ratio that sets the output repeats one unit device. The PMOS unit is 4/2 an
 | MN11 | 20/2, 5 fingers | threshold device across R0 |
 | MN12 | 4/2 | NTC loop feedback |
 | R0 | 20 rppd segments of 1/13.45 in series | sets I1 |
-| CC | cap_cmim 15 x 15 um, about 340 fF | compensation of the NTC loop, g2 to VSS |
+| CC | cap_cmim 15 x 15 um, 340 fF at the kit's typical density | compensation of the NTC loop, g2 to VSS |
 | MP21, MP22, MP23, MP21C, MP23C | 1 PMOS unit each | PTC loop mirror, its copy into n1, and their cascodes |
 | MN21, MN22 | 1 and 4 NMOS units | beta multiplier diode and wide device |
 | MN22C | 8/1, 2 fingers | cascode of MN22 |
@@ -46,13 +46,17 @@ Each ratio that sets the output repeats one unit device. The PMOS unit is 4/2 an
 
 ## Sizing
 
-The square-law slope of a beta multiplier overstates the PTC branch at a few microamps, so the sizer works from ngspice runs. The tables of `cumbias lut` hold VSB = 0 only, while MN12 and MN22 stand on their resistors, so each loop is solved by one ngspice run per branch and corner. That run holds the branch's devices, its start-up stack and its cascoded copy into a source at the n1 voltage, and sweeps its resistor's segment length over 10 to 30 um in 0.5 um steps, each length from 0 to 120 C in 5 C steps. One more run per corner feeds the output stage with 10 uA and records its gain over temperature.
+`cumbias size bias --tc-window 0:120` chooses the sizes from ngspice runs of the branches, and then predicts each branch from the gm/ID tables. It writes the branch runs into design/bias.toml as `[branch_runs]` and the table prediction as `[prediction]`. The amplifier's and the distribution cell's sizers take their input current from `[prediction]`.
 
-The cascodes make the branch currents depend a little on nc and pc, which move with corner and temperature. So every run holds the real cascode bias, fed by an NTC loop. In the PTC and output runs that loop has the R0 of the search before, and the sizer searches three times, each time from the last choice of R0. The choice settles on the second pass.
+### Branch runs
+
+The square-law slope of a beta multiplier overstates the PTC branch at a few microamps, so the search works from ngspice runs. Each loop is solved by one ngspice run per branch and corner. That run holds the branch's devices, its start-up stack and its cascoded copy into a source at the n1 voltage, and sweeps its resistor's segment length over 10 to 30 um in 0.5 um steps, each length from 0 to 120 C in 5 C steps. One more run per corner feeds the output stage with 10 uA and records its gain over temperature.
+
+The cascodes make the branch currents depend a little on nc and pc, which move with corner and temperature. So every run holds the real cascode bias, fed by an NTC loop. In the PTC and output runs that loop has the R0 of the search before, and the sizer searches three times, each time from the last choice of R0. In the run at commit 6d8da08 below, the choice settled on the second pass.
 
 The search interpolates the currents between grid lengths in 0.05 um steps. For each NTC weight that 2, 3 or 4 mirror units allow between 0.6 and 1.4, and each R0 length, it takes the RP length that puts the output at 10 uA at tt and 27 C, and scores the worst box coefficient of the output over the five corners. It keeps the least worst. RP is then drawn with stripes as long as R0's, at the width that keeps its resistance, so that the two chains interleave in one block. The sizer runs the operating point and the branches once more at the chosen sizes, and refuses a design over the iref_tc limit. A window or a limit that no grid point meets ends with a message and writes no file.
 
-These are the predictions in design/bias.toml at commit 2c377ca. The NTC column is the current through the copy, two thirds of I1.
+`cumbias size bias --tc-window 0:120 --out FILE` at commit 6d8da08 printed these branch runs of the chosen sizes, which design/bias.toml holds as `[branch_runs]`. The NTC column is the current through the copy, two thirds of I1.
 
 | Corner | NTC copy (uA) | NTC slope (ppm/C) | I2 (uA) | PTC slope (ppm/C) | Output stage gain (ppm/C) | Output (uA) | Box of the output (ppm/C) |
 |---|---|---|---|---|---|---|---|
@@ -62,17 +66,40 @@ These are the predictions in design/bias.toml at commit 2c377ca. The NTC column 
 | ss_rlow | 8.186 | -1217 | 4.100 | +2678 | +46 | 12.161 | 129.2 |
 | ff_rhigh | 5.612 | -1534 | 2.812 | +2579 | +37 | 8.294 | 125.0 |
 
-`cumbias accuracy bias` sweeps the whole cell at tt and reads the copies through MP3 and MP23 from the devices' own currents. At commit 2c377ca it found -1361.8 and +2617.6 ppm/C against the predicted -1361.9 and +2617.5 ppm/C.
+### Table prediction
+
+The sizer then solves both loops from the gm/ID tables of `cumbias lut` and the kit's rppd, at the tables' temperatures of 0, 27 and 120 C. It solves the NTC loop for the current I1 at which VGS(MN11) = I1 R0, with MN11 read at VDS 1.65 V, the table point nearest its drain on g2. It solves the PTC loop for the current I2 at which VGS(MN21) = VGS(MN22) + I2 RP. MN22 is read at VDS 0.6 V with its source on RP, so its VSB is I2 RP, and the diode MN21 is read at its own VGS. Each resistor takes the corner's sheet resistance and the kit's temperature coefficients of the rppd body and heads. The prediction gives each branch's current at 27 C, its end-point slope over 0 to 120 C, and the output at 27 C through mirrors of unit ratio.
+
+The same run at commit 6d8da08 wrote this prediction into design/bias.toml. The NTC column is again the current through the copy.
+
+| Corner | NTC copy (uA) | NTC slope (ppm/C) | I2 (uA) | PTC slope (ppm/C) | Output (uA) |
+|---|---|---|---|---|---|
+| tt | 6.792 | -1393.7 | 3.405 | +2554.9 | 10.197 |
+| ss_rhigh | 6.564 | -1334.6 | 3.012 | +2531.1 | 9.575 |
+| ff_rlow | 7.048 | -1468.4 | 3.911 | +2618.5 | 10.959 |
+| ss_rlow | 8.220 | -1246.0 | 4.145 | +2613.1 | 12.365 |
+| ff_rhigh | 5.619 | -1564.9 | 2.851 | +2528.8 | 8.469 |
+
+The table prediction puts the output at tt and 27 C 1.9 % above the branch runs' 10.010 uA.
+
+### Accuracy
+
+`cumbias accuracy bias` sweeps the whole schematic at tt from 0 to 120 C in 5 C steps, reads the copies through MP3 and MP23 from the devices' own currents, and compares their slopes with the table prediction. A slope more than 20 % off is printed as a miss. At commit 6d8da08 it gave the following.
+
+| Branch | Predicted (ppm/C) | Simulated (ppm/C) | Error |
+|---|---|---|---|
+| NTC copy through MP3 | -1393.7 | -1361.8 | -2.3 % |
+| PTC copy through MP23 | +2554.9 | +2617.6 | -2.4 % |
 
 ## Start-up
 
 Each loop has a zero-current state, so each has its own start-up stack of two diode-connected PMOS and one diode-connected NMOS in series. The NTC stack runs from the PMOS gate line pg1 to g2, and the PTC stack from pg2 to the gate ng2 of MN21. In the zero state a stack sees the whole supply and pulls current from the PMOS gate line into the NMOS gate, which starts its loop.
 
-The compensation capacitor slows the NTC loop's start, so its stack is short and wide. The PTC stack sees pg2 - ng2, about 1.4 V at 3.3 V and more at 3.6 V, once the loop runs, so it is narrower. Running, the stacks carry femtoamps at tt and 27 C, and at most 0.79 nA (MN13) and 76 pA (MN10) at ff_rhigh and 120 C, from `cumbias op --corner ff_rhigh --temp 120` at commit 2c377ca. That is under 0.03 % of the PTC branch. Their gates shorter than 0.62 um would leave the far gate contact under the Metal1 area rule, so the NTC stack is 0.65 um long.
+The compensation capacitor slows the NTC loop's start, so its stack is short and wide. Once the loop runs, the PTC stack sees pg2 - ng2, which is 1.46 V at tt and 27 C in the operating point that `cumbias size bias` wrote into design/bias.toml at commit 6d8da08, and more at 3.6 V. So the PTC stack is narrower. Running, the stacks carry under 10 aA at tt and 27 C, and at most 0.79 nA (MN13) and 76 pA (MN10) at ff_rhigh and 120 C. These currents come from an operating point of the schematic at commit 6d8da08 in a short ngspice deck, and `cumbias op --corner ff_rhigh --temp 120` gave the same ff_rhigh figures at commit 2c377ca. At ff_rhigh and 120 C that is under 0.03 % of the PTC branch. Their gates shorter than 0.62 um would leave the far gate contact under the Metal1 area rule, so the NTC stack is 0.65 um long.
 
 ## Benches
 
-The benches run on the extracted netlist through `signoff run signoff/cumbias.toml`. Each deck sets `reltol=1e-4` and `rshunt=1e12`. Without the shunt, Newton does not settle the start-up stacks' inner nodes, which carry femtoamps, and ngspice falls back to a transient operating point that can land in the zero state. The startup deck also integrates with Gear's method, since the trapezoidal rule stalled on a 1e-17 s timestep in one extracted run of an earlier sizing.
+The benches run on the extracted netlist through `signoff run signoff/cumbias.toml`. Each deck sets `reltol=1e-4` and `rshunt=1e12`. Without the shunt, Newton does not settle the start-up stacks' inner nodes, which carry almost no current, and ngspice falls back to a transient operating point that can land in the zero state. The startup deck also integrates with Gear's method, since the trapezoidal rule stalled on a vanishing timestep in an extracted run of an earlier sizing.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -86,29 +113,45 @@ The extracted netlist is flat, so g2 is one net and a plain deck cannot put a se
 
 ## Results
 
-These figures come from `signoff run signoff/cumbias.toml` on the extracted layout at commit 2c377ca.
+These figures come from `signoff run signoff/cumbias.toml` in `.ci/run` on the extracted layout at commit 0fff8d0, which ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
 | iref_tc | at most 500 ppm/C | 124.2 ppm/C | ss_rlow | 11.7 to 124.2 ppm/C |
-| iref_value | 5 to 20 uA | 8.21 uA | ff_rhigh, 120 C | 8.21 to 12.28 uA |
+| iref_value | 5 to 20 uA | 8.21 uA | ff_rhigh, 120 C | 8.21 to 12.29 uA |
 | startup | 0.95 to 1.05 | 0.99999 | | 0.99999 to 1.0000 |
-| ref_loop_pm | at least 60 deg | 71.0 deg | ff_rlow, 0 C | 71.0 to 78.0 deg |
+| ref_loop_pm | at least 60 deg | 72.6 deg | ff_rlow, 0 C | 72.6 to 79.2 deg |
 | iref_tc_stretch | at most 150 ppm/C | 124.2 ppm/C | ss_rlow | met |
 | iref_tc_mismatch | at most 500 ppm/C, 30 samples | 80.9 ppm/C | tt, sample 24 | met |
 | iref_line | at most 0.1 %/V | 0.164 %/V | ff_rhigh | missed at every corner |
-| startup_time | at most 50 us | 35.1 us | ss_rhigh, 0 C | met |
+| iref_line_ends | at most 0.1 %/V at 0 and 120 C | 0.595 %/V | ff_rhigh, 120 C | missed at every point |
+| startup_time | at most 50 us | 35.0 us | ss_rhigh, 0 C | met |
+| startup_time_low | at most 50 us at 2.97 V | 144.1 us | ss_rhigh, 0 C | missed at ss_rhigh and ss_rlow, 0 C |
 | ref_area | at most 4000 um2 | 6303 um2 | | missed |
 
 | Corner | Phase margin at 0, 27 and 120 C (deg) | Line (%/V) | Settle at 0 and 120 C (us) | tc_ppm |
 |---|---|---|---|---|
-| tt | 72.0, 73.0, 76.9 | 0.124 | 7.6, 0.50 | 11.7 |
-| ss_rhigh | 72.9, 73.8, 77.3 | 0.119 | 35.1, 0.82 | 39.0 |
-| ff_rlow | 71.0, 72.1, 76.4 | 0.133 | 1.8, 0.35 | 50.3 |
-| ss_rlow | 71.2, 72.1, 75.8 | 0.122 | 31.2, 0.74 | 124.2 |
-| ff_rhigh | 72.8, 73.8, 78.0 | 0.164 | 1.8, 0.37 | 116.4 |
+| tt | 73.4, 74.4, 78.2 | 0.124 | 7.6, 0.51 | 11.7 |
+| ss_rhigh | 74.2, 75.1, 78.6 | 0.119 | 35.0, 0.83 | 39.0 |
+| ff_rlow | 72.6, 73.7, 77.9 | 0.133 | 1.8, 0.36 | 50.3 |
+| ss_rlow | 72.7, 73.7, 77.3 | 0.122 | 30.2, 0.75 | 124.2 |
+| ff_rhigh | 74.1, 75.2, 79.2 | 0.164 | 1.8, 0.38 | 116.4 |
 
-The line figure fell from about 2 %/V in the first build to 0.12 to 0.16 %/V. Operating points of the schematic at tt and 27 C, at 3.0 V and 3.6 V, show where the rest comes from: the loop currents through MP1 and MP22 already move by about 0.065 %/V, and the N1 mirror and the outputs add about 0.05 %/V. The coefficient's worst corner is within 6 ppm/C of the prediction.
+The worst coefficient, 124.2 ppm/C at ss_rlow, lies 5.0 ppm/C under the branch runs' 129.2 ppm/C there.
+
+The line figure reads 0.12 to 0.16 %/V at 27 C. Operating points of the schematic at tt and 27 C, with VDD at 3.0, 3.3 and 3.6 V and both outputs at 1.0 V, show where it comes from. They come from a short ngspice deck of the cell at commit 6d8da08, and give each current's change from 3.0 V to 3.6 V over its value at 3.3 V.
+
+| Current | Line (%/V) |
+|---|---|
+| NTC loop, through MP1 | 0.063 |
+| PTC loop, through MP22 | 0.068 |
+| NTC copy into n1, through MP3 | 0.071 |
+| PTC copy into n1, through MP23 | 0.076 |
+| Sum at n1, through MN3 | 0.073 |
+| N1 mirror into the PMOS diode MP4 | 0.116 |
+| Output out of IOUT_DIST | 0.124 |
+
+The loops themselves move by about 0.065 %/V, and the N1 mirror and the outputs add about 0.05 %/V.
 
 ## Layout
 
@@ -120,6 +163,6 @@ R0 and RP are one block of 30 single-stripe rppd cells, R0 and RP interleaved tw
 
 The PMOS row takes its nets up into a channel, the NMOS row down into a second channel, and a bottom row of the capacitor, the resistor block and the widest PMOS group rises into that second channel through Metal4. Nets on each channel share Metal3 tracks where their spans leave room, and pg2 and ng2 never take neighbouring tracks where they run side by side. A net that reaches both channels crosses the rows on a Metal4 trunk near its middle. Each net is labelled on its track, so r0, rp and g2 can be probed after extraction.
 
-The capacitor's bottom plate, on Metal5, reaches VSS through a Metal5 tab and Via4, and its top plate, on TopMetal1, reaches g2 through a TopMetal1 strip, TopVia1 and a Metal5 island beside the plate. `signoff` reports an area of 6303 um2, against 7914 um2 for the first build and the 4000 um2 that the stretch row aims at.
+The capacitor's bottom plate, on Metal5, reaches VSS through a Metal5 tab and Via4, and its top plate, on TopMetal1, reaches g2 through a TopMetal1 strip, TopVia1 and a Metal5 island beside the plate. The sign-off run at commit 0fff8d0 measured an area of 6303 um2, against the 4000 um2 that the ref_area stretch row aims at.
 
 Magic writes both resistor kinds without EXTBlock, so `cumbias gdsfix` adds it to each rppd cell, and would add nSD to an rhigh cell, before signoff reads the GDS.

@@ -21,7 +21,7 @@ all: venv netlists designs layouts build/model/cumbias_amp.osdi
 venv: $(VENV)/ready
 $(VENV)/ready: pyproject.toml setup.py
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check "jinja2>=3.1" "klayout>=0.30" "matplotlib>=3.8" "pytest>=8"
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check "jinja2>=3.1" "klayout>=0.30" "matplotlib>=3.8" "numpy>=1.24" "pytest>=8"
 	$(PY) -W ignore setup.py --quiet develop --no-deps > /dev/null
 	touch $@
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, and findings C1 to C3, C8, R15 and R17 of the review of the first release and of the plan for the sizer and the variant, each with its fix and what checks it in the repository now.
+This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, and findings C1 to C3, C7, C8, C10, R13 and R15 to R17 of the review of the first release and of the plan for the sizer and the variant, each with its fix and what checks it in the repository now.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,23 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - medium
      - The gain change is compared as a difference in dB. The model stays fitted at tt and scales by the sizer's ratios.
      - ``tests/test_checks_accuracy.py``, in which 0.35 against 0.83 dB is a miss in either order, and ``cumbias accuracy opamp``'s drift row.
+   * - C7
+     - The tool picked no length or gm/ID, and a search range decided the design. The specification fixed every device's L and gm/ID, and every second stage under 15 units failed on "Rz leaves its search range", so no cheaper design was tried.
+     - high
+     - The specification gives each role (current unit, pair, mirror load, second stage) its allowed lengths and a gm/ID range and step, and no device size. ``cumbias size opamp`` searches them with the unit counts, and a range end that binds Cc or Rz is printed rather than failing the design.
+     - ``tests/test_opamp.py``, which refuses a spec past each limit of a role, holds the search to its counted evaluations, checks that the chosen design takes the least current of every design that met the targets and the largest least margin among them, and that a range end of Rz is reported as binding.
+   * - C10
+     - Rz did not follow 1/gm6. At ff_rlow and 120 C it was 3835 ohm against the 4730 ohm that its rule asked for, and that set the worst phase margin.
+     - low
+     - Rz is sized at the point where its rule, Rz = (1 + C2/Cc)/gm6, asks the longest resistor, so that the zero lies at or below the second pole at every corner and temperature.
+     - ``tests/test_opamp.py``, which finds the point of the committed design where the rule asks most and holds the drawn Rz there within one length step above it.
+   * - R13
+     - A search for the least Cc breaks the phase-margin row, since the loop model reads the margin 6 to 9 degrees high.
+     - high
+     - The search takes the least current first, then the largest least margin, and area only breaks a tie; Cc is the largest that holds the unity-gain and slew targets. The chosen design's loop bench runs on the schematic at its two points of least predicted margin before the file is written, and a miss there moves the search on.
+     - ``tests/test_opamp.py``, in which a design refused by that check gives way to another of the same or more current, and the ``size opamp`` lines that print the schematic's margin beside the prediction.
+   * - R16
+     - A full search of four roles does not end in 60 s.
+     - medium
+     - The search goes by count of current units, and for each split of tail and sink it makes passes over the roles on a coarse gm/ID grid, then on the fine grid around the best, with a counted limit on evaluations.
+     - ``tests/test_opamp.py``, which holds the search to its limit, refuses a search past it with the farthest target named, and finds it deterministic.

@@ -6,7 +6,8 @@ from cumbias import accuracy, design, netlist, ngspice
 from cumbias.blocks import bias
 
 KNOWN = "tests/cases/bias_known/bias.toml"
-TT = "tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, out_ua = 10.02}\n"
+TT = ("tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, out_0c_ua = 10.02, out_ua = 10.02, "
+      "out_120c_ua = 10.02}\n")
 
 
 # Relative error
@@ -83,8 +84,8 @@ def test_design_without_any_prediction_fails_before_any_run(root, tmp_path, monk
 def test_tt_prediction_without_a_slope_fails_before_any_run(root, tmp_path, monkeypatch):
     monkeypatch.chdir(root)
     refuse_runs(monkeypatch)
-    path = design_with(root, tmp_path, "tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, out_ua",
-                       "tt = {ntc_ua = 6.75, ptc_ua = 3.40, ptc_ppm = 2601.5, out_ua")
+    path = design_with(root, tmp_path, "tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, out_0c",
+                       "tt = {ntc_ua = 6.75, ptc_ua = 3.40, ptc_ppm = 2601.5, out_0c")
     with pytest.raises(design.DesignError) as error:
         bias.accuracy_of(path, root / "cells/cumbias_ref.spice", tmp_path / "runs")
     print(error.value)

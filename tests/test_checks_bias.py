@@ -271,7 +271,8 @@ def run_size(monkeypatch, tmp_path, boxes, max_ppm, stage=output_stage):
     monkeypatch.setattr(bias, "run_branches", snapped_runs)
     monkeypatch.setattr(bias, "operating_point", lambda **arguments: dict(bias.GUESS))
     monkeypatch.setattr(bias, "table_prediction", lambda values, corners, tables: {
-        corner["name"]: {"ntc_ua": 6.0, "ntc_ppm": -1400.0, "ptc_ua": 4.0, "ptc_ppm": 2500.0, "out_ua": 10.0}
+        corner["name"]: {"ntc_ua": 6.0, "ntc_ppm": -1400.0, "ptc_ua": 4.0, "ptc_ppm": 2500.0, "out_0c_ua": 10.0,
+                         "out_ua": 10.0, "out_120c_ua": 10.0}
         for corner in corners})
     out = tmp_path / "bias.toml"
     return out, lambda: bias.size("0:120", out, max_ppm=max_ppm, folder=tmp_path / "runs")

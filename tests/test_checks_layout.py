@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from cumbias import layout
+from cumbias import layout, library
 
 CASES = "tests/cases/check_layout"
 ORDERS = ["widest_first.spice", "widest_last.spice"]
@@ -17,7 +17,7 @@ def placed(root, tmp_path, name, nmos_length=None):
         text = text.replace("l=6.78u", f"l={nmos_length}u")
     path = tmp_path / "cell.spice"
     path.write_text(text)
-    script = layout.generate(path, "cumbias_ref")
+    script = library.generate(path, "cumbias_ref")
     return {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^place \S+ (\S+) (\S+) (\S+)$", script)}
 
 
@@ -73,7 +73,7 @@ def test_rows_are_spaced_by_their_tallest_devices(root, tmp_path, name):
 
 def test_cell_without_a_bottom_row_is_drawn_or_refused(root):
     try:
-        script = layout.generate(root / CASES / "no_resistor.spice", "cumbias_ref")
+        script = library.generate(root / CASES / "no_resistor.spice", "cumbias_ref")
     except layout.LayoutError as error:
         print(f"refused: {error}")
         return

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from cumbias import design, kit, layout
+from cumbias import design, kit, layout, library
 from cumbias.blocks import dist
 
 SPEC = "spec/dist_hv33.toml"
@@ -239,7 +239,7 @@ def test_mirror_of_unequal_devices_is_refused(odd):
 
 
 def test_cell_layout_has_every_port(root):
-    text = layout.generate(root / "cells/cumbias_dist.spice", "cumbias_dist")
+    text = library.generate(root / "cells/cumbias_dist.spice", "cumbias_dist")
     pins = re.findall(r"(?m)^pin (\S+) ", text)
     found = {name: float(y) for name, _, y in re.findall(r"(?m)^place \S+ (\S+) (\S+) (\S+)$", text)}
     print(f"pins {pins}; rows at y {sorted(set(found.values()))}")

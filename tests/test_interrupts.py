@@ -66,11 +66,13 @@ if stage != "import":
         real_replace = Path.replace
         replaced = []
 
+        # Count the design file and its netlists alone, not the cell that the search checks on the schematic
         def replace(self, target):
             result = real_replace(self, target)
-            replaced.append(target)
-            if len(replaced) == (1 if stage == "replaced first" else 3):
-                interrupt()
+            if "build/runs" not in str(target):
+                replaced.append(target)
+                if len(replaced) == (1 if stage == "replaced first" else 3):
+                    interrupt()
             return result
         Path.replace = replace
 

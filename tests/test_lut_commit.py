@@ -102,7 +102,8 @@ def test_sweep_without_commit_writes_build_lut(capsys, monkeypatch, work):
 
 @pytest.mark.parametrize("device, lengths, message", [
     ("sg13_hv_nmos", "0.45,1,2", "--l 0.45,1,2 drops L = 4 um of sg13_hv_nmos, which design/bias.toml uses"),
-    ("sg13_hv_nmos", "1,2,4", "--l 1,2,4 drops L = 8 um of sg13_hv_nmos, which design/dist.toml uses"),
+    ("sg13_hv_nmos", "1,2,4", "--l 1,2,4 drops L = 0.45 um of sg13_hv_nmos, which spec/opamp_hv33.toml uses"),
+    ("sg13_hv_nmos", "0.45,1,2,4", "--l 0.45,1,2,4 drops L = 8 um of sg13_hv_nmos, which design/dist.toml uses"),
     ("sg13_hv_nmos", "0.45,1,4,8", "--l 0.45,1,4,8 drops L = 2 um of sg13_hv_nmos, which design/bias.toml uses"),
     ("sg13_hv_pmos", "1,2", "--l 1,2 drops L = 0.4 um of sg13_hv_pmos, which design/opamp.toml uses"),
     ("sg13_hv_pmos", "0.4,1", "--l 0.4,1 drops L = 2 um of sg13_hv_pmos, which design/bias.toml uses"),
@@ -123,6 +124,8 @@ def test_commit_that_drops_a_used_length_is_refused(capsys, monkeypatch, work, d
     ("sg13_hv_pmos", "0.4,1,2"),
 ])
 def test_commit_that_drops_only_unused_lengths_reaches_the_runs(capsys, monkeypatch, work, device, lengths):
+    # Take 0.45 um out of the amplifier's spec, the only file that uses that length
+    replace(work / "spec/opamp_hv33.toml", "unit = {lengths = [0.45, 1.0, 2.0, 4.0]", "unit = {lengths = [1.0, 2.0, 4.0]")
     monkeypatch.setattr(ngspice, "run_all", runs_reached)
     before = listing(work / TABLES)
     code, err = run(capsys, ["lut", "--dev", device, "--l", lengths, "--commit"])
@@ -138,9 +141,9 @@ def test_commit_that_drops_only_unused_lengths_reaches_the_runs(capsys, monkeypa
 def test_a_length_that_only_one_dist_file_uses_is_kept(capsys, monkeypatch, work, path, old, new, user):
     replace(work / path, old, new)
     monkeypatch.setattr(ngspice, "run_all", no_run)
-    code, err = run(capsys, ["lut", "--dev", "sg13_hv_nmos", "--l", "1,2,4", "--commit"])
+    code, err = run(capsys, ["lut", "--dev", "sg13_hv_nmos", "--l", "0.45,1,2,4", "--commit"])
     assert code == 2
-    assert err == f"cumbias: --l 1,2,4 drops L = 8 um of sg13_hv_nmos, which {user} uses"
+    assert err == f"cumbias: --l 0.45,1,2,4 drops L = 8 um of sg13_hv_nmos, which {user} uses"
 
 
 def test_commit_of_a_device_without_a_committed_table_reaches_the_runs(capsys, monkeypatch, work):
@@ -179,7 +182,8 @@ def test_the_first_dropped_length_in_use_is_named(users, found):
     ("design/dist.toml", ("l = 8.00", "l = 8.x"), "design/dist.toml: not valid TOML"),
     ("design/bias.toml", ("nmos = {w = 4.00, l = 4.00, ng = 1}", "nmos = {w = 4.00, l = 12.00, ng = 1}"),
      "unit.nmos.l = 12.0 um is above the longest 10.0 um of sg13_hv_nmos"),
-    ("spec/opamp_hv33.toml", ("pair = {l = 2.0,", "pair = {l = -2.0,"), "spec/opamp_hv33.toml: devices.pair.l"),
+    ("spec/opamp_hv33.toml", ("pair = {lengths = [1.0,", "pair = {lengths = [-1.0,"),
+     "spec/opamp_hv33.toml: roles.pair.lengths"),
     ("design/opamp.toml", ('spec = "spec/opamp_hv33.toml"\n', ""),
      "design/opamp.toml: prediction.spec names no sizing specification"),
     ("design/dist.toml", ('spec = "spec/dist_hv33.toml"', 'spec = "spec/none.toml"'), "spec/none.toml: no such spec file"),

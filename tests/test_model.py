@@ -10,7 +10,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from cumbias import accuracy, cli, kit, model, ngspice
+from cumbias import accuracy, cli, design, kit, model, ngspice
 
 # Figures of the extracted netlist at tt and 27 C, the model's defaults
 
@@ -28,13 +28,15 @@ IREF_UA = parameter("iref") * 1e6
 # Figures that stand in for both the model and the transistors where neither runs
 STAND_IN = {"dc_gain_db": 77.90163, "ugf_mhz": 25.01897, "phase_margin_deg": 68.2006, "slew_vus": 17.557721}
 
-# Predictions set by hand in a copy of design/opamp.toml: tt at 27 C, and ss_rhigh at 0, 27 and 120 C
-HAND_FITTED = {"dc_gain_db": 80.0, "ugf_mhz": 25.0, "phase_margin_deg": 80.0, "slew_vus": 20.0, "idd_ua": 300.0,
+# Predictions set by hand in a copy of design/opamp.toml: tt at 27 C, and ss_rhigh at 0, 27 and 120 C. The gain at tt
+# and 27 C stays the design's, rounded, so that the design's other gains keep their ratios within bounds.
+GAIN_DB = round(design.load_opamp(ROOT / model.DESIGN)["prediction"]["tt"]["27"]["dc_gain_db"], 1)
+HAND_FITTED = {"dc_gain_db": GAIN_DB, "ugf_mhz": 25.0, "phase_margin_deg": 80.0, "slew_vus": 20.0, "idd_ua": 300.0,
                "iref_ua": 10.0}
 HAND_SS = {"0": {"idd_ua": 330.0, "iref_ua": 9.0},
            "27": {"idd_ua": 300.0, "iref_ua": 10.5},
-           "120": {"dc_gain_db": 76.0, "ugf_mhz": 17.5, "phase_margin_deg": 84.0, "slew_vus": 15.0, "idd_ua": 270.0,
-                   "iref_ua": 9.5}}
+           "120": {"dc_gain_db": GAIN_DB - 4.0, "ugf_mhz": 17.5, "phase_margin_deg": 84.0, "slew_vus": 15.0,
+                   "idd_ua": 270.0, "iref_ua": 9.5}}
 
 # Follower with its load, and IREF held at 1.0 V
 SOURCES = """VDD vdd 0 3.3
@@ -447,11 +449,11 @@ def test_committed_wrapper_is_rendered(monkeypatch):
 @pytest.mark.parametrize("figure, value, held", [
     ("slew_vus", 40.0, True), ("slew_vus", 40.02, False), ("slew_vus", 10.0, True), ("slew_vus", 9.98, False),
     ("iref_ua", 20.0, True), ("iref_ua", 20.02, False),
-    ("dc_gain_db", 86.0, True), ("dc_gain_db", 86.03, False), ("dc_gain_db", 73.99, True),
-    ("dc_gain_db", 73.97, False)])
+    ("dc_gain_db", round(GAIN_DB + 6.0, 2), True), ("dc_gain_db", round(GAIN_DB + 6.03, 2), False),
+    ("dc_gain_db", round(GAIN_DB - 6.01, 2), True), ("dc_gain_db", round(GAIN_DB - 6.03, 2), False)])
 def test_ratio_just_past_a_bound_is_refused(tmp_path, figure, value, held):
-    # Hand: tt at 27 C holds slew 20 V/us, IREF 10 uA and 80 dB, so 40, 10 and 20 are the bounds' ends, and a gain
-    # of 80 +- 6.02 dB is twice or half in V/V. A bound in dB would pass 86.03 dB as 1.075.
+    # Hand: tt at 27 C holds slew 20 V/us, IREF 10 uA and the design's gain, so 40, 10 and 20 are the bounds' ends,
+    # and a gain 6.02 dB up or down is twice or half in V/V. A bound in dB would pass 6.03 dB up as about 1.08.
     path = tmp_path / "opamp.toml"
     path.write_text(changed(hand_design(tmp_path).read_text(), "ff_rlow", "0", **{figure: value}))
     arguments = (path, ROOT / model.LIMITS, ROOT / model.SOURCE)

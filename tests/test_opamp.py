@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from cumbias import cli, design, kit, lut, netlist
+from cumbias import cli, design, kit, lut, netlist, sizing
 from cumbias.blocks import opamp
 
 SPEC = "spec/opamp_hv33.toml"
@@ -58,14 +58,25 @@ def test_unit_in_the_wrong_place_is_refused(root, tmp_path, old, new, key):
     ('ugf = {unit = "MHz", min = 16.5}', 'ugf = {unit = "MHz", min = 14.99}', True),
     ('supply_current = {unit = "uA", max = 430}', 'supply_current = {unit = "uA", max = 600}', False),
     ('supply_current = {unit = "uA", max = 430}', 'supply_current = {unit = "uA", max = 600.01}', True),
-    ("pair = {l = 2.0, gm_id = 16}", "pair = {l = 2.0, gm_id = 25}", False),
-    ("pair = {l = 2.0, gm_id = 16}", "pair = {l = 2.0, gm_id = 25.01}", True),
-    ("unit_nmos = {l = 1.0, gm_id = 10}", "unit_nmos = {l = 0.45, gm_id = 10}", False),
-    ("unit_nmos = {l = 1.0, gm_id = 10}", "unit_nmos = {l = 0.44, gm_id = 10}", True),
+    ("gm_id = [8, 20], step = 2}", "gm_id = [8, 25], step = 1}", False),
+    ("gm_id = [8, 20], step = 2}", "gm_id = [8, 25.01], step = 1}", True),
+    ("gm_id = [8, 20], step = 2}", "gm_id = [3, 21], step = 2}", False),
+    ("gm_id = [8, 20], step = 2}", "gm_id = [2.99, 20], step = 2}", True),
+    ("gm_id = [8, 20], step = 2}", "gm_id = [8, 20], step = 5}", True),
+    ("gm_id = [8, 20], step = 2}", "gm_id = [20, 8], step = 2}", True),
+    ("unit = {lengths = [0.45, 1.0", "unit = {lengths = [0.45, 1.0", False),
+    ("unit = {lengths = [0.45, 1.0", "unit = {lengths = [0.44, 1.0", True),
+    ("unit = {lengths = [0.45, 1.0", "unit = {lengths = [1.0, 0.45", True),
+    ("second = {lengths = [0.4, 1.0]", "second = {lengths = [0.4, 10.0]", False),
+    ("second = {lengths = [0.4, 1.0]", "second = {lengths = [0.4, 10.01]", True),
     ("cc_side_um = [15, 45]", "cc_side_um = [7, 75]", False),
     ("cc_side_um = [15, 45]", "cc_side_um = [6, 45]", True),
     ("rz = {w = 1.0, l = [1.0, 40.0], step = 0.5}", "rz = {w = 1.0, l = [0.5, 40.0], step = 0.5}", False),
     ("rz = {w = 1.0, l = [1.0, 40.0], step = 0.5}", "rz = {w = 1.0, l = [0.49, 40.0], step = 0.5}", True),
+    ("evaluations = 20000", "evaluations = 1", False),
+    ("evaluations = 20000", "evaluations = 0", True),
+    ("schematic_checks = 3", "schematic_checks = 0", False),
+    ("schematic_checks = 3", "schematic_checks = -1", True),
 ])
 def test_limits_of_the_spec_on_both_sides(root, tmp_path, old, new, refused):
     if refused:
@@ -79,6 +90,8 @@ def test_limits_of_the_spec_on_both_sides(root, tmp_path, old, new, refused):
 
 @pytest.mark.parametrize("old, new, message", [
     ("[search]", "[search]\nextra = 1", "unknown keys extra"),
+    ("[roles]", "[roles]\nsink = {lengths = [1.0], gm_id = [6, 8], step = 2}", "roles\\] has unknown keys sink"),
+    ("second = {lengths = [0.4, 1.0], gm_id = [3, 25]}", "second = {lengths = [0.4, 1.0]}", "roles.second lacks gm_id"),
     ('slew_rate = {unit = "V/us", min = 12}', 'offset_3sigma = {unit = "mV", min = -5}', "predicts no vos_mv"),
     ('slew_rate = {unit = "V/us", min = 12}', 'iref_tc = {unit = "ppm/C", max = 500}', "no amplifier row"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
@@ -142,47 +155,76 @@ def test_response_at_low_frequency_is_the_stage_gains():
     assert abs(cmath.phase(value)) < 1e-3
 
 
-def test_zero_lies_on_the_second_pole(root):
+def committed_parts(root):
+    """The committed design's static check at every point, with its spec and points."""
     spec = opamp.load_spec(root / SPEC, root / opamp.LIMITS)
     values = design.load_opamp(root / "design/opamp.toml")
-    bias = design.load_bias(root / "design/bias.toml")
-    references = opamp.reference_currents(bias, spec["corners"])
-    point = opamp.Point(spec["corners"][0], 27, references["tt"], opamp.Tables(root / "tests/cases/lut"))
+    references = sizing.reference_currents(design.load_bias(root / "design/bias.toml"), spec["corners"])
+    tables = opamp.Tables(root / "tests/cases/lut")
+    points = [opamp.Point(corner, temp, sizing.reference_at(references, corner["name"], temp), tables)
+              for corner in spec["corners"] for temp in spec["conditions"]["temps_c"]]
     sizes = {"devices": values["devices"], "units": values["units"], "cc": values["cc"], "rz": values["rz"]}
-    devices, _ = opamp.operating_points(sizes, point, spec)
-    parts = opamp.small_signal(sizes, point, spec, devices)
-    wanted = (1 + parts["c2"] / parts["cc"]) / parts["gm6"]
-    chosen = opamp.rz_on_second_pole(sizes, point, spec, values["cc"])
+    _, _, parts = opamp.check_static(sizes, points, spec)
+    return spec, values, sizes, points, parts
+
+
+def test_zero_lies_on_the_second_pole_where_the_rule_asks_most(root):
+    spec, values, sizes, points, parts = committed_parts(root)
+    chosen, note = opamp.rz_for(sizes, points, spec, values["cc"], parts)
+    assert chosen == values["rz"] and note is None
+
+    # Find the point whose rule asks the most resistance against what is drawn there
+    rows = []
+    for point in points:
+        found, _ = parts[point.name]
+        wanted = (1 + found["c2"] / sizing.capacitance(values["cc"], point.density)) / found["gm6"]
+        rows.append((wanted / sizing.resistance(chosen, point.sheet, point.temp), wanted, point))
+    ratio, wanted, point = max(rows, key=lambda row: row[0])
     step = point.sheet * spec["search"]["rz"]["step"] / chosen["w"]
-    print(f"Rz wanted {wanted:.0f} ohm, chosen {parts['rz']:.0f} ohm, a step is {step:.0f} ohm")
-    assert chosen == values["rz"]
-    assert abs(parts["rz"] - wanted) <= step / 2 + 1e-6
+    print(f"hardest at {point.name}: wanted {wanted:.0f} ohm, drawn {wanted / ratio:.0f} ohm there; a step is "
+          f"{step:.0f} ohm")
+    assert ratio <= 1 + 1e-9
+    assert wanted / ratio - wanted <= step * 1.1 + 1e-6
+
+
+def test_rz_past_its_range_is_reported_as_binding(root):
+    spec, values, sizes, points, parts = committed_parts(root)
+    spec = dict(spec, search=dict(spec["search"], rz=dict(spec["search"]["rz"], l=[1.0, 5.0])))
+    chosen, note = opamp.rz_for(sizes, points, spec, values["cc"], parts)
+    print(f"{chosen}: {note}")
+    assert chosen["l"] == 5.0 and "search range's end of 5 um" in note
 
 
 # Picks
 
-@pytest.mark.parametrize("options", [[(20, 3, "small"), (25, 2, "large")], [(25, 2, "large"), (20, 3, "small")],
-                                     [(25, 3, "more tail"), (25, 2, "large")], [(25, 2, "large"), (25, 3, "more tail")]])
-def test_choice_takes_largest_cc_then_fewest_tail_units(options):
-    print(f"{options} -> {opamp.choose(options)}")
-    assert opamp.choose(options) == "large"
+def evaluation(miss, least, area):
+    found = opamp.Evaluation({}, None, miss, {}, {})
+    found.least, found.area = (least, "gain"), area
+    return found
 
 
-def test_no_option_to_choose_fails():
-    with pytest.raises(opamp.SizingError):
-        opamp.choose([])
+@pytest.mark.parametrize("order", [0, 1])
+@pytest.mark.parametrize("better, worse", [
+    (evaluation(None, 0.05, 500.0), evaluation("ugf 15 MHz", 0.30, 100.0)),
+    (evaluation(None, 0.06, 500.0), evaluation(None, 0.05, 100.0)),
+    (evaluation(None, 0.05, 100.0), evaluation(None, 0.0501, 500.0)),
+], ids=["meeting first", "larger margin", "area breaks a tie"])
+def test_rank_meets_then_margin_then_area(order, better, worse):
+    found = sorted([better, worse] if order else [worse, better], key=opamp.Evaluation.rank, reverse=True)
+    print(f"{[(item.miss, item.least[0], item.area) for item in found]}")
+    assert found[0] is better
 
 
 @pytest.mark.parametrize("limit", [7, 15, 16, 44, 45])
 def test_largest_passing_value_by_bisection(limit):
     values = list(range(7, 46))
-    found = opamp.largest(values, lambda value: (None, value) if value <= limit else ("too large", None))
+    found = sizing.largest(values, lambda value: (None, value) if value <= limit else ("too large", None))
     print(f"limit {limit}: {found}")
     assert found == (None, limit)
 
 
 def test_largest_reports_the_first_miss():
-    assert opamp.largest([3, 4, 5], lambda value: ("too large", None)) == ("too large", None)
+    assert sizing.largest([3, 4, 5], lambda value: ("too large", None)) == ("too large", None)
 
 
 @pytest.mark.parametrize("values, bound, expected", [
@@ -201,7 +243,7 @@ def test_worst_prediction_in_either_order(values, bound, expected):
     (430.0, {"bound": "max", "value": 430.0}, True), (430.01, {"bound": "max", "value": 430.0}, False),
 ])
 def test_target_edges(value, target, held):
-    assert opamp.meets(value, target) is held
+    assert sizing.meets(value, target) is held
 
 
 # Tables
@@ -301,7 +343,7 @@ def test_failed_search_names_the_target_farthest_out_of_reach(root, tmp_path, mo
 ])
 def test_reach_keeps_the_best_value_in_either_order(order, bound, values, best):
     goal = {"bound": bound, "value": 50.0 if bound == "min" else 150.0, "unit": "X"}
-    reach = opamp.Reach({"figure": goal})
+    reach = sizing.Reach({"figure": goal})
     for value, where in values[::-1] if order else values:
         reach.design = where
         reach.note({"figure": (value, where)})
@@ -315,7 +357,7 @@ def test_reach_names_the_relatively_farthest_goal(order):
     # Gain misses by 10 %, supply by 20 %
     goals = {"gain": {"bound": "min", "value": 60.0, "unit": "dB"},
              "supply": {"bound": "max", "value": 400.0, "unit": "uA"}}
-    reach = opamp.Reach(goals)
+    reach = sizing.Reach(goals)
     notes = [{"gain": (54.0, "tt 27 C")}, {"supply": (480.0, "ss 0 C")}]
     for values in notes[::-1] if order else notes:
         reach.note(values)
@@ -324,15 +366,15 @@ def test_reach_names_the_relatively_farthest_goal(order):
 
 
 def test_reach_of_goals_each_met_once_says_so():
-    reach = opamp.Reach({"gain": {"bound": "min", "value": 60.0, "unit": "dB"}})
+    reach = sizing.Reach({"gain": {"bound": "min", "value": 60.0, "unit": "dB"}})
     reach.note({"gain": (60.0, "tt 27 C")})
     assert reach.farthest() == "every target was met by some design, but none met all"
 
 
 @pytest.mark.parametrize("old, new, named", [
-    ("temps_c = [0, 27, 120]", "temps_c = [0, 27, 85]", "table error: tests/cases/lut/sg13_hv_nmos_tt.csv: temp_c = 85 "
-                                                        "is not in the table (0, 27, 120)"),
-    ("temps_c = [0, 27, 120]", "temps_c = [-5, 27, 120]", "temp_c = -5 is not in the table"),
+    ("temps_c = [0, 27, 120]", "temps_c = [0, 27, 85]", "table error: the reference is predicted at 0, 27, 120 C, "
+                                                        "not at 85 C"),
+    ("temps_c = [0, 27, 120]", "temps_c = [-5, 27, 120]", "not at -5 C"),
 ], ids=["85 C", "-5 C"])
 def test_temperature_outside_the_tables_is_a_table_error(root, tmp_path, monkeypatch, capsys, old, new, named):
     monkeypatch.chdir(root)
@@ -341,39 +383,102 @@ def test_temperature_outside_the_tables_is_a_table_error(root, tmp_path, monkeyp
     assert cli.main(["size", "opamp", "--spec", str(spec), "--out", str(tmp_path / "opamp.toml")]) == 2
     err = capsys.readouterr().err.strip()
     print(err)
-    assert err == f"cumbias: {named}" or named in err
+    assert err.startswith("cumbias: table error: ") and named in err
 
 
 # The PMOS tables hold L = 0.4 to 2 um
 @pytest.mark.parametrize("length, held", [(2.0, True), (2.01, False), (0.4, True), (0.39, False)])
 def test_length_outside_the_tables_is_a_table_error(root, length, held):
     spec = opamp.load_spec(root / SPEC, root / opamp.LIMITS)
-    spec["devices"]["load"]["l"] = length
+    spec["roles"]["load"]["lengths"] = [length]
     tables = opamp.Tables(root / "tests/cases/lut")
     references = {"out_ua": 10.0, "supply_ua": 100.0}
     points = [opamp.Point(corner, 27.0, references, tables) for corner in spec["corners"]]
     if held:
-        opamp.check_tables(spec, tables, points)
+        sizing.check_tables(opamp.spec_lengths(spec), tables, points)
         return
     with pytest.raises(opamp.TableError, match=f"table error: .*L = {length:g} um is outside") as error:
-        opamp.check_tables(spec, tables, points)
+        sizing.check_tables(opamp.spec_lengths(spec), tables, points)
     print(error.value)
 
 
-def test_search_prints_one_short_line_per_count_and_reasons_with_verbose(root, tmp_path, monkeypatch, capsys):
+def test_search_prints_one_short_line_per_count_and_designs_with_verbose(root, tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(root)
+    monkeypatch.setattr(opamp, "schematic_check", lambda *arguments: None)
     for verbose in (False, True):
         options = ["-v"] if verbose else []
         assert cli.main(["size", "opamp", "--spec", SPEC, "--out", str(tmp_path / "opamp.toml"), *options]) == 0
         lines = [line for line in capsys.readouterr().out.splitlines() if "units of current" in line or "  tail" in line]
         print(f"verbose {verbose}: {len(lines)} lines, the longest {max(map(len, lines))} characters")
         counts = [line for line in lines if "units of current" in line]
-        reasons = [line for line in lines if line.startswith("size opamp:   tail")]
+        splits = [line for line in lines if line.startswith("size opamp:   tail")]
         assert len(counts) == len({line.split(" units")[0] for line in counts})
         assert max(map(len, counts)) < 120
-        assert bool(reasons) is verbose
-        if verbose:
-            assert any("Rz leaves its search range" in line for line in reasons)
+        assert bool(splits) is verbose
+
+
+# Search
+
+def searched(root, changes=(), check=None, verbose=False):
+    """The search on the committed spec with some of its fields changed, without the schematic's loop."""
+    spec = opamp.load_spec(root / SPEC, root / opamp.LIMITS)
+    for section, key, value in changes:
+        spec[section][key] = value
+    references = sizing.reference_currents(design.load_bias(root / "design/bias.toml"), spec["corners"])
+    tables = opamp.Tables(root / "tests/cases/lut")
+    points = [opamp.Point(corner, temp, sizing.reference_at(references, corner["name"], temp), tables)
+              for corner in spec["corners"] for temp in spec["conditions"]["temps_c"]]
+    iref_ua = sizing.reference_at(references, "tt", 27.0)["out_ua"]
+    return opamp.search(spec, points, tables, iref_ua, verbose, check)
+
+
+def test_search_is_deterministic_and_within_its_evaluations(root, monkeypatch):
+    monkeypatch.chdir(root)
+    first, search = searched(root)
+    second, _ = searched(root)
+    print(f"{search.evaluations} designs of at most {search.spec['search']['evaluations']}; chosen tail "
+          f"{first.sizes['units']['tail']}, sink {first.sizes['units']['sink']}, {opamp.shape_text(first.shape)}")
+    assert first.shape == second.shape and first.sizes == second.sizes
+    assert search.evaluations <= search.spec["search"]["evaluations"]
+
+
+def test_search_past_its_evaluations_stops_with_the_farthest_target(root, monkeypatch):
+    monkeypatch.chdir(root)
+    with pytest.raises(opamp.SizingError, match="the search reached its limit of 50 evaluations; the farthest") as error:
+        searched(root, [("search", "evaluations", 50)])
+    print(error.value)
+
+
+def test_refused_design_moves_the_search_on(root, monkeypatch):
+    monkeypatch.chdir(root)
+    chosen, _ = searched(root)
+    refused = []
+
+    # Refuse the chosen design, so that another of the same or more current must follow
+    def check(sizes):
+        if sizes == chosen.sizes:
+            refused.append(sizes)
+            return "phase margin 50 deg on the schematic"
+        return None
+
+    found, _ = searched(root, check=check)
+    print(f"refused tail {chosen.sizes['units']['tail']}, sink {chosen.sizes['units']['sink']}; took tail "
+          f"{found.sizes['units']['tail']}, sink {found.sizes['units']['sink']}")
+    assert refused and found.sizes != chosen.sizes
+    total = lambda sizes: sizes["units"]["tail"] + sizes["units"]["sink"]
+    assert total(found.sizes) >= total(chosen.sizes)
+
+
+def test_chosen_design_takes_the_least_current_that_meets_every_target(root, monkeypatch):
+    monkeypatch.chdir(root)
+    found, search = searched(root)
+    total = found.sizes["units"]["tail"] + found.sizes["units"]["sink"]
+    lower = [item for (shape, tail, sink), item in search.found.items() if tail + sink < total and item.miss is None]
+    print(f"chosen at {total} units, least margin {found.least[0] * 100:+.1f} % ({found.least[1]}); designs of fewer "
+          f"units that meet every target: {len(lower)}")
+    assert found.miss is None and not lower
+    same = [item for (shape, tail, sink), item in search.found.items() if tail + sink == total and item.miss is None]
+    assert all(item.rank() <= found.rank() for item in same)
 
 
 def design_variant(root, tmp_path, pattern, new):

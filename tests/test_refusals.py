@@ -14,7 +14,7 @@ import klayout.db as db
 import pytest
 
 import cumbias
-from cumbias import cli, design, files, gdsfix, layout, lut, netlist, ngspice
+from cumbias import cli, design, files, gdsfix, layout, library, lut, netlist, ngspice
 from cumbias.blocks import bias, opamp
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -262,7 +262,7 @@ def test_layout_runs_without_magic_or_netgen(capsys, monkeypatch, tmp_path):
     assert cli.main(["layout", "bias"]) == 0
     print(capsys.readouterr().out.strip())
     script = work / "build/layout/cumbias_ref.tcl"
-    assert script.read_text() == layout.generate(ROOT / "cells/cumbias_ref.spice")
+    assert script.read_text() == library.generate(ROOT / "cells/cumbias_ref.spice")
 
 
 # Templates
@@ -616,6 +616,7 @@ def test_lut_failure_after_the_first_table_keeps_the_old_tables(capsys, monkeypa
 
 def test_size_opamp_failure_while_writing_keeps_design_and_cells(capsys, monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(opamp, "schematic_check", lambda *arguments: None)
     out, cells = tmp_path / "opamp.toml", tmp_path / "cells"
     cells.mkdir()
     outputs = [out, cells / "cumbias_opamp.spice", cells / "cumbias_amp.spice"]

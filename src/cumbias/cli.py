@@ -150,8 +150,8 @@ def run(arguments):
     elif arguments.command == "op":
         bias.operating_point(corner_name=arguments.corner, temperature=arguments.temp)
     elif arguments.command == "layout":
-        from . import layout
-        layout.write(arguments.cell)
+        from . import library
+        library.write(arguments.cell)
     elif arguments.command == "symbols":
         from . import symbols
         symbols.write(arguments.root)

@@ -41,7 +41,10 @@ TEMPERATURE_RANGE = (-55.0, 150.0)
 
 # Reference's figures per corner, currents at 27 C in uA and slopes and box coefficient in ppm/C: the prediction
 # from the tables, and the branch runs that chose the sizes
-BIAS_FIGURES = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "out_ua")
+BIAS_FIGURES = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "out_ua", "out_0c_ua", "out_120c_ua")
+
+# The predicted output current at each temperature of the tables, in C
+BIAS_OUTPUTS = {0.0: "out_0c_ua", 27.0: "out_ua", 120.0: "out_120c_ua"}
 BRANCH_FIGURES = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "gain_ppm", "out_ua", "box_ppm")
 
 
@@ -207,6 +210,7 @@ def _bias_figures(path, section, name, figures):
 
 # Amplifier design file
 OPAMP_UNITS = ("tail", "sink")
+OPAMP_ROLES = ("unit", "pair", "load", "second")
 OPAMP_DEVICES = {"pair": "nmos", "load": "pmos", "second": "pmos"}
 OPAMP_FIGURES = ("iref_ua", "gm_pair_us", "gm_load_us", "gm_tail_us", "gm_second_us", "gm_sink_us", "gm_diode_us",
                  "dc_gain_db", "ugf_mhz", "phase_margin_deg", "half_cc_pm_deg", "idd_ua", "slew_vus", "tail_headroom_v")
@@ -344,8 +348,19 @@ def opamp_values(data, path):
         kit.check(data.get("kit", ""))
     except kit.KitError as error:
         raise DesignError(f"{path}: {error}") from None
-    if extra := set(data) - {"kit", "unit", "units", "devices", "compensation", "prediction"}:
+    if extra := set(data) - {"kit", "choice", "unit", "units", "devices", "compensation", "prediction"}:
         raise DesignError(f"{path}: unknown sections {', '.join(sorted(extra))}")
+
+    # Length and gm/ID of each role, which the search chose
+    choice = data.get("choice", {})
+    if not isinstance(choice, dict):
+        raise DesignError(f"{path}: [choice] must be a table")
+    if extra := set(choice) - set(OPAMP_ROLES):
+        raise DesignError(f"{path}: [choice] has unknown keys {', '.join(sorted(extra))}")
+    for role, table in choice.items():
+        check_table(f"{path}: choice.{role}", table, ["l", "gm_id"])
+        for key in ("l", "gm_id"):
+            _number(f"{path}: choice.{role}.{key}", table[key], float)
 
     # NMOS unit, its counts, and the devices drawn whole
     unit = _section(path, data, "unit")
@@ -401,8 +416,8 @@ def opamp_values(data, path):
                     raise DesignError(f"{where}.{key}.{name} must be a number, not {point[name]!r}")
 
     devices = {"diode": nmos, "tail": _times(nmos, counts["tail"]), "sink": _times(nmos, counts["sink"]), **drawn}
-    return {"kit": data["kit"], "unit": {"nmos": nmos}, "units": counts, "devices": devices, "cc": cc, "rz": rz,
-            "prediction": prediction}
+    return {"kit": data["kit"], "choice": choice, "unit": {"nmos": nmos}, "units": counts, "devices": devices, "cc": cc,
+            "rz": rz, "prediction": prediction}
 
 
 def _temperature(key):

@@ -494,14 +494,14 @@ def join_block(stripes, chains, drawing):
             drawing.rect(layer, first.x - 0.15, tier - 0.15, second.x + 0.15, tier + 0.15)
 
 
-def generate(netlist_path, cell="cumbias_ref"):
-    from .blocks import CELLS
-    if cell not in CELLS:
+def generate(netlist_path, cell, blocks):
+    """The Magic script of a cell, drawn by its block in blocks, {cell: block}."""
+    if cell not in blocks:
         raise LayoutError(f"no port order is known for {cell}")
-    owner = CELLS[cell]
+    owner = blocks[cell]
     if hasattr(owner, "STACKED"):
-        parts = [(name, CELLS[name].floorplan(read_netlist(netlist_path, name)), CELLS[name].PORTS, CELLS[name].APART)
-                 for name in owner.STACKED]
+        parts = [(name, blocks[name].floorplan(read_netlist(netlist_path, name)), blocks[name].PORTS,
+                  blocks[name].APART) for name in owner.STACKED]
         body = assemble(cell, parts, owner.NETS, owner.PORTS)
     else:
         body, _, _ = draw(cell, owner.floorplan(read_netlist(netlist_path, cell)), owner.PORTS, owner.APART)
@@ -747,10 +747,9 @@ quit -noprompt
 """
 
 
-def write(cell, netlist_path=None, folder="build/layout"):
-    cell = {"bias": "cumbias_ref", "opamp": "cumbias_opamp", "amp": "cumbias_amp", "dist": "cumbias_dist"}.get(cell, cell)
+def write(cell, blocks, netlist_path=None, folder="build/layout"):
     netlist_path = netlist_path or f"cells/{cell}.spice"
     path = files.check_target(Path(folder) / f"{cell}.tcl")
-    files.write_all({path: generate(netlist_path, cell)})
+    files.write_all({path: generate(netlist_path, cell, blocks)})
     print(f"layout: wrote {path}")
     return path

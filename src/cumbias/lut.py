@@ -1,5 +1,6 @@
 """gm/ID tables"""
 
+import bisect
 import itertools
 import math
 from pathlib import Path
@@ -33,7 +34,8 @@ KEYS = ("temp_c", "vds_v", "vsb_v", "l_um")
 LOGARITHMIC = {"id_w_ua_um", "gm_gds", "ft_ghz"}
 POSITIVE = {"l_um", "id_w_ua_um", "gm_id_per_v", "gm_gds", "ft_ghz", "vdsat_v"}
 PARAMETERS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth", "vdss")
-BISECTIONS = 40
+BISECTIONS = 30
+VOLT_DIGITS = 3
 
 
 class LutError(ValueError):
@@ -461,22 +463,34 @@ class Table:
         high = min(rows[0]["gm_id_per_v"] for rows in branches)
         low = max(rows[-1]["gm_id_per_v"] for rows in branches)
 
-        # Check the ends, since ID/W falls as gm/ID rises
+        # Check the ends, since ID/W falls as gm/ID rises, on the density alone as at() blends it
         # Allow a rounding margin, because the logarithmic blend returns a row's own density a few ulp short.
-        weak, strong = self.at(length, high, temp, vds, vsb), self.at(length, low, temp, vds, vsb)
+        curves = [(self._density_curve(known_length, temp, known_vds, known_vsb), weight)
+                  for (known_length, known_vds, known_vsb), weight in sweeps]
+        weak, strong = (math.exp(sum(weight * log_density(curve, end) for curve, weight in curves))
+                        for end in (high, low))
         margin = ENDS_MARGIN * id_w
-        if not weak["id_w_ua_um"] - margin <= id_w <= strong["id_w_ua_um"] + margin:
+        if not weak - margin <= id_w <= strong + margin:
             raise LutError(f"{self.source}: ID/W = {id_w:.4g} uA/um is outside the table at L = {length:g} um "
-                           f"({weak['id_w_ua_um']:.4g} to {strong['id_w_ua_um']:.4g} uA/um)")
+                           f"({weak:.4g} to {strong:.4g} uA/um)")
 
         # Halve the gm/ID interval a fixed number of times
+        target = math.log(id_w)
         for _ in range(BISECTIONS):
             middle = (high + low) / 2
-            if self.at(length, middle, temp, vds, vsb)["id_w_ua_um"] > id_w:
+            if sum(weight * log_density(curve, middle) for curve, weight in curves) > target:
                 low = middle
             else:
                 high = middle
         return self.at(length, (high + low) / 2, temp, vds, vsb)
+
+    def _density_curve(self, length, temp, vds, vsb):
+        """A sweep's branch as gm/ID rising and the logarithm of ID/W beside it, for log_density()."""
+        key = ("density", round(length, 6), round(temp, 6), round(vds, 6), round(vsb, 6))
+        if key not in self._branches:
+            rows = self.branch(length, temp, vds, vsb)[::-1]
+            self._branches[key] = ([row["gm_id_per_v"] for row in rows], [math.log(row["id_w_ua_um"]) for row in rows])
+        return self._branches[key]
 
 
 class Tables:
@@ -494,7 +508,9 @@ class Tables:
         return self.loaded[key]
 
     def operate(self, kind, size, current_ua, process, temp, vds=1.65, vsb=0.0):
-        """gm, gds, gate capacitance, VGS and VDSAT of a device carrying current_ua."""
+        """gm, gds, gate capacitance, VGS and VDSAT of a device carrying current_ua, read at VDS and VSB to the
+        nearest mV, which lets the searches share their reads."""
+        vds, vsb = round(vds, VOLT_DIGITS), round(vsb, VOLT_DIGITS)
         key = (kind, size["l"], round(current_ua / size["w"], 9), process, temp, vds, vsb)
         if key not in self.points:
             self.points[key] = self.table(kind, process).density(size["l"], current_ua / size["w"], temp, vds, vsb)
@@ -502,6 +518,16 @@ class Tables:
         gm = row["gm_id_per_v"] * current_ua * 1e-6
         return {"gm": gm, "gds": gm / row["gm_gds"], "cgg": gm / (2 * math.pi * row["ft_ghz"] * 1e9),
                 "vgs": row["vgs_v"], "vdsat": row["vdsat_v"]}
+
+
+def log_density(curve, gm_id):
+    """The logarithm of ID/W at gm/ID along a _density_curve(), interpolated as blend() does."""
+    values, logs = curve
+    k = min(max(bisect.bisect_left(values, gm_id), 1), len(values) - 1)
+    if len(values) == 1:
+        return logs[0]
+    lower, upper = values[k - 1], values[k]
+    return logs[k - 1] + (gm_id - lower) / (upper - lower) * (logs[k] - logs[k - 1])
 
 
 def blend(first, second, weight):

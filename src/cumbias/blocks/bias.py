@@ -227,7 +227,7 @@ DIODE_PASSES = 2
 # Bracket of each loop's current in A, and the bisections that halve it on a log scale
 LOOP_AMPS = (0.1e-6, 100e-6)
 BISECTIONS = 30
-TABLE_TEMPS = (0.0, 27.0, 120.0)
+TABLE_TEMPS = tuple(float(temp) for temp in lut.TEMPERATURES)
 PREDICTED = ("ntc_ua", "ntc_ppm", "ptc_ua", "ptc_ppm", "out_ua")
 
 
@@ -299,7 +299,8 @@ def table_prediction(values, corners, tables):
             raise SizingError(f"table error: {error}") from None
         rows[corner["name"]] = {"ntc_ua": ntc[1] * 1e6, "ntc_ppm": slope_ppm([ntc[0], ntc[-1]], ntc[1], span),
                                 "ptc_ua": ptc[1] * 1e6, "ptc_ppm": slope_ppm([ptc[0], ptc[-1]], ptc[1], span),
-                                "out_ua": (ntc[1] + ptc[1]) * 1e6}
+                                **{design.BIAS_OUTPUTS[temp]: (ntc[k] + ptc[k]) * 1e6
+                                   for k, temp in enumerate(TABLE_TEMPS)}}
     return rows
 
 
@@ -496,8 +497,8 @@ def render(values, window, rows, predicted):
     lines += [f"{node} = {values['operating_point'][node]:.4f}" for node in design.NODES]
     weight = values["units"]["ntc_copy"] / values["units"]["ntc_mirror"]
     lines += ["", f"# Prediction from the gm/ID tables and the kit's rppd over {TABLE_TEMPS[0]:g} to {TABLE_TEMPS[-1]:g} "
-              "C: each branch's current into n1 at 27 C in uA and its end-point slope in ppm/C, and the output current at "
-              "27 C through mirrors of unit ratio", "[prediction]",
+              "C: each branch's current into n1 at 27 C in uA and its end-point slope in ppm/C, and the output current "
+              "through mirrors of unit ratio at 27 C, 0 C and 120 C in uA", "[prediction]",
               f"window = [{TABLE_TEMPS[0]:g}, {TABLE_TEMPS[-1]:g}]", f"ntc_weight = {weight:.4f}"]
     lines += figure_lines(predicted)
     lines += ["", f"# Branch runs of this design in ngspice over {window[0]:g} to {window[1]:g} C, which chose its sizes: "

@@ -1,6 +1,5 @@
 """Amplifier block"""
 
-import cmath
 import math
 import re
 import shutil
@@ -9,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .. import accuracy, design, files, kit, layout, lut, netlist, ngspice
+from .. import accuracy, design, files, kit, layout, lut, netlist, ngspice, sizing
 
 CELL = "cumbias_amp"
 LIMITS = "signoff/cumbias.limits.toml"
@@ -17,26 +16,20 @@ TABLE_VDS = 1.65
 POINT_PASSES = 3
 TEMPLATES = ("cumbias_opamp.spice.j2", "cumbias_amp.spice.j2", "cumbias_ref.spice.j2")
 
-# Loop scan of the small-signal model
-SCAN_START_HZ = 100.0
-SCAN_STOP_HZ = 1e11
-SCAN_PER_DECADE = 12
-BISECTIONS = 30
-GAIN_HZ = 10.0
-
 # Figures that the sizer predicts, named as the benches print them
 PREDICTED = ("dc_gain_db", "ugf_mhz", "phase_margin_deg", "gain_change_db", "idd_ua", "slew_vus")
 DEVICES = ("pair", "load", "tail", "second", "sink", "diode")
 
-# Spec file keys and their ranges
+# Spec file keys and their ranges; the roles that the search shapes, each of one kind
 CONDITIONS = {"vdd_v": (1.0, 5.0), "input_v": (0.1, 5.0), "load_pf": (0.01, 1000.0), "load_kohm": (0.01, 1e6)}
-CHOICES = {"unit_nmos": "nmos", "pair": "nmos", "load": "pmos", "second": "pmos"}
+ROLES = {"unit": "nmos", "pair": "nmos", "load": "pmos", "second": "pmos"}
 GM_ID = (3.0, 25.0)
 SEARCH_COUNTS = ("tail_units", "sink_units", "cc_side_um")
+SEARCH_LIMITS = {"coarse": (1, 10), "passes": (1, 10), "evaluations": (1, 10**7), "schematic_checks": (0, 10)}
 
-
-class SpecError(ValueError):
-    pass
+SpecError = sizing.SpecError
+SizingError = sizing.SizingError
+TableError = sizing.TableError
 
 
 # Layout: ports in order, and the input pair's gates
@@ -91,14 +84,6 @@ def floorplan(devices):
     return [bottom, layout.CHANNEL, nmos_region, layout.CHANNEL, pmos_region, layout.CHANNEL]
 
 
-class SizingError(ValueError):
-    pass
-
-
-class TableError(ValueError):
-    pass
-
-
 # Specification
 
 def _number(where, value, low=None, high=None):
@@ -121,11 +106,41 @@ def predicted_figure(where, name, row):
     return figure
 
 
+def _role(path, name, kind, table):
+    """One role's lengths, gm/ID range and step; the second stage has no step, since its gm/ID follows."""
+    where = f"{path}: roles.{name}"
+    keys = ["lengths", "gm_id"] if name == "second" else ["lengths", "gm_id", "step"]
+    table = _table(where, table, keys)
+    lengths = table["lengths"]
+    if not isinstance(lengths, list) or not lengths:
+        raise SpecError(f"{where}.lengths must be a list of lengths in um")
+    lengths = [_number(f"{where}.lengths", length, design.LEAST_L[kind], design.LONGEST_L[kind]) for length in lengths]
+    if lengths != sorted(set(lengths)):
+        raise SpecError(f"{where}.lengths must rise, without repeats")
+    span = table["gm_id"]
+    if not isinstance(span, list) or len(span) != 2 or any(type(end) not in (int, float) for end in span):
+        raise SpecError(f"{where}.gm_id must be [LOW, HIGH] in 1/V")
+    low, high = (_number(f"{where}.gm_id", end) for end in span)
+    if not low <= high:
+        raise SpecError(f"{where}.gm_id = {span} must rise")
+    if low < GM_ID[0] or high > GM_ID[1]:
+        raise SpecError(f"{where}.gm_id = [{low:g}, {high:g}] leaves {GM_ID[0]:g} to {GM_ID[1]:g} /V")
+    role = {"kind": kind, "lengths": lengths, "gm_id": (low, high)}
+    if name != "second":
+        step = _number(f"{where}.step", table["step"], 0.01, GM_ID[1])
+        count = (high - low) / step
+        if abs(count - round(count)) > 1e-9:
+            raise SpecError(f"{where}: gm_id from {low:g} to {high:g} /V is no whole number of steps of {step:g}")
+        role["step"] = step
+        role["values"] = [round(low + step * k, 6) for k in range(round(count) + 1)]
+    return role
+
+
 def load_spec(path, limits=LIMITS):
     """Read and check an amplifier sizing specification against the limits file."""
     path = Path(path)
     data = design.read_toml(path, SpecError, "spec file")
-    spec = design.spec_header(path, data, {"conditions", "targets", "devices", "search"}, SpecError)
+    spec = design.spec_header(path, data, {"conditions", "targets", "roles", "devices", "search"}, SpecError)
 
     # Conditions
     conditions = _table(f"{path}: [conditions]", data.get("conditions"), [*CONDITIONS, "temps_c"])
@@ -137,24 +152,16 @@ def load_spec(path, limits=LIMITS):
     spec["targets"], spec["corners"] = design.spec_targets(path, data, limits, CELL, "amplifier", predicted_figure,
                                                            SpecError)
 
-    # Device choices
-    devices = _table(f"{path}: [devices]", data.get("devices"), [*CHOICES, "finger_max_um", "headroom_v"])
-    spec["devices"] = {}
-    for name, kind in CHOICES.items():
+    # Roles and their ranges
+    roles = _table(f"{path}: [roles]", data.get("roles"), list(ROLES))
+    spec["roles"] = {name: _role(path, name, kind, roles[name]) for name, kind in ROLES.items()}
+    devices = _table(f"{path}: [devices]", data.get("devices"), ["finger_max_um", "headroom_v"])
+    spec["devices"] = {"finger_max_um": _number(f"{path}: devices.finger_max_um", devices["finger_max_um"],
+                                                *design.FINGER_W),
+                       "headroom_v": _number(f"{path}: devices.headroom_v", devices["headroom_v"], 0.0, 1.0)}
 
-        # Size the second stage by the load's VGS, and the others by their gm/ID
-        keys = ["l"] if name == "second" else ["l", "gm_id"]
-        choice = _table(f"{path}: devices.{name}", devices[name], keys)
-        spec["devices"][name] = {"kind": kind, "l": _number(f"{path}: devices.{name}.l", choice["l"],
-                                                            design.LEAST_L[kind], 2.0)}
-        if "gm_id" in keys:
-            spec["devices"][name]["gm_id"] = _number(f"{path}: devices.{name}.gm_id", choice["gm_id"], *GM_ID)
-    spec["devices"]["finger_max_um"] = _number(f"{path}: devices.finger_max_um", devices["finger_max_um"],
-                                               *design.FINGER_W)
-    spec["devices"]["headroom_v"] = _number(f"{path}: devices.headroom_v", devices["headroom_v"], 0.0, 1.0)
-
-    # Search ranges
-    search = _table(f"{path}: [search]", data.get("search"), [*SEARCH_COUNTS, "rz"])
+    # Search ranges and stages
+    search = _table(f"{path}: [search]", data.get("search"), [*SEARCH_COUNTS, "rz", *SEARCH_LIMITS])
     spec["search"] = {key: _span(f"{path}: search.{key}", search[key]) for key in SEARCH_COUNTS}
     low, high = spec["search"]["cc_side_um"]
     if low < design.CMIM_SIDE[0] or high > design.CMIM_SIDE[1]:
@@ -166,18 +173,22 @@ def load_spec(path, limits=LIMITS):
                             "step": _number(f"{path}: search.rz.step", rz["step"], 0.01, 10.0)}
     if spec["search"]["rz"]["l"][0] < design.RPPD_LEAST:
         raise SpecError(f"{path}: search.rz.l starts below the least rppd length of {design.RPPD_LEAST} um")
+    for key, (least, most) in SEARCH_LIMITS.items():
+        if type(search[key]) is not int or not least <= search[key] <= most:
+            raise SpecError(f"{path}: search.{key} must be a whole number from {least} to {most}, not {search[key]!r}")
+        spec["search"][key] = search[key]
     return spec
 
 
 def spec_lengths(spec):
-    """The lengths in um that a specification gives its devices, by MOS kind."""
+    """The lengths in um that a specification allows its roles, by MOS kind."""
     found = {kind: set() for kind in design.LEAST_L}
-    for name in CHOICES:
-        found[spec["devices"][name]["kind"]].add(spec["devices"][name]["l"])
+    for role in spec["roles"].values():
+        found[role["kind"]].update(role["lengths"])
     return found
 
 
-# Device operating points from the tables
+# Shapes
 
 Tables = lut.Tables
 
@@ -193,10 +204,49 @@ def times(unit, count):
     return {"w": round(unit["w"] * count, 2), "l": unit["l"], "ng": unit["ng"] * count}
 
 
+def shaped(spec, tables, iref_ua, shape, tail, sink):
+    """Sizes of a design, before Cc and Rz, with tail and sink units and each role's length and gm/ID at tt and
+    27 C: shape = {role: (L, gm/ID)}, the second stage's as (L, None), since it takes the load's VGS."""
+    finger, conditions = spec["devices"]["finger_max_um"], spec["conditions"]
+    nmos, pmos = tables.table("nmos", "tt"), tables.table("pmos", "tt")
+    half = tail * iref_ua / 2
+
+    # Size the unit, the pair and the mirror load at their gm/ID
+    unit_l, unit_gm_id = shape["unit"]
+    unit = snap_mos(iref_ua / nmos.at(unit_l, unit_gm_id, 27, TABLE_VDS)["id_w_ua_um"], unit_l, finger)
+    pair_l, pair_gm_id = shape["pair"]
+    load_l, load_gm_id = shape["load"]
+    load_row = pmos.at(load_l, load_gm_id, 27, TABLE_VDS)
+    pair = snap_mos(half / nmos.at(pair_l, pair_gm_id, 27, TABLE_VDS)["id_w_ua_um"], pair_l, finger, multiple=4)
+    load = snap_mos(half / load_row["id_w_ua_um"], load_l, finger)
+
+    # Give the second stage the load's VGS, so that the pair sees no systematic offset
+    load_ua = conditions["input_v"] / conditions["load_kohm"] * 1e3
+    second_l = shape["second"][0]
+    second_row = pmos.gate(second_l, load_row["vgs_v"], 27, TABLE_VDS)
+    low, high = spec["roles"]["second"]["gm_id"]
+    if not low <= second_row["gm_id_per_v"] <= high:
+        raise lut.LutError(f"the second stage at L = {second_l:g} um would run at gm/ID "
+                           f"{second_row['gm_id_per_v']:.1f} /V, outside its {low:g} to {high:g} /V")
+    second = snap_mos((sink * iref_ua + load_ua) / second_row["id_w_ua_um"], second_l, finger)
+    return {"unit_nmos": unit, "units": {"tail": tail, "sink": sink},
+            "choice": {**{role: {"l": l, "gm_id": gm_id} for role, (l, gm_id) in shape.items() if role != "second"},
+                       "second": {"l": second_l, "gm_id": round(second_row["gm_id_per_v"], 2)}},
+            "devices": {"pair": pair, "load": load, "tail": times(unit, tail), "second": second,
+                        "sink": times(unit, sink), "diode": unit}}
+
+
+def area_of(sizes):
+    """Gate area of every device and Cc's area, in um2, which breaks a tie between designs."""
+    gates = sum(device["w"] * device["l"] * (2 if name in ("pair", "load") else 1)
+                for name, device in sizes["devices"].items())
+    return gates + sizes["cc"]["w"] * sizes["cc"]["l"] if "cc" in sizes else gates
+
+
 # Small-signal model of the follower's loop
 
 def response(parts, frequency):
-    """Open-loop gain of the two-stage Miller amplifier at one frequency, from its two nodes."""
+    """Open-loop gain of the two-stage Miller amplifier at a frequency or an array of them, from its two nodes."""
     s = 2j * math.pi * frequency
     compensation = s * parts["cc"] / (1 + s * parts["rz"] * parts["cc"])
     feedthrough = s * parts["cgd"]
@@ -210,102 +260,8 @@ def response(parts, frequency):
     return -y21 * first / (y11 * y22 - y12 * y21)
 
 
-def loop_figures(gain):
-    """DC gain at GAIN_HZ in dB, the first unity crossing in Hz and the phase margin, of gain(f)."""
-    low = abs(gain(GAIN_HZ))
-    if low <= 1:
-        return 20 * math.log10(low) if low > 0 else -math.inf, None, None
-
-    # Scan up in frequency, following the phase, until the gain falls through one
-    frequency, value = SCAN_START_HZ, gain(SCAN_START_HZ)
-    phase = cmath.phase(value)
-    ratio = 10 ** (1 / SCAN_PER_DECADE)
-    while frequency < SCAN_STOP_HZ:
-        upper = frequency * ratio
-        upper_value = gain(upper)
-        upper_phase = phase + _turn(value, upper_value)
-        if abs(upper_value) <= 1:
-            break
-        frequency, value, phase = upper, upper_value, upper_phase
-    else:
-        return 20 * math.log10(low), None, None
-
-    # Halve the bracket on a log scale
-    for _ in range(BISECTIONS):
-        middle = math.sqrt(frequency * upper)
-        middle_value = gain(middle)
-        middle_phase = phase + _turn(value, middle_value)
-        if abs(middle_value) > 1:
-            frequency, value, phase = middle, middle_value, middle_phase
-        else:
-            upper, upper_value, upper_phase = middle, middle_value, middle_phase
-    return 20 * math.log10(low), upper, 180 + math.degrees(upper_phase)
-
-
-def _turn(before, after):
-    """Phase step from one value to the next, within a half turn."""
-    return cmath.phase(after / before)
-
-
-# Reference and passives at a corner
-
-def reference_currents(bias, corners):
-    """The reference's output current and its own supply current in uA at each corner, at 27 C.
-
-    The sizer takes them at every temperature, since the reference's box coefficient keeps its
-    output within about 1.6 % over 0 to 120 C."""
-    prediction = bias["prediction"]
-    weight = prediction.get("ntc_weight")
-    found = {}
-    for corner in corners:
-        row = prediction.get(corner["name"])
-        if not isinstance(row, dict) or weight is None or any(key not in row for key in ("ntc_ua", "ptc_ua", "out_ua")):
-            raise SizingError(f"the reference's design has no predicted currents at {corner['name']}; "
-                              "run cumbias size bias")
-
-        # Count MP1, MP2, the weighted copy and the two cascode bias legs, MP21 to MP23, and the three output legs;
-        # the branch runs give the NTC current through its copy, weight times the loop's own
-        supply = (4 + weight) / weight * row["ntc_ua"] + 3 * row["ptc_ua"] + 3 * row["out_ua"]
-        found[corner["name"]] = {"out_ua": row["out_ua"], "supply_ua": supply}
-    return found
-
-
-def passives(corner):
-    """Cap density in fF/um2 and rppd sheet resistance in ohm/sq at a corner."""
-    cap = corner.get("cap", kit.TYPICAL["cap"])
-    res = corner.get("res", kit.TYPICAL["res"])
-    return (kit.corner_parameter("cornerCAP.lib", f"cap_{cap}", "cap_carea") * 1e15,
-            kit.corner_parameter("cornerRES.lib", f"res_{res}", "rsh_rppd"))
-
-
-def capacitance(cc, density):
-    return (cc["w"] * cc["l"] * density + 2 * (cc["w"] + cc["l"]) * kit.CMIM_EDGE_FF_PER_UM) * 1e-15
-
-
-def resistance(rz, sheet, temp):
-    return (sheet * rz["l"] / rz["w"] + kit.RPPD_HEADS_OHM_UM / rz["w"]) * (1 + kit.rppd_coefficients()["tc1"] * (temp - 27))
-
-
-# One design at one corner and temperature
-
-def junction(kind, size):
-    return kit.DRAIN_JUNCTION_FF_PER_UM[kind] * size["w"] * 1e-15
-
-
-def overlap(kind, size):
-    return kit.GATE_DRAIN_OVERLAP_FF_PER_UM[kind] * size["w"] * 1e-15
-
-
-class Point:
-    """A corner and temperature with its reference current, passives and device tables."""
-
-    def __init__(self, corner, temp, reference, tables):
-        self.corner, self.temp, self.tables = corner, temp, tables
-        self.name = f"{corner['name']} {temp:g} C"
-        self.iref_ua = reference["out_ua"]
-        self.ref_supply_ua = reference["supply_ua"]
-        self.density, self.sheet = passives(corner)
-        self.process = corner.get("process", "tt")
+loop_figures = sizing.loop_figures
+Point = sizing.Point
 
 
 def operating_points(sizes, point, spec):
@@ -347,19 +303,20 @@ def small_signal(sizes, point, spec, devices):
     conditions = spec["conditions"]
     shape = sizes["devices"]
     pair, load, second, sink = devices["pair"], devices["load"], devices["second"], devices["sink"]
-    cgd = overlap("pmos", shape["second"])
-    mirror = 2 * load["cgg"] + junction("pmos", shape["load"]) + junction("nmos", shape["pair"]) + overlap("nmos", shape["pair"])
+    cgd = sizing.overlap("pmos", shape["second"])
+    mirror = 2 * load["cgg"] + sizing.junction("pmos", shape["load"]) + sizing.junction("nmos", shape["pair"]) \
+        + sizing.overlap("nmos", shape["pair"])
     return {
         "gm1": pair["gm"], "gm6": second["gm"],
         "g1": pair["gds"] + load["gds"],
         "g2": second["gds"] + sink["gds"] + 1 / (conditions["load_kohm"] * 1e3),
-        "c1": second["cgg"] - cgd + junction("nmos", shape["pair"]) + junction("pmos", shape["load"])
-              + overlap("nmos", shape["pair"]) + overlap("pmos", shape["load"]),
-        "c2": conditions["load_pf"] * 1e-12 + junction("pmos", shape["second"]) + junction("nmos", shape["sink"])
-              + overlap("nmos", shape["sink"]),
+        "c1": second["cgg"] - cgd + sizing.junction("nmos", shape["pair"]) + sizing.junction("pmos", shape["load"])
+              + sizing.overlap("nmos", shape["pair"]) + sizing.overlap("pmos", shape["load"]),
+        "c2": conditions["load_pf"] * 1e-12 + sizing.junction("pmos", shape["second"])
+              + sizing.junction("nmos", shape["sink"]) + sizing.overlap("nmos", shape["sink"]),
         "cgd": cgd, "mirror": load["gm"] / mirror,
-        "cc": capacitance(sizes["cc"], point.density),
-        "rz": resistance(sizes["rz"], point.sheet, point.temp),
+        "cc": sizing.capacitance(sizes["cc"], point.density),
+        "rz": sizing.resistance(sizes["rz"], point.sheet, point.temp),
     }
 
 
@@ -373,59 +330,15 @@ def predict(sizes, point, spec):
     _, half_ugf, half_margin = loop_figures(lambda f: response(half, f))
     if ugf is None or half_ugf is None:
         raise SizingError(f"the loop gain never falls through one at {point.name}")
-    load_ua = conditions["input_v"] / conditions["load_kohm"] * 1e3
-    rising = currents["tail"] * 1e-6 / parts["cc"] / 1e6
-    falling = (currents["sink"] + load_ua) * 1e-6 / parts["c2"] / 1e6
     figures = {"iref_ua": point.iref_ua, **{f"gm_{name}_us": devices[name]["gm"] * 1e6 for name in DEVICES},
                "dc_gain_db": gain_db, "ugf_mhz": ugf / 1e6, "phase_margin_deg": margin, "half_cc_pm_deg": half_margin,
                "idd_ua": point.ref_supply_ua + currents["tail"] + currents["second"],
-               "slew_vus": min(rising, falling),
+               "slew_vus": slew(currents, parts, spec),
                "tail_headroom_v": conditions["input_v"] - devices["pair"]["vgs"] - devices["tail"]["vdsat"]}
     return figures
 
 
-# Search
-
-def unit_sizes(spec, tables, iref_ua):
-    """The NMOS unit carries the reference current, the PMOS unit half the tail's."""
-    choices, finger = spec["devices"], spec["devices"]["finger_max_um"]
-    nmos = choices["unit_nmos"]
-    row = tables.table("nmos", "tt").at(nmos["l"], nmos["gm_id"], 27, TABLE_VDS)
-    return snap_mos(iref_ua / row["id_w_ua_um"], nmos["l"], finger)
-
-
-def shaped(spec, tables, iref_ua, tail, sink):
-    """Sizes of a design with tail and sink units, before Cc and Rz."""
-    choices, finger = spec["devices"], spec["devices"]["finger_max_um"]
-    conditions = spec["conditions"]
-    unit_nmos = unit_sizes(spec, tables, iref_ua)
-    half = tail * iref_ua / 2
-    nmos, pmos = tables.table("nmos", "tt"), tables.table("pmos", "tt")
-
-    # Size the pair and the mirror load at their gm/ID, at tt and 27 C
-    pair, load = choices["pair"], choices["load"]
-    pair_row = nmos.at(pair["l"], pair["gm_id"], 27, TABLE_VDS)
-    load_row = pmos.at(load["l"], load["gm_id"], 27, TABLE_VDS)
-    pair_size = snap_mos(half / pair_row["id_w_ua_um"], pair["l"], finger, multiple=4)
-    load_size = snap_mos(half / load_row["id_w_ua_um"], load["l"], finger)
-
-    # Give the second stage the load's VGS, so that the pair sees no systematic offset
-    load_ua = conditions["input_v"] / conditions["load_kohm"] * 1e3
-    second_row = pmos.gate(choices["second"]["l"], load_row["vgs_v"], 27, TABLE_VDS)
-    second = snap_mos((sink * iref_ua + load_ua) / second_row["id_w_ua_um"], choices["second"]["l"], finger)
-    return {"unit_nmos": unit_nmos, "units": {"tail": tail, "sink": sink},
-            "devices": {"pair": pair_size, "load": load_size, "tail": times(unit_nmos, tail), "second": second,
-                        "sink": times(unit_nmos, sink), "diode": unit_nmos}}
-
-
-def meets(value, target):
-    return value >= target["value"] if target["bound"] == "min" else value <= target["value"]
-
-
-def worse(value, known, bound):
-    """Whether value lies further from a bound's good side than known."""
-    return known is None or (value < known if bound == "min" else value > known)
-
+# Checks of one design
 
 def goals_of(spec):
     """The targets that the search holds, the spec's rows and the tail's and pair's headroom."""
@@ -434,35 +347,16 @@ def goals_of(spec):
             "pair_headroom": dict(headroom, figure="pair_headroom_v")}
 
 
-def worst_values(goals, rows):
-    """Of (figures, where) rows, the worst value and place of each goal whose figure the rows hold."""
-    found = {}
-    for figures, where in rows:
-        for name, goal in goals.items():
-            value = figures.get(goal["figure"])
-            if value is not None and worse(value, found.get(name, (None,))[0], goal["bound"]):
-                found[name] = (value, where)
-    return found
-
-
-def first_miss(goals, values):
-    """The first goal, in the spec's order, whose worst value misses it, as a short reason, or None."""
-    for name, goal in goals.items():
-        if name in values and not meets(values[name][0], goal):
-            value, where = values[name]
-            return f"{name} {value:.3g} {goal['unit']} at {where}"
-    return None
-
-
 def check_static(sizes, points, spec):
     """Gain, drift, supply and headroom of a shaped design, which Cc and Rz do not move, as the first miss or
     None, and the worst value and place of each."""
     conditions, goals = spec["conditions"], goals_of(spec)
-    rows, gains = [], {}
+    rows, gains, parts = [], {}, {}
     for point in points:
         devices, currents = operating_points(sizes, point, spec)
-        parts = small_signal(dict(sizes, cc={"w": 10.0, "l": 10.0}, rz={"w": 1.0, "l": 1.0}), point, spec, devices)
-        gain_db = 20 * math.log10(parts["gm1"] * parts["gm6"] / (parts["g1"] * parts["g2"]))
+        found = small_signal(dict(sizes, cc={"w": 10.0, "l": 10.0}, rz={"w": 1.0, "l": 1.0}), point, spec, devices)
+        parts[point.name] = (found, currents)
+        gain_db = 20 * math.log10(found["gm1"] * found["gm6"] / (found["g1"] * found["g2"]))
         gains.setdefault(point.corner["name"], []).append(gain_db)
 
         # Keep the tail and the pair saturated with the input at its common mode
@@ -472,189 +366,298 @@ def check_static(sizes, points, spec):
                       "pair_headroom_v": conditions["vdd_v"] - devices["load"]["vgs"] - source - devices["pair"]["vdsat"]},
                      point.name))
     rows += [({"gain_change_db": max(values) - min(values)}, corner) for corner, values in gains.items()]
-    values = worst_values(goals, rows)
-    return first_miss(goals, values), values
+    values = sizing.worst_values(goals, rows)
+    return sizing.first_miss(goals, values), values, parts
 
 
-def rz_on_second_pole(sizes, point, spec, cc):
-    """The rppd that puts the zero on the second pole, Rz = (1 + C2/Cc)/gm6, on the length grid."""
+def load_current(spec):
+    """The load's current in uA with the output at the input's common mode."""
+    conditions = spec["conditions"]
+    return conditions["input_v"] / conditions["load_kohm"] * 1e3
+
+
+def slew(currents, parts, spec):
+    """The slower edge's slew rate in V/us. The rising edge is the tail's current into Cc. On the falling edge the
+    first stage's output rests near VDD, so the sink and the load discharge the output node and Cc together."""
+    rising = currents["tail"] * 1e-6 / parts["cc"]
+    falling = (currents["sink"] + load_current(spec)) * 1e-6 / (parts["c2"] + parts["cc"])
+    return min(rising, falling) / 1e6
+
+
+def side_for(capacitance, density):
+    """The side in um of a square cap_cmim of capacitance in F at a density in fF/um2, plate edge included, or 0
+    where the capacitance is not positive."""
+    if capacitance <= 0:
+        return 0.0
+    edge = 4 * kit.CMIM_EDGE_FF_PER_UM
+    area_ff = capacitance * 1e15
+    return (-edge + math.sqrt(edge * edge + 4 * density * area_ff)) / (2 * density)
+
+
+def largest_cc(sizes, points, spec, parts):
+    """The largest Cc side on the whole-um grid that holds gm1 / (2 pi Cc) and both edges' slew to their targets at
+    every point, or None where no target bounds it."""
+    sides = []
+    for target in spec["targets"].values():
+        for point in points:
+            found, currents = parts[point.name]
+            if target["figure"] == "ugf_mhz":
+                most = found["gm1"] / (2 * math.pi * target["value"] * 1e6)
+            elif target["figure"] == "slew_vus":
+                rate = target["value"] * 1e6
+                most = min(currents["tail"] * 1e-6 / rate, (currents["sink"] + load_current(spec)) * 1e-6 / rate - found["c2"])
+            else:
+                continue
+            sides.append(side_for(most, point.density))
+    return math.floor(min(sides) + 1e-9) if sides else None
+
+
+def rz_for(sizes, points, spec, cc, parts):
+    """The rppd that puts the zero on the second pole, Rz = (1 + C2/Cc)/gm6, at the point where that asks the
+    longest resistor, on the length grid, with the end of the search range that binds or None."""
     rz_search = spec["search"]["rz"]
-    devices, _ = operating_points(sizes, point, spec)
-    parts = small_signal(dict(sizes, cc=cc, rz={"w": rz_search["w"], "l": rz_search["l"][0]}), point, spec, devices)
-    wanted = (1 + parts["c2"] / parts["cc"]) / parts["gm6"]
-    length = (wanted / (1 + kit.rppd_coefficients()["tc1"] * (point.temp - 27)) - kit.RPPD_HEADS_OHM_UM / rz_search["w"]) \
-        * rz_search["w"] / point.sheet
-    steps = round((length - rz_search["l"][0]) / rz_search["step"])
-    length = round(rz_search["l"][0] + steps * rz_search["step"], 2)
-    if not rz_search["l"][0] <= length <= rz_search["l"][1]:
-        return None
-    return {"w": rz_search["w"], "l": length}
+    width, low, high, step = rz_search["w"], *rz_search["l"], rz_search["step"]
+    longest = low
+    for point in points:
+        found, _ = parts[point.name]
+        wanted = (1 + found["c2"] / sizing.capacitance(cc, point.density)) / found["gm6"]
+        length = (wanted / (1 + kit.rppd_coefficients()["tc1"] * (point.temp - 27)) - kit.RPPD_HEADS_OHM_UM / width) \
+            * width / point.sheet
+        longest = max(longest, length)
+    length = round(low + math.ceil((longest - low) / step - 1e-9) * step, 2)
+    if length > high:
+        return {"w": width, "l": high}, f"Rz at the search range's end of {high:g} um, short of {longest:.2f} um"
+    return {"w": width, "l": length}, None
 
 
-def loop_at_all(sizes, points, spec, cc, rz):
+def loop_at_all(sizes, points, spec, cc, rz, parts=None):
     """The first miss of the unity-gain, phase-margin and slew targets over the points or None, and the worst
-    value and place of each."""
+    value and place of each. parts holds each point's small-signal model from check_static, where it ran."""
     goals = spec["targets"]
-    design_sizes = dict(sizes, cc=cc, rz=rz)
     rows = []
     for point in points:
-        devices, currents = operating_points(sizes, point, spec)
-        parts = small_signal(design_sizes, point, spec, devices)
-        _, ugf, margin = loop_figures(lambda f: response(parts, f))
+        if parts is None:
+            devices, currents = operating_points(sizes, point, spec)
+            model = small_signal(dict(sizes, cc=cc, rz=rz), point, spec, devices)
+        else:
+            found, currents = parts[point.name]
+            model = dict(found, cc=sizing.capacitance(cc, point.density),
+                         rz=sizing.resistance(rz, point.sheet, point.temp))
+        _, ugf, margin = loop_figures(lambda f: response(model, f))
         if ugf is None:
-            return f"no unity crossing at {point.name}", worst_values(goals, rows)
+            return f"no unity crossing at {point.name}", sizing.worst_values(goals, rows)
 
         # Hold both the crossing and gm1/(2 pi Cc) to the target, so that the zero's lift does not carry it
-        rows.append(({"ugf_mhz": min(ugf, parts["gm1"] / (2 * math.pi * parts["cc"])) / 1e6,
-                      "phase_margin_deg": margin, "slew_vus": currents["tail"] * 1e-6 / parts["cc"] / 1e6},
+        rows.append(({"ugf_mhz": min(ugf, model["gm1"] / (2 * math.pi * model["cc"])) / 1e6,
+                      "phase_margin_deg": margin, "slew_vus": slew(currents, model, spec)},
                      point.name))
-    values = worst_values(goals, rows)
-    return first_miss(goals, values), values
+    values = sizing.worst_values(goals, rows)
+    return sizing.first_miss(goals, values), values
 
 
-def compensate(sizes, points, spec, typical, reach=None):
-    """The largest Cc that meets the unity-gain and slew targets, with Rz on the second pole at tt and 27 C.
-    Each loop's worst values go to reach, where given."""
-    sides = list(range(spec["search"]["cc_side_um"][0], spec["search"]["cc_side_um"][1] + 1))
-    speed = ("ugf_mhz", "slew_vus")
-
-    def miss(side):
-        cc = {"w": float(side), "l": float(side)}
-        rz = rz_on_second_pole(sizes, typical, spec, cc)
-        if rz is None:
-            return "Rz leaves its search range", None
-        found, values = loop_at_all(sizes, points, dict(spec, targets={
-            name: target for name, target in spec["targets"].items() if target["figure"] in speed}), cc, rz)
-        if reach is not None:
-            reach.note(values)
-        return found, (cc, rz)
-
-    # Take the largest side that meets them, since a larger Cc lowers the crossing and the slew
-    failed, chosen = largest(sides, miss)
-    if failed:
-        return failed, None
-
-    # Check every target of the loop with that Cc and Rz
-    found, values = loop_at_all(sizes, points, spec, *chosen)
-    if reach is not None:
-        reach.note(values)
-    return found, chosen
+def compensate(sizes, points, spec, parts):
+    """The largest Cc that holds the unity-gain and slew targets, and Rz where its rule is hardest, as (miss or None,
+    Cc, Rz, the loop's worst values, notes on the search ranges' ends that bind)."""
+    low, high = spec["search"]["cc_side_um"]
+    side = largest_cc(sizes, points, spec, parts)
+    notes = []
+    if side is None or side > high:
+        side = high
+        notes.append(f"Cc at the search range's end of {high} um")
+    if side < low:
+        notes.append(f"Cc at the search range's least end of {low} um, above the {side} um that the speed targets allow")
+        side = low
+    cc = {"w": float(side), "l": float(side)}
+    rz, note = rz_for(sizes, points, spec, cc, parts)
+    if note:
+        notes.append(note)
+    miss, values = loop_at_all(sizes, points, spec, cc, rz, parts)
+    return miss, cc, rz, values, notes
 
 
-def largest(values, miss):
-    """The largest of rising values that miss(value) passes, by bisection, as (None, found) or (first miss, None).
+# Search
 
-    miss returns (reason or None, found), and must pass every value below one that it passes."""
-    first, chosen = miss(values[0])
-    if first:
-        return first, None
-    low, high = 0, len(values) - 1
-    last, found = miss(values[high])
-    if not last:
-        return None, found
-    while high - low > 1:
-        middle = (low + high) // 2
-        failed, found = miss(values[middle])
-        if failed:
-            high = middle
-        else:
-            low, chosen = middle, found
-    return None, chosen
+class Evaluation:
+    """One design's outcome: its sizes, its first miss or None, the worst value of each goal, its least margin
+    over the goals, and its area."""
+
+    def __init__(self, shape, sizes, miss, values, goals, notes=()):
+        self.shape, self.sizes, self.miss, self.values, self.notes = shape, sizes, miss, values, list(notes)
+        self.least = sizing.least_margin(goals, values) if values else (-math.inf, "")
+        self.area = area_of(sizes) if sizes else math.inf
+
+    def rank(self):
+        """Meeting every goal first, then the largest least margin to 0.1 %, then the least area."""
+        return (self.miss is None, round(self.least[0], 3), -self.area)
 
 
-class Reach:
-    """The best worst-case value that any design reached for each goal, to name the goal farthest out of reach
-    when no design meets them all."""
+class Search:
+    """The staged search over the roles' lengths and gm/ID for each count of current units."""
 
-    def __init__(self, goals):
-        self.goals = goals
-        self.best = {}
-        self.design = ""
+    def __init__(self, spec, points, tables, iref_ua, verbose=False):
+        self.spec, self.points, self.tables, self.iref_ua, self.verbose = spec, points, tables, iref_ua, verbose
+        self.goals = goals_of(spec)
+        self.reach = sizing.Reach(self.goals)
+        self.evaluations = 0
+        self.found = {}
+        roles, coarse = spec["roles"], spec["search"]["coarse"]
+        self.fine = {name: [(length, value) for length in role["lengths"] for value in role["values"]]
+                     if name != "second" else [(length, None) for length in role["lengths"]]
+                     for name, role in roles.items()}
+        self.coarse = {name: [(length, value) for length in role["lengths"]
+                              for value in sorted({*role["values"][::coarse], role["values"][-1]})]
+                       if name != "second" else self.fine[name] for name, role in roles.items()}
 
-    def note(self, values):
-        for name, (value, where) in values.items():
-            known = self.best.get(name)
-            if known is None or worse(known[0], value, self.goals[name]["bound"]):
-                self.best[name] = (value, f"{self.design}, at {where}")
-
-    def farthest(self):
-        """The goal whose best value lies farthest beyond it, relative to the goal, as a sentence."""
-        beyond = []
-        for name, (value, where) in self.best.items():
-            goal = self.goals[name]
-            gap = (goal["value"] - value if goal["bound"] == "min" else value - goal["value"]) / (abs(goal["value"]) or 1)
-            if gap > 0:
-                beyond.append((gap, name, value, where))
-        if not beyond:
-            return "every target was met by some design, but none met all"
-        _, name, value, where = max(beyond)
-        goal = self.goals[name]
-        return (f"the farthest out of reach is {name} {'at least' if goal['bound'] == 'min' else 'at most'} "
-                f"{goal['value']:g} {goal['unit']}, whose best was {value:.4g} {goal['unit']} ({where})")
-
-
-def check_tables(spec, tables, points):
-    """Refuse a temperature, VDS or length that the tables do not hold, before the search, since the search would
-    read it as a design miss."""
-    for point in points:
-        for kind, wanted in spec_lengths(spec).items():
-            table = tables.table(kind, point.process)
-            try:
-                table.check(point.temp, TABLE_VDS)
-            except lut.LutError as error:
-                raise TableError(f"table error: {error}") from None
-            known = table.lengths(point.temp, TABLE_VDS)
-            for length in sorted(wanted):
-                if not known[0] <= length <= known[-1]:
-                    raise TableError(f"table error: {table.source}: L = {length:g} um is outside the table's "
-                                     f"{known[0]:g} to {known[-1]:g} um")
-
-
-def search(spec, points, tables, iref_ua, verbose=False):
-    """The design of least supply current that meets every target, and of largest Cc among equals."""
-    tails = range(spec["search"]["tail_units"][0], spec["search"]["tail_units"][1] + 1)
-    sinks = range(spec["search"]["sink_units"][0], spec["search"]["sink_units"][1] + 1)
-    typical = next(point for point in points if point.corner["name"] == "tt" and point.temp == 27)
-    reach = Reach(goals_of(spec))
-    for total in range(tails[0] + sinks[0], tails[-1] + sinks[-1] + 1):
-        found, misses = [], []
-        for tail in tails:
-            if total - tail not in sinks:
-                continue
-            sizes = shaped(spec, tables, iref_ua, tail, total - tail)
-            reach.design = f"tail {tail}, sink {total - tail}"
-
-            # Take a current that leaves the tables as this design's miss
-            try:
-                miss, values = check_static(sizes, points, spec)
-                reach.note(values)
-                if not miss:
-                    miss, compensation = compensate(sizes, points, spec, typical, reach)
-            except lut.LutError as error:
-                miss = str(error)
+    def evaluate(self, shape, tail, sink):
+        """One design, counted, each shape and count of units once."""
+        key = (tuple(sorted(shape.items())), tail, sink)
+        if key in self.found:
+            return self.found[key]
+        if self.evaluations >= self.spec["search"]["evaluations"]:
+            raise SizingError(f"the search reached its limit of {self.spec['search']['evaluations']} evaluations; "
+                              f"{self.reach.farthest()}")
+        self.evaluations += 1
+        self.reach.design = f"tail {tail}, sink {sink}, {shape_text(shape)}"
+        try:
+            sizes = shaped(self.spec, self.tables, self.iref_ua, shape, tail, sink)
+            miss, values, parts = check_static(sizes, self.points, self.spec)
+            self.reach.note(values)
             if miss:
-                misses.append(f"tail {tail}, sink {total - tail}: {miss}")
+                found = Evaluation(shape, sizes, miss, values, self.goals)
+            else:
+                miss, cc, rz, loop, notes = compensate(sizes, self.points, self.spec, parts)
+                self.reach.note(loop)
+                sizes = dict(sizes, cc=cc, rz=rz) if cc else sizes
+                found = Evaluation(shape, sizes, miss, {**values, **loop}, self.goals, notes)
+        except lut.LutError as error:
+            found = Evaluation(shape, None, str(error), {}, self.goals)
+        self.found[key] = found
+        return found
+
+    def descend(self, start, grid, tail, sink):
+        """The best design from start, by passes over the roles, each trying every value of one role on the grid
+        with the others held."""
+        best = self.evaluate(start, tail, sink)
+        for _ in range(self.spec["search"]["passes"]):
+            moved = False
+            for role, values in grid.items():
+                for value in values:
+                    found = self.evaluate(dict(best.shape, **{role: value}), tail, sink)
+                    if found.rank() > best.rank():
+                        best, moved = found, True
+            if not moved:
+                break
+        return best
+
+    def around(self, shape):
+        """The fine grid within one coarse step of a shape, each role."""
+        near = {}
+        for name, values in self.fine.items():
+            role = self.spec["roles"][name]
+            if name == "second":
+                near[name] = values
                 continue
-            cc, rz = compensation
-            found.append((cc["w"], tail, dict(sizes, cc=cc, rz=rz)))
-        if found:
-            chosen = choose(found)
-            print(f"size opamp: {total} units of current: tail {chosen['units']['tail']}, sink "
-                  f"{chosen['units']['sink']}, Cc {chosen['cc']['w']:g} um and Rz {chosen['rz']['l']:g} um meet every "
-                  f"target ({len(found)} of {len(found) + len(misses)} designs)", flush=True)
-            return chosen
-        print(f"size opamp: {total} units of current: none of {len(misses)} designs meets every target", flush=True)
-        if verbose:
-            for miss in misses:
-                print(f"size opamp:   {miss}", flush=True)
-    raise SizingError(f"no design in the search ranges meets the targets; {reach.farthest()}")
+            reach = role["step"] * self.spec["search"]["coarse"]
+            near[name] = [(length, value) for length, value in values if abs(value - shape[name][1]) <= reach + 1e-9]
+        return near
+
+    def at_total(self, total):
+        """Every split of total units between tail and sink, each searched coarse, then fine around its best."""
+        low, high = self.spec["search"]["tail_units"]
+        sinks = self.spec["search"]["sink_units"]
+        start = {name: values[len(values) // 2] for name, values in self.coarse.items()}
+        bests = []
+        for tail in range(low, high + 1):
+            sink = total - tail
+            if not sinks[0] <= sink <= sinks[1]:
+                continue
+            coarse = self.descend(start, self.coarse, tail, sink)
+            best = self.descend(coarse.shape, self.around(coarse.shape), tail, sink)
+            bests.append((tail, sink, best))
+            start = best.shape
+            if self.verbose:
+                print(f"size opamp:   tail {tail}, sink {sink}: {summary(best)}", flush=True)
+        return bests
 
 
-def choose(options):
-    """Of (Cc side, tail units, design) options of equal current, the largest Cc, then the fewest tail units."""
-    if not options:
-        raise SizingError("no design to choose from")
-    return max(options, key=lambda option: (option[0], -option[1]))[2]
+def shape_text(shape):
+    return ", ".join(f"{role} {length:g} um" + (f" at {value:g} /V" if value is not None else "")
+                     for role, (length, value) in shape.items())
+
+
+def summary(found):
+    least, name = found.least
+    if found.miss is None:
+        return f"meets every target, least margin {least * 100:+.1f} % ({name})"
+    return f"{found.miss}"
+
+
+def search(spec, points, tables, iref_ua, verbose=False, check=None):
+    """The design of least supply current that meets every goal, of the largest least margin among equals and of
+    least area among those; check(design) may refuse a design, which moves the search on."""
+    search_ = Search(spec, points, tables, iref_ua, verbose)
+    tails, sinks = spec["search"]["tail_units"], spec["search"]["sink_units"]
+    for total in range(tails[0] + sinks[0], tails[1] + sinks[1] + 1):
+        bests = search_.at_total(total)
+        meeting = sorted((found for _, _, found in bests if found.miss is None), key=Evaluation.rank, reverse=True)
+        print(f"size opamp: {total} units of current: {len(meeting)} of {len(bests)} splits meet every target, "
+              f"{search_.evaluations} designs so far", flush=True)
+        if meeting and (check is None or not spec["search"]["schematic_checks"]):
+            return meeting[0], search_
+        for found in meeting[:spec["search"]["schematic_checks"]]:
+            refusal = check(found.sizes)
+            if refusal is None:
+                return found, search_
+            print(f"size opamp:   tail {found.sizes['units']['tail']}, sink {found.sizes['units']['sink']}: "
+                  f"{refusal}; the search moves on", flush=True)
+    raise SizingError(f"no design in the search ranges meets the targets; {search_.reach.farthest()}")
+
+
+# Loop on the schematic
+
+# Points of least predicted margin, each of its own corner, whose loop runs on the schematic before the file is
+# written, since the loop model reads the margin 6 to 9 degrees high
+SCHEMATIC_POINTS = 2
+
+
+def design_values(sizes):
+    """A searched design as the design file's reader gives it, for rendering its netlists."""
+    return {"kit": kit.KIT, "unit": {"nmos": sizes["unit_nmos"]}, "units": sizes["units"],
+            "devices": sizes["devices"], "cc": sizes["cc"], "rz": sizes["rz"]}
+
+
+def schematic_check(spec, bias, points, folder):
+    """check(sizes) for search(): the loop bench on the design's schematic at its points of least predicted
+    margin, refusing a design whose margin there misses the target."""
+    target = next((target for target in spec["targets"].values() if target["figure"] == "phase_margin_deg"), None)
+
+    def check(sizes):
+        if target is None:
+            return None
+        margins = sorted((predict(sizes, point, spec)["phase_margin_deg"], k) for k, point in enumerate(points))
+        chosen = []
+        for margin, k in margins:
+            if all(points[k].corner["name"] != points[other].corner["name"] for _, other in chosen):
+                chosen.append((margin, k))
+            if len(chosen) == SCHEMATIC_POINTS:
+                break
+        cell = Path(folder) / "cumbias_amp.spice"
+        files.write_all({cell: netlist.amplifier_texts(design_values(sizes), bias, ".")[Path("cumbias_amp.spice")]})
+        for margin, k in chosen:
+            point = points[k]
+            found = run_bench("loop", cell, Path(folder) / f"loop_{point.corner['name']}_{point.temp:g}",
+                              point.corner, point.temp)
+            if "phase_margin_deg" not in found:
+                raise ngspice.SimulationError(f"the loop bench printed no phase_margin_deg at {point.name}")
+            simulated = found["phase_margin_deg"]
+            print(f"size opamp: loop on the schematic at {point.name}: {simulated:.1f} deg, predicted {margin:.1f} deg",
+                  flush=True)
+            if not sizing.meets(simulated, target):
+                return (f"phase margin {simulated:.1f} deg on the schematic at {point.name}, under "
+                        f"{target['value']:g} deg, where the model predicted {margin:.1f} deg")
+        return None
+
+    return check
 
 
 # Design file
@@ -663,18 +666,18 @@ def command(spec_path):
     return f"cumbias size opamp --spec {spec_path}"
 
 
-def mos_text(device):
-    return f"{{w = {device['w']:.2f}, l = {device['l']:.2f}, ng = {device['ng']}}}"
-
-
-def point_key(temp):
-    return f'"{temp:g}"'
+mos_text = sizing.mos_text
+point_key = sizing.point_key
 
 
 def render(spec, sizes, predictions, drifts):
     """The design file's text."""
     lines = [f"# Generated by `{command(spec['path'])}`; change the sizer or the spec, not this file",
              f'kit = "{kit.KIT}"', "",
+             "# Length in um and gm/ID in 1/V at tt and 27 C that the search chose for each role; the second stage's",
+             "# gm/ID follows from the load's VGS", "[choice]",
+             *(f"{role} = {{l = {choice['l']:.2f}, gm_id = {choice['gm_id']:.2f}}}"
+               for role, choice in sizes["choice"].items()), "",
              "# NMOS unit in um, which the IBIAS diode is",
              "[unit]", f"nmos = {mos_text(sizes['unit_nmos'])}", "",
              "# Tail and sink in NMOS units", "[units]",
@@ -718,7 +721,14 @@ def worst(predictions, drifts, target):
     return (min if target["bound"] == "min" else max)(values)
 
 
-def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT, verbose=False):
+def merit(predictions, spec):
+    """UGF x CL / I in MHz pF/mA at the point where it is least, the reference's and the load's current counted."""
+    load_pf = spec["conditions"]["load_pf"]
+    return min((figures["ugf_mhz"] * load_pf / figures["idd_ua"] * 1e3, f"{corner} {temp:g} C")
+               for corner, points in predictions.items() for temp, figures in points.items())
+
+
+def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT, verbose=False, folder=None):
     """Size the amplifier from its spec, write the design file and render its netlists."""
     # Check every input and output before the search
     kit.check(kit_name)
@@ -731,18 +741,26 @@ def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT, ve
         bias = design.load_bias(spec["bias"])
     except design.DesignError as error:
         raise SpecError(f"{spec_path}: bias = {spec['bias']!r}: {error}") from None
-    references = reference_currents(bias, spec["corners"])
+    references = sizing.reference_currents(bias, spec["corners"])
     if "tt" not in references:
         raise SizingError("the limits file has no tt corner")
+    if spec["search"]["schematic_checks"]:
+        ngspice.require()
+        for name in ("loop.sp", "cumbias_ref_state.spice"):
+            files.existing(Path("benches") / name, "bench file")
 
-    # Search the unit counts, then Cc and Rz
+    # Search the roles and the unit counts, then Cc and Rz
     tables = Tables()
     temps = spec["conditions"]["temps_c"]
-    points = [Point(corner, temp, references[corner["name"]], tables) for corner in spec["corners"] for temp in temps]
-    check_tables(spec, tables, points)
-    print(f"size opamp: {len(points)} corners and temperatures, reference {references['tt']['out_ua']:.2f} uA at tt",
+    points = [Point(corner, temp, sizing.reference_at(references, corner["name"], temp), tables)
+              for corner in spec["corners"] for temp in temps]
+    sizing.check_tables(spec_lengths(spec), tables, points, TABLE_VDS)
+    iref_ua = sizing.reference_at(references, "tt", 27.0)["out_ua"]
+    print(f"size opamp: {len(points)} corners and temperatures, reference {iref_ua:.2f} uA at tt and 27 C",
           flush=True)
-    sizes = search(spec, points, tables, references["tt"]["out_ua"], verbose)
+    check = schematic_check(spec, bias, points, folder or ngspice.own_folder("size_opamp"))
+    found, search_ = search(spec, points, tables, iref_ua, verbose, check)
+    sizes = found.sizes
 
     # Predict every figure of the chosen design
     predictions = {corner["name"]: {} for corner in spec["corners"]}
@@ -751,12 +769,24 @@ def size(spec_path, out="design/opamp.toml", cells="cells", kit_name=kit.KIT, ve
     drifts = {corner: max(figures["dc_gain_db"] for figures in points.values())
               - min(figures["dc_gain_db"] for figures in points.values()) for corner, points in predictions.items()}
     print_predictions(predictions, drifts)
+
+    # Print the choice, each target's closest point and the figure of merit
+    for role, choice in sizes["choice"].items():
+        print(f"size opamp: {role} L {choice['l']:g} um, gm/ID {choice['gm_id']:g} /V")
+    print(f"size opamp: tail {sizes['units']['tail']} and sink {sizes['units']['sink']} units, Cc {sizes['cc']['w']:g} "
+          f"um, Rz {sizes['rz']['w']:g}/{sizes['rz']['l']:g} um, after {search_.evaluations} designs")
+    for note in found.notes:
+        print(f"size opamp: {note}")
     for name, target in spec["targets"].items():
         value, where = worst(predictions, drifts, target)
         print(f"size opamp: {name} worst {value:.2f} {target['unit']} at {where}, target "
-              f"{'at least' if target['bound'] == 'min' else 'at most'} {target['value']:g}")
+              f"{'at least' if target['bound'] == 'min' else 'at most'} {target['value']:g}, margin "
+              f"{sizing.margin(value, target) * 100:+.1f} %")
     halved = min(figures["half_cc_pm_deg"] for points in predictions.values() for figures in points.values())
     print(f"size opamp: with Cc halved the least phase margin is {halved:.1f} deg")
+    figure, where = merit(predictions, spec)
+    print(f"size opamp: UGF x CL / I is {figure:.0f} MHz pF/mA at {where}, the reference's and the load's current "
+          "counted")
 
     # Check the text as a design file, then write it and its netlists together
     text = render(spec, sizes, predictions, drifts)
@@ -795,8 +825,9 @@ def figures_of(output):
     return found
 
 
-def run_bench(bench, cell, folder):
-    """Run a bench deck alone at tt on a cell file, laid out as the deck's include expects."""
+def run_bench(bench, cell, folder, corner=None, temp=None):
+    """Run a bench deck alone on a cell file, laid out as the deck's include expects, at tt as the deck holds it or
+    at a corner of the limits file and a temperature."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -804,9 +835,21 @@ def run_bench(bench, cell, folder):
     (folder / "bench").mkdir()
     shutil.copy(cell, folder / "cells" / "cumbias_amp.spice")
     shutil.copy(Path("benches") / "cumbias_ref_state.spice", folder / "bench")
-    shutil.copy(Path("benches") / f"{bench}.sp", folder / "bench")
+    deck = (Path("benches") / f"{bench}.sp").read_text()
+    if corner is not None:
+        deck = at_corner(deck, corner, temp, bench)
+    (folder / "bench" / f"{bench}.sp").write_text(deck)
     shutil.copy(kit.spiceinit(), folder / "bench" / ".spiceinit")
     return figures_of(ngspice.run_deck(folder / "bench", f"{bench}.sp", bench))
+
+
+def at_corner(deck, corner, temp, bench):
+    """A deck with its model libraries at a corner and its temperature set after the title."""
+    lines = deck.splitlines()
+    kept = [line for line in lines if not re.match(r"(?i)^\.lib\s+corner(MOShv|RES|CAP)\.lib\s", line)]
+    if len(lines) - len(kept) != len(kit.MODEL_LIBS):
+        raise ngspice.SimulationError(f"benches/{bench}.sp does not hold one .lib line of each corner library")
+    return "\n".join([kept[0], *kit.model_lines(corner), f".temp {temp:g}", *kept[1:]]) + "\n"
 
 
 def halved_cell(design_path, bias_path, folder):

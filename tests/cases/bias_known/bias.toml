@@ -62,11 +62,11 @@ su2b = 0.8240
 [prediction]
 window = [0, 120]
 ntc_weight = 0.6667
-tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, out_ua = 10.02}
-ss_rhigh = {ntc_ua = 6.52, ntc_ppm = -1315.3, ptc_ua = 3.00, ptc_ppm = 2581.7, out_ua = 9.38}
-ff_rlow = {ntc_ua = 7.01, ntc_ppm = -1447.9, ptc_ua = 3.91, ptc_ppm = 2622.4, out_ua = 10.79}
-ss_rlow = {ntc_ua = 8.15, ntc_ppm = -1229.9, ptc_ua = 4.15, ptc_ppm = 2661.0, out_ua = 12.18}
-ff_rhigh = {ntc_ua = 5.59, ntc_ppm = -1545.9, ptc_ua = 2.84, ptc_ppm = 2563.1, out_ua = 8.30}
+tt = {ntc_ua = 6.75, ntc_ppm = -1374.3, ptc_ua = 3.40, ptc_ppm = 2601.5, out_0c_ua = 10.02, out_ua = 10.02, out_120c_ua = 10.02}
+ss_rhigh = {ntc_ua = 6.52, ntc_ppm = -1315.3, ptc_ua = 3.00, ptc_ppm = 2581.7, out_0c_ua = 9.38, out_ua = 9.38, out_120c_ua = 9.38}
+ff_rlow = {ntc_ua = 7.01, ntc_ppm = -1447.9, ptc_ua = 3.91, ptc_ppm = 2622.4, out_0c_ua = 10.79, out_ua = 10.79, out_120c_ua = 10.79}
+ss_rlow = {ntc_ua = 8.15, ntc_ppm = -1229.9, ptc_ua = 4.15, ptc_ppm = 2661.0, out_0c_ua = 12.18, out_ua = 12.18, out_120c_ua = 12.18}
+ff_rhigh = {ntc_ua = 5.59, ntc_ppm = -1545.9, ptc_ua = 2.84, ptc_ppm = 2563.1, out_0c_ua = 8.30, out_ua = 8.30, out_120c_ua = 8.30}
 
 # Branch runs of this design over 0 to 120 C: currents at 27 C in uA, end-point slopes of the branches and of the output stage's gain, and the box coefficient of the output, in ppm/C
 [branch_runs]

@@ -58,7 +58,7 @@ make
 make check
 ```
 
-`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib and pytest from PyPI, and installs cumbias into it from `src/` with its `cumbias` command. It then renders the netlists into `build/rebuilt`, runs both sizers again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, writes its LEF into `build/lef`, and runs the project's own layout checks on each layout. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
+`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib, numpy and pytest from PyPI, and installs cumbias into it from `src/` with its `cumbias` command. It then renders the netlists into `build/rebuilt`, runs both sizers again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, writes its LEF into `build/lef`, and runs the project's own layout checks on each layout. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
 
 The tests print one line each as they run and every failure in full. The figures that each test compares go to `build/test/figures.txt`.
 
@@ -97,7 +97,7 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 | `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
 | `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
 | `cumbias size bias --tc-window 0:120 [--max-ppm P] [--out FILE]` | sizes the reference from branch runs at the five corners, predicts each branch's current and slope from the tables, and writes both into the design file; by default it must meet the iref_tc limit |
-| `cumbias size opamp --spec FILE [--out FILE] [--cells DIR] [-v]` | sizes the amplifier from the tables at every corner and temperature, writes `design/opamp.toml` with its predictions, and renders the amplifier's netlists into `cells/`; it prints one line for each count of current units, and with `-v` one more line for each design of that count that fails, with its reason |
+| `cumbias size opamp --spec FILE [--out FILE] [--cells DIR] [-v]` | searches the length and gm/ID of each device role, the unit counts, Cc and Rz from the tables at every corner and temperature, runs the chosen design's loop on the schematic where its predicted margin is least, writes `design/opamp.toml` with its predictions, and renders the amplifier's netlists into `cells/`; it prints one line for each count of current units, and with `-v` one more line for the best design of each split of that count |
 | `cumbias size dist --spec FILE [--out FILE] [--cells DIR]` | sizes the distribution cell from the tables at every corner and temperature, writes `design/dist.toml` with its predictions, and renders `cells/cumbias_dist.spice` |
 | `cumbias accuracy bias` | sweeps the whole cell at tt and prints each branch slope predicted from the tables beside ngspice's, and a miss where they differ by more than 20 % |
 | `cumbias accuracy opamp` | runs the central block's schematic at tt and 27 C and prints each predicted figure beside ngspice's, and a miss where they differ by more than 20 % |

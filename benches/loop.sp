@@ -6,20 +6,23 @@
 .include cumbias_ref_state.spice
 .param vdd=3.3
 
+* Input's common mode and load capacitance, which a characterisation run may set with --at
+.param vin={vdd/2} cload=5p
+
 * Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
 * otherwise stall Newton at the operating point.
 .options reltol=1e-4 rshunt=1e12
 
 * Sources
 VDD vdd 0 {vdd}
-VINP inp 0 {vdd/2}
+VINP inp 0 {vin}
 VIREF iref 0 1.0
 
 * Cell
 XAMP vdd 0 inp fb out iref cumbias_amp
 
 * Load
-CL out 0 5p
+CL out 0 {cload}
 RL out 0 50k
 
 * Loop-gain probe, INN side at fb

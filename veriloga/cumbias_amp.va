@@ -9,11 +9,11 @@ module cumbias_amp(VDD, VSS, INP, INN, OUT, IREF);
     electrical first, second;
 
     // Figures at tt and 27 C after extraction
-    parameter real dc_gain_db = 77.95557 from (0:inf);         // dc_gain, 77.96 dB
-    parameter real ugf = 23.30558e6 from (0:inf);              // ugf, 23.31 MHz
-    parameter real phase_margin_deg = 69.1128 from (0:90);     // phase_margin, 69.11 deg
-    parameter real slew_rate = 16.409134e6 from (0:inf);       // slew_rate, 16.41 V/us
-    parameter real supply_current = 259.928e-6 from [0:inf);   // supply_current, 302.937 uA less the load's 33.000 uA and IREF's 10.009 uA
+    parameter real dc_gain_db = 70.04066 from (0:inf);         // dc_gain, 70.04 dB
+    parameter real ugf = 29.05633e6 from (0:inf);              // ugf, 29.06 MHz
+    parameter real phase_margin_deg = 77.2973 from (0:90);     // phase_margin, 77.30 deg
+    parameter real slew_rate = 13.530274e6 from (0:inf);       // slew_rate, 13.53 V/us
+    parameter real supply_current = 159.249e-6 from [0:inf);   // supply_current, 202.258 uA less the load's 33.000 uA and IREF's 10.009 uA
     parameter real iref = 10.009e-6 from [0:inf);              // iref_value at 1.0 V, 10.009 uA
     parameter real swing_high = 15.32e-3 from [0:inf);         // not characterised: measured once below VDD on the extracted netlist by benches/model/swing.sp
     parameter real swing_low = 0 from [0:inf);                 // not characterised: measured there at 7 nV above VSS, so at the rail

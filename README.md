@@ -27,8 +27,8 @@ The amplifier is an NMOS pair with a PMOS mirror load, followed by a PMOS common
 | Port of cumbias_amp | Kind | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.3 V and ground |
-| INP, INN | analog input | common-mode range includes 1.65 V |
-| OUT | analog output | drives 5 pF parallel to 50 kohm to VSS |
+| INP, INN | analog input | common-mode range 0.7 to 2.8 V at tt and 27 C, as the amplifier guide gives under Input range and load |
+| OUT | analog output | drives 5 pF parallel to 50 kohm to VSS, and up to 11 pF with 55 deg of phase margin at every corner and temperature, as the amplifier guide gives under Input range and load |
 | IREF | current output | the reference's IOUT_DIST, for the distribution cell |
 
 The distribution cell sinks the reference's IOUT_DIST into a cascoded NMOS diode and gives four 1:1 cascoded copies. The input current through a resistor sets the cascodes' gate above the mains', so the cell needs no other bias.

@@ -16,9 +16,9 @@ The typical run is the project's own addition. It shows how much of a change at 
 
 ## Results
 
-`make crossings` on the work tree of commit 0fff8d0 gave the figures below, each the worst of its bench at that crossing. The reference's iref figure is the least and the greatest output current at 1.0 V and 2.3 V. The line figure sweeps the supply from 3.0 V to 3.6 V itself at the crossing's temperature, so it depends on the corner and the temperature but not on the crossing's supply. At ff_rhigh, for example, it reads 0.163 %/V at 0 C and 0.595 %/V at 120 C. The coefficient sweeps the temperature from 0 to 120 C itself at the crossing's supply, so it depends on the corner and the supply but not on the crossing's temperature.
+`make crossings` on the work tree of commit f24c097 gave the figures below, each the worst of its bench at that crossing. The reference's iref figure is the least and the greatest output current at 1.0 V and 2.3 V. The line figure sweeps the supply from 3.0 V to 3.6 V itself at the crossing's temperature, so it depends on the corner and the temperature but not on the crossing's supply. At ff_rhigh, for example, it reads 0.163 %/V at 0 C and 0.595 %/V at 120 C. The coefficient sweeps the temperature from 0 to 120 C itself at the crossing's supply, so it depends on the corner and the supply but not on the crossing's temperature.
 
-The reference's figures are the same, to the digits shown, as those of the earlier run at commit d30420d, since the reference has not changed since. The amplifier and the distribution cell were resized at commit 6d8da08, so their figures are new.
+The reference's figures are the same, to the digits shown, as those of the earlier run at commit d30420d, since the reference has not changed since. The amplifier was sized by the search at commit f24c097, and the distribution cell follows the reference's predicted current, so their figures are new.
 
 ### Reference, iref and startup benches
 
@@ -49,64 +49,64 @@ The reference's figures are the same, to the digits shown, as those of the earli
 
 | Corner | Supply (V) | Temp (C) | DC gain (dB) | UGF (MHz) | Phase margin (deg) | Slew (V/us) |
 |---|---|---|---|---|---|---|
-| ss_rhigh | 3.30 | 0 | 77.96 | 21.83 | 74.47 | 14.04 |
-| ss_rlow | 3.30 | 0 | 78.03 | 28.84 | 64.33 | 21.36 |
-| ss_rhigh | 2.97 | 0 | 77.61 | 21.33 | 74.07 | 14.03 |
-| ss_rlow | 2.97 | 0 | 77.65 | 28.27 | 64.03 | 21.35 |
-| ss_rhigh | 3.63 | 0 | 78.22 | 22.30 | 74.86 | 14.04 |
-| ss_rlow | 3.63 | 0 | 78.30 | 29.38 | 64.63 | 21.36 |
-| ff_rhigh | 3.30 | 0 | 78.06 | 21.28 | 74.27 | 12.73 |
-| ff_rhigh | 2.97 | 0 | 77.75 | 20.78 | 73.84 | 12.73 |
-| ff_rhigh | 3.63 | 0 | 78.29 | 21.77 | 74.69 | 12.74 |
-| ff_rhigh | 3.30 | 120 | 77.07 | 16.00 | 71.71 | 12.60 |
-| ff_rlow | 3.30 | 120 | 77.23 | 22.03 | 62.29 | 19.49 |
-| ff_rhigh | 2.97 | 120 | 76.80 | 15.68 | 71.33 | 12.59 |
-| ff_rlow | 2.97 | 120 | 76.93 | 21.64 | 62.02 | 19.48 |
-| ff_rhigh | 3.63 | 120 | 77.26 | 16.33 | 72.10 | 12.64 |
-| ff_rlow | 3.63 | 120 | 77.43 | 22.41 | 62.57 | 19.51 |
-| ss_rlow | 3.30 | 120 | 77.32 | 22.79 | 62.52 | 21.69 |
-| ss_rlow | 2.97 | 120 | 76.98 | 22.40 | 62.28 | 21.67 |
-| ss_rlow | 3.63 | 120 | 77.56 | 23.15 | 62.78 | 21.70 |
-| tt | 2.97 | 27 | 77.63 | 22.82 | 68.76 | 16.41 |
-| tt | 3.63 | 27 | 78.19 | 23.76 | 69.46 | 16.41 |
+| ss_rhigh | 3.30 | 0 | 70.06 | 30.76 | 79.56 | 12.62 |
+| ss_rlow | 3.30 | 0 | 70.49 | 34.17 | 72.77 | 15.51 |
+| ss_rhigh | 2.97 | 0 | 69.85 | 29.72 | 79.66 | 12.61 |
+| ss_rlow | 2.97 | 0 | 70.28 | 33.27 | 72.61 | 15.50 |
+| ss_rhigh | 3.63 | 0 | 70.21 | 31.77 | 79.44 | 12.62 |
+| ss_rlow | 3.63 | 0 | 70.63 | 35.03 | 72.91 | 15.52 |
+| ff_rhigh | 3.30 | 0 | 70.10 | 29.69 | 80.11 | 11.50 |
+| ff_rhigh | 2.97 | 0 | 69.90 | 28.63 | 80.17 | 11.49 |
+| ff_rhigh | 3.63 | 0 | 70.23 | 30.73 | 80.02 | 11.51 |
+| ff_rhigh | 3.30 | 120 | 68.66 | 19.10 | 82.38 | 11.09 |
+| ff_rlow | 3.30 | 120 | 69.16 | 23.33 | 72.50 | 14.39 |
+| ff_rhigh | 2.97 | 120 | 68.47 | 18.51 | 81.92 | 11.08 |
+| ff_rlow | 2.97 | 120 | 68.98 | 22.77 | 72.05 | 14.38 |
+| ff_rhigh | 3.63 | 120 | 68.79 | 19.74 | 82.79 | 11.13 |
+| ff_rlow | 3.63 | 120 | 69.28 | 23.88 | 72.93 | 14.40 |
+| ss_rlow | 3.30 | 120 | 69.27 | 24.39 | 72.51 | 15.58 |
+| ss_rlow | 2.97 | 120 | 69.07 | 23.82 | 72.12 | 15.56 |
+| ss_rlow | 3.63 | 120 | 69.40 | 24.92 | 72.88 | 15.58 |
+| tt | 2.97 | 27 | 69.85 | 28.18 | 77.14 | 13.52 |
+| tt | 3.63 | 27 | 70.17 | 29.90 | 77.43 | 13.54 |
 
 ### Distribution cell, dist bench
 
 | Corner | Supply (V) | Temp (C) | Copy error (%) | Output resistance (Mohm) |
 |---|---|---|---|---|
-| ss_rhigh | 3.30 | 0 | 0.127 | 133.2 |
-| ss_rlow | 3.30 | 0 | 0.103 | 128.4 |
-| ss_rhigh | 2.97 | 0 | 0.127 | 133.1 |
-| ss_rlow | 2.97 | 0 | 0.103 | 128.3 |
-| ss_rhigh | 3.63 | 0 | 0.127 | 133.2 |
-| ss_rlow | 3.63 | 0 | 0.103 | 128.5 |
-| ff_rhigh | 3.30 | 0 | 0.166 | 116.0 |
-| ff_rhigh | 2.97 | 0 | 0.166 | 116.0 |
-| ff_rhigh | 3.63 | 0 | 0.166 | 116.1 |
-| ff_rhigh | 3.30 | 120 | 0.150 | 135.1 |
-| ff_rlow | 3.30 | 120 | 0.119 | 131.8 |
-| ff_rhigh | 2.97 | 120 | 0.150 | 135.0 |
-| ff_rlow | 2.97 | 120 | 0.119 | 131.7 |
-| ff_rhigh | 3.63 | 120 | 0.149 | 135.6 |
-| ff_rlow | 3.63 | 120 | 0.119 | 131.9 |
-| ss_rlow | 3.30 | 120 | 0.084 | 162.3 |
-| ss_rlow | 2.97 | 120 | 0.084 | 162.2 |
-| ss_rlow | 3.63 | 120 | 0.084 | 162.5 |
-| tt | 2.97 | 27 | 0.128 | 125.7 |
-| tt | 3.63 | 27 | 0.127 | 125.9 |
+| ss_rhigh | 3.30 | 0 | 0.125 | 134.9 |
+| ss_rlow | 3.30 | 0 | 0.101 | 130.2 |
+| ss_rhigh | 2.97 | 0 | 0.125 | 134.9 |
+| ss_rlow | 2.97 | 0 | 0.101 | 130.2 |
+| ss_rhigh | 3.63 | 0 | 0.125 | 135.0 |
+| ss_rlow | 3.63 | 0 | 0.101 | 130.3 |
+| ff_rhigh | 3.30 | 0 | 0.164 | 117.4 |
+| ff_rhigh | 2.97 | 0 | 0.164 | 117.3 |
+| ff_rhigh | 3.63 | 0 | 0.164 | 117.5 |
+| ff_rhigh | 3.30 | 120 | 0.148 | 136.9 |
+| ff_rlow | 3.30 | 120 | 0.117 | 133.7 |
+| ff_rhigh | 2.97 | 120 | 0.148 | 136.8 |
+| ff_rlow | 2.97 | 120 | 0.117 | 133.6 |
+| ff_rhigh | 3.63 | 120 | 0.147 | 137.4 |
+| ff_rlow | 3.63 | 120 | 0.117 | 133.9 |
+| ss_rlow | 3.30 | 120 | 0.082 | 165.2 |
+| ss_rlow | 2.97 | 120 | 0.082 | 165.0 |
+| ss_rlow | 3.63 | 120 | 0.082 | 165.2 |
+| tt | 2.97 | 27 | 0.126 | 127.4 |
+| tt | 3.63 | 27 | 0.126 | 127.6 |
 
 Every binding row held at every crossing.
 
 | Row | Limit | Worst over the crossings | Where |
 |---|---|---|---|
-| dc_gain | at least 60 dB | 76.80 | ff_rhigh, 2.97 V, 120 C |
-| ugf | at least 15 MHz | 15.68 | ff_rhigh, 2.97 V, 120 C |
-| phase_margin | at least 55 deg | 62.02 | ff_rlow, 2.97 V, 120 C |
+| dc_gain | at least 60 dB | 68.47 | ff_rhigh, 2.97 V, 120 C |
+| ugf | at least 15 MHz | 18.51 | ff_rhigh, 2.97 V, 120 C |
+| phase_margin | at least 55 deg | 72.05 | ff_rlow, 2.97 V, 120 C |
 | iref_tc | at most 500 ppm/C | 124.5 | ss_rlow, 3.63 V |
 | iref_value | 5 to 20 uA | 8.20 | ff_rhigh, 2.97 V, 120 C |
 | startup | 0.95 to 1.05 | 0.99999 | |
-| dist_copy | at most 5 % | 0.166 | ff_rhigh, 0 C, at each supply |
-| dist_rout | at least 20 Mohm | 116.0 | ff_rhigh, 3.3 V and 2.97 V, 0 C |
+| dist_copy | at most 5 % | 0.164 | ff_rhigh, 2.97 V, 0 C |
+| dist_rout | at least 20 Mohm | 117.3 | ff_rhigh, 2.97 V, 0 C |
 
 ## What failed
 
@@ -127,7 +127,7 @@ The start-up is slow at low supply because each loop's kick is a stack of three 
 
 The third stack still missed 50 us, and its leakage once the reference runs raised the output at ff_rhigh, 3.63 V and 120 C by 2.6 % and the coefficient there from 93.2 to 142.6 ppm/C. A diode stack strong enough for 2.97 V leaks at 3.63 V, so meeting the row at low supply needs a start-up that turns itself off, which is a redesign of the reference and not a resizing. The design keeps the first stack.
 
-The line sensitivity at ff_rhigh and 120 C is more than three times that at 27 C. The specification's iref_line row measures it at 27 C, where it already misses, and its iref_line_ends row at 0 and 120 C reads the same 0.595 %/V at ff_rhigh and 120 C in the sign-off run at commit 0fff8d0. The study did not look for its cause.
+The line sensitivity at ff_rhigh and 120 C is more than three times that at 27 C. The specification's iref_line row measures it at 27 C, where it already misses, and its iref_line_ends row at 0 and 120 C reads the same 0.595 %/V at ff_rhigh and 120 C in the sign-off run at commit f24c097. The study did not look for its cause.
 
 ## Not run
 

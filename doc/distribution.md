@@ -19,9 +19,9 @@ The input current flows through the resistor RB from IIN to the node `gate`, the
 |---|---|---|
 | M0 to M4 | 18.62/8, two units of 9.31/8 | mains, the mirror |
 | MC0 to MC4 | 15.06/2, two units of 7.53/2 | cascodes |
-| RB | 8 rppd segments of 1/21.28 | cascode bias, 44.7 kohm at the kit's typical sheet resistance |
+| RB | 8 rppd segments of 1/21.45 | cascode bias, 45.1 kohm at the kit's typical sheet resistance |
 
-These are the sizes that `cumbias size dist` wrote into design/dist.toml at commit 6d8da08. The input sits at VGS of M0 plus I x RB, which the same run predicts at 1.18 V (ff_rhigh, 120 C) to 1.48 V (ss_rlow, 0 C), well below the 2.3 V at which the iref bench holds the reference's output to its limits. The mains are 8 um long, because a 1:1 copy's mismatch falls with the gate length at a given gm/ID. At gm/ID of 6 /V, two units of 9.31/8 um give each main 149 um2 of gate.
+These are the sizes that `cumbias size dist` wrote into design/dist.toml at commit f24c097. The input sits at VGS of M0 plus I x RB, which the same run predicts at 1.18 V (ff_rhigh, 120 C) to 1.49 V (ss_rlow, 0 C), well below the 2.3 V at which the iref bench holds the reference's output to its limits. The mains are 8 um long, because a 1:1 copy's mismatch falls with the gate length at a given gm/ID. At gm/ID of 6 /V, two units of 9.31/8 um give each main 149 um2 of gate.
 
 ## Sizing
 
@@ -63,56 +63,56 @@ Each device's two units are mirrored about the array's centre, so every main's c
 
 ## Results after extraction
 
-`signoff run signoff/cumbias.toml` in `.ci/run` at commit 0fff8d0 measured the extracted cumbias_dist, fed by the extracted cumbias_ref, at the five corners and three temperatures, and ended SIGNOFF PASS.
+`signoff run signoff/cumbias.toml` in `.ci/run` at commit f24c097 measured the extracted cumbias_dist, fed by the extracted cumbias_ref, at the five corners and three temperatures, and ended SIGNOFF PASS.
 
 | Corner | Temp (C) | Copy error (%) | Output resistance (Mohm) |
 |---|---|---|---|
-| tt | 0 | 0.132 | 120.9 |
-| tt | 27 | 0.128 | 125.8 |
-| tt | 120 | 0.114 | 146.1 |
-| ss_rhigh | 0 | 0.127 | 133.2 |
-| ss_rhigh | 27 | 0.123 | 138.5 |
-| ss_rhigh | 120 | 0.109 | 160.5 |
-| ff_rlow | 0 | 0.138 | 108.9 |
-| ff_rlow | 27 | 0.133 | 113.5 |
-| ff_rlow | 120 | 0.119 | 131.8 |
-| ss_rlow | 0 | 0.103 | 128.4 |
-| ss_rlow | 27 | 0.098 | 134.8 |
-| ss_rlow | 120 | 0.084 | 162.3 |
-| ff_rhigh | 0 | 0.166 | 116.0 |
-| ff_rhigh | 27 | 0.161 | 120.0 |
-| ff_rhigh | 120 | 0.150 | 135.1 |
+| tt | 0 | 0.131 | 122.4 |
+| tt | 27 | 0.126 | 127.6 |
+| tt | 120 | 0.112 | 148.2 |
+| ss_rhigh | 0 | 0.125 | 134.9 |
+| ss_rhigh | 27 | 0.121 | 140.4 |
+| ss_rhigh | 120 | 0.108 | 162.9 |
+| ff_rlow | 0 | 0.136 | 110.3 |
+| ff_rlow | 27 | 0.131 | 114.9 |
+| ff_rlow | 120 | 0.117 | 133.7 |
+| ss_rlow | 0 | 0.101 | 130.2 |
+| ss_rlow | 27 | 0.097 | 136.7 |
+| ss_rlow | 120 | 0.082 | 165.2 |
+| ff_rhigh | 0 | 0.164 | 117.4 |
+| ff_rhigh | 27 | 0.160 | 121.4 |
+| ff_rhigh | 120 | 0.148 | 136.9 |
 
 The prediction comes from `cumbias size dist` at the same commit, and leaves out the drain-bulk current that the Accuracy section describes.
 
 | Row | Limit | After extraction | Prediction |
 |---|---|---|---|
-| dist_copy | at most 5 % | 0.166 at ff_rhigh, 0 C | 0.061 at ff_rhigh, 120 C |
-| dist_rout | at least 20 Mohm | 108.9 at ff_rlow, 0 C | 368.4 at ff_rlow, 120 C |
-| dist_copy_mismatch (stretch) | at most 3 % over 30 samples | 1.45 at tt, sample 26 | not predicted |
-| dist_area (stretch) | no limit | 3974 um2 | |
+| dist_copy | at most 5 % | 0.164 at ff_rhigh, 0 C | 0.062 at ff_rhigh, 120 C |
+| dist_rout | at least 20 Mohm | 110.3 at ff_rlow, 0 C | 378.9 at ff_rlow, 120 C |
+| dist_copy_mismatch (stretch) | at most 3 % over 30 samples | 1.79 at tt, sample 18 | not predicted |
+| dist_area (stretch) | no limit | 3986 um2 | |
 
 ## Accuracy
 
-`cumbias accuracy dist` runs the schematic at tt and at each temperature of the spec, fed by an ideal source of the predicted input current, with the four outputs held together at 1.0 V, 3.0 V, 1.5 V and again 3.0 V. It compares each predicted figure with ngspice, and prints a figure more than 20 % off as a miss, which stands in signoff/pending under sizing:prediction. At commit 6d8da08 it gave the following.
+`cumbias accuracy dist` runs the schematic at tt and at each temperature of the spec, fed by an ideal source of the predicted input current, with the four outputs held together at 1.0 V, 3.0 V, 1.5 V and again 3.0 V. It compares each predicted figure with ngspice, and prints a figure more than 20 % off as a miss, which stands in signoff/pending under sizing:prediction. In `.ci/run` at commit f24c097 it gave the following.
 
 | Figure | Temp (C) | Predicted | Simulated | Error |
 |---|---|---|---|---|
-| Input voltage (V) | 0 | 1.360 | 1.348 | +0.9 % |
-| Input voltage (V) | 27 | 1.350 | 1.339 | +0.8 % |
-| Input voltage (V) | 120 | 1.310 | 1.305 | +0.4 % |
-| Mains' drain voltage (V) | 0 | 0.470 | 0.454 | +3.6 % |
-| Mains' drain voltage (V) | 27 | 0.470 | 0.457 | +2.9 % |
+| Input voltage (V) | 0 | 1.360 | 1.353 | +0.5 % |
+| Input voltage (V) | 27 | 1.350 | 1.342 | +0.6 % |
+| Input voltage (V) | 120 | 1.310 | 1.304 | +0.5 % |
+| Mains' drain voltage (V) | 0 | 0.470 | 0.457 | +2.8 % |
+| Mains' drain voltage (V) | 27 | 0.470 | 0.460 | +2.2 % |
 | Mains' drain voltage (V) | 120 | 0.490 | 0.473 | +3.7 % |
-| Copy error at 1.0 V (%) | 0 | 0.002 | 0.002 | +32.9 %, a miss |
-| Copy error at 1.0 V (%) | 27 | 0.002 | 0.002 | +13.9 % |
-| Copy error at 1.0 V (%) | 120 | 0.003 | 0.003 | -13.9 % |
-| Copy error at 3.0 V (%) | 0 | 0.037 | 0.127 | -70.9 %, a miss |
-| Copy error at 3.0 V (%) | 27 | 0.040 | 0.123 | -67.4 %, a miss |
-| Copy error at 3.0 V (%) | 120 | 0.048 | 0.109 | -56.0 %, a miss |
-| Output resistance (Mohm) | 0 | 550.8 | 123.4 | +346.3 %, a miss |
-| Output resistance (Mohm) | 27 | 517.3 | 128.5 | +302.5 %, a miss |
-| Output resistance (Mohm) | 120 | 441.7 | 149.8 | +194.9 %, a miss |
+| Copy error at 1.0 V (%) | 0 | 0.002 | 0.001 | +34.6 %, a miss |
+| Copy error at 1.0 V (%) | 27 | 0.002 | 0.002 | +14.9 % |
+| Copy error at 1.0 V (%) | 120 | 0.003 | 0.003 | -14.1 % |
+| Copy error at 3.0 V (%) | 0 | 0.036 | 0.125 | -71.2 %, a miss |
+| Copy error at 3.0 V (%) | 27 | 0.039 | 0.121 | -67.8 %, a miss |
+| Copy error at 3.0 V (%) | 120 | 0.047 | 0.109 | -57.0 %, a miss |
+| Output resistance (Mohm) | 0 | 562.5 | 125.3 | +348.8 %, a miss |
+| Output resistance (Mohm) | 27 | 525.9 | 130.3 | +303.8 %, a miss |
+| Output resistance (Mohm) | 120 | 447.8 | 150.6 | +197.3 %, a miss |
 
 The voltages come within 3.7 %, with the mains read at their own VDS and the cascodes with their source on the mains' drain. The output resistance and the copy error at 3.0 V miss, because the cell's output resistance is set by the output cascode's drain-bulk current, which no table holds. An operating point of the cell at commit 6d8da08 at tt and 27 C shows it. It comes from a short ngspice deck with IIN at 10.2 uA and all four outputs at the same voltage, and reads OUT1's current and the ids of MC1 and M1.
 

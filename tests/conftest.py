@@ -39,6 +39,18 @@ def run_deck_output(folder, deck):
     return result.returncode, result.stdout + result.stderr
 
 
+def project(folder, *parts):
+    """A copy of parts of the repository in folder, for commands that read their inputs from their folder."""
+    for part in parts:
+        source, copy = ROOT / part, Path(folder) / part
+        if source.is_dir():
+            shutil.copytree(source, copy)
+        else:
+            copy.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source, copy)
+    return Path(folder)
+
+
 def two_pole_figures(gain, first_pole, second_pole):
     """DC gain at 10 Hz, unity crossing in MHz and phase margin of A / ((1 + jf/p1)(1 + jf/p2))."""
     # |T|^2 = 1 is a quadratic in f^2: f^4 / (p1 p2)^2 + f^2 (1/p1^2 + 1/p2^2) + 1 - A^2 = 0

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import project
 from cumbias import cli, design, lut, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,17 +14,6 @@ TABLES = "tests/cases/lut"
 ROW = "27,1.65,0,1,0.5,1,20,50,1,0.6,0.1"
 POSITIVE = ["ft_ghz", "gm_gds", "gm_id_per_v", "id_w_ua_um", "l_um", "vdsat_v"]
 
-
-def project(work, *parts):
-    """A copy of parts of the repository, for commands that read their inputs from their folder."""
-    for part in parts:
-        source, copy = ROOT / part, work / part
-        if source.is_dir():
-            shutil.copytree(source, copy)
-        else:
-            copy.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(source, copy)
-    return work
 
 
 def committed(work):

@@ -14,6 +14,7 @@ import klayout.db as db
 import pytest
 
 import cumbias
+from conftest import project
 from cumbias import cli, design, files, gdsfix, layout, library, lut, netlist, ngspice
 from cumbias.blocks import bias, opamp
 
@@ -82,17 +83,6 @@ def refused_process(arguments, *named, cwd=ROOT, path=None):
 def no_run(*arguments, **options):
     raise AssertionError("a run started before the refusal")
 
-
-def project(tmp_path, *parts):
-    """A copy of parts of the repository in tmp_path, for commands that read their inputs from their folder."""
-    for part in parts:
-        source, copy = ROOT / part, tmp_path / part
-        if source.is_dir():
-            shutil.copytree(source, copy)
-        else:
-            copy.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(source, copy)
-    return tmp_path
 
 
 def replace(path, old, new, count=1):

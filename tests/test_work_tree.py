@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import project
 from cumbias import cli, design, netlist, ngspice
 from cumbias.blocks import opamp
 
@@ -26,16 +27,6 @@ def snapshot(root=ROOT):
 def listing(folder):
     return sorted(str(path.relative_to(folder)) for path in Path(folder).rglob("*"))
 
-
-def project(tmp_path, *parts):
-    for part in parts:
-        source, copy = ROOT / part, tmp_path / part
-        if source.is_dir():
-            shutil.copytree(source, copy)
-        else:
-            copy.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(source, copy)
-    return tmp_path
 
 
 def main(arguments):

@@ -43,13 +43,18 @@ def model_lines(corner):
     return lines
 
 
-def corner_parameter(library, section, name):
-    """A .param of one section of a kit corner library, such as rsh_rppd in res_wcs, as a number."""
+def model_library(library):
+    """The text of one of the kit's ngspice model libraries."""
     path = root() / "libs.tech" / "ngspice" / "models" / library
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise KitError(f"{path}: no such model library") from None
+
+
+def corner_parameter(library, section, name):
+    """A .param of one section of a kit corner library, such as rsh_rppd in res_wcs, as a number."""
+    text = model_library(library)
     block = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text)
     if not block:
         raise KitError(f"{library} has no section {section}")
@@ -81,13 +86,10 @@ RPPD_HEADS_OHM_UM = 55.0
 # Growth of an rppd body's drawn width in um, weff = w + 0.006 um in the kit's rppd model
 RPPD_WIDTH_GROWTH_UM = 0.006
 
+
 def model_parameters(library, model, names):
     """Named parameters of one .model card of a kit model library, as numbers."""
-    path = root() / "libs.tech" / "ngspice" / "models" / library
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise KitError(f"{path}: no such model library") from None
+    text = model_library(library)
     card = re.search(rf"(?ims)^\.model\s+{re.escape(model)}\s+\S+\s*\n((?:\+.*\n?)*)", text)
     if not card:
         raise KitError(f"{library} has no model {model}")

@@ -8,7 +8,9 @@
 
 * Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
 * otherwise stall Newton at the operating point.
-.options reltol=1e-4 rshunt=1e12
+* Solve with KLU, since the sparse solver of ngspice took four times as long on the netlist
+* with wire resistance for the same figures.
+.options reltol=1e-4 rshunt=1e12 klu
 
 * Sources
 VDD vdd 0 {vdd}

@@ -82,19 +82,28 @@ def element_nets(tokens):
     return [word for word in tokens[1:1 + NODE_COUNTS.get(kind, 0)] if "=" not in word and "(" not in word]
 
 
+def net_of(node):
+    """The schematic net of a node. Extraction with wire resistance splits a net N into pieces named N__suffix."""
+    return node.lower().split("__")[0]
+
+
 def is_feedback(tokens):
-    """MN12 or one of its fingers: gate on g2, drain and source on pg1 and r0 in either order."""
+    """MN12 or one of its fingers: gate on g2, drain and source on pg1 and r0 in either order, each maybe on a piece."""
     if not tokens[0].lower().startswith("x"):
         return False
     nets, model = instance_parts(tokens)
     if model != DEVICE or len(nets) != 4:
         return False
-    drain, gate, source, _ = (net.lower() for net in nets)
+    drain, gate, source, _ = (net_of(node) for node in nets)
     return gate == "g2" and {drain, source} == {"pg1", "r0"}
 
 
 def split_loop(text):
-    """The netlist with MN12's gate on the probe's net, g2 and that net added to the cell's ports; and the instances moved."""
+    """The netlist with MN12's gate on the probe's net, g2 and that net added to the cell's ports; and the instances moved.
+
+    On a netlist with wire resistance, the port on g2's side is the piece that the first finger's
+    gate sat on, so the wire from g2 to that gate stays in the loop.
+    """
     lines = logical_lines(text)
 
     # Find the cell's body
@@ -120,8 +129,9 @@ def split_loop(text):
     # Check the loop's nets
     heading = words(lines[definitions[0]])
     ports_end = next((k for k, word in enumerate(heading) if "=" in word or word.lower() == "params:"), len(heading))
-    nets = {net.lower() for net in heading[2:ports_end]}
-    nets |= {net.lower() for index in body for net in element_nets(words(lines[index]))}
+    nodes = {node.lower() for node in heading[2:ports_end]}
+    nodes |= {node.lower() for index in body for node in element_nets(words(lines[index]))}
+    nets = {net_of(node) for node in nodes}
     missing = [net for net in LOOP_NETS if net not in nets]
     if missing:
         raise BenchError(f"{CELL} has no net{'s' * (len(missing) > 1)} {', '.join(missing)}, so its nets are not the schematic's")
@@ -129,10 +139,11 @@ def split_loop(text):
         raise BenchError(f"{CELL} already has a net {PROBE_NET}, the name that the probe needs")
 
     # Move every finger's gate
-    moved = []
+    moved, gate_nodes = [], []
     for index in body:
         tokens = words(lines[index])
         if is_feedback(tokens):
+            gate_nodes.append(tokens[2])
             tokens[2] = PROBE_NET
             lines[index] = " ".join(tokens)
             moved.append(tokens[0])
@@ -140,8 +151,8 @@ def split_loop(text):
         raise BenchError(f"{CELL} has no {DEVICE} with gate g2 and drain and source on pg1 and r0, so the loop cannot be broken")
 
     # Bring out both nets
-    lines[definitions[0]] = " ".join(heading[:ports_end] + ["g2", PROBE_NET] + heading[ports_end:])
-    return "\n".join(lines) + "\n", moved
+    lines[definitions[0]] = " ".join(heading[:ports_end] + [gate_nodes[0], PROBE_NET] + heading[ports_end:])
+    return "\n".join(lines) + "\n", moved, gate_nodes[0]
 
 
 def fill(template, header, netlist):
@@ -228,10 +239,10 @@ def main():
     existing(STATE)
 
     # Break the loop at MN12
-    text, moved = split_loop(netlist.read_text())
+    text, moved, gate_node = split_loop(netlist.read_text())
     cells = folder / "refloop_cells.spice"
     cells.write_text(text)
-    print(f"{label}: MN12's gate moved to the probe in {', '.join(moved)}", flush=True)
+    print(f"{label}: MN12's gate moved to the probe in {', '.join(moved)}, driven from {gate_node}", flush=True)
 
     # Inject voltage and current
     print(f"{label}: running ngspice in {folder}", flush=True)

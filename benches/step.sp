@@ -8,14 +8,17 @@
 
 * Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
 * otherwise stall Newton at the operating point.
-.options reltol=1e-4 rshunt=1e12
+* Solve with KLU, since the sparse solver of ngspice took three times as long on the netlist
+* with wire resistance for the same figures.
+.options reltol=1e-4 rshunt=1e12 klu
 
 * Sources
 VDD vdd 0 {vdd}
 VIREF iref 0 1.0
 
-* Step the input from 1.15 V to 2.15 V at 1 us and back at 4 us, 1 ns edges
-VINP inp 0 pwl(0 1.15 1u 1.15 1.001u 2.15 4u 2.15 4.001u 1.15)
+* Step the input from 1.15 V to 2.15 V at 0.1 us and back at 1.1 us, 1 ns edges
+* A follower with a unity crossing above 15 MHz slews 1 V and settles well inside 1 us.
+VINP inp 0 pwl(0 1.15 0.1u 1.15 0.101u 2.15 1.1u 2.15 1.101u 1.15)
 
 * Cell
 XAMP vdd 0 inp out out iref cumbias_amp
@@ -34,7 +37,9 @@ set num_threads=1
 
 * Print no initial transient solution
 option noinit
-tran 1n 7u 0 1n
+
+* Cap the time step at 5 ns, a tenth of the 60 ns that 10 V/us takes from 20 to 80 percent
+tran 1n 2.1u 0 5n
 
 * Write the step response for the datasheet
 set wr_singlescale
@@ -46,9 +51,9 @@ meas tran rise_low_s when v(out)=1.35 rise=1
 meas tran rise_high_s when v(out)=1.95 rise=1
 
 * Find the falling edge's 80 and 20 percent levels
-* Start at 4 us, where the input falls, so that ringing after the rising edge is not taken for the fall.
-meas tran fall_high_s when v(out)=1.95 fall=1 td=4u
-meas tran fall_low_s when v(out)=1.35 fall=1 td=4u
+* Start at 1.1 us, where the input falls, so that ringing after the rising edge is not taken for the fall.
+meas tran fall_high_s when v(out)=1.95 fall=1 td=1.1u
+meas tran fall_low_s when v(out)=1.35 fall=1 td=1.1u
 
 * Slower edge
 let rise_vus = 0.6 / (rise_high_s - rise_low_s) / 1e6

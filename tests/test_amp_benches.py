@@ -128,7 +128,8 @@ def test_loop_fails_without_unity_crossing(root, tmp_path):
 def test_step_fails_short_of_80_percent(root, tmp_path):
     # output clamped near 1.82 V, under the 1.95 V level
     output = run_failing_case(root, tmp_path, "step", "amp_short_swing")
-    assert re.search(r"(?m)^rise_low_s\s+=\s+1\.01", output), "the bench did not get as far as the 80 % level"
+    # 20 % level 10 ns after the 0.1 us step, at 20 V/us
+    assert re.search(r"(?m)^rise_low_s\s+=\s+1\.10\d*e-07", output), "the bench did not get as far as the 80 % level"
     assert re.search(r"(?m)^Error: measure\s+rise_high_s\b", output)
     assert not re.search(r"(?m)^\s*slew_vus\s*=", output)
 

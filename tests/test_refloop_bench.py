@@ -110,8 +110,9 @@ def assert_agree(figures):
 
 
 @pytest.mark.parametrize("name, r0_capacitance, g2_capacitance",
-                         [("refloop_two_pole", 1.59155e-9, 159.155e-15), ("refloop_two_pole_swapped", 1.59155e-12, 159.155e-12)],
-                         ids=["refloop_two_pole", "refloop_two_pole_swapped"])
+                         [("refloop_two_pole", 1.59155e-9, 159.155e-15), ("refloop_two_pole_swapped", 1.59155e-12, 159.155e-12),
+                          ("refloop_pieces", 1.59155e-9, 159.155e-15)],
+                         ids=["refloop_two_pole", "refloop_two_pole_swapped", "refloop_pieces"])
 def test_two_poles(root, tmp_path, name, r0_capacitance, g2_capacitance):
     # T = gm12 R0 gm11 (200 kohm || 200 kohm) = 1 mS 10 kohm 1 mS 100 kohm = 1000, with the poles
     # of 10 kohm on r0 and of 100 kohm on g2, 10 kHz and 10 MHz in either order.
@@ -135,9 +136,10 @@ def test_two_poles(root, tmp_path, name, r0_capacitance, g2_capacitance):
 
 @pytest.mark.parametrize("name, message", [
     ("refloop_no_device", r"cumbias_ref has no sg13_hv_nmos with gate g2 and drain and source on pg1 and r0"),
+    ("refloop_pieces_other_net", r"cumbias_ref has no sg13_hv_nmos with gate g2 and drain and source on pg1 and r0"),
     ("refloop_garbled", r"cumbias_ref has no nets pg1, g2, r0"),
     ("refloop_low_gain", r"the loop gain does not cross 0 dB between 1 Hz and 1e\+10 Hz; it runs from -6\.0 dB"),
-], ids=["refloop_no_device", "refloop_garbled", "refloop_low_gain"])
+], ids=["refloop_no_device", "refloop_pieces_other_net", "refloop_garbled", "refloop_low_gain"])
 def test_fails_on_netlist(root, tmp_path, name, message):
     code, output = run_bench(root, tmp_path / "run", case(root, name), IDEAL_HEADER)
     assert code != 0

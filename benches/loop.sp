@@ -11,9 +11,7 @@
 
 * Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
 * otherwise stall Newton at the operating point.
-* Solve with KLU, since the sparse solver of ngspice took four times as long on the netlist
-* with wire resistance for the same figures.
-.options reltol=1e-4 rshunt=1e12 klu
+.options reltol=1e-4 rshunt=1e12
 
 * Sources
 VDD vdd 0 {vdd}
@@ -40,14 +38,16 @@ IPROBE 0 out dc 0 ac 0
 set num_threads=1
 
 * Inject voltage
-ac dec 100 1 1g
+* Sweep 40 points a decade. At tt and 27 C on the netlist with wire resistance they put the
+* crossing 0.024 % and the margin 0.007 degrees from a sweep of 100 points, in half the time.
+ac dec 40 1 1g
 let tv = -v(out) / v(fb)
 set voltage_plot = $curplot
 
 * Inject current
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 100 1 1g
+ac dec 40 1 1g
 let ti = (1 + i(vprobe)) / (-i(vprobe))
 
 * Combine both injections

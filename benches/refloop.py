@@ -2,18 +2,16 @@
 
 import cmath
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from command_bench import BenchError, existing, fill, run_ngspice, setting
 
 CELL = "cumbias_ref"
 DEVICE = "sg13_hv_nmos"
 LOOP_NETS = ("pg1", "g2", "r0")
 PROBE_NET = "refloop_gate"
-KIT = "ihp-sg13g2"
 HERE = Path(__file__).resolve().parent
 TEMPLATE = HERE / "refloop.sp"
 STATE = HERE / "cumbias_ref_state.spice"
@@ -22,31 +20,6 @@ GAIN_TABLE = "refloop_gain.txt"
 # Net counts of plain elements
 NODE_COUNTS = {"b": 2, "c": 2, "d": 2, "e": 4, "f": 2, "g": 4, "h": 2, "i": 2, "j": 3, "l": 2,
                "m": 4, "q": 3, "r": 2, "s": 4, "t": 4, "v": 2, "w": 2}
-
-# ngspice lines that void a run. A node set on a missing net is only a warning to ngspice, but
-# it leaves the operating point to chance, so it voids the run too.
-ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
-                    r"is not a valid|undefined parameter|unable to open|too (few|many) parameters|"
-                    r"nodeset on non-existent node", re.I)
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting(name):
-    """An environment variable that signoff sets for each run."""
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
-def existing(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no file {path}")
-    return path
 
 
 def logical_lines(text):
@@ -155,42 +128,6 @@ def split_loop(text):
     return "\n".join(lines) + "\n", moved, gate_nodes[0]
 
 
-def fill(template, header, netlist):
-    deck = template
-    for mark, path in (("@header@", header), ("@netlist@", netlist), ("@state@", STATE)):
-        if deck.count(mark) != 1:
-            raise BenchError(f"{TEMPLATE} holds {mark} {deck.count(mark)} times, not once")
-        deck = deck.replace(mark, f'"{path}"')
-    return deck
-
-
-def run_ngspice(folder, deck):
-    """Run the deck in the run folder beside the kit's start-up file, and keep ngspice's output there."""
-    # Copy the kit's start-up file
-    kit_root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    shutil.copy(existing(kit_root / KIT / "libs.tech" / "ngspice" / ".spiceinit"), folder / ".spiceinit")
-
-    # Write the deck, clear old results
-    (folder / "refloop.sp").write_text(deck)
-    (folder / GAIN_TABLE).unlink(missing_ok=True)
-
-    # Run ngspice
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root))
-    try:
-        result = subprocess.run(["ngspice", "-b", "refloop.sp"], cwd=folder, env=environment,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not installed") from None
-
-    # Keep the log, judge the run
-    log = folder / "refloop.log"
-    log.write_text(result.stdout)
-    errors = [line.strip() for line in result.stdout.splitlines() if ERRORS.search(line)]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed: {reason}; see {log}")
-
-
 def read_gain(path):
     """[(frequency, loop gain)] from ngspice's wrdata table."""
     if not path.is_file():
@@ -246,7 +183,8 @@ def main():
 
     # Inject voltage and current
     print(f"{label}: running ngspice in {folder}", flush=True)
-    run_ngspice(folder, fill(template, header, cells))
+    marks = {"header": f'"{header}"', "netlist": f'"{cells}"', "state": f'"{STATE}"'}
+    run_ngspice(folder, "refloop", fill(template, TEMPLATE, marks), results=[GAIN_TABLE])
 
     # Find the first unity crossing
     points = read_gain(folder / GAIN_TABLE)

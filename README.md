@@ -1,6 +1,6 @@
 # cumbias
 
-cumbias is a Python tool that sizes 3.3 V amplifiers and their bias on IHP SG13G2, and then proves its numbers on real blocks. Each block is drawn with the kit's Magic device generators, and the sign-off command runs the kit's DRC and LVS on it and measures it after extraction over the corners of `signoff/cumbias.limits.toml`.
+cumbias is a Python tool that sizes 3.3 V amplifiers and their bias on IHP SG13G2, and then proves its numbers on real blocks. Each block is drawn with the kit's Magic device generators, and the sign-off command runs the kit's DRC and LVS on it and measures it after extraction of wire resistance and capacitance over the corners of `signoff/cumbias.limits.toml`.
 
 ## The design
 
@@ -144,17 +144,17 @@ Never edit a design file, a netlist or the state file by hand. The rebuilt check
 
 ## Benches
 
-Sign-off runs every bench on the extracted netlist at the five corners, and on the schematic where a cell has no layout yet. The limits are in `signoff/cumbias.limits.toml`. Each bench is a file in `benches/`: `iref.sp`, `startup.sp` and the command `refloop.py` for the reference, `loop.sp`, `drift.sp`, `supply.sp`, `step.sp`, `psrr.sp` and `offset.sp` for the amplifier, and `dist.sp` for the distribution cell. A deck includes its cell through one line at its top, `.include ../cells/CELL.spice`, so a test points it at another netlist by placing that netlist where the line looks.
+Sign-off extracts every cell with Magic, wire resistance and capacitance both (`parasitics = "rc"` in `signoff/cumbias.toml`), and runs every bench on the extracted netlist at the five corners. In that netlist a net is split into pieces, the net's own name and pieces named NET__N joined by wire resistors. The limits are in `signoff/cumbias.limits.toml`. Each bench is a file in `benches/`: `iref.sp` and the commands `startup.py` and `refloop.py` for the reference, `loop.sp`, `drift.sp`, `supply.sp`, `step.sp`, `psrr.sp` and `offset.sp` for the amplifier, and `dist.sp` for the distribution cell. A deck includes its cell through one line at its top, `.include ../cells/CELL.spice`, so a test points it at another netlist by placing that netlist where the line looks. A command writes its own decks from the template of the same name beside it, `startup.sp` or `refloop.sp`, and includes the netlist that sign-off names in `SIGNOFF_NETLIST`, so a test sets that variable to a case.
 
-The iref bench holds IOUT_AMP at 1.0 V and feeds IOUT_DIST into a source at 1.0 V and then at 2.3 V. The startup bench compares the reference after a supply ramp, or after a loop was held off, with a reference point. That point is an operating point started by `.nodeset` from the running voltages.
+The iref bench holds IOUT_AMP at 1.0 V and feeds IOUT_DIST into a source at 1.0 V and then at 2.3 V. The startup bench compares the reference after a supply ramp, or after a loop was held off, with a reference point. That point is an operating point started by `.nodeset` from the running voltages. Each of its six circuits runs in an ngspice run of its own, and the command prints each run's ratios on its progress lines.
 
 | Bench | Figure | Meaning |
 |---|---|---|
 | iref | `iref_ua` | current sourced out of IOUT_DIST at the run's temperature, positive when sourced, printed at 1.0 V and then at 2.3 V |
 | iref | `tc_ppm` | box coefficient at 1.0 V over 0 to 120 C in 5 C steps, the greatest minus the least current over the current at 27 C times 120, in ppm/C |
 | iref | `line_pct_v` | change of the output current from VDD 3.0 V to 3.6 V over its value at 3.3 V, in %/V |
-| startup | `ramp1_*`, `ramp2_*` | ratios after a supply ramp from zero in 1 us and in 1 ms |
-| startup | `offp_*`, `offn_*`, `offb_*` | ratios at a steady 3.3 V after the PTC loop, the NTC loop or both start in the zero-current state |
+| startup | `ramp1_*`, `ramp2_*` | ratios 2 ms after a supply ramp from zero in 1 us and in 1 ms, printed on progress lines |
+| startup | `offp_*`, `offn_*`, `offb_*` | ratios at a steady supply 500 us after the PTC loop, the NTC loop or both start in the zero-current state, printed on progress lines |
 | startup | `iout_ratio` | the ratio farthest from 1 of all the above, each taken for the output current and the voltages across R0 and RP |
 | startup | `settle_us` | the slowest held-off run's last time outside 1 % of the reference point's output current |
 | refloop | `phase_margin_deg` | phase margin of the NTC loop, broken at MN12's gate by `benches/refloop.py` in the extracted netlist |

@@ -99,17 +99,19 @@ The compensation capacitor slows the NTC loop's start, so its stack is short and
 
 ## Benches
 
-The benches run on the extracted netlist through `signoff run signoff/cumbias.toml`. Each deck sets `reltol=1e-4` and `rshunt=1e12`. Without the shunt, Newton does not settle the start-up stacks' inner nodes, which carry almost no current, and ngspice falls back to a transient operating point that can land in the zero state. The startup deck also integrates with Gear's method, since the trapezoidal rule stalled on a vanishing timestep in an extracted run of an earlier sizing.
+The benches run through `signoff run signoff/cumbias.toml` on the netlist that Magic extracts with wire resistance and capacitance. Each deck sets `reltol=1e-4` and `rshunt=1e12`. Without the shunt, Newton does not settle the start-up stacks' inner nodes, which carry almost no current, and ngspice falls back to a transient operating point that can land in the zero state.
+
+The startup bench is a command, `python3 benches/startup.py`, that runs each of its six circuits in an ngspice run of its own from the template `benches/startup.sp`. Each run holds one copy of the cell, so its time step follows that copy alone. The template integrates with Gear's method at a truncation tolerance of 1 and solves with KLU. When all six copies shared one transient, with wire resistance, a loop that started in one copy stopped the run on a timestep of 6e-18 s in 3 to 6 of the 20 runs of a sign-off, whether the integration was trapezoidal or second-order Gear. Run alone at the default tolerance of 7, 8 of 100 runs still stopped. At a tolerance of 1 none of 500 runs on five extractions of the layout did.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | iref | IOUT_DIST into a source at 1.0 V, then 2.3 V, IOUT_AMP at 1.0 V | iref_ua at the run's temperature at both voltages; line_pct_v, the change of the output from VDD 3.0 V to 3.6 V over its value at 3.3 V; tc_ppm, the box coefficient at 1.0 V from a sweep of 0 to 120 C in 5 C steps over the current at 27 C |
-| startup | six copies of the cell, one at a .nodeset operating point as the reference | iout_ratio, the ratio farthest from 1 of the output current and the voltages across R0 and RP over five runs; settle_us, the slowest held-off run's last time outside 1 % of the reference current |
+| startup | the cell in six runs, one an operating point from .nodeset as the reference | iout_ratio, the ratio farthest from 1 of the output current and the voltages across R0 and RP over five runs; settle_us, the slowest held-off run's last time outside 1 % of the reference current |
 | refloop | the cell with MN12's gate split off g2 and a Tian double-injection probe between them | phase_margin_deg at the loop gain's first unity crossing |
 
-The five startup runs are the supply ramped from zero in 1 us and in 1 ms with every node at zero, and the supply held at 3.3 V with the PTC loop, the NTC loop and both clamped in the zero state by .ic during the operating point and released at the start of the transient. A held-off run still outside 1 % at the end of the transient prints no settle_us, and the row cannot pass. The startup_cut fault, which removes MN13 from the PTC stack, fails this row.
+The five startup runs are the supply ramped from zero in 1 us and in 1 ms, each read after 2 ms, and the steady supply with the PTC loop, the NTC loop and both clamped in the zero state, each read after 500 us. A ramp starts from the operating point at 0 V, where every node is at zero. A held-off loop is clamped by .ic, which holds only during the operating point and is released at the start of the transient. With wire resistance the clamp holds the net's own node, and its other pieces follow through their wires. A held-off run still outside 1 % at the end of its transient prints no settle_us, and the row cannot pass. The startup_cut fault, which removes MN13 from the PTC stack, fails this row.
 
-The extracted netlist is flat, so g2 is one net and a plain deck cannot put a series source in it. refloop is therefore a command, `python3 benches/refloop.py`. It finds every sg13_hv_nmos with gate g2 and drain and source on pg1 and r0, moves their gates to a new net, brings both nets out as ports, and fails unless it finds at least one.
+The extracted netlist is flat, so g2 is one net and a plain deck cannot put a series source in it. refloop is therefore a command, `python3 benches/refloop.py`. It finds every sg13_hv_nmos with its gate on g2 and its drain and source on pg1 and r0, where a terminal may sit on any piece of its net, such as g2__label15xt9. It moves their gates to a new net, brings that net and the piece that the first gate sat on out as ports, and fails unless it finds at least one such device. A net whose name only begins like one of these, such as g2b, does not count.
 
 ## Results
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, and findings C1 to C3, C7, C8, C10, R13 and R15 to R17 of the review of the first release and of the plan for the sizer and the variant, each with its fix and what checks it in the repository now.
+This table lists findings R1 to R8 of the document Design review of the first plan, a later finding S1 against the same plan, the findings B1 to B5 and R9 to R12 of the review of the built reference and its revised plan, and findings C1 to C4, C7, C8, C10 and R13 to R17 of the review of the first release and of the plan for the sizer and the variant, each with its fix and what checks it in the repository now.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,13 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - medium
      - The search goes by count of current units, and for each split of tail and sink it makes passes over the roles on a coarse gm/ID grid, then on the fine grid around the best, with a counted limit on evaluations.
      - ``tests/test_opamp.py``, which holds the search to its limit, refuses a search past it with the farthest target named, and finds it deterministic.
+   * - C4
+     - Sign-off extracted capacitance alone, and two benches could not run on a netlist with wire resistance. There a net is split into pieces named NET__N, so refloop found no MN12, and the startup bench stopped on a timestep too small as a loop started.
+     - high
+     - ``parasitics = "rc"`` for every cell. refloop finds MN12 through the pieces of g2, pg1 and r0, and drives the probe from the piece that the gate sat on. The startup bench is a command that runs each of its six circuits alone, with Gear at a truncation tolerance of 1.
+     - The sign-off run in ``.ci/run`` at commit efee46e, which extracted wire resistance and capacitance and ended SIGNOFF PASS, and ``tests/test_refloop_bench.py`` and ``tests/test_startup_bench.py``, which run both commands on stand-ins, one of them with its nets in pieces and one with its gate on a piece of another net.
+   * - R14
+     - Extraction with wire resistance and a second configuration did not fit the CI time. The step, startup and drift benches each took four to seven times as long as with capacitance alone.
+     - high
+     - The step bench runs 2.1 us at a time step of at most 5 ns, the startup bench runs each circuit alone, and the startup, step and drift benches solve with KLU. The loop bench sweeps 40 points a decade. Each change was compared with the old bench at one corner, and ``cumbias times`` prints each bench's time after every CI run.
+     - ``.ci/run`` at commit efee46e took 14 min 5 s under ``taskset -c 0,1``, on two of this machine's cores, with the spec group at 339 s and the faults at 162 s.

@@ -105,6 +105,34 @@ def test_case_names_its_run_and_commit(project):
     assert "| Verdict | SIGNOFF OPEN |" in text
 
 
+def test_case_gives_its_wiring(project):
+    generate(project)
+    text = (project / OUT).read_text()
+    table = text.split("## Extraction", 1)[1].split("## Plots", 1)[0]
+    print(table)
+    assert "| cumbias_amp | 1228 fF and 2000 resistors |" in table
+    assert "| cumbias_ref | 641.8 fF and 911 resistors |" in table
+
+
+def drop_pex(report):
+    del report["checks"]["pex"]
+
+
+def garble_pex(report):
+    report["checks"]["pex"]["items"][1]["text"] = "641.8 fF in build/signoff/cumbias/netlists/cumbias_ref.spice"
+
+
+@pytest.mark.parametrize("change, message", [(drop_pex, "lacks the items of the extraction check pex"),
+                                             (garble_pex, "cannot read the extraction item")],
+                         ids=["drop_pex", "garble_pex"])
+def test_bad_extraction_is_refused(project, change, message):
+    edit_report(project, change)
+    with pytest.raises(datasheet.DatasheetError, match=message) as error:
+        generate(project)
+    print(error.value)
+    assert not (project / "doc").exists()
+
+
 def test_case_gives_ports_in_order(project):
     generate(project)
     text = (project / OUT).read_text()

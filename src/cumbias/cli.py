@@ -130,6 +130,8 @@ def parser_of():
     wrap.add_argument("--root", default=".", help="folder that receives benches/model/")
     views = commands.add_parser("views", help="write the symbols, LEF and datasheet, and compile the model")
     views.add_argument("--run", default="build/signoff/cumbias", help="folder of the last sign-off run")
+    timed = commands.add_parser("times", help="print each bench's runs and time in a sign-off run")
+    timed.add_argument("--run", default="build/signoff/cumbias", help="folder of a sign-off run")
     return parser
 
 
@@ -195,6 +197,9 @@ def run(arguments):
         bias.accuracy_of()
     elif arguments.command == "accuracy" and arguments.block == "dist":
         dist.accuracy_of()
+    elif arguments.command == "times":
+        from . import bench_times
+        bench_times.report(arguments.run)
     elif arguments.command == "accuracy" and arguments.block == "model":
         from . import model
         model.accuracy_of()

@@ -500,6 +500,22 @@ def commit_of(root, report, out=OUT):
 
 # Datasheet
 
+def wiring_of(report):
+    """[(cell, wiring)] from the extraction check's items, such as '1228 fF and 2000 resistors of wiring'."""
+    check = report["checks"].get("pex")
+    items = check.get("items") if isinstance(check, dict) else None
+    if not isinstance(items, list) or not items:
+        raise DatasheetError("the report lacks the items of the extraction check pex")
+    wiring = []
+    for item in items:
+        text = item.get("text") if isinstance(item, dict) else None
+        if not isinstance(item.get("name") if isinstance(item, dict) else None, str) or not isinstance(text, str) \
+                or " of wiring" not in text:
+            raise DatasheetError(f"cannot read the extraction item {json.dumps(item)}")
+        wiring.append((item["name"], text.split(" of wiring")[0]))
+    return wiring
+
+
 def cell_text(text):
     return str(text).replace("|", r"\|")
 
@@ -558,6 +574,12 @@ def markdown(run, commit, report, entries, corners, ports, plots):
         passed = sum(isinstance(item, dict) and item.get("status") == "pass" for item in items)
         status = check.get("status", "unknown") if isinstance(check, dict) else "unknown"
         lines.append(f"| {cell_text(name)} | {cell_text(status)} | {passed} of {len(items)} |")
+
+    # Extraction
+    lines += ["", "## Extraction", "", "Sign-off extracted each cell from its layout with Magic, and the extraction check "
+              "of the run read this wiring in each netlist.", "", "| Cell | Wiring |", "|---|---|"]
+    for cell, wiring in wiring_of(report):
+        lines.append(f"| {cell_text(cell)} | {cell_text(wiring)} |")
 
     # Plots
     captions = {

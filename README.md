@@ -58,7 +58,7 @@ make
 make check
 ```
 
-`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib, numpy and pytest from PyPI, and installs cumbias into it from `src/` with its `cumbias` command. It then renders the netlists into `build/rebuilt`, runs both sizers again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, writes its LEF into `build/lef`, and runs the project's own layout checks on each layout. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`.
+`make` creates the Python environment `.venv` with jinja2, klayout, matplotlib, numpy and pytest from PyPI, and installs cumbias into it from `src/` with its `cumbias` command. It then renders the netlists into `build/rebuilt`, runs both sizers again into `build/rebuilt/design`, draws every layout with Magic into `build/gds`, writes its LEF into `build/lef`, and runs the project's own layout checks on each layout. `make check` builds, runs the tests with pytest, compares the sizers' predictions with the schematic, and then runs `signoff run signoff/cumbias.toml`, printing the time of each stage. CI runs the same through `.ci/run`, and then prints each bench's time with `cumbias times`.
 
 The tests print one line each as they run and every failure in full. The figures that each test compares go to `build/test/figures.txt`.
 
@@ -113,6 +113,7 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 | `cumbias symbols [--root DIR]` | writes `symbols/CELL.sym` for the four cells from `cells/CELL.spice`, with the pins in the subcircuit's port order |
 | `cumbias datasheet [--run DIR] [--out FILE]` | writes the datasheet and its plots from a finished sign-off run, and refuses a run that lacks a figure or a work tree with uncommitted changes |
 | `cumbias views [--run DIR]` | writes an xschem symbol and LEF for each cell, a Verilog-A model compiled by OpenVAF, and a datasheet from the sign-off run in DIR, by default `build/signoff/cumbias`, as the Views section describes |
+| `cumbias times [--run DIR]` | prints each bench's number of runs and their time in the sign-off run in DIR, by default `build/signoff/cumbias`, the longest first, each run from its deck or command line being written to the last write of its log |
 | `cumbias gdsfix IN OUT` | adds EXTBlock to every rppd and rhigh and nSD to rhigh alone, because Magic writes neither, and writes nothing when a resistor's kind is unclear |
 
 These options and rules hold for the commands above.

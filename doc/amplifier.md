@@ -156,6 +156,16 @@ The loop probe combines a voltage and a current injection, T = (Tv Ti - 1)/(Tv +
 
 The loop deck takes its input's common mode and its load capacitance as the parameters vin and cload, by default vdd/2 and 5p, which a characterisation run may set with `signoff sim ... --at`.
 
+Sign-off runs these benches on the netlist extracted with wire resistance and capacitance, which simulates several times slower than one with capacitance alone. So the step bench steps up at 0.1 us and down at 1.1 us and stops at 2.1 us, with a time step of at most 5 ns. The step, drift and startup benches solve with KLU. The loop bench sweeps 40 points a decade and keeps the sparse solver, because with KLU ngspice 45 returned a zero probe current in the AC sweep of the Verilog-A model that `cumbias accuracy model` runs through the same deck. Each change was compared with the bench before it on the extracted netlist at tt and 27 C, or at tt for the drift bench.
+
+| Bench | Before | After | Time before (s) | Time after (s) |
+|---|---|---|---|---|
+| step | 13.4406 V/us, 7 us at 1 ns steps | 13.4394 V/us | 74 | 3.0 |
+| drift | 1.3678 dB | 1.3678 dB | 46 | 12 |
+| loop | 29.0675 MHz and 77.1615 deg at 100 points a decade | 29.0745 MHz and 77.1550 deg | 17 | 8.6 |
+
+These are ngspice runs outside CI of the decks that `signoff run` wrote at commit 49c3aa5 with `parasitics = "rc"`, with each change applied to the deck, each on one core of this machine with other runs beside it. At ff_rhigh the drift bench gave 1.4873 dB with the sparse solver and 1.4874 dB with KLU.
+
 `cumbias bench opamp --short` runs the six benches on the schematic through `signoff sim` at the five corners and three temperatures, with 30 mismatch samples for the offset. Without `--short`, it adds 300 samples and temperatures from 0 to 120 C in 10 C steps.
 
 ## Layout
@@ -203,46 +213,46 @@ The placement check finds each gate's net by connecting the gate poly through th
 
 ## Results after extraction
 
-`signoff run signoff/cumbias.toml` in `.ci/run` at commit f24c097 measured the extracted cumbias_amp at the five corners and three temperatures, and ended SIGNOFF PASS. The sizer's prediction from design/opamp.toml at the same commit stands in brackets.
+`signoff run signoff/cumbias.toml` in `.ci/run` at commit efee46e measured cumbias_amp, extracted with wire resistance and capacitance, at the five corners and three temperatures, and ended SIGNOFF PASS. The sizer's prediction from design/opamp.toml at the same commit stands in brackets.
 
 | Corner | Temp (C) | DC gain (dB) | UGF (MHz) | Phase margin (deg) | Supply (uA) | Slew (V/us) | PSRR 1 kHz (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 70.29 (70.08) | 31.77 (33.85) | 76.75 (81.13) | 203.15 (203.29) | 13.58 (15.40) | 82.6 |
-| tt | 27 | 70.04 (69.82) | 29.06 (30.79) | 77.30 (81.62) | 202.26 (202.96) | 13.53 (15.38) | 82.2 |
-| tt | 120 | 68.97 (68.69) | 21.57 (22.44) | 77.64 (81.62) | 198.42 (201.79) | 13.34 (15.31) | 80.7 |
-| ss_rhigh | 0 | 70.06 (69.86) | 30.76 (32.99) | 79.56 (84.04) | 193.30 (193.66) | 12.62 (14.55) | 80.9 |
-| ss_rhigh | 27 | 69.81 (69.60) | 27.96 (29.85) | 80.54 (84.94) | 192.35 (193.33) | 12.54 (14.53) | 80.6 |
-| ss_rhigh | 120 | 68.77 (68.46) | 20.23 (21.15) | 82.01 (86.08) | 188.29 (191.49) | 12.27 (14.42) | 79.4 |
-| ff_rlow | 0 | 70.52 (70.31) | 33.20 (35.12) | 72.92 (77.20) | 214.99 (214.80) | 14.43 (16.40) | 84.8 |
-| ff_rlow | 27 | 70.27 (70.05) | 30.59 (32.19) | 73.08 (77.30) | 214.19 (214.64) | 14.42 (16.39) | 84.2 |
-| ff_rlow | 120 | 69.16 (68.93) | 23.33 (24.19) | 72.50 (76.38) | 210.67 (214.47) | 14.39 (16.38) | 82.3 |
-| ss_rlow | 0 | 70.49 (70.28) | 34.17 (36.45) | 72.77 (77.46) | 238.21 (238.75) | 15.51 (17.78) | 81.6 |
-| ss_rlow | 27 | 70.26 (70.03) | 31.60 (33.58) | 72.94 (77.55) | 237.70 (238.92) | 15.52 (17.79) | 81.3 |
-| ss_rlow | 120 | 69.27 (68.93) | 24.39 (25.45) | 72.51 (76.78) | 235.63 (239.92) | 15.58 (17.85) | 80.2 |
-| ff_rhigh | 0 | 70.10 (69.90) | 29.69 (31.47) | 80.11 (84.25) | 174.94 (174.72) | 11.50 (13.50) | 83.2 |
-| ff_rhigh | 27 | 69.83 (69.63) | 26.84 (28.30) | 81.11 (85.17) | 173.80 (174.06) | 11.42 (13.46) | 82.6 |
-| ff_rhigh | 120 | 68.66 (68.47) | 19.10 (19.78) | 82.38 (86.07) | 168.82 (171.56) | 11.09 (13.32) | 80.8 |
+| tt | 0 | 70.60 (70.08) | 31.79 (33.85) | 76.54 (81.13) | 201.54 (203.29) | 13.49 (15.40) | 82.6 |
+| tt | 27 | 70.34 (69.82) | 29.07 (30.79) | 77.16 (81.62) | 200.61 (202.96) | 13.44 (15.38) | 82.2 |
+| tt | 120 | 69.23 (68.69) | 21.54 (22.44) | 77.69 (81.62) | 196.63 (201.79) | 13.23 (15.31) | 80.7 |
+| ss_rhigh | 0 | 70.36 (69.86) | 30.82 (32.99) | 79.26 (84.04) | 191.95 (193.66) | 12.54 (14.55) | 80.9 |
+| ss_rhigh | 27 | 70.11 (69.60) | 28.00 (29.85) | 80.32 (84.94) | 190.96 (193.33) | 12.46 (14.53) | 80.5 |
+| ss_rhigh | 120 | 69.03 (68.46) | 20.23 (21.15) | 82.01 (86.08) | 186.79 (191.49) | 12.18 (14.42) | 79.3 |
+| ff_rlow | 0 | 70.83 (70.31) | 33.18 (35.12) | 72.81 (77.20) | 213.04 (214.80) | 14.33 (16.40) | 84.7 |
+| ff_rlow | 27 | 70.57 (70.05) | 30.56 (32.19) | 73.03 (77.30) | 212.19 (214.64) | 14.31 (16.39) | 84.1 |
+| ff_rlow | 120 | 69.42 (68.93) | 23.24 (24.19) | 72.62 (76.38) | 208.47 (214.47) | 14.26 (16.38) | 82.2 |
+| ss_rlow | 0 | 70.80 (70.28) | 34.16 (36.45) | 72.64 (77.46) | 236.04 (238.75) | 15.40 (17.78) | 81.5 |
+| ss_rlow | 27 | 70.56 (70.03) | 31.57 (33.58) | 72.88 (77.55) | 235.47 (238.92) | 15.40 (17.79) | 81.2 |
+| ss_rlow | 120 | 69.54 (68.93) | 24.31 (25.45) | 72.61 (76.78) | 233.16 (239.92) | 15.44 (17.85) | 80.1 |
+| ff_rhigh | 0 | 70.40 (69.90) | 29.74 (31.47) | 79.83 (84.25) | 173.73 (174.72) | 11.42 (13.50) | 83.1 |
+| ff_rhigh | 27 | 70.12 (69.63) | 26.88 (28.30) | 80.91 (85.17) | 172.56 (174.06) | 11.33 (13.46) | 82.6 |
+| ff_rhigh | 120 | 68.91 (68.47) | 19.09 (19.78) | 82.40 (86.07) | 167.48 (171.56) | 11.00 (13.32) | 80.7 |
 
-The gain drift was 1.32 dB at tt, 1.29 at ss_rhigh, 1.36 at ff_rlow, 1.22 at ss_rlow and 1.44 at ff_rhigh, against 1.35 to 1.44 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -5.87 and +5.45 mV. At tt and 27 C, extraction leaves the DC gain and the supply current as the schematic gives them in the Accuracy section, and costs 2.9 degrees of phase margin, 0.68 MHz of unity-gain frequency and 0.40 V/us of slew rate.
+The gain drift was 1.37 dB at tt, 1.34 at ss_rhigh, 1.42 at ff_rlow, 1.27 at ss_rlow and 1.49 at ff_rhigh, against 1.35 to 1.44 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -5.81 and +5.50 mV. At tt and 27 C, against the schematic in the Accuracy section, extraction raises the DC gain by 0.30 dB, lowers the supply current by 1.65 uA, and costs 3.08 degrees of phase margin, 0.67 MHz of unity-gain frequency and 0.49 V/us of slew rate.
 
 | Row | Limit | After extraction | Prediction |
 |---|---|---|---|
-| dc_gain | at least 60 dB | 68.66 at ff_rhigh, 120 C | 68.46 at ss_rhigh, 120 C |
-| ugf | at least 15 MHz | 19.10 at ff_rhigh, 120 C | 19.78 at ff_rhigh, 120 C |
-| phase_margin | at least 55 deg | 72.50 at ff_rlow, 120 C | 76.38 at ff_rlow, 120 C |
-| gain_drift | at most 2.5 dB | 1.44 at ff_rhigh | 1.44 at ff_rhigh |
-| supply_current | at most 600 uA | 238.21 at ss_rlow, 0 C | 239.92 at ss_rlow, 120 C |
-| slew_rate (stretch) | at least 10 V/us | 11.09 at ff_rhigh, 120 C | 13.32 at ff_rhigh, 120 C |
-| psrr_1k (stretch) | at least 60 dB | 79.38 at ss_rhigh, 120 C | not predicted |
-| offset_3sigma (stretch) | within 5 mV | -5.87 at tt, missed | not predicted |
+| dc_gain | at least 60 dB | 68.91 at ff_rhigh, 120 C | 68.46 at ss_rhigh, 120 C |
+| ugf | at least 15 MHz | 19.09 at ff_rhigh, 120 C | 19.78 at ff_rhigh, 120 C |
+| phase_margin | at least 55 deg | 72.61 at ss_rlow, 120 C | 76.38 at ff_rlow, 120 C |
+| gain_drift | at most 2.5 dB | 1.49 at ff_rhigh | 1.44 at ff_rhigh |
+| supply_current | at most 600 uA | 236.04 at ss_rlow, 0 C | 239.92 at ss_rlow, 120 C |
+| slew_rate (stretch) | at least 10 V/us | 11.00 at ff_rhigh, 120 C | 13.32 at ff_rhigh, 120 C |
+| psrr_1k (stretch) | at least 60 dB | 79.34 at ss_rhigh, 120 C | not predicted |
+| offset_3sigma (stretch) | within 5 mV | -5.81 at tt, missed | not predicted |
 
-Every binding amplifier row is met after extraction. Of those, the DC gain lies closest to its limit, 8.66 dB above it at ff_rhigh and 120 C. The sizer read the phase margin 3.7 to 4.7 degrees high, the unity-gain frequency 3.6 to 7.2 % high and the slew rate 13 to 20 % high over the fifteen points. The extracted slew rate at ff_rhigh and 120 C therefore lies under the sizer's 12 V/us target, though above the row's limit.
+Every binding amplifier row is met after extraction. Of those, the DC gain lies closest to its limit, 8.91 dB above it at ff_rhigh and 120 C. The sizer read the phase margin 3.7 to 4.8 degrees high, the unity-gain frequency 3.6 to 7.0 % high and the slew rate 14 to 21 % high over the fifteen points. The extracted slew rate at ff_rhigh and 120 C therefore lies under the sizer's 12 V/us target, though above the row's limit.
 
 The offset stretch row is missed because the search holds no offset target. It chose a pair of 24.48/1 um a side, about a fifth of the gate area of the previous pair, 58.72/2 um a side. The sign-off run at commit 0fff8d0 gave that pair 3-sigma bounds of -2.85 and +2.44 mV. The psrr_1k and slew_rate stretch rows are met.
 
 ### Input range and load
 
-These runs characterise the extracted cumbias_amp outside CI with `signoff sim signoff/cumbias.toml loop` at commit f24c097, setting loop.sp's vin and cload with `--at`. Their results stand in the port tables.
+These runs characterise cumbias_amp outside CI with `signoff sim signoff/cumbias.toml loop` at commit f24c097, when sign-off extracted capacitance alone, setting loop.sp's vin and cload with `--at`. Their results stand in the port tables.
 
 `--corner ff_rlow,ss_rlow,tt --at temp=120 --at cload=10p,11p,12p,13p,14p` swept the load capacitance at 120 C, where the rlow corners hold the least margin with 5 pF. The load resistor stayed at 50 kohm.
 
@@ -304,13 +314,13 @@ With Cc halved, the schematic's phase margin at tt and 27 C is 56.4 degrees, jus
 | guard_ring | draws the input pair's units without their guard ring | `make check-layout`, "guard ring missing" |
 | centroid | places the pair AABB in both rows without swapping A and B in the upper row | `make check-layout`, "centroid broken" |
 
-The sign-off run in `.ci/run` at commit f24c097 caught all three. With Cc halved to 18.38 x 18.38 um, the extracted phase margin fell to 46.87 to 57.76 deg over the fifteen points, 9 of them under 55 deg, least at ff_rlow and 120 C.
+The sign-off run in `.ci/run` at commit efee46e, with wire resistance and capacitance, caught all three. With Cc halved to 18.38 x 18.38 um, the extracted phase margin fell to 47.02 to 57.77 deg over the fifteen points, 9 of them under 55 deg, least at ff_rlow and 120 C.
 
 With the guard-ring fault, the ring check in that run printed "guard ring missing" for each of the pair's eight gates. With the centroid fault, the placement check read the INP and INN centroids 4.800 um apart. That is two unit pitches of 2.4 um, since each row puts A's units at 0 and 1 pitches and B's at 2 and 3.
 
 ## Behavioural model
 
-`veriloga/cumbias_amp.va` models cumbias_amp with its own ports, for system simulations where the transistors are too slow. It has a finite DC gain, two poles, a slew-rate limit, output swing limits, the supply current drawn from VDD, and IREF as a current source. Its parameters are the figures at tt and 27 C after extraction that the sign-off run in `.ci/run` at commit f24c097 gave, and the model works out both poles from the gain, the unity-gain frequency and the phase margin.
+`veriloga/cumbias_amp.va` models cumbias_amp with its own ports, for system simulations where the transistors are too slow. It has a finite DC gain, two poles, a slew-rate limit, output swing limits, the supply current drawn from VDD, and IREF as a current source. Its parameters are the figures at tt and 27 C after extraction of capacitance alone that the sign-off run in `.ci/run` at commit f24c097 gave, and the model works out both poles from the gain, the unity-gain frequency and the phase margin.
 
 | Parameter | Value | Taken from |
 |---|---|---|

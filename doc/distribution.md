@@ -63,34 +63,36 @@ Each device's two units are mirrored about the array's centre, so every main's c
 
 ## Results after extraction
 
-`signoff run signoff/cumbias.toml` in `.ci/run` at commit f24c097 measured the extracted cumbias_dist, fed by the extracted cumbias_ref, at the five corners and three temperatures, and ended SIGNOFF PASS.
+`signoff run signoff/cumbias.toml` in `.ci/run` at commit efee46e measured cumbias_dist, fed by cumbias_ref, both extracted with wire resistance and capacitance, at the five corners and three temperatures, and ended SIGNOFF PASS.
 
 | Corner | Temp (C) | Copy error (%) | Output resistance (Mohm) |
 |---|---|---|---|
-| tt | 0 | 0.131 | 122.4 |
-| tt | 27 | 0.126 | 127.6 |
-| tt | 120 | 0.112 | 148.2 |
-| ss_rhigh | 0 | 0.125 | 134.9 |
-| ss_rhigh | 27 | 0.121 | 140.4 |
-| ss_rhigh | 120 | 0.108 | 162.9 |
-| ff_rlow | 0 | 0.136 | 110.3 |
-| ff_rlow | 27 | 0.131 | 114.9 |
-| ff_rlow | 120 | 0.117 | 133.7 |
-| ss_rlow | 0 | 0.101 | 130.2 |
-| ss_rlow | 27 | 0.097 | 136.7 |
-| ss_rlow | 120 | 0.082 | 165.2 |
-| ff_rhigh | 0 | 0.164 | 117.4 |
-| ff_rhigh | 27 | 0.160 | 121.4 |
-| ff_rhigh | 120 | 0.148 | 136.9 |
+| tt | 0 | 0.327 | 121.6 |
+| tt | 27 | 0.315 | 126.6 |
+| tt | 120 | 0.274 | 146.7 |
+| ss_rhigh | 0 | 0.311 | 134.1 |
+| ss_rhigh | 27 | 0.299 | 139.5 |
+| ss_rhigh | 120 | 0.260 | 161.4 |
+| ff_rlow | 0 | 0.346 | 109.5 |
+| ff_rlow | 27 | 0.332 | 114.0 |
+| ff_rlow | 120 | 0.290 | 132.4 |
+| ss_rlow | 0 | 0.317 | 129.1 |
+| ss_rlow | 27 | 0.304 | 135.4 |
+| ss_rlow | 120 | 0.260 | 162.9 |
+| ff_rhigh | 0 | 0.344 | 116.8 |
+| ff_rhigh | 27 | 0.332 | 120.8 |
+| ff_rhigh | 120 | 0.295 | 136.0 |
 
 The prediction comes from `cumbias size dist` at the same commit, and leaves out the drain-bulk current that the Accuracy section describes.
 
 | Row | Limit | After extraction | Prediction |
 |---|---|---|---|
-| dist_copy | at most 5 % | 0.164 at ff_rhigh, 0 C | 0.062 at ff_rhigh, 120 C |
-| dist_rout | at least 20 Mohm | 110.3 at ff_rlow, 0 C | 378.9 at ff_rlow, 120 C |
-| dist_copy_mismatch (stretch) | at most 3 % over 30 samples | 1.79 at tt, sample 18 | not predicted |
+| dist_copy | at most 5 % | 0.346 at ff_rlow, 0 C | 0.062 at ff_rhigh, 120 C |
+| dist_rout | at least 20 Mohm | 109.5 at ff_rlow, 0 C | 378.9 at ff_rlow, 120 C |
+| dist_copy_mismatch (stretch) | at most 3 % over 30 samples | 1.91 at tt, sample 18 | not predicted |
 | dist_area (stretch) | no limit | 3986 um2 | |
+
+The wire resistance doubles the worst copy error. With capacitance alone, that is with `parasitics = "rc"` taken out of signoff/cumbias.toml, `signoff run signoff/cumbias.toml --only spec` at commit 4d22449 outside CI gave 0.164 % at ff_rhigh and 0 C, and 110.3 Mohm at ff_rlow and 0 C.
 
 ## Accuracy
 

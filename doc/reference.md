@@ -101,7 +101,7 @@ The compensation capacitor slows the NTC loop's start, so its stack is short and
 
 The benches run through `signoff run signoff/cumbias.toml` on the netlist that Magic extracts with wire resistance and capacitance. Each deck sets `reltol=1e-4` and `rshunt=1e12`. Without the shunt, Newton does not settle the start-up stacks' inner nodes, which carry almost no current, and ngspice falls back to a transient operating point that can land in the zero state.
 
-The startup bench is a command, `python3 benches/startup.py`, that runs each of its six circuits in an ngspice run of its own from the template `benches/startup.sp`. Each run holds one copy of the cell, so its time step follows that copy alone. The template integrates with Gear's method at a truncation tolerance of 1 and solves with KLU. When all six copies shared one transient, with wire resistance, a loop that started in one copy stopped the run on a timestep of 6e-18 s in 3 to 6 of the 20 runs of a sign-off, whether the integration was trapezoidal or second-order Gear. Run alone at the default tolerance of 7, 8 of 100 runs still stopped. At a tolerance of 1 none of 500 runs on five extractions of the layout did.
+The startup bench is a command, `python3 benches/startup.py`, that runs each of its six circuits in an ngspice run of its own from the template `benches/startup.sp`. Each run holds one copy of the cell, so its time step follows that copy alone. The template integrates with Gear's method at a truncation tolerance of 1 and solves with KLU. When all six copies shared one transient, with wire resistance, a loop that started in one copy stopped the run on a timestep of 6e-18 s in 3 to 6 of the 20 runs of a sign-off, whether the integration was trapezoidal or second-order Gear. Run alone at the default tolerance of 7, 8 of 100 runs still stopped. At a tolerance of 1 none of 500 runs on five extractions of the layout did. At tt and 0 C the shared transient gave a settle time of 7.46 us and a worst ratio of 0.999993 in a sign-off run outside CI at commit 49c3aa5 with `parasitics = "rc"`, and took 70 s. The command gave 7.50 us and 0.999995 in the sign-off run in `.ci/run` at commit efee46e, where its 20 runs took 5.84 s each on average.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -115,31 +115,31 @@ The extracted netlist is flat, so g2 is one net and a plain deck cannot put a se
 
 ## Results
 
-These figures come from `signoff run signoff/cumbias.toml` in `.ci/run` on the extracted layout at commit 0fff8d0, which ended SIGNOFF PASS.
+These figures come from `signoff run signoff/cumbias.toml` in `.ci/run` at commit efee46e, on the layout extracted with wire resistance and capacitance, which ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| iref_tc | at most 500 ppm/C | 124.2 ppm/C | ss_rlow | 11.7 to 124.2 ppm/C |
-| iref_value | 5 to 20 uA | 8.21 uA | ff_rhigh, 120 C | 8.21 to 12.29 uA |
+| iref_tc | at most 500 ppm/C | 125.4 ppm/C | ff_rhigh | 13.6 to 125.4 ppm/C |
+| iref_value | 5 to 20 uA | 8.12 uA | ff_rhigh, 120 C | 8.12 to 12.12 uA |
 | startup | 0.95 to 1.05 | 0.99999 | | 0.99999 to 1.0000 |
-| ref_loop_pm | at least 60 deg | 72.6 deg | ff_rlow, 0 C | 72.6 to 79.2 deg |
-| iref_tc_stretch | at most 150 ppm/C | 124.2 ppm/C | ss_rlow | met |
-| iref_tc_mismatch | at most 500 ppm/C, 30 samples | 80.9 ppm/C | tt, sample 24 | met |
+| ref_loop_pm | at least 60 deg | 73.1 deg | ff_rlow, 0 C | 73.1 to 79.7 deg |
+| iref_tc_stretch | at most 150 ppm/C | 125.4 ppm/C | ff_rhigh | met |
+| iref_tc_mismatch | at most 500 ppm/C, 30 samples | 70.7 ppm/C | tt, sample 24 | met |
 | iref_line | at most 0.1 %/V | 0.164 %/V | ff_rhigh | missed at every corner |
-| iref_line_ends | at most 0.1 %/V at 0 and 120 C | 0.595 %/V | ff_rhigh, 120 C | missed at every point |
-| startup_time | at most 50 us | 35.0 us | ss_rhigh, 0 C | met |
-| startup_time_low | at most 50 us at 2.97 V | 144.1 us | ss_rhigh, 0 C | missed at ss_rhigh and ss_rlow, 0 C |
+| iref_line_ends | at most 0.1 %/V at 0 and 120 C | 0.626 %/V | ff_rhigh, 120 C | missed at every point |
+| startup_time | at most 50 us | 34.0 us | ss_rhigh, 0 C | met |
+| startup_time_low | at most 50 us at 2.97 V | 138.4 us | ss_rhigh, 0 C | missed at ss_rhigh and ss_rlow, 0 C |
 | ref_area | at most 4000 um2 | 6303 um2 | | missed |
 
 | Corner | Phase margin at 0, 27 and 120 C (deg) | Line (%/V) | Settle at 0 and 120 C (us) | tc_ppm |
 |---|---|---|---|---|
-| tt | 73.4, 74.4, 78.2 | 0.124 | 7.6, 0.51 | 11.7 |
-| ss_rhigh | 74.2, 75.1, 78.6 | 0.119 | 35.0, 0.83 | 39.0 |
-| ff_rlow | 72.6, 73.7, 77.9 | 0.133 | 1.8, 0.36 | 50.3 |
-| ss_rlow | 72.7, 73.7, 77.3 | 0.122 | 30.2, 0.75 | 124.2 |
-| ff_rhigh | 74.1, 75.2, 79.2 | 0.164 | 1.8, 0.38 | 116.4 |
+| tt | 73.9, 74.9, 78.7 | 0.124 | 7.5, 0.52 | 13.6 |
+| ss_rhigh | 74.7, 75.6, 79.0 | 0.119 | 34.0, 0.84 | 47.8 |
+| ff_rlow | 73.1, 74.2, 78.4 | 0.132 | 1.8, 0.36 | 39.4 |
+| ss_rlow | 73.3, 74.2, 77.8 | 0.121 | 33.3, 0.76 | 112.2 |
+| ff_rhigh | 74.6, 75.7, 79.7 | 0.164 | 1.8, 0.38 | 125.4 |
 
-The worst coefficient, 124.2 ppm/C at ss_rlow, lies 5.0 ppm/C under the branch runs' 129.2 ppm/C there.
+The worst coefficient, 125.4 ppm/C at ff_rhigh, lies 0.4 ppm/C above the branch runs' 125.0 ppm/C there. Wire resistance moves the coefficient by up to 12 ppm/C at a corner. With capacitance alone, that is with `parasitics = "rc"` taken out of signoff/cumbias.toml, `signoff run signoff/cumbias.toml --only spec` at commit 4d22449 outside CI gave 11.7 ppm/C at tt, 39.0 at ss_rhigh, 50.3 at ff_rlow, 124.2 at ss_rlow and 116.4 at ff_rhigh.
 
 The line figure reads 0.12 to 0.16 %/V at 27 C. Operating points of the schematic at tt and 27 C, with VDD at 3.0, 3.3 and 3.6 V and both outputs at 1.0 V, show where it comes from. They come from a short ngspice deck of the cell at commit 6d8da08, and give each current's change from 3.0 V to 3.6 V over its value at 3.3 V.
 

@@ -16,7 +16,7 @@ The typical run is the project's own addition. It shows how much of a change at 
 
 ## Results
 
-`make crossings` on the work tree of commit f24c097 gave the figures below, each the worst of its bench at that crossing. The reference's iref figure is the least and the greatest output current at 1.0 V and 2.3 V. The line figure sweeps the supply from 3.0 V to 3.6 V itself at the crossing's temperature, so it depends on the corner and the temperature but not on the crossing's supply. At ff_rhigh, for example, it reads 0.163 %/V at 0 C and 0.595 %/V at 120 C. The coefficient sweeps the temperature from 0 to 120 C itself at the crossing's supply, so it depends on the corner and the supply but not on the crossing's temperature.
+`make crossings` on the work tree of commit f24c097, when sign-off extracted capacitance alone, gave the figures below, each the worst of its bench at that crossing. Since extraction took wire resistance too, only the startup bench at ss_rhigh_low and 0 C has been run again, at commit aa13173 outside CI, and it gave a settle time of 138.4 us and a worst ratio of 0.99999. The reference's iref figure is the least and the greatest output current at 1.0 V and 2.3 V. The line figure sweeps the supply from 3.0 V to 3.6 V itself at the crossing's temperature, so it depends on the corner and the temperature but not on the crossing's supply. At ff_rhigh, for example, it reads 0.163 %/V at 0 C and 0.595 %/V at 120 C. The coefficient sweeps the temperature from 0 to 120 C itself at the crossing's supply, so it depends on the corner and the supply but not on the crossing's temperature.
 
 The reference's figures are the same, to the digits shown, as those of the earlier run at commit d30420d, since the reference has not changed since. The amplifier was sized by the search at commit f24c097, and the distribution cell follows the reference's predicted current, so their figures are new.
 

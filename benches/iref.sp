@@ -6,9 +6,7 @@
 .include cumbias_ref_state.spice
 .param vdd=3.3
 
-* Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
-* otherwise stall Newton at the operating point.
-.options reltol=1e-4 rshunt=1e12
+.options reltol=1e-4
 
 VDD vdd 0 {vdd}
 VAMP amp 0 1.0

@@ -9,8 +9,8 @@
 * Input's common mode and load capacitance, which a characterisation run may set with --at
 .param vin={vdd/2} cload=5p
 
-* Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
-* otherwise stall Newton at the operating point.
+* Shunt every node with 1 Tohm. Without it the follower's operating point on the Verilog-A
+* model gave a loop gain of zero at every frequency.
 .options reltol=1e-4 rshunt=1e12
 
 * Sources

@@ -6,8 +6,8 @@
 .include cumbias_ref_state.spice
 .param vdd=3.3
 
-* Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
-* otherwise stall Newton at the operating point.
+* Shunt every node with 1 Tohm, as the loop bench does, whose operating point on the
+* Verilog-A model gave a loop gain of zero without it.
 .options reltol=1e-4 rshunt=1e12
 
 * Sources

@@ -5,9 +5,7 @@
 .include @netlist@
 .include @state@
 
-* Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
-* otherwise stall Newton at the operating point.
-.options reltol=1e-4 rshunt=1e12
+.options reltol=1e-4
 
 * Sources
 VDD vdd 0 {vdd}

@@ -19,11 +19,13 @@ HELD_STOP = 500e-6
 
 # Runs: supply, clamps and node sets, analysis. The ramps start from the operating point at 0 V,
 # where every node is at zero. A held-off run clamps its loop in the zero state by .ic, which
-# holds only during the operating point of the transient.
+# holds only during the operating point of the transient. Its first time step is 10 ns at most, since
+# the injector pulls the released gate node down within nanoseconds, and a first step set by 1 us
+# stopped on a time step too small at 0 C in 5 of 10 runs on the schematic.
 REFERENCE = ("{vdd}",
              ".nodeset v(xref.pg1)={pg1_run} v(xref.g2)={g2_run} v(xref.r0)={r0_run} v(xref.n1)={n1_run} v(xref.po)={po_run}\n"
              ".nodeset v(xref.pg2)={pg2_run} v(xref.ng2)={ng2_run} v(xref.rp)={rp_run}\n"
-             ".nodeset v(xref.su1a)={su1a_run} v(xref.su1b)={su1b_run} v(xref.su2a)={su2a_run} v(xref.su2b)={su2b_run}",
+             ".nodeset v(xref.sg1)={sg1_run} v(xref.sg2)={sg2_run}",
              "op")
 RAMPS = {
     "ramp1": ("pwl(0 0 1u {vdd})", "", "tran 1u 2m 0 5u"),
@@ -33,15 +35,15 @@ HELD = {
     "offp": ("{vdd}",
              ".ic v(xref.pg2)={vdd} v(xref.ng2)=0 v(xref.rp)=0\n"
              ".nodeset v(xref.pg1)={pg1_run} v(xref.g2)={g2_run} v(xref.r0)={r0_run} v(xref.n1)={n1_run} v(xref.po)={po_run}",
-             "tran 1u 500u 0 5u"),
+             "tran 10n 500u 0 5u"),
     "offn": ("{vdd}",
              ".ic v(xref.pg1)={vdd} v(xref.g2)=0 v(xref.r0)=0\n"
              ".nodeset v(xref.pg2)={pg2_run} v(xref.ng2)={ng2_run} v(xref.rp)={rp_run} v(xref.n1)={n1_run} v(xref.po)={po_run}",
-             "tran 1u 500u 0 5u"),
+             "tran 10n 500u 0 5u"),
     "offb": ("{vdd}",
              ".ic v(xref.pg1)={vdd} v(xref.g2)=0 v(xref.r0)=0 v(xref.pg2)={vdd} v(xref.ng2)=0 v(xref.rp)=0\n"
              ".nodeset v(xref.n1)=0 v(xref.po)={vdd}",
-             "tran 1u 500u 0 5u"),
+             "tran 10n 500u 0 5u"),
 }
 
 

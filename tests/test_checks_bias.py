@@ -5,7 +5,7 @@ import math
 import pytest
 
 from conftest import run_deck
-from cumbias import design, lut, ngspice
+from cumbias import design, kit, lut, ngspice
 from cumbias.blocks import bias
 
 
@@ -270,6 +270,7 @@ def run_size(monkeypatch, tmp_path, boxes, max_ppm, stage=output_stage):
     monkeypatch.setattr(bias, "sweep_branches", grid_runs)
     monkeypatch.setattr(bias, "run_branches", snapped_runs)
     monkeypatch.setattr(bias, "operating_point", lambda **arguments: dict(bias.GUESS))
+    monkeypatch.setattr(bias, "size_startup", lambda values, cell, folder: None)
     monkeypatch.setattr(bias, "table_prediction", lambda values, corners, tables: {
         corner["name"]: {"ntc_ua": 6.0, "ntc_ppm": -1400.0, "ptc_ua": 4.0, "ptc_ppm": 2500.0, "out_0c_ua": 10.0,
                          "out_ua": 10.0, "out_120c_ua": 10.0}
@@ -403,3 +404,125 @@ def test_table_prediction_outside_the_tables_is_a_table_error(root, tmp_path):
     with pytest.raises(bias.SizingError, match="table error: .*temp_c = 0 is not in the table") as error:
         bias.table_prediction(values, [{"name": "tt", "process": "tt"}], lut.Tables(folder))
     print(error.value)
+
+
+# Start-up injectors
+
+def injector_row(corner="tt", temperature=27.0, supply=3.63, loop="ntc", gate=0.05, threshold=0.55, current=1e-15):
+    return (corner, temperature, supply, loop, gate, threshold, current)
+
+
+@pytest.mark.parametrize("gate, passed", [(0.25, True), (0.2501, False)])
+def test_injector_margin_at_and_just_past_its_limit(gate, passed):
+    worst, findings = bias.injector_verdict([injector_row(gate=gate)])
+    print(f"gate {gate} V under a 0.55 V threshold: {findings}")
+    assert (not findings) == passed
+
+
+@pytest.mark.parametrize("current, passed", [(9.99e-12, True), (10e-12, False), (-10e-12, False)])
+def test_injector_current_just_under_and_at_its_limit(current, passed):
+    worst, findings = bias.injector_verdict([injector_row(current=current)])
+    print(f"drain current {current} A: {findings}")
+    assert (not findings) == passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_injector_worst_rows_in_both_orders(order):
+    rows = [injector_row(corner="ff_rhigh", gate=0.07, current=3e-12), injector_row(corner="ss_rlow", gate=0.03,
+                                                                                      current=-5e-12)][::order]
+    worst, findings = bias.injector_verdict(rows)
+    least, greatest = worst["ntc"]
+    print(f"order {order}: least margin at {least[0]}, greatest current at {greatest[0]}")
+    assert least[0] == "ff_rhigh" and greatest[0] == "ss_rlow" and not findings
+
+
+@pytest.mark.parametrize("field, value", [("gate", math.nan), ("threshold", math.nan), ("current", math.nan)])
+def test_injector_value_that_is_not_a_number_fails(field, value):
+    rows = [injector_row(), injector_row(corner="ss_rhigh", **{field: value})]
+    worst, findings = bias.injector_verdict(rows)
+    print(f"{field} {value}: {findings}")
+    assert findings and "ss_rhigh" in findings[0]
+
+
+@pytest.mark.parametrize("rows", [[], [("tt", 27.0, 3.3, "ntc", 0.05, 0.55)]])
+def test_injector_rows_missing_or_garbled_fail(rows):
+    with pytest.raises(ngspice.SimulationError) as error:
+        bias.injector_verdict(rows)
+    print(error.value)
+
+
+@pytest.mark.parametrize("printed", ["", "begin injectors\nv(xref.sg1) = 5.0e-02\nend injectors\n"])
+def test_injector_table_with_too_few_values_fails(printed):
+    with pytest.raises(ngspice.SimulationError) as error:
+        bias.injector_rows(printed, "tt at 27 C")
+    print(error.value)
+
+
+def fake_injectors(monkeypatch, margin_of, current_of):
+    """injector_table replaced: each loop's margin from its copy's unit count and the drain current from the
+    injector's length."""
+    def table(cell, values, folder, corners=None):
+        length = values["startup"]["injector"]["l"]
+        return [injector_row(loop=loop, gate=0.55 - margin_of(loop, values["startup"][f"{loop}_sense"]["ng"]),
+                             current=current_of(length)) for loop in bias.INJECTORS]
+    monkeypatch.setattr(bias, "injector_table", table)
+
+
+def test_startup_search_grows_only_the_short_copy_then_the_injector(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    fake_injectors(monkeypatch, lambda loop, count: 0.15 + 0.1 * count if loop == "ptc" else 0.4,
+                   lambda length: 20e-12 / length)
+    values = bias.starting_design()
+    bias.size_startup(values, tmp_path / "cumbias_ref.spice", tmp_path / "runs")
+    chosen = values["startup"]
+    print(f"chosen: {chosen}")
+    assert chosen["ntc_sense"]["ng"] == 1 and chosen["ptc_sense"]["ng"] == 2
+    assert chosen["injector"]["l"] == 4.0
+
+
+def test_startup_search_with_a_copy_that_never_suffices_fails(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    fake_injectors(monkeypatch, lambda loop, count: 0.1, lambda length: 1e-12)
+    with pytest.raises(bias.SizingError, match="NTC injector stays 0.100 V below its threshold") as error:
+        bias.size_startup(bias.starting_design(), tmp_path / "cumbias_ref.spice", tmp_path / "runs")
+    print(error.value)
+
+
+def test_startup_search_with_an_injector_that_always_leaks_fails(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    fake_injectors(monkeypatch, lambda loop, count: 0.5, lambda length: 1e-9)
+    with pytest.raises(bias.SizingError, match="leak 1.00e-09 A at their longest") as error:
+        bias.size_startup(bias.starting_design(), tmp_path / "cumbias_ref.spice", tmp_path / "runs")
+    print(error.value)
+
+
+def test_injector_state_against_a_lone_device(root, tmp_path):
+    """The cell's NTC injector at ff_rhigh, 120 C and 3.63 V against one sg13_hv_nmos of its size at the same
+    terminal voltages: the drain current within 10 %, and the model's threshold within 0.1 V of the gate voltage at
+    which the lone device carries 0.1 uA times W/L."""
+    values = design.load_bias(root / "design/bias.toml")
+    corner = next(corner for corner in ngspice.corners(root / bias.LIMITS) if corner["name"] == "ff_rhigh")
+    cell = root / "cells/cumbias_ref.spice"
+    rows = bias.injector_table(cell, values, tmp_path / "cell", [corner])
+    row = next(row for row in rows if row[1] == 120.0 and row[2] == 3.63 and row[3] == "ntc")
+
+    # Read the injector's drain voltage in the cell
+    drain = run_deck(tmp_path, "\n".join([
+        "* cell", *kit.model_lines(corner), *bias.cell_bench(cell, values, 3.63), ".control", "set num_threads=1",
+        "option temp=120", "op", "let drain = v(xref.pg1)", "print drain", ".endc", ".end", ""]))["drain"][0]
+
+    # Run the lone device at those voltages, and find its constant-current threshold there
+    injector = values["startup"]["injector"]
+    target = 1e-7 * injector["w"] / injector["l"]
+    lone_folder = tmp_path / "lone"
+    lone_folder.mkdir()
+    figures = run_deck(lone_folder, "\n".join([
+        "* lone injector", *kit.model_lines(corner), f"VD d 0 {drain:.6f}", f"VG g 0 {row[4]:.6f}",
+        f"XM d g 0 0 sg13_hv_nmos w={injector['w']:.2f}u l={injector['l']:.2f}u ng=1",
+        ".control", "set num_threads=1", "option temp=120", "op", "let lone = @n.xm.nsg13_hv_nmos[ids]", "print lone",
+        "dc vg 0.1 1.0 0.001", f"meas dc threshold when i(vd)=-{target:.4e}", "print threshold", ".endc", ".end", ""]))
+    lone, threshold = figures["lone"][0], figures["threshold"][0]
+    print(f"NTC injector at ff_rhigh, 120 C and 3.63 V: drain {drain:.3f} V, gate {row[4]:.4f} V; cell {row[6]:.3e} A, "
+          f"lone device {lone:.3e} A; model threshold {row[5]:.3f} V, constant-current threshold {threshold:.3f} V")
+    assert row[6] == pytest.approx(lone, rel=0.1)
+    assert row[5] == pytest.approx(threshold, abs=0.1)

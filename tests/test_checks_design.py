@@ -4,7 +4,7 @@ import pytest
 
 from cumbias import design
 
-NMOS = "ntc_nmos = {w = 12.00, l = 0.65, ng = 2}"
+NMOS = "injector = {w = 0.30, l = 4.00, ng = 1}"
 PMOS = "pmos = {w = 1.00, l = 2.00, ng = 1}"
 WIDE = "wide = {w = 20.00, l = 2.00, ng = 2}"
 
@@ -21,7 +21,7 @@ def load_with(root, tmp_path, old, new):
 # Least drawn length
 
 @pytest.mark.parametrize("old, new, group, name, length", [
-    (NMOS, "ntc_nmos = {w = 12.00, l = 0.45, ng = 2}", "startup", "ntc_nmos", 0.45),
+    (NMOS, "injector = {w = 0.30, l = 0.45, ng = 1}", "startup", "injector", 0.45),
     (PMOS, "pmos = {w = 1.00, l = 0.40, ng = 1}", "cascode_bias", "pmos", 0.40),
 ])
 def test_least_length_is_accepted(root, tmp_path, old, new, group, name, length):
@@ -31,7 +31,7 @@ def test_least_length_is_accepted(root, tmp_path, old, new, group, name, length)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (NMOS, "ntc_nmos = {w = 12.00, l = 0.44, ng = 2}", "0.44 um is below the least 0.45 um of sg13_hv_nmos"),
+    (NMOS, "injector = {w = 0.30, l = 0.44, ng = 1}", "0.44 um is below the least 0.45 um of sg13_hv_nmos"),
     (PMOS, "pmos = {w = 1.00, l = 0.39, ng = 1}", "0.39 um is below the least 0.4 um of sg13_hv_pmos"),
 ])
 def test_length_below_the_least_is_refused(root, tmp_path, old, new, message):
@@ -70,7 +70,7 @@ def test_finger_past_its_bounds_is_refused(root, tmp_path, new, message):
     (WIDE, "wide = {w = nan, l = 2.00, ng = 2}"),
     (WIDE, "wide = {w = 20.00, l = -inf, ng = 2}"),
     (WIDE, "wide = {w = 20.00, l = 2.00, ng = true}"),
-    (NMOS, "ntc_nmos = {w = 12.00, l = inf, ng = 2}"),
+    (NMOS, "injector = {w = 0.30, l = inf, ng = 1}"),
     ("r0 = {w = 1.00, l = 13.50, segments = 20}", "r0 = {w = 1.00, l = inf, segments = 20}"),
 ])
 def test_garbled_or_infinite_size_is_refused(root, tmp_path, old, new):

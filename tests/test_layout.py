@@ -18,7 +18,7 @@ def test_known_netlist_gives_every_device(root, tmp_path):
     kinds = [device.kind for device in devices]
     print(f"devices: {kinds.count('pmos')} pmos, {kinds.count('nmos')} nmos, {kinds.count('rppd')} rppd chains, "
           f"{kinds.count('cap_cmim')} cap_cmim")
-    assert (kinds.count("pmos"), kinds.count("nmos"), kinds.count("rppd"), kinds.count("cap_cmim")) == (20, 12, 2, 1)
+    assert (kinds.count("pmos"), kinds.count("nmos"), kinds.count("rppd"), kinds.count("cap_cmim")) == (19, 14, 2, 1)
     chains = {device.name: device for device in devices if device.kind == "rppd"}
     assert (chains["XR0"].fingers, chains["XR0"].nets["top"], chains["XR0"].nets["bottom"]) == (20, "r0", "VSS")
     assert (chains["XRP"].fingers, chains["XRP"].nets["top"], chains["XRP"].nets["bottom"]) == (6, "rp", "VSS")
@@ -38,8 +38,8 @@ def test_script_labels_ports_and_resistor_tops(root, tmp_path):
     instances = re.findall(r"(?m)^place \S+ (\S+) ", text)
     dummies = [name for name in instances if "_dummy_" in name]
     print(f"{len(instances)} instances, {len(dummies)} dummies")
-    assert len(instances) == len(set(instances)) == 75
-    assert len(dummies) == 16
+    assert len(instances) == len(set(instances)) == 82
+    assert len(dummies) == 18
     assert text.count("sg13g2::cap_cmim w 15 l 15") == 1
     assert "gds write cumbias_ref.gds" in text
 

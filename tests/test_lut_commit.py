@@ -235,7 +235,7 @@ def test_length_above_the_longest_is_refused_on_the_command_line(capsys, monkeyp
     assert not any(tmp_path.iterdir())
 
 
-NMOS = "ntc_nmos = {w = 12.00, l = 0.65, ng = 2}"
+NMOS = "injector = {w = 0.30, l = 4.00, ng = 1}"
 PMOS = "pmos = {w = 1.00, l = 2.00, ng = 1}"
 
 
@@ -248,7 +248,7 @@ def load_with(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, group, name", [
-    (NMOS, "ntc_nmos = {w = 12.00, l = 10.00, ng = 2}", "startup", "ntc_nmos"),
+    (NMOS, "injector = {w = 0.30, l = 10.00, ng = 1}", "startup", "injector"),
     (PMOS, "pmos = {w = 1.00, l = 10.00, ng = 1}", "cascode_bias", "pmos"),
 ])
 def test_design_device_of_the_longest_length_is_accepted(tmp_path, old, new, group, name):
@@ -258,8 +258,8 @@ def test_design_device_of_the_longest_length_is_accepted(tmp_path, old, new, gro
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (NMOS, "ntc_nmos = {w = 12.00, l = 10.01, ng = 2}",
-     "startup.ntc_nmos.l = 10.01 um is above the longest 10.0 um of sg13_hv_nmos"),
+    (NMOS, "injector = {w = 0.30, l = 10.01, ng = 1}",
+     "startup.injector.l = 10.01 um is above the longest 10.0 um of sg13_hv_nmos"),
     (PMOS, "pmos = {w = 1.00, l = 10.01, ng = 1}",
      "cascode_bias.pmos.l = 10.01 um is above the longest 10.0 um of sg13_hv_pmos"),
 ])

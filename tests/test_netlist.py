@@ -26,7 +26,8 @@ def test_known_design_gives_device_lines(root, tmp_path):
     assert "XMP3C n1 pc m3 VDD sg13_hv_pmos w=8.00u l=2.00u ng=2" in text
     assert "XMP10C IOUT_DIST pc m10 VDD sg13_hv_pmos w=12.00u l=2.00u ng=3" in text
     assert "XMPBN nc pg1 VDD VDD sg13_hv_pmos w=12.00u l=2.00u ng=3" in text
-    assert "XMN13 su2b su2b ng2 VSS sg13_hv_nmos w=6.00u l=1.00u ng=1" in text
+    assert "XMN13 pg2 sg2 VSS VSS sg13_hv_nmos w=0.30u l=4.00u ng=1" in text
+    assert "XMP2C g2 pc m2 VDD sg13_hv_pmos w=12.00u l=2.00u ng=3" in text
     assert "XCC g2 VSS cap_cmim w=15.00u l=15.00u" in text
     assert re.search(r"(?m)^\.subckt cumbias_ref VDD VSS IOUT_AMP IOUT_DIST$", text)
     assert "pg1_run=2.3110" in state.read_text()

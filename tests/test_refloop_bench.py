@@ -200,9 +200,6 @@ def test_small_capacitor_lowers_both(committed_margins, shrunk_margins):
         f"by {bench_change:+.1f} deg, where both should fall")
 
 
-# A listed miss: at a tenth of CC the step's second-order reading lies 8.7 deg below refloop's, because the step at
-# g2 reaches r0 through more than one path and is not a second-order closed loop there
-@pytest.mark.xfail(strict=True, reason="listed miss: the step and refloop differ by more than 8 deg at a tenth of CC")
 def test_small_capacitor_methods_agree(shrunk_margins):
     print(f"CC ten times smaller: {summary(shrunk_margins)}")
     assert_agree(shrunk_margins)

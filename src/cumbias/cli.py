@@ -83,9 +83,11 @@ def parser_of():
     render = commands.add_parser("netlist", help="render cells/*.spice from design/*.toml")
     render.add_argument("--root", default=".", help="folder that receives cells/ and benches/")
     commands.add_parser("branches", help="run each reference branch alone at the five corners")
-    point = commands.add_parser("op", help="print the reference's running node voltages and start-up currents")
+    point = commands.add_parser("op", help="print the reference's running node voltages and its injectors' state")
     point.add_argument("--corner", default="tt")
     point.add_argument("--temp", type=float, default=27.0)
+    point.add_argument("--injectors", action="store_true",
+                       help="check both start-up injectors at every corner, at 0, 27 and 120 C and at 2.97 and 3.63 V")
     draw = commands.add_parser("layout", help="write build/layout/CELL.tcl for Magic")
     draw.add_argument("cell", choices=["bias", "opamp", "amp", "dist", "cumbias_ref", "cumbias_opamp", "cumbias_amp",
                                        "cumbias_dist"])
@@ -149,6 +151,8 @@ def run(arguments):
                        **netlist.distribution_texts(design.load_dist("design/dist.toml"), root / "cells")})
     elif arguments.command == "branches":
         bias.branches()
+    elif arguments.command == "op" and arguments.injectors:
+        return bias.injectors()
     elif arguments.command == "op":
         bias.operating_point(corner_name=arguments.corner, temperature=arguments.temp)
     elif arguments.command == "layout":

@@ -9,7 +9,7 @@ from . import files, kit
 MOS = {"w": float, "l": float, "ng": int}
 RES = {"w": float, "l": float, "segments": int}
 CMIM = {"w": float, "l": float}
-NODES = ("pg1", "g2", "r0", "pg2", "ng2", "rp", "n1", "po", "nc", "pc", "su1a", "su1b", "su2a", "su2b")
+NODES = ("pg1", "g2", "r0", "pg2", "ng2", "rp", "n1", "po", "nc", "pc", "sg1", "sg2")
 
 # Reference devices that repeat a unit, as counts, and the unit of each
 UNIT_COUNTS = {"ntc_mirror": "pmos", "ntc_copy": "pmos", "ptc_mirror": "pmos", "ptc_diode": "nmos", "ptc_wide": "nmos",
@@ -21,8 +21,8 @@ BIAS = {
     "ptc": {"cascode": ("nmos", MOS), "rp": ("rppd", RES)},
     "output": {"cascode": ("nmos", MOS)},
     "cascode_bias": {"nmos": ("nmos", MOS), "pmos": ("pmos", MOS)},
-    "startup": {"ntc_pmos": ("pmos", MOS), "ntc_nmos": ("nmos", MOS), "ptc_pmos": ("pmos", MOS),
-                "ptc_nmos": ("nmos", MOS)},
+    "startup": {"injector": ("nmos", MOS), "holder": ("pmos", MOS), "ntc_sense": ("nmos", MOS),
+                "ptc_sense": ("nmos", MOS)},
 }
 
 # Least drawn length of the 3.3 V devices, and the finger width the models cover

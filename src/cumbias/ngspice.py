@@ -10,8 +10,8 @@ from pathlib import Path
 
 from . import design, kit
 
-# Keep in step with the benches: a 1 Tohm shunt lets Newton settle the start-up stacks' nodes
-OPTIONS = ".options reltol=1e-4 rshunt=1e12"
+# Keep in step with the benches
+OPTIONS = ".options reltol=1e-4"
 
 # Run folders of every process, each made on first use
 RUNS = Path("build/runs")

@@ -167,19 +167,43 @@ def branches(design_path="design/bias.toml", folder=None):
     return curves
 
 
-STARTUP = {"MP6": "pmos", "MP7": "pmos", "MN10": "nmos", "MP8": "pmos", "MP9": "pmos", "MN13": "nmos"}
+# Start-up: each loop's injector and the node on its gate, the limits that hold it off while the loop runs, and the
+# supplies and temperatures where they are checked
+INJECTORS = {"ntc": ("MN10", "sg1"), "ptc": ("MN13", "sg2")}
+INJECTOR_MARGIN_V = 0.3
+INJECTOR_CURRENT_A = 10e-12
+STARTUP_SUPPLIES = (2.97, 3.63)
+STARTUP_TEMPS = (0.0, 27.0, 120.0)
 
 
-def cell_bench(cell, values):
+def cell_bench(cell, values, supply=3.3):
     """The whole cell with both outputs into 1.0 V, started from the design's running voltages."""
     guess = " ".join(f"v(xref.{node})={volts}" for node, volts in values["operating_point"].items())
-    return [f".include {Path(cell).resolve()}", "VDD vdd 0 3.3", "VAMP amp 0 1.0", "VDIST dist 0 1.0",
+    return [f".include {Path(cell).resolve()}", f"VDD vdd 0 {supply:g}", "VAMP amp 0 1.0", "VDIST dist 0 1.0",
             "XREF vdd 0 amp dist cumbias_ref", f".nodeset {guess}"]
+
+
+def injector_prints():
+    """ngspice lines that print each injector's gate voltage, threshold and drain current."""
+    lines = ["echo begin injectors"]
+    for name, gate in INJECTORS.values():
+        device = f"@n.xref.x{name.lower()}.nsg13_hv_nmos"
+        lines += [f"print v(xref.{gate})", f"print {device}[vth]", f"print {device}[ids]"]
+    return lines + ["echo end injectors"]
+
+
+def injector_rows(output, where):
+    """{loop: (gate V, threshold V, drain current A)} from the printed table of one run."""
+    values = [row[-1] for row in ngspice.table(output, "injectors")]
+    if len(values) != 3 * len(INJECTORS):
+        raise ngspice.SimulationError(f"{where}: the operating point printed {len(values)} injector values, "
+                                      f"not {3 * len(INJECTORS)}")
+    return {loop: tuple(values[3 * k:3 * k + 3]) for k, loop in enumerate(INJECTORS)}
 
 
 def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder=None,
                     corner_name="tt", temperature=27.0, values=None, quiet=False):
-    """Print the reference's running node voltages as the design file's table, and the start-up currents."""
+    """Print the reference's running node voltages as the design file's table, and each injector's state."""
     # Check the inputs before the run
     values = values or design.load_bias(design_path)
     if not (math.isfinite(temperature) and design.TEMPERATURE_RANGE[0] <= temperature <= design.TEMPERATURE_RANGE[1]):
@@ -192,28 +216,107 @@ def operating_point(cell="cells/cumbias_ref.spice", design_path="design/bias.tom
     files.existing(cell, "netlist")
     ngspice.require()
 
-    # Print the node voltages and the start-up currents at the operating point
+    # Print the node voltages and the injectors at the operating point
     nodes = design.NODES
     body = "\n".join([
         *cell_bench(cell, values),
         ".control", "set num_threads=1", f"option temp={temperature:g}", "op", "echo begin nodes",
-        *(f"print v(xref.{node})" for node in nodes), "echo end nodes", "echo begin startup",
-        *(f"print @n.xref.x{name.lower()}.nsg13_hv_{kind}[ids]" for name, kind in STARTUP.items()),
-        "echo end startup", ".endc"])
+        *(f"print v(xref.{node})" for node in nodes), "echo end nodes", *injector_prints(), ".endc"])
     output = ngspice.run(Path(folder or ngspice.own_folder("op")), f"cumbias_ref operating point at {corner_name}", body,
                          corners[corner_name])
     volts = [row[-1] for row in ngspice.table(output, "nodes")]
-    currents = [row[-1] for row in ngspice.table(output, "startup")]
-    if len(volts) != len(nodes) or len(currents) != len(STARTUP):
+    if len(volts) != len(nodes):
         raise ngspice.SimulationError("the operating point printed too few values")
+    injectors = injector_rows(output, f"{corner_name} at {temperature:g} C")
     if quiet:
         return dict(zip(nodes, volts))
     print(f"# {corner_name} at {temperature:g} C")
     print("[operating_point]")
     for node, value in zip(nodes, volts):
         print(f"{node} = {value:.4f}")
-    print("# start-up drain currents in A: " + ", ".join(f"{name} {abs(value):.1e}" for name, value in zip(STARTUP, currents)))
+    for loop, (gate, threshold, current) in injectors.items():
+        name, node = INJECTORS[loop]
+        print(f"# {loop.upper()} injector {name}: {node} {gate:.3f} V, threshold {threshold:.3f} V, "
+              f"{threshold - gate:.3f} V below it, drain current {abs(current):.2e} A")
     return dict(zip(nodes, volts))
+
+
+def injector_jobs(cell, values, folder, corners):
+    """One operating point of the whole cell per corner, temperature and start-up supply."""
+    jobs = []
+    for corner in corners:
+        for temperature in STARTUP_TEMPS:
+            for supply in STARTUP_SUPPLIES:
+                name = (corner["name"], temperature, supply)
+                body = "\n".join([*cell_bench(cell, values, supply), ".control", "set num_threads=1",
+                                  f"option temp={temperature:g}", "op", *injector_prints(), ".endc"])
+                jobs.append((name, Path(folder) / f"{corner['name']}_{temperature:g}_{supply:g}",
+                             f"injectors at {corner['name']}, {temperature:g} C and {supply:g} V", body, corner))
+    return jobs
+
+
+def injector_table(cell, values, folder, corners=None):
+    """Rows (corner, temperature, supply, loop, gate V, threshold V, drain current A) of every injector."""
+    corners = corners or ngspice.corners()
+    outputs = ngspice.run_all(injector_jobs(cell, values, folder, corners), "injectors:")
+    rows = []
+    for (corner, temperature, supply), output in outputs.items():
+        for loop, state in injector_rows(output, f"{corner} at {temperature:g} C and {supply:g} V").items():
+            rows.append((corner, temperature, supply, loop, *state))
+    return rows
+
+
+def injector_verdict(rows):
+    """The row of least margin below threshold and the row of greatest drain current for each loop, and a finding
+    for every row that misses a limit; a value that is not a number is a finding."""
+    if not rows:
+        raise ngspice.SimulationError("no injector operating point to judge")
+    worst, findings = {}, []
+    for row in rows:
+        if len(row) != 7:
+            raise ngspice.SimulationError(f"cannot judge the injector row {row!r}")
+        corner, temperature, supply, loop, gate, threshold, current = row
+        margin, where = threshold - gate, f"{loop.upper()} injector at {corner}, {temperature:g} C and {supply:g} V"
+        if not math.isfinite(margin) or margin < INJECTOR_MARGIN_V:
+            findings.append(f"{where}: gate {gate:.3f} V is {margin:.3f} V below its threshold, "
+                            f"less than {INJECTOR_MARGIN_V:g} V")
+        if not math.isfinite(current) or abs(current) >= INJECTOR_CURRENT_A:
+            findings.append(f"{where}: drain current {abs(current):.2e} A, not below {INJECTOR_CURRENT_A:.0e} A")
+        least, greatest = worst.get(loop, (None, None))
+        if least is None or (math.isfinite(least[5] - least[4]) and not margin >= least[5] - least[4]):
+            least = row
+        if greatest is None or (math.isfinite(greatest[6]) and not abs(current) <= abs(greatest[6])):
+            greatest = row
+        worst[loop] = (least, greatest)
+    return worst, findings
+
+
+def print_injectors(rows):
+    """Print every injector row and the worst of each loop; True when every row meets the limits."""
+    print(f"{'corner':10s} {'temp':>5s} {'VDD':>5s} {'loop':4s} {'gate V':>7s} {'VTH V':>6s} {'margin':>7s} "
+          f"{'drain A':>9s}")
+    for corner, temperature, supply, loop, gate, threshold, current in rows:
+        print(f"{corner:10s} {temperature:5g} {supply:5.2f} {loop:4s} {gate:7.3f} {threshold:6.3f} "
+              f"{threshold - gate:7.3f} {abs(current):9.2e}")
+    worst, findings = injector_verdict(rows)
+    for loop, (least, greatest) in worst.items():
+        print(f"injectors: {loop.upper()} least margin {least[5] - least[4]:.3f} V at {least[0]}, {least[1]:g} C and "
+              f"{least[2]:g} V; greatest drain current {abs(greatest[6]):.2e} A at {greatest[0]}, {greatest[1]:g} C "
+              f"and {greatest[2]:g} V")
+    for finding in findings:
+        print(f"injectors: {finding}")
+    print(f"injectors: {'every' if not findings else 'not every'} injector at least {INJECTOR_MARGIN_V:g} V below its "
+          f"threshold with a drain current below {INJECTOR_CURRENT_A:.0e} A")
+    return not findings
+
+
+def injectors(cell="cells/cumbias_ref.spice", design_path="design/bias.toml", folder=None):
+    """Check both injectors at every corner, temperature and start-up supply: 0 when they hold, 1 otherwise."""
+    values = design.load_bias(design_path)
+    files.existing(cell, "netlist")
+    ngspice.require()
+    rows = injector_table(cell, values, Path(folder or ngspice.own_folder("injectors")))
+    return 0 if print_injectors(rows) else 1
 
 
 # Table prediction
@@ -308,25 +411,32 @@ def table_prediction(values, corners, tables):
 
 # Unit devices in um, and the unit counts that the search does not choose
 UNITS = {"pmos": (4.0, 2.0, 1), "nmos": (4.0, 4.0, 1)}
-COUNTS = {"ptc_mirror": 1, "ptc_diode": 1, "ptc_wide": 4, "sum": 2, "source": 3}
+COUNTS = {"ptc_mirror": 1, "ptc_diode": 1, "ptc_wide": 4, "sum": 4, "source": 4}
 
-# Devices drawn whole, in um. The NTC start-up stack is short and wide to start the compensated loop
-# quickly, and the PTC stack is narrower, because it sees a voltage that follows VDD once the loop runs.
-# Gates shorter than 0.62 um leave their far contact under the Metal1 area rule (M1.d).
+# Devices drawn whole, in um. The cascodes of MN22 and MN4 are as long as the NMOS unit, since at 1 um their
+# drains set most of the line sensitivity that was left. The start-up holder is the weakest PMOS that the kit
+# draws, because it carries its current whenever the reference runs. The injector and the copies of the loop
+# currents start long and wide, so that the branch runs see both injectors off; the start-up search then sizes
+# them from the least.
 DEVICES = {
     "ntc": {"wide": (20.0, 2.0, 5), "feedback": (4.0, 2.0, 1)},
-    "ptc": {"cascode": (8.0, 1.0, 2)},
-    "output": {"cascode": (4.0, 1.0, 1)},
+    "ptc": {"cascode": (32.0, 4.0, 8)},
+    "output": {"cascode": (16.0, 4.0, 4)},
     "cascode_bias": {"nmos": (1.0, 4.0, 1), "pmos": (1.0, 2.0, 1)},
-    "startup": {"ntc_pmos": (12.0, 0.65, 3), "ntc_nmos": (12.0, 0.65, 3), "ptc_pmos": (6.0, 1.0, 2),
-                "ptc_nmos": (6.0, 1.0, 2)},
+    "startup": {"injector": (0.3, 10.0, 1), "holder": (0.3, 10.0, 1), "ntc_sense": (4.0, 4.0, 4),
+                "ptc_sense": (16.0, 4.0, 4)},
 }
+
+# Start-up search: each copy grows by its own unit, the cascode bias diode's for the NTC loop and the PTC diode's
+# for the PTC loop, and the injector lengthens until it leaks less than its limit
+SENSE_UNITS = range(1, 9)
+INJECTOR_LENGTHS = (2.0, 4.0, 8.0, 10.0)
 COMPENSATION = (15.0, 15.0)
 RESISTORS = {"r0": (1.0, 20), "rp": (1.0, 10)}
 
 # Running voltages that start the search's operating points
 GUESS = {"pg1": 2.17, "g2": 1.72, "r0": 0.68, "pg2": 2.30, "ng2": 0.86, "rp": 0.12, "n1": 0.92, "po": 2.32,
-         "nc": 1.43, "pc": 1.47, "su1a": 1.93, "su1b": 1.90, "su2a": 1.70, "su2b": 1.20}
+         "nc": 1.43, "pc": 1.47, "sg1": 0.05, "sg2": 0.04}
 
 # Search grid, and the NTC copy's unit counts over the mirror's
 SEGMENTS = [10.0 + 0.5 * k for k in range(41)]
@@ -474,6 +584,39 @@ def search(sweeps, corners, window, max_ppm):
     return copy, mirror, r0, rp, worst
 
 
+def size_startup(values, cell, folder):
+    """Grow each loop's copy until its injector's gate sits far enough below threshold at every corner, then
+    lengthen the injector until its drain current is below the limit, and keep those sizes in values."""
+    startup, units = values["startup"], {"ntc": values["cascode_bias"]["nmos"], "ptc": values["unit"]["nmos"]}
+    counts, lengths = {loop: SENSE_UNITS[0] for loop in INJECTORS}, iter(INJECTOR_LENGTHS)
+    startup["injector"]["l"] = next(lengths)
+    for attempt in range(1, len(SENSE_UNITS) + len(INJECTOR_LENGTHS) + 1):
+        for loop, count in counts.items():
+            startup[f"{loop}_sense"] = {"w": round(units[loop]["w"] * count, 2), "l": units[loop]["l"], "ng": count}
+        files.write_all({cell: netlist.render("cumbias_ref.spice.j2", values)})
+        rows = injector_table(cell, values, Path(folder) / f"attempt{attempt}")
+        worst, findings = injector_verdict(rows)
+        margins = {loop: least[5] - least[4] for loop, (least, _) in worst.items()}
+        currents = {loop: abs(greatest[6]) for loop, (_, greatest) in worst.items()}
+        print(f"size bias: start-up attempt {attempt}: copies {counts['ntc']} and {counts['ptc']} units, injector L "
+              f"{startup['injector']['l']:g} um: least margins {margins['ntc']:.3f} and {margins['ptc']:.3f} V, "
+              f"greatest drain currents {currents['ntc']:.2e} and {currents['ptc']:.2e} A", flush=True)
+        if not findings:
+            return
+        short = [loop for loop, margin in margins.items() if not margin >= INJECTOR_MARGIN_V]
+        for loop in short:
+            if counts[loop] == SENSE_UNITS[-1]:
+                raise SizingError(f"the {loop.upper()} injector stays {margins[loop]:.3f} V below its threshold with "
+                                  f"a copy of {counts[loop]} units, less than {INJECTOR_MARGIN_V:g} V")
+            counts[loop] += 1
+        if not short:
+            startup["injector"]["l"] = next(lengths, None)
+            if startup["injector"]["l"] is None:
+                raise SizingError(f"the injectors leak {max(currents.values()):.2e} A at their longest, not below "
+                                  f"{INJECTOR_CURRENT_A:.0e} A")
+    raise SizingError("the start-up search ran out of attempts")
+
+
 def device_line(name, device):
     if "segments" in device:
         return f"{name} = {{w = {device['w']:.2f}, l = {device['l']:.2f}, segments = {device['segments']}}}"
@@ -557,6 +700,7 @@ def size(window_text, out="design/bias.toml", max_ppm=None, folder=None, kit_nam
     values["units"].update(ntc_copy=copy, ntc_mirror=mirror)
     expand(values)
     cell = Path(folder) / "cells" / "cumbias_ref.spice"
+    size_startup(values, cell, Path(folder) / "startup")
     files.write_all({cell: netlist.render("cumbias_ref.spice.j2", values)})
     values["operating_point"] = operating_point(cell=cell, values=values, folder=Path(folder) / "op", quiet=True)
 

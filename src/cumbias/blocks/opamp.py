@@ -211,14 +211,15 @@ def shaped(spec, tables, iref_ua, shape, tail, sink):
     nmos, pmos = tables.table("nmos", "tt"), tables.table("pmos", "tt")
     half = tail * iref_ua / 2
 
-    # Size the unit, the pair and the mirror load at their gm/ID
+    # Size the unit, the pair and the mirror load at their gm/ID, the pair and the load in multiples of four
+    # fingers, since each is placed ABBA over BAAB
     unit_l, unit_gm_id = shape["unit"]
     unit = snap_mos(iref_ua / nmos.at(unit_l, unit_gm_id, 27, TABLE_VDS)["id_w_ua_um"], unit_l, finger)
     pair_l, pair_gm_id = shape["pair"]
     load_l, load_gm_id = shape["load"]
     load_row = pmos.at(load_l, load_gm_id, 27, TABLE_VDS)
     pair = snap_mos(half / nmos.at(pair_l, pair_gm_id, 27, TABLE_VDS)["id_w_ua_um"], pair_l, finger, multiple=4)
-    load = snap_mos(half / load_row["id_w_ua_um"], load_l, finger)
+    load = snap_mos(half / load_row["id_w_ua_um"], load_l, finger, multiple=4)
 
     # Give the second stage the load's VGS, so that the pair sees no systematic offset
     load_ua = conditions["input_v"] / conditions["load_kohm"] * 1e3

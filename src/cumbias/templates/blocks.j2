@@ -13,7 +13,8 @@
 {%- macro ntc_branch(v, out, length=none) %}
 * NTC branch, threshold-referenced self-bias
 {{- mos("XMP1", "pg1", "pg1", "VDD", "VDD", "pmos", v.devices.ntc_mirror) }}
-{{- mos("XMP2", "g2", "pg1", "VDD", "VDD", "pmos", v.devices.ntc_mirror) }}
+{{- mos("XMP2", "m2", "pg1", "VDD", "VDD", "pmos", v.devices.ntc_mirror) }}
+{{- mos("XMP2C", "g2", "pc", "m2", "VDD", "pmos", v.devices.ntc_mirror) }}
 {{- mos("XMP3", "m3", "pg1", "VDD", "VDD", "pmos", v.devices.ntc_copy) }}
 {{- mos("XMP3C", out, "pc", "m3", "VDD", "pmos", v.devices.ntc_copy) }}
 {{- mos("XMN12", "pg1", "g2", "r0", "VSS", "nmos", v.ntc.feedback) }}
@@ -21,10 +22,10 @@
 {{- chain("XR0", "r0", v.ntc.r0, length) }}
 XCC g2 VSS cap_cmim w={{ "%.2f" % v.ntc.compensation.w }}u l={{ "%.2f" % v.ntc.compensation.l }}u
 
-* Start-up of the NTC loop
-{{- mos("XMP6", "su1a", "su1a", "pg1", "VDD", "pmos", v.startup.ntc_pmos) }}
-{{- mos("XMP7", "su1b", "su1b", "su1a", "VDD", "pmos", v.startup.ntc_pmos) }}
-{{- mos("XMN10", "su1b", "su1b", "g2", "VSS", "nmos", v.startup.ntc_nmos) }}
+* Start-up of the NTC loop: injector, holder and a copy of the loop's current on nc
+{{- mos("XMN10", "pg1", "sg1", "VSS", "VSS", "nmos", v.startup.injector) }}
+{{- mos("XMP6", "sg1", "VSS", "VDD", "VDD", "pmos", v.startup.holder) }}
+{{- mos("XMN7", "sg1", "nc", "VSS", "VSS", "nmos", v.startup.ntc_sense) }}
 {%- endmacro %}
 
 {%- macro ptc_branch(v, out, length=none) %}
@@ -39,10 +40,10 @@ XCC g2 VSS cap_cmim w={{ "%.2f" % v.ntc.compensation.w }}u l={{ "%.2f" % v.ntc.c
 {{- mos("XMN22C", "pg2", "nc", "m22", "VSS", "nmos", v.ptc.cascode) }}
 {{- chain("XRP", "rp", v.ptc.rp, length) }}
 
-* Start-up of the PTC loop
-{{- mos("XMP8", "su2a", "su2a", "pg2", "VDD", "pmos", v.startup.ptc_pmos) }}
-{{- mos("XMP9", "su2b", "su2b", "su2a", "VDD", "pmos", v.startup.ptc_pmos) }}
-{{- mos("XMN13", "su2b", "su2b", "ng2", "VSS", "nmos", v.startup.ptc_nmos) }}
+* Start-up of the PTC loop: injector, holder and a copy of the loop's current on ng2
+{{- mos("XMN13", "pg2", "sg2", "VSS", "VSS", "nmos", v.startup.injector) }}
+{{- mos("XMP8", "sg2", "VSS", "VDD", "VDD", "pmos", v.startup.holder) }}
+{{- mos("XMN9", "sg2", "ng2", "VSS", "VSS", "nmos", v.startup.ptc_sense) }}
 {%- endmacro %}
 
 {%- macro cascode_bias(v) %}

@@ -35,10 +35,10 @@ nmos = {w = 1.00, l = 4.00, ng = 1}
 pmos = {w = 1.00, l = 2.00, ng = 1}
 
 [startup]
-ntc_pmos = {w = 12.00, l = 0.65, ng = 2}
-ntc_nmos = {w = 12.00, l = 0.65, ng = 2}
-ptc_pmos = {w = 6.00, l = 1.00, ng = 1}
-ptc_nmos = {w = 6.00, l = 1.00, ng = 1}
+injector = {w = 0.30, l = 4.00, ng = 1}
+holder = {w = 0.30, l = 10.00, ng = 1}
+ntc_sense = {w = 2.00, l = 4.00, ng = 2}
+ptc_sense = {w = 8.00, l = 4.00, ng = 2}
 
 # Running node voltages in V at tt and 27 C
 [operating_point]
@@ -52,10 +52,8 @@ n1 = 0.9180
 po = 2.3129
 nc = 1.5183
 pc = 1.4685
-su1a = 1.7262
-su1b = 0.9649
-su2a = 1.6653
-su2b = 0.8240
+sg1 = 0.0505
+sg2 = 0.0571
 
 # Prediction of this design, its branch runs' figures without the output stage's slope and the box, kept
 # fixed for the accuracy tests

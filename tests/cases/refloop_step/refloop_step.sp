@@ -12,9 +12,7 @@
 .temp 27
 .param vdd=3.3
 
-* Shunt every node with 1 Tohm, since the start-up stacks' inner nodes carry femtoamps and
-* otherwise stall Newton at the operating point.
-.options reltol=1e-4 rshunt=1e12
+.options reltol=1e-4
 
 * Time base in steps. Limit the step to 20 ps, which puts 220 points before the fastest peak of
 * the tests, 4.4 ns after the step with CC ten times smaller. 5 ps read the same overshoot there.

@@ -27,8 +27,6 @@ VRP rp_level VSS 1
 RRP rp_level rp 1meg
 RN1 n1 VSS 1meg
 RPO po VSS 1meg
-RSU1A su1a VSS 1meg
-RSU1B su1b VSS 1meg
-RSU2A su2a VSS 1meg
-RSU2B su2b VSS 1meg
+RSG1 sg1 VSS 1meg
+RSG2 sg2 VSS 1meg
 .ends cumbias_ref

@@ -178,7 +178,7 @@ The dist bench feeds cumbias_dist from cumbias_ref, holds IOUT_AMP at 1.0 V, and
 | dist | `copy_error_pct` | the worst of the four outputs' copy errors, the absolute value of Iout over Iin less one, at 1.0 V and at 3.0 V, in % |
 | dist | `rout_mohm` | the least of the four output resistances from 1.5 V to 3.0 V, in Mohm |
 
-Every deck sets `.options rshunt=1e12`. Keep it in any deck you add, because the inner nodes of the start-up stacks carry femtoamps and otherwise stall Newton at the operating point.
+The amplifier's decks set `.options rshunt=1e12`, because without it the follower's operating point on the Verilog-A model gave a loop gain of zero. The reference's and the distribution cell's decks run without it.
 
 ## Views
 

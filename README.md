@@ -13,7 +13,7 @@ The project builds three blocks on the 3.3 V devices sg13_hv_nmos and sg13_hv_pm
 | `cumbias_amp` | the central block, the reference and the amplifier with IOUT_AMP wired to IBIAS | `doc/amplifier.md` |
 | `cumbias_dist` | cascoded four-output distribution cell | `doc/distribution.md` |
 
-The reference sums two currents at node N1. The NTC branch is a threshold-referenced self-bias, in which MN11 holds its gate-source voltage across R0, with a cap_cmim on its loop's gate node g2 for phase margin. The PTC branch is a beta multiplier with resistor RP. Each loop has its own three-device start-up stack, and both resistors are rppd chains, interleaved in one block. The sum at N1 is mirrored into a PMOS diode, and both outputs are PMOS sources from it. Every device whose drain would follow the supply has a low-voltage cascode, and every ratio that sets the output repeats one unit device.
+The reference sums two currents at node N1. The NTC branch is a threshold-referenced self-bias, in which MN11 holds its gate-source voltage across R0, with a cap_cmim on its loop's gate node g2 for phase margin. The PTC branch is a beta multiplier with resistor RP. Each loop has its own switched start-up, an injector whose gate a copy of the loop's current pulls off once the loop runs, and both resistors are rppd chains, interleaved in one block. The sum at N1 is mirrored into a PMOS diode, and both outputs are PMOS sources from it. Every device whose drain would follow the supply has a low-voltage cascode, and every ratio that sets the output repeats one unit device.
 
 | Port of cumbias_ref | Kind | Function |
 |---|---|---|
@@ -95,7 +95,8 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 |---|---|
 | `cumbias netlist [--root DIR]` | renders `cells/cumbias_ref.spice`, `benches/cumbias_ref_state.spice`, `cells/cumbias_opamp.spice`, `cells/cumbias_amp.spice` and `cells/cumbias_dist.spice` under DIR, by default the root |
 | `cumbias branches` | runs the NTC and the PTC branch alone at the five corners over 0 to 120 C, and prints each branch's current at 27 C and its slope, the box coefficient of their sum, and the NTC weight that gives the least worst coefficient |
-| `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and the drain currents of the start-up devices |
+| `cumbias op [--corner NAME] [--temp T]` | prints the running node voltages of `cells/cumbias_ref.spice` as the design file's `[operating_point]` table, and each start-up injector's gate voltage, threshold and drain current |
+| `cumbias op --injectors` | checks both start-up injectors at every corner, at 0, 27 and 120 C and at 2.97 and 3.63 V, and exits with status 1 where a gate sits less than 0.3 V below its threshold or a drain current is 10 pA or more |
 | `cumbias size bias --tc-window 0:120 [--max-ppm P] [--out FILE]` | sizes the reference from branch runs at the five corners, predicts each branch's current and slope from the tables, and writes both into the design file; by default it must meet the iref_tc limit |
 | `cumbias size opamp --spec FILE [--out FILE] [--cells DIR] [-v]` | searches the length and gm/ID of each device role, the unit counts, Cc and Rz from the tables at every corner and temperature, runs the chosen design's loop on the schematic where its predicted margin is least, writes `design/opamp.toml` with its predictions, and renders the amplifier's netlists into `cells/`; it prints one line for each count of current units, and with `-v` one more line for the best design of each split of that count |
 | `cumbias size dist --spec FILE [--out FILE] [--cells DIR]` | sizes the distribution cell from the tables at every corner and temperature, writes `design/dist.toml` with its predictions, and renders `cells/cumbias_dist.spice` |
@@ -207,7 +208,7 @@ Sign-off plants each fault in a copy of the project. A design or template fault 
 | Fault | Patch | Caught by |
 |---|---|---|
 | ptc_widened | `tests/faults/ptc_widened.patch` widens RP from 1.00 um to 1.50 um in `design/bias.toml` | `spec:iref_tc` |
-| startup_cut | `tests/faults/startup_cut.patch` cuts MN13, the NMOS of the PTC loop's start-up stack, from the template | `spec:startup` |
+| startup_cut | `tests/faults/startup_cut.patch` cuts MN13, the PTC loop's start-up injector, from the template | `spec:startup` |
 | cc_halved | `tests/faults/cc_halved.patch` halves Cc's area in `design/opamp.toml` | `spec:phase_margin` |
 | guard_ring | `tests/faults/guard_ring.patch` draws the input pair's devices without their guard ring | `make check-layout`, "guard ring missing" |
 | centroid | `tests/faults/centroid.patch` places the pair AABB in both rows, without swapping A and B in the upper row | `make check-layout`, "centroid broken" |

@@ -19,28 +19,30 @@ The PTC branch is a beta multiplier. MN21 is the diode, MN22 repeats it four tim
 
 MP3 copies I1 and MP23 copies I2 into the NMOS diode MN3 at node n1. MN4 mirrors the sum into the PMOS diode MP4, and MP5 and MP10 source it out of IOUT_AMP and IOUT_DIST. The outputs are sources because the loads they feed are NMOS diodes that sink.
 
-Every device whose drain would follow VDD has a low-voltage cascode: MP3C, MP21C, MP23C, MP5C and MP10C on the PMOS side at gate pc, and MN4C and MN22C on the NMOS side at gate nc. A copy of I1 through MPBN into the diode MNBN makes nc, and MNBP mirrors it into the PMOS diode MPBP, which makes pc. Both bias voltages come from the NTC loop alone, so neither depends on n1 or on the PTC loop, and no new zero-current state appears.
+Every device whose drain would follow VDD has a low-voltage cascode: MP2C, MP3C, MP21C, MP23C, MP5C and MP10C on the PMOS side at gate pc, and MN4C and MN22C on the NMOS side at gate nc. MN4C and MN22C are 4 um long, because at 1 um their drains set most of the line sensitivity that the other cascodes left. A copy of I1 through MPBN into the diode MNBN makes nc, and MNBP mirrors it into the PMOS diode MPBP, which makes pc. Both bias voltages come from the NTC loop alone, so neither depends on n1 or on the PTC loop, and no new zero-current state appears.
 
 Each ratio that sets the output repeats one unit device. The PMOS unit is 4/2 and the NMOS unit is 4/4, and the sizer chooses the NTC copy's weight as a ratio of unit counts.
 
 | Devices | Built from | Role |
 |---|---|---|
-| MP1, MP2, MPBN | 3 PMOS units each | NTC loop mirror and the cascode bias's copy |
+| MP1, MP2, MP2C, MPBN | 3 PMOS units each | NTC loop mirror, MP2's cascode and the cascode bias's copy |
 | MP3, MP3C | 2 PMOS units each | copy of I1 into n1, weighted 2/3, and its cascode |
 | MN11 | 20/2, 5 fingers | threshold device across R0 |
 | MN12 | 4/2 | NTC loop feedback |
-| R0 | 20 rppd segments of 1/13.45 in series | sets I1 |
+| R0 | 20 rppd segments of 1/13.35 in series | sets I1 |
 | CC | cap_cmim 15 x 15 um, 340 fF at the kit's typical density | compensation of the NTC loop, g2 to VSS |
 | MP21, MP22, MP23, MP21C, MP23C | 1 PMOS unit each | PTC loop mirror, its copy into n1, and their cascodes |
 | MN21, MN22 | 1 and 4 NMOS units | beta multiplier diode and wide device |
-| MN22C | 8/1, 2 fingers | cascode of MN22 |
-| RP | 10 rppd segments of 1/13.45 in series | sets I2 |
-| MN3, MN4 | 2 NMOS units each | sum diode at n1 and its mirror |
-| MN4C | 4/1 | cascode of MN4 |
-| MP4, MP5, MP10, MP5C, MP10C | 3 PMOS units each | PMOS diode, the two outputs and their cascodes |
+| MN22C | 32/4, 8 fingers | cascode of MN22 |
+| RP | 10 rppd segments of 0.99/13.35 in series | sets I2 |
+| MN3, MN4 | 4 NMOS units each | sum diode at n1 and its mirror |
+| MN4C | 16/4, 4 fingers | cascode of MN4 |
+| MP4, MP5, MP10, MP5C, MP10C | 4 PMOS units each | PMOS diode, the two outputs and their cascodes |
 | MNBN, MNBP, MPBP | 1/4, 1/4 and 1/2 | cascode bias |
-| MP6, MP7, MN10 | 12/0.65, 3 fingers | start-up stack of the NTC loop |
-| MP8, MP9, MN13 | 6/1, 2 fingers | start-up stack of the PTC loop |
+| MN10, MN13 | 0.3/4 | start-up injectors of the NTC and PTC loops |
+| MP6, MP8 | 0.3/10 | holders of the injectors' gates sg1 and sg2 |
+| MN7 | 2/4, 2 fingers | copy of the NTC loop's current on nc, which turns MN10 off |
+| MN9 | 8/4, 2 fingers | copy of the PTC loop's current on ng2, which turns MN13 off |
 
 `cumbias size bias --tc-window 0:120` writes these sizes, the running node voltages and its predictions into design/bias.toml, and `cumbias netlist` renders cells/cumbias_ref.spice from it.
 
@@ -50,58 +52,67 @@ Each ratio that sets the output repeats one unit device. The PMOS unit is 4/2 an
 
 ### Branch runs
 
-The square-law slope of a beta multiplier overstates the PTC branch at a few microamps, so the search works from ngspice runs. Each loop is solved by one ngspice run per branch and corner. That run holds the branch's devices, its start-up stack and its cascoded copy into a source at the n1 voltage, and sweeps its resistor's segment length over 10 to 30 um in 0.5 um steps, each length from 0 to 120 C in 5 C steps. One more run per corner feeds the output stage with 10 uA and records its gain over temperature.
+The square-law slope of a beta multiplier overstates the PTC branch at a few microamps, so the search works from ngspice runs. Each loop is solved by one ngspice run per branch and corner. That run holds the branch's devices, its start-up and its cascoded copy into a source at the n1 voltage, and sweeps its resistor's segment length over 10 to 30 um in 0.5 um steps, each length from 0 to 120 C in 5 C steps. One more run per corner feeds the output stage with 10 uA and records its gain over temperature.
 
 The cascodes make the branch currents depend a little on nc and pc, which move with corner and temperature. So every run holds the real cascode bias, fed by an NTC loop. In the PTC and output runs that loop has the R0 of the search before, and the sizer searches three times, each time from the last choice of R0. In the run at commit 6d8da08 below, the choice settled on the second pass.
 
 The search interpolates the currents between grid lengths in 0.05 um steps. For each NTC weight that 2, 3 or 4 mirror units allow between 0.6 and 1.4, and each R0 length, it takes the RP length that puts the output at 10 uA at tt and 27 C, and scores the worst box coefficient of the output over the five corners. It keeps the least worst. RP is then drawn with stripes as long as R0's, at the width that keeps its resistance, so that the two chains interleave in one block. The sizer runs the operating point and the branches once more at the chosen sizes, and refuses a design over the iref_tc limit. A window or a limit that no grid point meets ends with a message and writes no file.
 
-`cumbias size bias --tc-window 0:120 --out FILE` at commit 6d8da08 printed these branch runs of the chosen sizes, which design/bias.toml holds as `[branch_runs]`. The NTC column is the current through the copy, two thirds of I1.
+`cumbias size bias --tc-window 0:120` at commit 9ee7318 printed these branch runs of the chosen sizes, which design/bias.toml holds as `[branch_runs]`. The NTC column is the current through the copy, two thirds of I1.
 
 | Corner | NTC copy (uA) | NTC slope (ppm/C) | I2 (uA) | PTC slope (ppm/C) | Output stage gain (ppm/C) | Output (uA) | Box of the output (ppm/C) |
 |---|---|---|---|---|---|---|---|
-| tt | 6.774 | -1362 | 3.365 | +2618 | +43 | 10.010 | 11.7 |
-| ss_rhigh | 6.542 | -1304 | 2.973 | +2596 | +44 | 9.381 | 41.1 |
-| ff_rlow | 7.034 | -1435 | 3.862 | +2641 | +42 | 10.774 | 52.4 |
-| ss_rlow | 8.186 | -1217 | 4.100 | +2678 | +46 | 12.161 | 129.2 |
-| ff_rhigh | 5.612 | -1534 | 2.812 | +2579 | +37 | 8.294 | 125.0 |
+| tt | 6.825 | -1361 | 3.353 | +2620 | +60 | 10.071 | 17.8 |
+| ss_rhigh | 6.592 | -1302 | 2.962 | +2598 | +61 | 9.439 | 32.5 |
+| ff_rlow | 7.087 | -1433 | 3.848 | +2642 | +58 | 10.840 | 59.0 |
+| ss_rlow | 8.250 | -1215 | 4.085 | +2680 | +59 | 12.234 | 134.6 |
+| ff_rhigh | 5.654 | -1534 | 2.802 | +2573 | +58 | 8.347 | 115.2 |
 
 ### Table prediction
 
 The sizer then solves both loops from the gm/ID tables of `cumbias lut` and the kit's rppd, at the tables' temperatures of 0, 27 and 120 C. It solves the NTC loop for the current I1 at which VGS(MN11) = I1 R0, with MN11 read at VDS 1.65 V, the table point nearest its drain on g2. It solves the PTC loop for the current I2 at which VGS(MN21) = VGS(MN22) + I2 RP. MN22 is read at VDS 0.6 V with its source on RP, so its VSB is I2 RP, and the diode MN21 is read at its own VGS. Each resistor takes the corner's sheet resistance and the kit's temperature coefficients of the rppd body and heads. The prediction gives each branch's current at 27 C, its end-point slope over 0 to 120 C, and the output at 27 C through mirrors of unit ratio.
 
-The same run at commit 6d8da08 wrote this prediction into design/bias.toml. The NTC column is again the current through the copy.
+The same run wrote this prediction into design/bias.toml. The NTC column is again the current through the copy.
 
 | Corner | NTC copy (uA) | NTC slope (ppm/C) | I2 (uA) | PTC slope (ppm/C) | Output (uA) |
 |---|---|---|---|---|---|
-| tt | 6.792 | -1393.7 | 3.405 | +2554.9 | 10.197 |
-| ss_rhigh | 6.564 | -1334.6 | 3.012 | +2531.1 | 9.575 |
-| ff_rlow | 7.048 | -1468.4 | 3.911 | +2618.5 | 10.959 |
-| ss_rlow | 8.220 | -1246.0 | 4.145 | +2613.1 | 12.365 |
-| ff_rhigh | 5.619 | -1564.9 | 2.851 | +2528.8 | 8.469 |
+| tt | 6.849 | -1390.0 | 3.390 | +2557.3 | 10.239 |
+| ss_rhigh | 6.619 | -1331.1 | 2.999 | +2530.0 | 9.618 |
+| ff_rlow | 7.108 | -1464.4 | 3.895 | +2618.1 | 11.003 |
+| ss_rlow | 8.289 | -1242.6 | 4.127 | +2613.3 | 12.417 |
+| ff_rhigh | 5.666 | -1561.6 | 2.838 | +2528.8 | 8.505 |
 
-The table prediction puts the output at tt and 27 C 1.9 % above the branch runs' 10.010 uA.
+The table prediction puts the output at tt and 27 C 1.7 % above the branch runs' 10.071 uA.
 
 ### Accuracy
 
-`cumbias accuracy bias` sweeps the whole schematic at tt from 0 to 120 C in 5 C steps, reads the copies through MP3 and MP23 from the devices' own currents, and compares their slopes with the table prediction. A slope more than 20 % off is printed as a miss. At commit 6d8da08 it gave the following.
+`cumbias accuracy bias` sweeps the whole schematic at tt from 0 to 120 C in 5 C steps, reads the copies through MP3 and MP23 from the devices' own currents, and compares their slopes with the table prediction. A slope more than 20 % off is printed as a miss. At commit 9ee7318 it gave the following.
 
 | Branch | Predicted (ppm/C) | Simulated (ppm/C) | Error |
 |---|---|---|---|
-| NTC copy through MP3 | -1393.7 | -1361.8 | -2.3 % |
-| PTC copy through MP23 | +2554.9 | +2617.6 | -2.4 % |
+| NTC copy through MP3 | -1390.0 | -1360.9 | -2.1 % |
+| PTC copy through MP23 | +2557.3 | +2619.4 | -2.4 % |
 
 ## Start-up
 
-Each loop has a zero-current state, so each has its own start-up stack of two diode-connected PMOS and one diode-connected NMOS in series. The NTC stack runs from the PMOS gate line pg1 to g2, and the PTC stack from pg2 to the gate ng2 of MN21. In the zero state a stack sees the whole supply and pulls current from the PMOS gate line into the NMOS gate, which starts its loop.
+Each loop has a zero-current state, so each has a switched start-up of three devices. The injector, MN10 for the NTC loop and MN13 for the PTC loop, draws current from the loop's PMOS gate line (pg1 or pg2) to VSS. Its gate (sg1 or sg2) is held on by a 0.3/10 um PMOS, MP6 or MP8, whose gate is at VSS. A copy of the loop's own current pulls that gate off once the loop runs. MN7 copies the NTC loop's current from the cascode bias diode's gate nc, and MN9 copies the PTC loop's current from MN21's gate ng2. In the zero state the copy carries nothing, the holder lifts the injector's gate to VDD, and the injector turns the loop's PMOS mirror on. Running, the copy carries more than the holder, and the injector's gate sits near VSS.
 
-The compensation capacitor slows the NTC loop's start, so its stack is short and wide. Once the loop runs, the PTC stack sees pg2 - ng2, which is 1.46 V at tt and 27 C in the operating point that `cumbias size bias` wrote into design/bias.toml at commit 6d8da08, and more at 3.6 V. So the PTC stack is narrower. Running, the stacks carry under 10 aA at tt and 27 C, and at most 0.79 nA (MN13) and 76 pA (MN10) at ff_rhigh and 120 C. These currents come from an operating point of the schematic at commit 6d8da08 in a short ngspice deck, and `cumbias op --corner ff_rhigh --temp 120` gave the same ff_rhigh figures at commit 2c377ca. At ff_rhigh and 120 C that is under 0.03 % of the PTC branch. Their gates shorter than 0.62 um would leave the far gate contact under the Metal1 area rule, so the NTC stack is 0.65 um long.
+The holder carries its current whenever the reference runs, and that current adds to the supply current, so the holder is the weakest PMOS that the kit draws. `cumbias size bias` starts each copy at one unit of the device that it copies and the injector at 2 um, and checks both injectors with an operating point at every corner, at 0, 27 and 120 C and at 2.97 and 3.63 V. It adds a unit to a copy whose injector's gate sits less than 0.3 V below the injector's threshold, and lengthens the injector through 4, 8 and 10 um while either injector carries 10 pA or more. At commit 9ee7318 it stopped at its fourth attempt, with copies of two units and injectors of 4 um.
+
+`cumbias op --injectors` makes the same check on cells/cumbias_ref.spice, prints one row per point and exits with status 1 when a point misses either limit. At commit 9ee7318 it printed these worst points.
+
+| Injector | Least margin below threshold | Where | Greatest drain current | Where |
+|---|---|---|---|---|
+| MN10 (NTC) | 0.375 V | ff_rhigh, 120 C, 3.63 V | 8.85 pA | ff_rhigh, 120 C, 3.63 V |
+| MN13 (PTC) | 0.385 V | ff_rhigh, 120 C, 3.63 V | 7.05 pA | ff_rhigh, 120 C, 3.63 V |
+
+The threshold is the model's own, as the operating point reports it. A test compares the NTC injector at ff_rhigh, 120 C and 3.63 V with one sg13_hv_nmos of its size at the same terminal voltages. The drain currents agreed to 0.02 %, and the model's threshold of 0.449 V lay 0.053 V above the gate voltage at which the lone device carries 0.1 uA times W/L.
 
 ## Benches
 
-The benches run through `signoff run signoff/cumbias.toml` on the netlist that Magic extracts with wire resistance and capacitance. Each deck sets `reltol=1e-4` and `rshunt=1e12`. Without the shunt, Newton does not settle the start-up stacks' inner nodes, which carry almost no current, and ngspice falls back to a transient operating point that can land in the zero state.
+The benches run through `signoff run signoff/cumbias.toml` on the netlist that Magic extracts with wire resistance and capacitance. Each deck sets `reltol=1e-4`.
 
-The startup bench is a command, `python3 benches/startup.py`, that runs each of its six circuits in an ngspice run of its own from the template `benches/startup.sp`. Each run holds one copy of the cell, so its time step follows that copy alone. The template integrates with Gear's method at a truncation tolerance of 1 and solves with KLU. When all six copies shared one transient, with wire resistance, a loop that started in one copy stopped the run on a timestep of 6e-18 s in 3 to 6 of the 20 runs of a sign-off, whether the integration was trapezoidal or second-order Gear. Run alone at the default tolerance of 7, 8 of 100 runs still stopped. At a tolerance of 1 none of 500 runs on five extractions of the layout did. At tt and 0 C the shared transient gave a settle time of 7.46 us and a worst ratio of 0.999993 in a sign-off run outside CI at commit 49c3aa5 with `parasitics = "rc"`, and took 70 s. The command gave 7.50 us and 0.999995 in the sign-off run in `.ci/run` at commit efee46e, where its 20 runs took 5.84 s each on average.
+The startup bench is a command, `python3 benches/startup.py`, that runs each of its six circuits in an ngspice run of its own from the template `benches/startup.sp`. Each run holds one copy of the cell, so its time step follows that copy alone. The template integrates with Gear's method at a truncation tolerance of 1 and solves with the sparse solver of ngspice. When all six copies shared one transient, with wire resistance, a loop that started in one copy stopped the run on a timestep of 6e-18 s in 3 to 6 of the 20 runs of a sign-off. Run alone at the default tolerance of 7, 8 of 100 runs still stopped, and at a tolerance of 1 with KLU, 1 of 398 runs on five extractions of the earlier stack design did, where the sparse solver stopped in none. A held-off run starts from a first time step of 10 ns at most, because the injector pulls the released gate line down within nanoseconds, and a first step set by 1 us stopped on a time step too small in 5 of 10 held-off runs at 0 C on the schematic.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -109,7 +120,7 @@ The startup bench is a command, `python3 benches/startup.py`, that runs each of 
 | startup | the cell in six runs, one an operating point from .nodeset as the reference | iout_ratio, the ratio farthest from 1 of the output current and the voltages across R0 and RP over five runs; settle_us, the slowest held-off run's last time outside 1 % of the reference current |
 | refloop | the cell with MN12's gate split off g2 and a Tian double-injection probe between them | phase_margin_deg at the loop gain's first unity crossing |
 
-The five startup runs are the supply ramped from zero in 1 us and in 1 ms, each read after 2 ms, and the steady supply with the PTC loop, the NTC loop and both clamped in the zero state, each read after 500 us. A ramp starts from the operating point at 0 V, where every node is at zero. A held-off loop is clamped by .ic, which holds only during the operating point and is released at the start of the transient. With wire resistance the clamp holds the net's own node, and its other pieces follow through their wires. A held-off run still outside 1 % at the end of its transient prints no settle_us, and the row cannot pass. The startup_cut fault, which removes MN13 from the PTC stack, fails this row.
+The five startup runs are the supply ramped from zero in 1 us and in 1 ms, each read after 2 ms, and the steady supply with the PTC loop, the NTC loop and both clamped in the zero state, each read after 500 us. A ramp starts from the operating point at 0 V, where every node is at zero. A held-off loop is clamped by .ic, which holds only during the operating point and is released at the start of the transient. With wire resistance the clamp holds the net's own node, and its other pieces follow through their wires. A held-off run still outside 1 % at the end of its transient prints no settle_us, and the row cannot pass. The startup_cut fault, which removes the PTC injector MN13, fails this row, because the PTC loop then stays off at 0 C.
 
 The extracted netlist is flat, so g2 is one net and a plain deck cannot put a series source in it. refloop is therefore a command, `python3 benches/refloop.py`. It finds every sg13_hv_nmos with its gate on g2 and its drain and source on pg1 and r0, where a terminal may sit on any piece of its net, such as g2__label15xt9. It moves their gates to a new net, brings that net and the piece that the first gate sat on out as ports, and fails unless it finds at least one such device. A net whose name only begins like one of these, such as g2b, does not count.
 

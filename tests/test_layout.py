@@ -9,7 +9,11 @@ from cumbias.blocks import opamp
 
 
 def known_cell(root, tmp_path):
-    cell, _ = netlist.write_reference(root / "tests/cases/bias_known/bias.toml", tmp_path)
+    """The frozen reference with four output units rather than three, since a matched mirror needs an even count."""
+    text = (root / "tests/cases/bias_known/bias.toml").read_text()
+    assert re.search(r"(?m)^source = 3$", text)
+    (tmp_path / "bias.toml").write_text(re.sub(r"(?m)^source = 3$", "source = 4", text))
+    cell, _ = netlist.write_reference(tmp_path / "bias.toml", tmp_path)
     return cell
 
 
@@ -38,8 +42,8 @@ def test_script_labels_ports_and_resistor_tops(root, tmp_path):
     instances = re.findall(r"(?m)^place \S+ (\S+) ", text)
     dummies = [name for name in instances if "_dummy_" in name]
     print(f"{len(instances)} instances, {len(dummies)} dummies")
-    assert len(instances) == len(set(instances)) == 82
-    assert len(dummies) == 18
+    assert len(instances) == len(set(instances)) == 91
+    assert len(dummies) == 22
     assert text.count("sg13g2::cap_cmim w 15 l 15") == 1
     assert "gds write cumbias_ref.gds" in text
 
@@ -52,11 +56,11 @@ def unit(name, gate, fingers, w=4.0, l=2.0, kind="pmos"):
 def test_matched_fingers_interleave_between_dummies(order):
     devices = [unit("XA", "p", 3), unit("XB", "p", 3), unit("XC", "p", 2)]
     items = layout.units_of([devices[k] for k in order], "VDD")
-    row = [device.name for device in items[0]]
+    row = [device.name for device in items[0][0]]
     print(row)
-    assert len(items) == 1 and len(row) == 10
+    assert len(items) == 1 and len(items[0]) == 1 and len(row) == 10
     assert row[0].endswith("_DUMMY_LEFT") and row[-1].endswith("_DUMMY_RIGHT")
-    assert all(items[0][k].nets == {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"} for k in (0, -1))
+    assert all(items[0][0][k].nets == {"d": "VDD", "g": "VDD", "s": "VDD", "b": "VDD"} for k in (0, -1))
     fingers = [name.split("_")[0] for name in row[1:-1]]
     assert sorted(fingers) == ["XA"] * 3 + ["XB"] * 3 + ["XC"] * 2
     assert all(first != second for first, second in zip(fingers, fingers[1:]))
@@ -64,14 +68,14 @@ def test_matched_fingers_interleave_between_dummies(order):
 
 def test_devices_of_another_gate_or_size_stay_alone():
     items = layout.units_of([unit("XA", "p", 2), unit("XB", "q", 2), unit("XC", "p", 2, l=1.0)], "VDD")
-    print([[device.name for device in item] for item in items])
-    assert [[device.name for device in item] for item in items] == [["XA"], ["XB"], ["XC"]]
+    print([[device.name for device in item[0]] for item in items])
+    assert [[[device.name for device in row] for row in item] for item in items] == [[["XA"]], [["XB"]], [["XC"]]]
 
 
 def test_units_share_their_ring_sides():
     items = layout.units_of([unit("XA", "p", 1), unit("XB", "p", 1)], "VDD")
-    layout.place_row(items, 0.0, 0.0)
-    row = items[0]
+    layout.place_row(items[0], 0.0, 0.0)
+    row = items[0][0]
     print([(device.name, device.x) for device in row])
     assert all(abs((second.x - first.x) - (first.half_width + second.half_width)) < 1e-9
                for first, second in zip(row, row[1:]))
@@ -145,6 +149,81 @@ def test_chains_of_one_length_interleave(first, second):
     nets = sorted(terminal.net for _, terminal, _ in ends)
     print(nets)
     assert nets == ["VSS", "VSS", "VSS", "r0", "rp"]
+
+
+# Matched mirrors on one centroid
+
+def letters(rows):
+    return " / ".join("".join("D" if "DUMMY" in device.name else "ABC"[int(device.name[2]) - 1] for device in row)
+                      for row in rows)
+
+
+def centres(rows):
+    """Each device's mean unit place, as (column, row), with the columns counted along the rows."""
+    places = {}
+    for number, row in enumerate(rows):
+        for column, device in enumerate(row):
+            if "DUMMY" not in device.name:
+                places.setdefault(device.name.split("_")[0], []).append((column, number))
+    return {name: (sum(c for c, _ in found) / len(found), sum(r for _, r in found) / len(found))
+            for name, found in places.items()}
+
+
+@pytest.mark.parametrize("count, units, expected", [
+    (2, 4, "DABBAD / DBAABD"),
+    (3, 4, "DABCCBAD / DCBAABCD"),
+    (2, 2, "DABD / DBAD"),
+    (3, 2, "DABCD / DCBAD"),
+    (3, 6, "DABCCBAABCD / DCBAABCCBAD"),
+])
+def test_centroid_rows_put_every_device_on_one_point(count, units, expected):
+    devices = [unit(f"XM{k + 1}", "po", units) for k in range(count)]
+    rows = layout.centroid_rows(devices, "VDD")
+    found = centres(rows)
+    print(f"{count} devices of {units} units: {letters(rows)}, centres {found}")
+    assert letters(rows) == expected
+    assert len(set(found.values())) == 1
+    assert all(row[0].name.endswith(("_DUMMY_LEFT", "_DUMMY_LEFT_2")) for row in rows)
+    assert all(row[-1].name.endswith(("_DUMMY_RIGHT", "_DUMMY_RIGHT_2")) for row in rows)
+    assert len({device.name for row in rows for device in row}) == count * units + 4
+
+
+@pytest.mark.parametrize("fingers, named", [((3, 3), "XM1"), ((4, 5), "XM2"), ((5, 4), "XM1")])
+def test_centroid_rows_refuse_an_odd_count(fingers, named):
+    devices = [unit(f"XM{k + 1}", "po", count) for k, count in enumerate(fingers)]
+    with pytest.raises(layout.LayoutError, match=f"^{named}: .* even count") as error:
+        layout.centroid_rows(devices, "VDD")
+    print(error.value)
+
+
+@pytest.mark.parametrize("fingers", [(2, 4), (4, 2)])
+def test_centroid_rows_refuse_unequal_counts(fingers):
+    devices = [unit(f"XM{k + 1}", "po", count) for k, count in enumerate(fingers)]
+    with pytest.raises(layout.LayoutError, match="equal unit counts") as error:
+        layout.centroid_rows(devices, "VDD")
+    print(error.value)
+
+
+def test_matched_gate_takes_two_rows_and_others_one():
+    devices = [unit("XM1", "po", 4), unit("XM2", "po", 4), unit("XM3", "pg", 3), unit("XM4", "pg", 3)]
+    items = layout.units_of(devices, "VDD", ("po",))
+    print([" / ".join(" ".join(device.name for device in row) for row in item) for item in items])
+    assert [len(item) for item in items] == [2, 1]
+    assert [len(row) for row in items[0]] == [6, 6] and len(items[1][0]) == 8
+
+
+@pytest.mark.parametrize("exits, rising", [((+1,), [True, False]), ((-1,), [False, True]), ((-1, +1), [False, False])])
+def test_rows_rise_over_the_rows_their_exit_passes(exits, rising):
+    rows = layout.centroid_rows([unit("XA", "po", 4), unit("XB", "po", 4)], "VDD")
+    layout.place_region(layout.Region([rows], exits), 0.0)
+    print(f"exits {exits}: rows rise {[row[0].rises for row in rows]}")
+    assert [all(device.rises for device in row) for row in rows] == rising
+
+
+def test_two_rows_cannot_rise_into_one_channel():
+    rows = layout.centroid_rows([unit("XA", "po", 2), unit("XB", "po", 2)], "VDD")
+    with pytest.raises(layout.LayoutError, match="cannot rise into one channel"):
+        layout.place_region(layout.Region([rows], (+1,), rises=True), 0.0)
 
 
 # Two-row items and the input pair
@@ -236,12 +315,19 @@ def test_amplifier_rows_and_ports(root):
     upper = f"xmn2_{fingers // 2 + 1}"
     assert found["xcc"][1] == found["xrz"][1] == rows[0] < 0
     assert found["xmn1_1"][1] == 0.0 and found[upper][1] > 0
-    assert found["xmp6"][1] == rows[-1] > found[upper][1]
+    assert found["xmp6"][1] == found["xmp3_dummy_left"][1] < found["xmp3_dummy_left_2"][1] == rows[-1]
+    assert found["xmp6"][1] > found[upper][1]
 
-    # Four dummies end the pair's rows and two the mirror load's, and the sources' rows end in two each
+    # Four dummies end the pair's rows and four the mirror load's, and the sources' rows end in two each
     sources = 2 * len({y for name, (_, y) in found.items() if re.match(r"xmn[578]_\d+$", name)})
     print(f"pair {fingers} fingers a side, {sources // 2} rows of current sources")
-    assert sum("dummy" in name for name in found) == 4 + 2 + sources
+    assert sum("dummy" in name for name in found) == 4 + 4 + sources
+
+    # Put the mirror load's two devices on one centroid
+    load = {name: x for name, (x, _) in found.items() if re.match(r"xmp[34]_\d+$", name)}
+    means = [sum(x for name, x in load.items() if name.startswith(prefix)) / 2 for prefix in ("xmp3_", "xmp4_")]
+    print(f"mirror load units {sorted(load)}, mean x {means}")
+    assert means[0] == pytest.approx(means[1])
 
 
 def test_central_block_stacks_its_parts(root):

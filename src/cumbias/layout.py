@@ -74,7 +74,8 @@ class Terminal:
 @dataclass
 class Region:
     """Items placed left to right; an item is a list of rows of devices, bottom first, whose rings are shared.
-    Each row's terminals leave towards the channel on its exit side."""
+    Row k's terminals leave towards the channel on exits[k], rows past the last exit on the last. A row whose
+    exit passes the item's other rows rises over them in Metal4."""
     items: list
     exits: tuple = (-1,)
     rises: bool = False
@@ -182,10 +183,10 @@ def parameter(path, line, values, key, kind):
     return value
 
 
-def units_of(devices, rail):
-    """The row's items: matched devices, those of one kind, finger and gate, split into unit fingers and
-    interdigitated with a dummy at each end, and every other device alone. Each item is a list of devices
-    whose guard rings overlap."""
+def units_of(devices, rail, matched=()):
+    """The row's items, each a list of rows of devices whose guard rings overlap, bottom first. Devices of one
+    kind, finger and gate are split into unit fingers: on one centroid in two rows where their gate is in
+    matched, interdigitated in one row otherwise, with a dummy at each row end. Every other device stands alone."""
     groups = {}
     for device in devices:
         groups.setdefault((device.kind, device.w, device.l, device.nets["g"]), []).append(device)
@@ -197,7 +198,10 @@ def units_of(devices, rail):
         done.add(key)
         members = groups[key]
         if len(members) < 2:
-            items.append([device])
+            items.append([[device]])
+            continue
+        if device.nets["g"] in matched:
+            items.append(centroid_rows(members, rail))
             continue
 
         # Spread each device's fingers evenly along the row
@@ -207,8 +211,35 @@ def units_of(devices, rail):
         row += [Device(f"{member.name}_{k + 1}", member.kind, member.w, member.l, 1, dict(member.nets))
                 for _, _, k, member in spread]
         row.append(dummy(device, rail, "right"))
-        items.append(row)
+        items.append([row])
     return items
+
+
+def centroid_rows(devices, rail):
+    """Matched devices of equal even unit counts as one item of two rows on one centroid. Each row runs the
+    devices forward and backward in turn, the upper row starting backward: ABBA over BAAB for two devices of
+    four units, ABC over CBA for three of two. A dummy of the same orientation ends each row."""
+    for device in devices:
+        if device.fingers % 2:
+            raise LayoutError(f"{device.name}: {device.fingers} unit fingers do not split into two equal rows; "
+                              f"a matched device needs an even count")
+    if len({device.fingers for device in devices}) > 1:
+        counts = ", ".join(f"{device.name} {device.fingers}" for device in devices)
+        raise LayoutError(f"{devices[0].name}: matched devices need equal unit counts, not {counts}")
+    taken = {device.name: 0 for device in devices}
+
+    def unit(device):
+        taken[device.name] += 1
+        return Device(f"{device.name}_{taken[device.name]}", device.kind, device.w, device.l, 1, dict(device.nets))
+
+    # Alternate the forward and backward runs, each row half of every device's units
+    runs = (devices, devices[::-1])
+    rows = []
+    for row in range(2):
+        order = [device for k in range(devices[0].fingers // 2) for device in runs[(row + k) % 2]]
+        rows.append([dummy(devices[0], rail, "left", row), *[unit(device) for device in order],
+                     dummy(devices[0], rail, "right", row)])
+    return rows
 
 
 def unit_rows(devices, rail, rows):
@@ -247,6 +278,11 @@ def item_height(item):
     return max(device.half_height for row in item for device in row)
 
 
+def exit_of(region, k):
+    """The side that row k of a region's items leaves on."""
+    return region.exits[min(k, len(region.exits) - 1)]
+
+
 def place_region(region, x_start):
     """Place a region's items from x_start, each row of an item on the one below it with their rings shared;
     y is relative to the first row's centre."""
@@ -258,9 +294,14 @@ def place_region(region, x_start):
         for k, row in enumerate(item):
             place_row([row], x, 2 * k * item_height(item))
         x += widths.pop() + DEVICE_GAP
-        for row in item:
+
+        # Raise rows whose exit passes the item's other rows; in a rising region their risers would meet
+        for k, row in enumerate(item):
+            passes = bool(item[k + 1:] if exit_of(region, k) > 0 else item[:k])
+            if passes and region.rises:
+                raise LayoutError(f"{row[0].name}: two rows of one item cannot rise into one channel")
             for device in row:
-                device.rises = region.rises
+                device.rises = region.rises or passes
 
 
 def shift_region(region, y):
@@ -513,7 +554,8 @@ def region_terminals(region):
     """Each row's terminals with the side that they leave on."""
     found = []
     for item in region.items:
-        for row, side in zip(item, region.exits):
+        for k, row in enumerate(item):
+            side = exit_of(region, k)
             chains = next((chains for stripes, chains in region.blocks if stripes is row), None)
             if chains:
                 found += [(device, terminal, side) for device, terminal, _ in chain_terminals(row, chains)]
@@ -615,7 +657,8 @@ def draw(cell, plan, ports, apart=()):
     for region in regions:
         blocks = {id(stripes): chains for stripes, chains in region.blocks}
         for item in region.items:
-            for row, side in zip(item, region.exits):
+            for k, row in enumerate(item):
+                side = exit_of(region, k)
                 if id(row) in blocks:
                     join_block(row, blocks[id(row)], drawing)
                     continue

@@ -10,10 +10,15 @@ from .. import accuracy, design, files, kit, layout, lut, netlist, ngspice
 PORTS = ["VDD", "VSS", "IOUT_AMP", "IOUT_DIST"]
 APART = [("pg2", "ng2")]
 
+# Gates of the mirrors drawn on one centroid: the sum at N1 and the output mirror
+MATCHED = ("n1", "po")
+
 
 def floorplan(devices):
-    """The reference's rows, bottom first: capacitor, resistors and the widest PMOS items rising into the
-    lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper channel."""
+    """The reference's rows, bottom first: capacitor, resistors and the widest one-row PMOS items rising into
+    the lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper channel.
+    The upper row of a matched NMOS mirror leaves up into a channel between the NMOS and PMOS rows, and the
+    lower row of a matched PMOS mirror rises over its upper row."""
     pmos = [device for device in devices if device.kind == "pmos"]
     nmos = [device for device in devices if device.kind == "nmos"]
     resistors = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
@@ -23,29 +28,36 @@ def floorplan(devices):
         if device.kind == "rppd" and device.fingers % 2:
             raise layout.LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
 
-    # Split matched devices into interdigitated unit rows, and interleave the rppd chains of one length
-    pmos_items, nmos_items = layout.units_of(pmos, "VDD"), layout.units_of(nmos, "VSS")
+    # Split matched devices into unit rows, and interleave the rppd chains of one length
+    pmos_items, nmos_items = layout.units_of(pmos, "VDD", MATCHED), layout.units_of(nmos, "VSS", MATCHED)
     chains = [device for device in resistors if device.kind == "rppd"]
     lengths = {device.l for device in chains}
     block = layout.interleave(chains) if len(chains) == 2 and len(lengths) == 1 else []
-    bottom_items = [[device] for device in resistors if not block or device.kind != "rppd"]
+    bottom_items = [[[device]] for device in resistors if not block or device.kind != "rppd"]
     if block:
-        bottom_items.append(block)
+        bottom_items.append([block])
 
-    # Move the widest PMOS items down to the resistors' row while the PMOS row is the widest
+    # Move the widest one-row PMOS items down to the resistors' row while the PMOS row is the widest
     def width(items):
-        return sum(2 * device.half_width for item in items for device in item) + layout.DEVICE_GAP * max(len(items) - 1, 0)
+        return (sum(2 * device.half_width for item in items for device in item[0])
+                + layout.DEVICE_GAP * max(len(items) - 1, 0))
     while len(pmos_items) > 1:
-        widest = max(pmos_items, key=lambda item: width([item]))
+        single = [item for item in pmos_items if len(item) == 1]
+        if not single:
+            break
+        widest = max(single, key=lambda item: width([item]))
         if width(pmos_items) <= width(nmos_items) or width(bottom_items + [widest]) > width(nmos_items):
             break
         pmos_items.remove(widest)
         bottom_items.append(widest)
 
-    bottom = layout.Region([[item] for item in bottom_items], (+1,), rises=True,
-                           blocks=[(block, chains)] if block else [])
-    rows = [layout.CHANNEL, layout.Region([[item] for item in nmos_items], (-1,)),
-            layout.Region([[item] for item in pmos_items], (+1,)), layout.CHANNEL]
+    # Open a channel above the NMOS row for the upper rows of its matched mirrors
+    bottom = layout.Region(bottom_items, (+1,), rises=True, blocks=[(block, chains)] if block else [])
+    if any(len(item) > 1 for item in nmos_items):
+        rows = [layout.CHANNEL, layout.Region(nmos_items, (-1, +1)), layout.CHANNEL,
+                layout.Region(pmos_items, (+1,)), layout.CHANNEL]
+    else:
+        rows = [layout.CHANNEL, layout.Region(nmos_items, (-1,)), layout.Region(pmos_items, (+1,)), layout.CHANNEL]
     return [bottom, *rows] if bottom_items else rows
 
 

@@ -37,6 +37,9 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS"]
 APART = []
 PAIR = ("INP", "INN")
 
+# Gate of the mirror load, drawn on one centroid
+MATCHED = ("mirror",)
+
 
 def common_centroid(first, second, rail):
     """The input pair as one item of two rows of unit fingers, ABBA along the lower row and the upper row
@@ -59,7 +62,8 @@ def common_centroid(first, second, rail):
 def floorplan(devices):
     """The amplifier's rows, bottom first: Cc and Rz rising into the lower channel, the NMOS rows around the
     input pair leaving down into it and up into the middle channel, and the PMOS row leaving up into the top
-    channel. Rows that face each other across one channel would bring their Metal2 stubs side by side."""
+    channel, the mirror load's lower row rising over its upper row. Rows that face each other across one
+    channel would bring their Metal2 stubs side by side."""
     nmos = [device for device in devices if device.kind == "nmos"]
     pmos = [device for device in devices if device.kind == "pmos"]
     passive = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
@@ -79,7 +83,7 @@ def floorplan(devices):
                        if len(members) > 1 else [[members[0]]])
 
     nmos_region = layout.Region([common_centroid(*pair, "VSS"), *sources], (-1, +1))
-    pmos_region = layout.Region([[item] for item in layout.units_of(pmos, "VDD")], (+1,))
+    pmos_region = layout.Region(layout.units_of(pmos, "VDD", MATCHED), (+1,))
     bottom = layout.Region([[[device]] for device in passive], (+1,), rises=True)
     return [bottom, layout.CHANNEL, nmos_region, layout.CHANNEL, pmos_region, layout.CHANNEL]
 

@@ -64,8 +64,8 @@ cells: $(VENV)/ready
 
 # Layouts, their LEF abstracts and the project's own layout checks
 LAID_OUT := cumbias_ref cumbias_opamp cumbias_amp cumbias_dist
-PAIRED := cumbias_opamp cumbias_amp
-LAYOUT_CHECKS := $(LAID_OUT:%=build/checks/%.rings) $(PAIRED:%=build/checks/%.centroid)
+CENTRED := cumbias_ref cumbias_opamp cumbias_amp
+LAYOUT_CHECKS := $(LAID_OUT:%=build/checks/%.rings) $(CENTRED:%=build/checks/%.centroid)
 layouts: $(LAID_OUT:%=build/gds/%.gds) $(LAID_OUT:%=build/lef/%.lef) $(LAYOUT_CHECKS)
 check-layout: $(LAYOUT_CHECKS)
 build/layout/%.tcl: cells/%.spice $(SOURCES) $(VENV)/ready

@@ -1,4 +1,4 @@
-"""Input pair placement check"""
+"""Common-centroid placement check"""
 
 import math
 from dataclasses import dataclass
@@ -35,27 +35,31 @@ class Gate:
     width: float
     length: float
     area: float
+    sides: tuple = ()
 
 
 @dataclass(frozen=True)
 class Judgement:
-    pair: tuple
+    names: tuple
     counts: tuple
     rows: int
     distance: float
     findings: tuple
+    gate: str = ""
 
     @property
     def passed(self):
         return not self.findings
 
     def lines(self, cell):
+        title = f"gate {self.gate}: " if self.gate else ""
         if self.findings:
-            return [f"centroid: {cell}: centroid broken: {finding}" for finding in self.findings]
-        (first, second), (first_count, second_count) = self.pair, self.counts
+            return [f"centroid: {cell}: centroid broken: {title}{finding}" for finding in self.findings]
+        devices = ", ".join(f"{name} {count} gates" for name, count in zip(self.names, self.counts))
         rows = f"{self.rows} row" + ("" if self.rows == 1 else "s")
-        return [f"centroid: {cell}: {first} {first_count} gates, {second} {second_count} gates in {rows}, "
-                f"each row with end dummies, centroids {self.distance:.3f} um apart"]
+        apart = "apart" if len(self.names) == 2 else "apart at most"
+        return [f"centroid: {cell}: {title}{devices} in {rows}, each row with end dummies, "
+                f"centroids {self.distance:.3f} um {apart}"]
 
 
 # Extraction
@@ -95,13 +99,16 @@ def gates_of(path):
     gate = activ & conductors["GatPoly"]
     l2n.register(gate, "gate")
 
-    # Connect the gate to its poly and each layer to the one above; Activ stays out, so that no gate joins its
-    # source or drain
+    # Connect the gate to its poly and each layer to the one above, and the diffusion beside the gates to its
+    # contacts. Gate and diffusion stay apart, so that no gate joins its source or drain.
+    diffusion = activ - conductors["GatPoly"]
+    l2n.register(diffusion, "diffusion")
     chain = [gate, *conductors.values()]
-    for region in chain:
+    for region in [*chain, diffusion]:
         l2n.connect(region)
     for lower, upper in zip(chain, chain[1:]):
         l2n.connect(lower, upper)
+    l2n.connect(diffusion, conductors["Cont"])
 
     # Name nets from the metal labels
     for name, layer in LABELS.items():
@@ -117,16 +124,28 @@ def gates_of(path):
     # Merge the poly for the gate sizes
     poly = db.Region(flat.begin_shapes_rec(copy.layer(*STACK[0][1]))).merged()
 
-    # Measure each gate on its net; a cell with nothing on the stack extracts no circuit at all
+    # Find the diffusion nets beside each gate; a cell with nothing on the stack extracts no circuit at all
     circuit = l2n.netlist().top_circuit()
-    nets = circuit.each_net() if circuit is not None else []
+    nets = list(circuit.each_net()) if circuit is not None else []
+    every_gate = db.Region()
+    for net in nets:
+        every_gate.insert(l2n.shapes_of_net(net, gate, True))
+    sides = {}
+    for net in nets:
+        beside = l2n.shapes_of_net(net, diffusion, True)
+        if beside.is_empty():
+            continue
+        for polygon in every_gate.interacting(beside).each():
+            sides.setdefault(polygon.bbox(), set()).add(net.expanded_name())
+
+    # Measure each gate on its net
     gates = []
     for net in nets:
         for polygon in l2n.shapes_of_net(net, gate, True).each():
             width, length = size_of(polygon, poly)
             centre = polygon.bbox().center()
-            gates.append(Gate(net.name, centre.x * dbu, centre.y * dbu, width * dbu, length * dbu,
-                              polygon.area() * dbu * dbu))
+            gates.append(Gate(net.name or "", centre.x * dbu, centre.y * dbu, width * dbu, length * dbu,
+                              polygon.area() * dbu * dbu, tuple(sorted(sides.get(polygon.bbox(), ())))))
     return top.name, sorted(gates, key=lambda gate: (gate.y, gate.x, gate.net))
 
 
@@ -151,72 +170,146 @@ def same_size(gate, other):
     return abs(gate.width - other.width) <= SNAP_UM and abs(gate.length - other.length) <= SNAP_UM
 
 
-def has_dummy(gates, pair, end, x):
-    return any(gate.net not in pair and abs(gate.x - x) <= SNAP_UM and abs(gate.y - end.y) <= SNAP_UM
+def has_dummy(gates, member, end, x):
+    return any(not member(gate) and abs(gate.x - x) <= SNAP_UM and abs(gate.y - end.y) <= SNAP_UM
                and same_size(gate, end) for gate in gates)
 
 
-def row_findings(gates, pair):
-    rows = rows_of([gate for gate in gates if gate.net in pair])
+def row_findings(gates, member, what):
+    rows = rows_of([gate for gate in gates if member(gate)])
     findings = []
     for number, row in enumerate(rows, 1):
         where = f"row {number} of {len(rows)} at y {row[0].y:.3f} um"
         if len(row) < 2:
-            findings.append(f"{where} holds one pair gate, which gives no pitch to place its dummies by")
+            findings.append(f"{where} holds one {what} gate, which gives no pitch to place its dummies by")
             continue
         pitch = min(right.x - left.x for left, right in zip(row, row[1:]))
         for side, end, x in (("left", row[0], row[0].x - pitch), ("right", row[-1], row[-1].x + pitch)):
-            if not has_dummy(gates, pair, end, x):
+            if not has_dummy(gates, member, end, x):
                 findings.append(f"{where} has no dummy at its {side} end, where one would sit at x {x:.3f} um")
     return len(rows), findings
 
 
-def judge(gates, pair=PAIR):
-    """Judge the pair's gates against the common-centroid rules: a Judgement with the findings, if any."""
-    first, second = pair
+def listed(parts):
+    return parts[0] if len(parts) == 1 else f"{', '.join(parts[:-1])} and {parts[-1]}"
+
+
+def judge_devices(gates, devices, member, what, gate=""):
+    """Judge matched devices, {name: gates}, against the common-centroid rules: equal counts and areas, every
+    centroid within the limit of every other, and a dummy at each end of each row of member gates."""
+    names = tuple(devices)
+    sides = list(devices.values())
+    counts = tuple(len(side) for side in sides)
     findings = []
 
-    # Find labels shorted onto a pair net
-    for net in sorted({gate.net for gate in gates if "," in gate.net}):
-        names = net.split(",")
-        if set(names) & set(pair):
-            findings.append(f"one net carries the labels {' and '.join(names)}")
-
-    # Count the gates of each side
-    sides = [[gate for gate in gates if gate.net == name] for name in pair]
-    counts = tuple(len(side) for side in sides)
-    for name, side in zip(pair, sides):
-        if not side:
-            findings.append(f"no gate on {name}")
-    if not all(sides):
-        return Judgement(pair, counts, 0, math.nan, tuple(findings))
-    if counts[0] != counts[1]:
-        findings.append(f"{first} has {counts[0]} gates and {second} has {counts[1]}")
+    # Count the gates of each device
+    if len(set(counts)) > 1:
+        findings.append(listed([f"{names[0]} has {counts[0]} gates",
+                                *(f"{name} has {count}" for name, count in zip(names[1:], counts[1:]))]))
 
     # Compare total gate areas
-    areas = [sum(gate.area for gate in side) for side in sides]
-    if abs(areas[0] - areas[1]) > AREA_UM2:
-        findings.append(f"total gate area of {first} is {areas[0]:.6f} um2 and of {second} {areas[1]:.6f} um2")
+    areas = [sum(one.area for one in side) for side in sides]
+    if max(areas) - min(areas) > AREA_UM2:
+        findings.append(listed([f"total gate area of {names[0]} is {areas[0]:.6f} um2",
+                                *(f"of {name} {area:.6f} um2" for name, area in zip(names[1:], areas[1:]))]))
 
-    # Compare the centroids; round far below the database unit so that exactly 0.05 um passes
-    (first_x, first_y), (second_x, second_y) = centre_of(sides[0]), centre_of(sides[1])
-    distance = math.hypot(first_x - second_x, first_y - second_y)
+    # Compare the centroids of the farthest two; round far below the database unit so that exactly 0.05 um passes
+    centres = [centre_of(side) for side in sides]
+    distance, first, second = max((math.hypot(centres[i][0] - centres[j][0], centres[i][1] - centres[j][1]), i, j)
+                                  for i in range(len(names)) for j in range(i + 1, len(names)))
     if round(distance, 6) > LIMIT_UM:
-        findings.append(f"centroids of {first} ({first_x:.3f}, {first_y:.3f}) um and {second} "
+        (first_x, first_y), (second_x, second_y) = centres[first], centres[second]
+        findings.append(f"centroids of {names[first]} ({first_x:.3f}, {first_y:.3f}) um and {names[second]} "
                         f"({second_x:.3f}, {second_y:.3f}) um lie {distance:.3f} um apart, over {LIMIT_UM:.3f} um")
 
     # Look for each row's end dummies
-    rows, missing = row_findings(gates, pair)
+    rows, missing = row_findings(gates, member, what)
     findings.extend(missing)
-    return Judgement(pair, counts, rows, distance, tuple(findings))
+    return Judgement(names, counts, rows, distance, tuple(findings), gate)
 
 
-def check(path, pair=PAIR):
-    """Print the judgement of path's top cell: 0 when it passes, 1 with findings."""
-    if len(set(pair)) != 2:
+def shorted(gates, nets):
+    """Findings for nets that carry one of nets' labels with another."""
+    findings = []
+    for net in sorted({gate.net for gate in gates if "," in gate.net}):
+        names = net.split(",")
+        if set(names) & set(nets):
+            findings.append(f"one net carries the labels {' and '.join(names)}")
+    return findings
+
+
+def judge(gates, pair=PAIR):
+    """Judge the pair's gates against the common-centroid rules: a Judgement with the findings, if any."""
+    findings = shorted(gates, pair)
+
+    # Find each side's gates
+    sides = {name: [gate for gate in gates if gate.net == name] for name in pair}
+    for name, side in sides.items():
+        if not side:
+            findings.append(f"no gate on {name}")
+    if not all(sides.values()):
+        return Judgement(tuple(pair), tuple(len(side) for side in sides.values()), 0, math.nan, tuple(findings))
+
+    judgement = judge_devices(gates, sides, lambda gate: gate.net in pair, "pair")
+    return Judgement(judgement.names, judgement.counts, judgement.rows, judgement.distance,
+                     (*findings, *judgement.findings))
+
+
+def judge_group(gates, net):
+    """Judge the devices on one gate net, told apart by the diffusion nets beside their gates, and each named
+    by the nets that set it apart from the others."""
+    findings = shorted(gates, (net,))
+
+    # Split the gate's units into devices
+    devices = {}
+    for gate in gates:
+        if gate.net == net:
+            devices.setdefault(gate.sides, []).append(gate)
+    if not devices:
+        findings.append(f"no gate on {net}")
+    elif len(devices) == 1:
+        findings.append(f"every gate on {net} lies between the same nets {listed(list(next(iter(devices))) or ['none'])}, "
+                        f"so there are no two devices to match")
+    if len(devices) < 2:
+        return Judgement((), tuple(len(side) for side in devices.values()), 0, math.nan, tuple(findings), net)
+
+    # Name each device by the diffusion nets that the others lack
+    common = set.intersection(*(set(sides) for sides in devices))
+    named = {",".join(sorted(set(sides) - common) or sides): units for sides, units in devices.items()}
+    judgement = judge_devices(gates, named, lambda gate: gate.net == net, "matched", net)
+    return Judgement(judgement.names, judgement.counts, judgement.rows, judgement.distance,
+                     (*findings, *judgement.findings), net)
+
+
+def expected(cell):
+    """The input pair and the matched gates that a cell's blocks draw; a cell of no block is taken to hold the
+    input pair alone."""
+    from . import library
+
+    block = library.CELLS.get(cell)
+    if block is None:
+        return PAIR, ()
+    blocks = [library.CELLS[name] for name in library.parts_of(block)] or [block]
+    pair = next((block.PAIR for block in blocks if hasattr(block, "PAIR")), None)
+    return pair, tuple(net for block in blocks for net in getattr(block, "MATCHED", ()))
+
+
+def check(path, pair=None, matched=None):
+    """Print the judgement of path's top cell: 0 when every group passes, 1 with findings. A pair or matched gates
+    given replace those that the cell's blocks draw."""
+    if pair is not None and len(set(pair)) != 2:
         raise CentroidError(f"--pair takes two different nets, not {' and '.join(pair)}")
     cell, gates = gates_of(path)
-    judgement = judge(gates, tuple(pair))
-    for line in judgement.lines(cell):
-        print(line)
-    return 0 if judgement.passed else 1
+    if pair is None and not matched:
+        pair, matched = expected(cell)
+    matched = tuple(matched or ())
+    if not pair and not matched:
+        raise CentroidError(f"{path}: {cell} draws no input pair and no matched gate; name them with --pair or --gate")
+
+    # Judge the pair, then each matched gate
+    judgements = [judge(gates, tuple(pair))] if pair else []
+    judgements += [judge_group(gates, net) for net in matched]
+    for judgement in judgements:
+        for line in judgement.lines(cell):
+            print(line)
+    return 0 if all(judgement.passed for judgement in judgements) else 1

@@ -99,10 +99,13 @@ def parser_of():
     guard = commands.add_parser("rings", help="check that each MOS gate sits in a closed, contacted and "
                                               "strapped guard ring")
     guard.add_argument("gds", nargs="+", help="layouts to check")
-    pair = commands.add_parser("centroid", help="check the common-centroid placement of the input pair")
+    pair = commands.add_parser("centroid", help="check the common-centroid placement of the input pair and the "
+                                                "matched mirrors")
     pair.add_argument("gds", help="layout to check")
-    pair.add_argument("--pair", nargs=2, default=["INP", "INN"], metavar=("FIRST", "SECOND"),
-                      help="the pair's two gate nets, by default INP INN")
+    pair.add_argument("--pair", nargs=2, metavar=("FIRST", "SECOND"),
+                      help="the pair's two gate nets, by default those of the cell's block, or INP INN")
+    pair.add_argument("--gate", action="append", metavar="NET",
+                      help="a matched mirror's gate net, once for each mirror, by default those of the cell's blocks")
     table = commands.add_parser("lut", help="sweep a device into gm/ID tables, or draw their charts")
     table.add_argument("--dev", help="sg13_hv_nmos or sg13_hv_pmos")
     table.add_argument("--l", help="lengths in um, separated by commas")
@@ -181,7 +184,7 @@ def run(arguments):
         except ImportError as error:
             raise MissingTool(f"centroid needs KLayout's Python module klayout.db, which does not load here "
                               f"({error})") from None
-        return centroid.check(arguments.gds, tuple(arguments.pair))
+        return centroid.check(arguments.gds, arguments.pair and tuple(arguments.pair), arguments.gate)
     elif arguments.command == "size" and arguments.block == "bias":
         if arguments.tc_window is None or arguments.spec is not None:
             raise bias.SizingError("size bias takes --tc-window LOW:HIGH and no --spec")

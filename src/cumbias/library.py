@@ -8,6 +8,11 @@ CELLS = {"cumbias_ref": bias, "cumbias_opamp": opamp, "cumbias_amp": amp, "cumbi
 SHORT = {"bias": "cumbias_ref", "opamp": "cumbias_opamp", "amp": "cumbias_amp", "dist": "cumbias_dist"}
 
 
+def parts_of(block):
+    """The cells that a block places as its parts, none for a block drawn from devices."""
+    return getattr(block, "STACKED", ())
+
+
 def generate(netlist_path, cell="cumbias_ref"):
     """The Magic script of a cell from its netlist."""
     return layout.generate(netlist_path, cell, CELLS)

@@ -76,7 +76,7 @@ Read the last line of the sign-off output. Only SIGNOFF PASS is signed off. SIGN
 | `accuracy` | runs `cumbias accuracy bias`, `opamp`, `dist` and `model` |
 | `bench` | runs `cumbias bench opamp --short` |
 | `layouts` | draws `cumbias_ref`, `cumbias_opamp`, `cumbias_amp` and `cumbias_dist` into `build/gds` with Magic, adds the resistor layers, writes their LEF into `build/lef`, and runs the layout checks |
-| `check-layout` | runs `cumbias rings` on every layout and `cumbias centroid` on the two that hold the input pair, rebuilding the layouts first where a source changed |
+| `check-layout` | runs `cumbias rings` on every layout and `cumbias centroid` on the three that hold the input pair or a matched mirror, rebuilding the layouts first where a source changed |
 | `symbols` | writes the committed xschem symbols in `symbols/` from the netlists |
 | `views` | builds the layouts and the behavioural model, and then runs `cumbias views`, which writes an xschem symbol, LEF, a Verilog-A model compiled by OpenVAF, and a datasheet |
 | `crossings` | runs the crossing study outside CI into `build/crossings`, as `doc/crossings.md` describes |
@@ -107,7 +107,7 @@ Run the commands from the repository's root as `.venv/bin/cumbias COMMAND`, or a
 | `cumbias bench opamp [--short]` | runs the amplifier's six benches on the schematic through `signoff sim` and prints what it prints; when a run fails, its last line names the first run that ngspice failed on |
 | `cumbias layout bias`, `opamp`, `amp` or `dist` | writes `build/layout/CELL.tcl` for Magic from `cells/CELL.spice`, for cumbias_ref, cumbias_opamp, cumbias_amp or cumbias_dist |
 | `cumbias rings GDS ...` | checks that every MOS gate lies in a closed guard ring of its tap kind (p+ around NMOS, n+ in NWell around PMOS), contacted and strapped in Metal1, and prints "guard ring missing" with the gate's place where one does not |
-| `cumbias centroid GDS [--pair INP INN]` | finds the input pair's gates and their nets in the layout, prints the distance between the gate-area centroids of INP and INN, and prints "centroid broken" where it exceeds 0.05 um, the counts or areas differ, or a row lacks a dummy at an end |
+| `cumbias centroid GDS [--pair FIRST SECOND] [--gate NET ...]` | finds the input pair's gates and those of each matched mirror in the layout, and prints the distance between the gate-area centroids of INP and INN, and the greatest distance between those of a mirror's devices, which it tells apart by the nets beside their gates. It prints "centroid broken" where a distance exceeds 0.05 um, the counts or areas differ, a group has no gates, or a row lacks a dummy at an end. It checks the pair and the mirrors that the cell's blocks draw, or those that `--pair` and `--gate` name, and the pair INP INN in a cell of no block |
 | `cumbias lut --dev DEVICE --l L1,L2,... [--commit]` | sweeps sg13_hv_nmos or sg13_hv_pmos at tt, ss and ff, at 0, 27 and 120 C, at VDS of 0.3, 0.6 and 1.65 V and at VSB of 0, 0.2, 0.4, 0.8, 1.2 and 1.6 V, and writes `build/lut/DEVICE_CORNER.csv` with ID/W, gm/ID, gm/gds, ft, VTH and VDSAT over VGS from 0 to 2 V, or with `--commit` the committed `tests/cases/lut/DEVICE_CORNER.csv` |
 | `cumbias lut --plot` | draws the gm/ID design charts into `build/lut/` |
 | `cumbias symbols [--root DIR]` | writes `symbols/CELL.sym` for the four cells from `cells/CELL.spice`, with the pins in the subcircuit's port order |

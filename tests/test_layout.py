@@ -140,15 +140,21 @@ def test_chains_of_one_length_interleave(first, second):
     chains = [chain(*first), chain(*second)]
     block = layout.interleave(chains)
     order = [stripe.chain for stripe in block]
-    print(" ".join(name[2:] for name in order))
+    print(" ".join(name[2:] or "D" for name in order))
     assert order.count("XR0") == 20 and order.count("XRP") == 10
     assert all(not (a == b == "XRP") for a, b in zip(order, order[1:]))
+
+    # End the block in a dummy stripe of the same size on each side
+    assert order[0] == order[-1] == "" and "" not in order[1:-1]
+    assert [block[0].name, block[-1].name] == [f"{first[0]}_DUMMY_LEFT", f"{first[0]}_DUMMY_RIGHT"]
+    assert all((stripe.w, stripe.l, stripe.nets) == (1.0, 13.5, {"b": "VSS"}) for stripe in (block[0], block[-1]))
     assert [stripe.index for stripe in block if stripe.chain == "XR0"] == list(range(20))
     layout.place_row([block], 0.0, 0.0)
     ends = layout.chain_terminals(block, chains)
     nets = sorted(terminal.net for _, terminal, _ in ends)
     print(nets)
-    assert nets == ["VSS", "VSS", "VSS", "r0", "rp"]
+    assert nets == ["VSS"] * 5 + ["r0", "rp"]
+    assert {terminal.kind for stripe, terminal, _ in ends if not stripe.chain} == {"end", "ring"}
 
 
 # Matched mirrors on one centroid

@@ -499,16 +499,25 @@ def join_stripes(device, drawing):
 
 def interleave(chains):
     """rppd chains of one stripe length as one block of single-stripe cells, each chain spread evenly
-    along the block and every ring side shared."""
+    along the block and every ring side shared. A dummy stripe ends the block on each side, so that no working
+    stripe sits at an end."""
     spread = sorted(((k + 0.5) / chain.fingers, order, k, chain) for order, chain in enumerate(chains)
                     for k in range(chain.fingers))
-    return [Device(f"{chain.name}_{k + 1}", "rppd", chain.w, chain.l, 1, {"b": chain.nets["b"]}, chain=chain.name,
-                   index=k) for _, _, k, chain in spread]
+    stripes = [Device(f"{chain.name}_{k + 1}", "rppd", chain.w, chain.l, 1, {"b": chain.nets["b"]},
+                      chain=chain.name, index=k) for _, _, k, chain in spread]
+    first = chains[0]
+    left, right = (Device(f"{first.name}_DUMMY_{end}", "rppd", first.w, first.l, 1, {"b": first.nets["b"]})
+                   for end in ("LEFT", "RIGHT"))
+    return [left, *stripes, right]
 
 
 def chain_terminals(stripes, chains):
-    """Each chain's two ends, at the top of its first and last stripe."""
+    """Each chain's two ends, at the top of its first and last stripe, and each dummy stripe's top end on the
+    body net."""
     found = []
+    for stripe in stripes:
+        if not stripe.chain:
+            found.append((stripe, Terminal(stripe.nets["b"], stripe.x, stripe.y + stripe.l / 2 + 0.24, "end"), +1))
     for chain in chains:
         members = sorted((stripe for stripe in stripes if stripe.chain == chain.name), key=lambda stripe: stripe.index)
         for stripe, net in ((members[0], chain.nets["top"]), (members[-1], chain.nets["bottom"])):
@@ -521,6 +530,13 @@ def chain_terminals(stripes, chains):
 def join_block(stripes, chains, drawing):
     """Join each chain's stripes at alternate ends, past the other chain's stripes: the first chain on a
     Metal2 tier and the second on a Metal3 tier, each clear of the end pads."""
+
+    # Short each dummy stripe's ends together over its body, so that LVS drops it
+    for stripe in stripes:
+        if not stripe.chain:
+            pad = stripe.l / 2 + 0.24
+            drawing.rect("metal2", stripe.x - 0.15, stripe.y - pad, stripe.x + 0.15, stripe.y + pad)
+
     for order, chain in enumerate(chains):
         layer = ("metal2", "metal3")[order]
         members = sorted((stripe for stripe in stripes if stripe.chain == chain.name), key=lambda stripe: stripe.index)

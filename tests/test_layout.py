@@ -336,11 +336,17 @@ def test_amplifier_rows_and_ports(root):
     assert means[0] == pytest.approx(means[1])
 
 
-def test_central_block_stacks_its_parts(root):
+def test_central_block_places_its_parts_side_by_side(root):
     text = library.generate(root / "cells/cumbias_amp.spice", "cumbias_amp")
-    parts = {name: float(y) for name, y in re.findall(r"(?m)^place (cumbias_\w+) x\w+ 0 (\S+)$", text)}
-    pins = re.findall(r"(?m)^pin (\S+) ", text.split("# cumbias_amp\n")[-1])
-    print(f"parts at y {parts}; ports {pins}")
-    assert list(parts) == ["cumbias_opamp", "cumbias_ref"] and parts["cumbias_ref"] > parts["cumbias_opamp"]
-    assert pins == ["VDD", "VSS", "INP", "INN", "OUT", "IREF"]
+    parts = {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^place (cumbias_\w+) x\w+ (\S+) (\S+)$", text)}
+    top = text.split("# cumbias_amp\n")[-1]
+    pins = {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^pin (\S+) (\S+) (\S+)$", top)}
+    print(f"parts at {parts}; ports {pins}")
+    assert list(parts) == ["cumbias_opamp", "cumbias_ref"]
+    assert parts["cumbias_opamp"][0] == 0.0 and parts["cumbias_ref"][0] > 200.0
+    assert list(pins) == ["VDD", "VSS", "INP", "INN", "OUT", "IREF"]
+    assert len({x for x, _ in pins.values()}) == 1
     assert text.count("cellname create") == 3 and text.count("gds write") == 1
+
+    # Bring IREF, which only the reference reaches, out on a bus below both parts
+    assert pins["IREF"][1] < 0 < min(y for name, (_, y) in pins.items() if name != "IREF")

@@ -50,7 +50,7 @@ LOOSE_STUB = 1.00
 # Wells reach this far past a device's ring centre line
 WELL_MARGIN = 0.80
 
-# Central block: space between stacked parts, and the first joining line's distance left of the parts
+# Central block: the first bus's distance below the parts, and the first joining line's distance left of a part
 PART_GAP = 2.00
 LINE_START = 1.50
 
@@ -556,9 +556,9 @@ def generate(netlist_path, cell, blocks):
     if cell not in blocks:
         raise LayoutError(f"no port order is known for {cell}")
     owner = blocks[cell]
-    if hasattr(owner, "STACKED"):
+    if hasattr(owner, "PLACED"):
         parts = [(name, blocks[name].floorplan(read_netlist(netlist_path, name)), blocks[name].PORTS,
-                  blocks[name].APART) for name in owner.STACKED]
+                  blocks[name].APART) for name in owner.PLACED]
         body = assemble(cell, parts, owner.NETS, owner.PORTS)
     else:
         body, _, _ = draw(cell, owner.floorplan(read_netlist(netlist_path, cell)), owner.PORTS, owner.APART)
@@ -730,41 +730,77 @@ def draw(cell, plan, ports, apart=()):
 
 
 def assemble(cell, parts, nets, ports):
-    """Tcl lines for a top cell of parts stacked bottom first on one left edge, each drawn from its plan, with
-    their ports taken out to the left on Metal3 and the nets that join parts run up Metal4 lines."""
-    lines, placed, y = [], [], 0.0
-    for name, plan, part_ports, apart in parts:
-        body, pins, box = draw(name, plan, part_ports, apart)
-        offset = snap(y - box[1])
-        lines += [f"# {name}", *body, ""]
-        placed.append((name, offset, pins))
-        y = offset + box[3] + PART_GAP
+    """Tcl lines for a top cell of parts placed left to right on one bottom edge, each drawn from its plan. Each
+    part's ports leave to the left on Metal3 to Metal4 lines in the gap before it. The lines of every part but the
+    first drop to Metal3 buses below the parts, which join the first part's lines or run on to the cell's left
+    edge, where the top cell's ports are labelled."""
+    drawn = [(name, *draw(name, plan, part_ports, apart)) for name, plan, part_ports, apart in parts]
+    first = drawn[0][0]
 
-    # Give each net that joins parts a Metal4 line left of the parts, and end every stub past the lines
+    # Give each net that joins the first part to another a Metal4 line left of it
     joined = [net for net in dict.fromkeys(net for part in nets.values() for net in part.values())
               if sum(net in part.values() for part in nets.values()) > 1]
-    lines_x = {net: snap(-LINE_START - k * TRUNK_PITCH) for k, net in enumerate(joined)}
-    far = snap(min(lines_x.values(), default=-LINE_START) - LINE_START)
-    drawing, stubs = Drawing(cell), {}
-    for name, offset, pins in placed:
+    columns = {(first, net): snap(-LINE_START - k * TRUNK_PITCH)
+               for k, net in enumerate(net for net in joined if net in nets[first].values())}
+    far = snap(min(columns.values(), default=-LINE_START) - LINE_START)
+
+    # Place each further part past the lines of its own nets, bottoms aligned
+    lines, placed, right = [], [], None
+    for name, body, pins, box in drawn:
+        part_nets = list(dict.fromkeys(nets[name][port] for port in pins))
+        x = 0.0 if right is None else snap(right + 2 * LINE_START + (len(part_nets) - 1) * TRUNK_PITCH - box[0])
+        y = snap(-box[1])
+        if right is not None:
+            columns.update({(name, net): snap(x + box[0] - LINE_START - k * TRUNK_PITCH)
+                            for k, net in enumerate(part_nets)})
+        lines += [f"# {name}", *body, ""]
+        placed.append((name, x, y, pins))
+        right = x + box[2]
+
+    # Run a bus below the parts for each net of a further part
+    later = list(dict.fromkeys(net for name, _, _, pins in placed[1:] for net in (nets[name][port] for port in pins)))
+    buses = {net: snap(-PART_GAP - k * TRACK_PITCH) for k, net in enumerate(later)}
+
+    # Take every part's ports to their lines; a port of the first part runs on to the left edge
+    drawing, reach, labels = Drawing(cell), {}, {}
+    for name, x_offset, y_offset, pins in placed:
         for port, (x, y) in pins.items():
-            net = nets[name][port]
-            y = snap(y + offset)
-            end = far if net in ports else lines_x[net] - 0.2
+            net, x, y = nets[name][port], snap(x + x_offset), snap(y + y_offset)
+            column = columns.get((name, net))
+            if column is None and net not in ports:
+                raise LayoutError(f"{cell}: {name}'s {port} on {net} reaches no other part and no port")
+            end = far if name == first and net in ports else column - 0.2
             drawing.rect("metal3", end, y - TRACK_WIDTH / 2, x + 0.25, y + TRACK_WIDTH / 2)
-            if net in lines_x:
-                drawing.via("via3", lines_x[net], y, 0.2, 0.15, 0.2, 0.2)
-            stubs.setdefault(net, []).append(y)
-    for net, x in lines_x.items():
-        drawing.rect("metal4", x - TRUNK_WIDTH / 2, min(stubs[net]) - 0.2, x + TRUNK_WIDTH / 2, max(stubs[net]) + 0.2)
+            if column is not None:
+                drawing.via("via3", column, y, 0.2, 0.15, 0.2, 0.2)
+                reach.setdefault((name, net), []).append(y)
+            if net in ports and name == first:
+                labels.setdefault(net, y)
+
+    # Drop each line to its bus, and join the bus's lines, running a port's bus to the left edge
+    for net, y in buses.items():
+        xs = [column for (name, other), column in columns.items() if other == net]
+        if net in ports and net not in labels:
+            xs.append(far)
+            labels[net] = y
+        drawing.rect("metal3", min(xs) - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
+        for (name, other), column in columns.items():
+            if other == net:
+                drawing.via("via3", column, y, 0.2, 0.15, 0.2, 0.2)
+                reach.setdefault((name, net), []).append(y)
+    for key, column in columns.items():
+        ys = reach.get(key, [])
+        if len(ys) < 2:
+            raise LayoutError(f"{cell}: {key[1]} on {key[0]} joins nothing")
+        drawing.rect("metal4", column - TRUNK_WIDTH / 2, min(ys) - 0.2, column + TRUNK_WIDTH / 2, max(ys) + 0.2)
 
     lines += [f"# {cell}", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place parts"]
-    lines += [f"place {name} x{name.split('_', 1)[1]} 0 {offset}" for name, offset, _ in placed]
+    lines += [f"place {name} x{name.split('_', 1)[1]} {x} {y}" for name, x, y, _ in placed]
     lines += ["", "# Wires"] + drawing.lines + ["", "# Ports"]
     for port in ports:
-        if port not in stubs:
+        if port not in labels:
             raise LayoutError(f"{cell}: port {port} reaches no part")
-        lines.append(f"pin {port} {far} {stubs[port][0]}")
+        lines.append(f"pin {port} {far} {labels[port]}")
     return lines
 
 

@@ -10,7 +10,7 @@ SHORT = {"bias": "cumbias_ref", "opamp": "cumbias_opamp", "amp": "cumbias_amp", 
 
 def parts_of(block):
     """The cells that a block places as its parts, none for a block drawn from devices."""
-    return getattr(block, "STACKED", ())
+    return getattr(block, "PLACED", ())
 
 
 def generate(netlist_path, cell="cumbias_ref"):

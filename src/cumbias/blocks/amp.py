@@ -1,7 +1,7 @@
 """Central block"""
 
-# Layout: ports in order, the parts stacked bottom first, and the top net that each part's port reaches
+# Layout: ports in order, the parts left to right, and the top net that each part's port reaches
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IREF"]
-STACKED = ("cumbias_opamp", "cumbias_ref")
+PLACED = ("cumbias_opamp", "cumbias_ref")
 NETS = {"cumbias_opamp": {"VDD": "VDD", "VSS": "VSS", "INP": "INP", "INN": "INN", "OUT": "OUT", "IBIAS": "ibias"},
         "cumbias_ref": {"VDD": "VDD", "VSS": "VSS", "IOUT_AMP": "ibias", "IOUT_DIST": "IREF"}}

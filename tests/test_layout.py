@@ -93,6 +93,17 @@ def test_left_edge_packing_in_either_order(spans, expected):
 
 
 @pytest.mark.parametrize("spans", [
+    {"a": (0.0, 9.0), "INP": (2.0, 8.0), "INN": (2.0, 8.0), "VSS": (1.0, 20.0), "shield": (2.0, 9.0)},
+    {"shield": (2.0, 9.0), "VSS": (1.0, 20.0), "INN": (2.0, 8.0), "INP": (2.0, 8.0), "a": (0.0, 9.0)},
+])
+def test_bundle_takes_neighbouring_tracks_in_its_order(spans):
+    tracks = layout.pack(spans, bundles=[("VSS", "INP", "INN", "shield")])
+    print(tracks)
+    assert [tracks[net] - tracks["VSS"] for net in ("VSS", "INP", "INN", "shield")] == [0, 1, 2, 3]
+    assert tracks["a"] not in range(tracks["VSS"], tracks["VSS"] + 4)
+
+
+@pytest.mark.parametrize("spans", [
     {"pg2": (0.0, 5.0), "ng2": (1.0, 6.0), "x": (10.0, 12.0)},
     {"ng2": (0.0, 5.0), "pg2": (1.0, 6.0), "x": (10.0, 12.0)},
 ])
@@ -350,3 +361,28 @@ def test_central_block_places_its_parts_side_by_side(root):
 
     # Bring IREF, which only the reference reaches, out on a bus below both parts
     assert pins["IREF"][1] < 0 < min(y for name, (_, y) in pins.items() if name != "IREF")
+
+
+def test_amplifier_inputs_run_between_vss_tracks(root, monkeypatch):
+    captured = []
+    pack = layout.pack
+    monkeypatch.setattr(layout, "pack", lambda spans, apart=(), bundles=(): captured.append((spans, pack(spans, apart, bundles)))
+                        or captured[-1][1])
+    library.generate(root / "cells/cumbias_opamp.spice", "cumbias_opamp")
+    channels = [(spans, tracks) for spans, tracks in captured if "INP" in tracks and "INN" in tracks]
+    assert len(channels) == 2
+    for spans, tracks in channels:
+        low, high = spans["INP"]
+
+        # Find the nets on each track that run beside the inputs' span
+        def beside(track):
+            return [net for net, other in tracks.items() if other == track and spans[net][0] < high and spans[net][1] > low]
+        inp, inn = tracks["INP"], tracks["INN"]
+        step = inn - inp
+        outer = beside(inp - step) + beside(inn + step)
+        print(f"{outer[0]} / INP / INN / {outer[1]} from x {low} to {high} um" if step > 0 else
+              f"{outer[1]} / INN / INP / {outer[0]} from x {low} to {high} um")
+        assert abs(step) == 1 and spans["INN"] == (low, high)
+        assert beside(inp) == ["INP"] and beside(inn) == ["INN"]
+        assert len(outer) == 2 and [net.split()[0] for net in outer] == ["VSS", "VSS"]
+        assert all(spans[net][0] <= low and spans[net][1] >= high for net in outer)

@@ -40,6 +40,9 @@ PAIR = ("INP", "INN")
 # Gate of the mirror load, drawn on one centroid
 MATCHED = ("mirror",)
 
+# Input tracks side by side between two VSS tracks in every channel, so that both see the same neighbours
+SHIELDED = (PAIR, "VSS")
+
 
 def common_centroid(first, second, rail):
     """The input pair as one item of two rows of unit fingers, ABBA along the lower row and the upper row

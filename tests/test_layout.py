@@ -386,3 +386,21 @@ def test_amplifier_inputs_run_between_vss_tracks(root, monkeypatch):
         assert beside(inp) == ["INP"] and beside(inn) == ["INN"]
         assert len(outer) == 2 and [net.split()[0] for net in outer] == ["VSS", "VSS"]
         assert all(spans[net][0] <= low and spans[net][1] >= high for net in outer)
+
+
+# Narrow devices
+
+def test_narrow_device_gets_metal1_bars_away_from_its_gate():
+    device = unit("XM", "g", 1, w=0.3, l=4.0, kind="nmos")
+    drawing = layout.Drawing("cell")
+    layout.pad_ends(device, drawing)
+    bars = [[float(value) for value in line.split()[2:]] for line in drawing.lines]
+    print(bars)
+    assert all(line.startswith("rect metal1 ") for line in drawing.lines)
+    assert [(round(x1, 3), round(x2, 3)) for x1, _, x2, _ in bars] == [(-2.34, -2.18), (2.18, 2.34)]
+    assert all((x2 - x1) * (y2 - y1) + 0.3 * 0.21 >= 0.09 for x1, y1, x2, y2 in bars)
+
+
+def test_narrow_device_of_more_fingers_is_refused():
+    with pytest.raises(layout.LayoutError, match="XM: fingers of 0.3 um under 0.39 um"):
+        layout.pad_ends(unit("XM", "g", 2, w=0.3, l=4.0, kind="nmos"), layout.Drawing("cell"))

@@ -42,6 +42,9 @@ METAL2_SPACE = 0.21
 # Metal2 pad that takes a far gate's via stack outward, clear of the source and drain Metal2
 FAR_PAD = 0.75
 
+# A finger narrower than this leaves its source and drain Metal1 under the Metal1 area rule (M1.d, 0.09 um2)
+NARROW_FINGER = 0.39
+
 CHANNEL = "channel"
 
 # Least distance of a shield jumper from the end of its pair's tracks and from any Metal2 stub in the channel
@@ -485,6 +488,19 @@ def route(device, terminal, track_y, side, drawing):
     drawing.via("via2", x, track_y, 0.1, 0.145, 0.15, 0.15)
 
 
+def pad_ends(device, drawing):
+    """Widen the outer source and drain Metal1 of a narrow one-finger device with a bar on the side away from
+    the gate. The gate contacts stand 0.21 um from each stub on the gate side, too close for any pad there, so
+    a narrow device of more fingers is refused."""
+    if device.fingers > 1:
+        raise LayoutError(f"{device.name}: fingers of {device.w:g} um under {NARROW_FINGER:g} um leave the inner "
+                          f"source and drain Metal1 under the area rule")
+    half = (device.l + 0.38) / 2
+    for side in (-1, +1):
+        x = device.x + side * half
+        drawing.rect("metal1", x + side * 0.15, device.y - 0.30, x - side * 0.01, device.y + 0.30)
+
+
 def join_gates(device, drawing):
     """Join a far-gated device's gate contacts on both sides in Metal1, since each finger's own contact is
     smaller than the Metal1 area rule."""
@@ -718,6 +734,8 @@ def draw(cell, plan, ports, apart=(), shielded=None):
                 for device in row:
                     if far_gate(device):
                         join_gates(device, drawing)
+                    if device.kind in ("nmos", "pmos") and device.w < NARROW_FINGER - EPSILON:
+                        pad_ends(device, drawing)
                     if device.kind == "cap_cmim":
                         draw_cap_taps(device, side, drawing)
                     elif device.kind == "rppd":

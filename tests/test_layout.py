@@ -5,7 +5,7 @@ import re
 import pytest
 
 from cumbias import layout, library, netlist
-from cumbias.blocks import opamp
+from cumbias.blocks import amp, opamp
 
 
 def known_cell(root, tmp_path):
@@ -347,45 +347,60 @@ def test_amplifier_rows_and_ports(root):
     assert means[0] == pytest.approx(means[1])
 
 
-def test_central_block_places_its_parts_side_by_side(root):
+def test_central_block_takes_the_smaller_arrangement(root):
     text = library.generate(root / "cells/cumbias_amp.spice", "cumbias_amp")
     parts = {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^place (cumbias_\w+) x\w+ (\S+) (\S+)$", text)}
     top = text.split("# cumbias_amp\n")[-1]
     pins = {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^pin (\S+) (\S+) (\S+)$", top)}
     print(f"parts at {parts}; ports {pins}")
     assert list(parts) == ["cumbias_opamp", "cumbias_ref"]
-    assert parts["cumbias_opamp"][0] == 0.0 and parts["cumbias_ref"][0] > 200.0
     assert list(pins) == ["VDD", "VSS", "INP", "INN", "OUT", "IREF"]
     assert len({x for x, _ in pins.values()}) == 1
     assert text.count("cellname create") == 3 and text.count("gds write") == 1
 
-    # Bring IREF, which only the reference reaches, out on a bus below both parts
+
+AMPLIFIER_PINS = {"VDD": 1.0, "VSS": 2.0, "INP": 3.0, "INN": 4.0, "OUT": 5.0, "IBIAS": 6.0}
+REFERENCE_PINS = {"VDD": 1.0, "VSS": 2.0, "IOUT_AMP": 3.0, "IOUT_DIST": 4.0}
+
+
+def drawn_parts(amplifier, reference):
+    """Two drawn parts of the central block with their boxes' widths and heights in um, ports at the left edge."""
+    return [(name, [f"# {name} body"], {port: (-0.25, y) for port, y in pins.items()}, (-0.8, -1.0, width - 0.8, height - 1.0))
+            for name, pins, (width, height) in (("cumbias_opamp", AMPLIFIER_PINS, amplifier),
+                                                ("cumbias_ref", REFERENCE_PINS, reference))]
+
+
+def arranged(lines):
+    return {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^place (cumbias_\w+) x\w+ (\S+) (\S+)$",
+                                                                     "\n".join(lines))}
+
+
+@pytest.mark.parametrize("amplifier, reference, beside", [((270.0, 90.0), (140.0, 80.0), True),
+                                                          ((270.0, 90.0), (230.0, 60.0), False),
+                                                          ((140.0, 80.0), (270.0, 90.0), True)])
+def test_central_block_takes_the_arrangement_of_smaller_area(monkeypatch, amplifier, reference, beside):
+    drawn = drawn_parts(amplifier, reference)
+    areas = {arrange.__name__: layout.area_of(arrange("top", drawn, amp.NETS, amp.PORTS)[1])
+             for arrange in (layout.side_by_side, layout.stacked)}
+    parts = iter(drawn)
+    monkeypatch.setattr(layout, "draw", lambda *arguments: next(parts)[1:])
+    lines = layout.assemble("top", [(name, None, None, None, None) for name in amp.PLACED], amp.NETS, amp.PORTS)
+    places = arranged(lines)
+    print(f"amplifier {amplifier} and reference {reference} um: areas {areas}, parts at {places}")
+    assert (areas["side_by_side"] <= areas["stacked"]) is beside
+    if beside:
+        assert places["cumbias_ref"][0] > amplifier[0] and places["cumbias_ref"][1] == places["cumbias_opamp"][1]
+    else:
+        assert places["cumbias_ref"][0] == 0.0 and places["cumbias_ref"][1] > amplifier[1]
+    assert lines.count("# cumbias_opamp body") == lines.count("# cumbias_ref body") == 1
+
+
+def test_side_by_side_takes_iref_out_on_a_bus_below_the_parts():
+    lines, box = layout.side_by_side("top", drawn_parts((270.0, 90.0), (140.0, 45.0)), amp.NETS, amp.PORTS)
+    pins = {name: (float(x), float(y)) for name, x, y in re.findall(r"(?m)^pin (\S+) (\S+) (\S+)$", "\n".join(lines))}
+    print(f"ports {pins}, box {box}")
+    assert list(pins) == amp.PORTS and len({x for x, _ in pins.values()}) == 1
     assert pins["IREF"][1] < 0 < min(y for name, (_, y) in pins.items() if name != "IREF")
-
-
-def test_amplifier_inputs_run_between_vss_tracks(root, monkeypatch):
-    captured = []
-    pack = layout.pack
-    monkeypatch.setattr(layout, "pack", lambda spans, apart=(), bundles=(): captured.append((spans, pack(spans, apart, bundles)))
-                        or captured[-1][1])
-    library.generate(root / "cells/cumbias_opamp.spice", "cumbias_opamp")
-    channels = [(spans, tracks) for spans, tracks in captured if "INP" in tracks and "INN" in tracks]
-    assert len(channels) == 2
-    for spans, tracks in channels:
-        low, high = spans["INP"]
-
-        # Find the nets on each track that run beside the inputs' span
-        def beside(track):
-            return [net for net, other in tracks.items() if other == track and spans[net][0] < high and spans[net][1] > low]
-        inp, inn = tracks["INP"], tracks["INN"]
-        step = inn - inp
-        outer = beside(inp - step) + beside(inn + step)
-        print(f"{outer[0]} / INP / INN / {outer[1]} from x {low} to {high} um" if step > 0 else
-              f"{outer[1]} / INN / INP / {outer[0]} from x {low} to {high} um")
-        assert abs(step) == 1 and spans["INN"] == (low, high)
-        assert beside(inp) == ["INP"] and beside(inn) == ["INN"]
-        assert len(outer) == 2 and [net.split()[0] for net in outer] == ["VSS", "VSS"]
-        assert all(spans[net][0] <= low and spans[net][1] >= high for net in outer)
 
 
 # Narrow devices

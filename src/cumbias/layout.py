@@ -56,7 +56,8 @@ LOOSE_STUB = 1.00
 # Wells reach this far past a device's ring centre line
 WELL_MARGIN = 0.80
 
-# Central block: the first bus's distance below the parts, and the first joining line's distance left of a part
+# Central block: space between stacked parts and the first bus's distance below parts side by side, and the
+# first joining line's distance left of a part
 PART_GAP = 2.00
 LINE_START = 1.50
 
@@ -792,12 +793,11 @@ def draw(cell, plan, ports, apart=(), shielded=None):
     return lines, pins, box
 
 
-def assemble(cell, parts, nets, ports):
-    """Tcl lines for a top cell of parts placed left to right on one bottom edge, each drawn from its plan. Each
-    part's ports leave to the left on Metal3 to Metal4 lines in the gap before it. The lines of every part but the
-    first drop to Metal3 buses below the parts, which join the first part's lines or run on to the cell's left
-    edge, where the top cell's ports are labelled."""
-    drawn = [(name, *draw(name, plan, part_ports, apart, shielded)) for name, plan, part_ports, apart, shielded in parts]
+def side_by_side(cell, drawn, nets, ports):
+    """The top cell's lines for drawn parts, (name, body, pins, box) each, placed left to right on one bottom edge,
+    and their bounding box. Each part's ports leave to the left on Metal3 to Metal4 lines in the gap before it.
+    The lines of every part but the first drop to Metal3 buses below the parts, which join the first part's lines
+    or run on to the cell's left edge, where the top cell's ports are labelled."""
     first = drawn[0][0]
 
     # Give each net that joins the first part to another a Metal4 line left of it
@@ -808,25 +808,24 @@ def assemble(cell, parts, nets, ports):
     far = snap(min(columns.values(), default=-LINE_START) - LINE_START)
 
     # Place each further part past the lines of its own nets, bottoms aligned
-    lines, placed, right = [], [], None
-    for name, body, pins, box in drawn:
+    placed, right = [], None
+    for name, _, pins, box in drawn:
         part_nets = list(dict.fromkeys(nets[name][port] for port in pins))
         x = 0.0 if right is None else snap(right + 2 * LINE_START + (len(part_nets) - 1) * TRUNK_PITCH - box[0])
         y = snap(-box[1])
         if right is not None:
             columns.update({(name, net): snap(x + box[0] - LINE_START - k * TRUNK_PITCH)
                             for k, net in enumerate(part_nets)})
-        lines += [f"# {name}", *body, ""]
-        placed.append((name, x, y, pins))
+        placed.append((name, x, y, pins, box))
         right = x + box[2]
 
     # Run a bus below the parts for each net of a further part
-    later = list(dict.fromkeys(net for name, _, _, pins in placed[1:] for net in (nets[name][port] for port in pins)))
+    later = list(dict.fromkeys(net for name, _, _, pins, _ in placed[1:] for net in (nets[name][port] for port in pins)))
     buses = {net: snap(-PART_GAP - k * TRACK_PITCH) for k, net in enumerate(later)}
 
     # Take every part's ports to their lines; a port of the first part runs on to the left edge
     drawing, reach, labels = Drawing(cell), {}, {}
-    for name, x_offset, y_offset, pins in placed:
+    for name, x_offset, y_offset, pins, _ in placed:
         for port, (x, y) in pins.items():
             net, x, y = nets[name][port], snap(x + x_offset), snap(y + y_offset)
             column = columns.get((name, net))
@@ -857,14 +856,67 @@ def assemble(cell, parts, nets, ports):
             raise LayoutError(f"{cell}: {key[1]} on {key[0]} joins nothing")
         drawing.rect("metal4", column - TRUNK_WIDTH / 2, min(ys) - 0.2, column + TRUNK_WIDTH / 2, max(ys) + 0.2)
 
-    lines += [f"# {cell}", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place parts"]
-    lines += [f"place {name} x{name.split('_', 1)[1]} {x} {y}" for name, x, y, _ in placed]
+    return top_lines(cell, placed, drawing, far, labels, ports)
+
+
+def stacked(cell, drawn, nets, ports):
+    """The top cell's lines for drawn parts stacked bottom first on one left edge, and their bounding box. The
+    ports leave to the left on Metal3, and the nets that join parts run up Metal4 lines left of the parts."""
+    placed, y = [], 0.0
+    for name, _, pins, box in drawn:
+        offset = snap(y - box[1])
+        placed.append((name, 0.0, offset, pins, box))
+        y = offset + box[3] + PART_GAP
+
+    # Give each net that joins parts a Metal4 line left of the parts, and end every stub past the lines
+    joined = [net for net in dict.fromkeys(net for part in nets.values() for net in part.values())
+              if sum(net in part.values() for part in nets.values()) > 1]
+    lines_x = {net: snap(-LINE_START - k * TRUNK_PITCH) for k, net in enumerate(joined)}
+    far = snap(min(lines_x.values(), default=-LINE_START) - LINE_START)
+    drawing, stubs, labels = Drawing(cell), {}, {}
+    for name, _, offset, pins, _ in placed:
+        for port, (x, y) in pins.items():
+            net = nets[name][port]
+            y = snap(y + offset)
+            end = far if net in ports else lines_x[net] - 0.2
+            drawing.rect("metal3", end, y - TRACK_WIDTH / 2, x + 0.25, y + TRACK_WIDTH / 2)
+            if net in lines_x:
+                drawing.via("via3", lines_x[net], y, 0.2, 0.15, 0.2, 0.2)
+            stubs.setdefault(net, []).append(y)
+            labels.setdefault(net, y)
+    for net, x in lines_x.items():
+        drawing.rect("metal4", x - TRUNK_WIDTH / 2, min(stubs[net]) - 0.2, x + TRUNK_WIDTH / 2, max(stubs[net]) + 0.2)
+    return top_lines(cell, placed, drawing, far, labels, ports)
+
+
+def top_lines(cell, placed, drawing, far, labels, ports):
+    """The top cell's lines for placed parts, (name, x, y, pins, box) each, with their wires and port labels,
+    and the bounding box of parts and wires."""
+    lines = [f"# {cell}", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place parts"]
+    lines += [f"place {name} x{name.split('_', 1)[1]} {x} {y}" for name, x, y, _, _ in placed]
     lines += ["", "# Wires"] + drawing.lines + ["", "# Ports"]
     for port in ports:
         if port not in labels:
             raise LayoutError(f"{cell}: port {port} reaches no part")
         lines.append(f"pin {port} {far} {labels[port]}")
-    return lines
+    corners = [[float(value) for value in line.split()[2:]] for line in drawing.lines]
+    corners += [[x + box[0], y + box[1], x + box[2], y + box[3]] for _, x, y, _, box in placed]
+    box = (min(c[0] for c in corners), min(c[1] for c in corners), max(c[2] for c in corners),
+           max(c[3] for c in corners))
+    return lines, box
+
+
+def assemble(cell, parts, nets, ports):
+    """Tcl lines for a top cell of parts, each drawn once from its plan, side by side or stacked, whichever
+    bounding box is the smaller. Side by side wins ties."""
+    drawn = [(name, *draw(name, plan, part_ports, apart, shielded)) for name, plan, part_ports, apart, shielded in parts]
+    arrangements = [side_by_side(cell, drawn, nets, ports), stacked(cell, drawn, nets, ports)]
+    lines, _ = min(arrangements, key=lambda arrangement: area_of(arrangement[1]))
+    return [line for name, body, _, _ in drawn for line in (f"# {name}", *body, "")] + lines
+
+
+def area_of(box):
+    return (box[2] - box[0]) * (box[3] - box[1])
 
 
 PRELUDE = """

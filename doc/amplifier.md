@@ -176,7 +176,7 @@ These are ngspice runs outside CI of the decks that `signoff run` wrote at commi
 |---|---|---|
 | passive | Cc, then Rz | up in Metal4 into the lower channel |
 | NMOS, two rows | the input pair's array, then the current sources' array | the lower row down into the lower channel, the upper row up into the middle channel |
-| PMOS | the mirror load's array, then MP6 | up into the top channel |
+| PMOS | the mirror load's array in two rows, then MP6 | up into the top channel, the load's lower row rising over its upper row in Metal4 |
 
 No two rows face each other across a channel, because their Metal2 stubs would then stand side by side. A net that reaches more than one channel runs over the rows on a Metal4 trunk. Every port's Metal3 track runs to the cell's left edge, where the port is labelled.
 
@@ -184,19 +184,28 @@ No two rows face each other across a channel, because their Metal2 stubs would t
 |---|---|---|
 | MN1 (A, gate INN) and MN2 (B, gate INP) | lower row D A B B A D, upper row D B A A B D | 6.12/1, one finger |
 | MN8, MN5 and MN7 | 45 fingers spread evenly along one row, a dummy at each end | 6.5/4, one of the bias diode's five fingers |
-| MP3 and MP4 | six units alternating between two dummies | 7.62/1 |
+| MP3 (A) and MP4 (B) | lower row D A B B A D, upper row D B A A B D | 5.73/1, one finger |
 | MP6 | one device of 7 fingers | 6.93/0.4 per finger |
 
-The pair's upper row swaps A and B, so both centroids fall on the array's centre, and every unit has one orientation. The dummies tie drain, gate and source to the rail, so LVS drops them. The current sources' 45 fingers do not split into two equal rows, so they stand in one row beside the pair's lower row. In the layout script that `make layouts` wrote at commit f24c097, that row of 47 gates at a pitch of 5.4 um runs about 254 um and sets the cell's width. MP6's fingers stand too close for a gate stub between its source and drain stubs, so its gate leaves from the middle finger on the far side through Metal4, and Metal1 bars join its gate contacts on both sides. Rz is one rppd stripe, so its far end is taken aside over the stripe before it rises.
+The pair's upper row swaps A and B, so both centroids fall on the array's centre, and every unit has one orientation. The mirror load is drawn the same way: each row runs the devices forward and then backward in turn, and the upper row starts backward, so both centroids fall on one point. `cumbias layout` refuses a matched device of an odd unit count, naming it, because its units do not split into two equal rows. The dummies tie drain, gate and source to the rail, so LVS drops them. The current sources' 45 fingers do not split into two equal rows, so they stand in one row beside the pair's lower row. In the layout script that `make layouts` wrote at commit f24c097, that row of 47 gates at a pitch of 5.4 um runs about 254 um and sets the cell's width. MP6's fingers stand too close for a gate stub between its source and drain stubs, so its gate leaves from the middle finger on the far side through Metal4, and Metal1 bars join its gate contacts on both sides. Rz is one rppd stripe, so its far end is taken aside over the stripe before it rises.
 
-`cumbias layout amp` writes the central block. It places cumbias_opamp at the bottom and cumbias_ref 2 um above it, both with their left edge at x = 0. VDD, VSS and the bias net, which joins the reference's IOUT_AMP to the amplifier's IBIAS, run up Metal4 lines left of the parts. Every port stub ends at x = -4.6 um, where the central block's ports are labelled.
+INP and INN run on neighbouring Metal3 tracks over one span in both channels that they reach, with the VSS track on the outer side of one and a second VSS track on the outer side of the other. A Metal2 jumper past the tracks' right end ties the second track to VSS. Each input therefore has the other input on one side and VSS on the other, over 20.9 um in the middle channel and 17.3 um in the lower one. The Magic extraction of `signoff extract` at commit c21fb08 gives 4.73 fF from INP to INN, 9.68 fF from INP to VSS and 10.15 fF from INN to VSS. Each input still couples most to its own device's drain, 2.97 fF from INP to first and 2.43 fF from INN to mirror, through the gate and drain stubs inside the pair's array.
 
-| Cell | Area (um2) | LEF size (um) |
+`cumbias layout amp` writes the central block. It draws both parts once and arranges them in the way whose bounding box is the smaller, side by side when the two areas are equal.
+
+- Side by side, cumbias_opamp stands at x = 0 and cumbias_ref to its right, both on one bottom edge. The reference's ports run left to Metal4 lines in the gap between the parts, and each line drops to a Metal3 bus below both parts. A bus joins the amplifier's line of its net, or for IREF runs on to the left edge.
+- Stacked, cumbias_opamp stands at the bottom and cumbias_ref 2 um above it, both with their left edge at x = 0, and VDD, VSS and the bias net run up Metal4 lines left of the parts.
+
+The bias net joins the reference's IOUT_AMP to the amplifier's IBIAS. Every port stub ends at x = -4.6 um, where the central block's ports are labelled.
+
+| Cell | Area (um2) | Size (um) |
 |---|---|---|
-| cumbias_opamp | 21644 | 270.72 by 80.23 |
-| cumbias_amp | 35214 | 274.55 by 128.54 |
+| cumbias_opamp | 23562 | 270.72 by 87.04 |
+| cumbias_ref | 13137 | 225.84 by 58.17 |
+| cumbias_amp, stacked | 40635 | 274.55 by 148.01 |
+| cumbias_amp, side by side | 46554 | 506.27 by 91.96 |
 
-The sign-off run in `.ci/run` at commit f24c097 measured both areas, and its LEF check read both sizes. The reference is 138.5 um wide and the amplifier 270.7 um, so about half the width beside the reference holds no shape.
+The areas come from `signoff run signoff/cumbias.toml --only drc,lvs` at commit c21fb08, and the sizes from each GDS's bounding box. The reference is now 226 um wide beside the amplifier's 271 um, so the block is stacked. Side by side won while the reference was 146 um wide.
 
 The amplifier grew from the 4348 um2 that the sign-off run at commit 0fff8d0 measured to 21644 um2, mostly in the current sources. The search chose a unit of L 4 um at gm/ID 10 /V, five fingers of 6.5 um, so the nine units hold 1170 um2 of gate against 117 um2 for the eighteen units of 6.49/1 um at commit 0fff8d0. Area only breaks a tie between designs of equal margin, so the search does not hold it down.
 
@@ -207,9 +216,9 @@ The sign-off command does not check guard rings or placement, so the project che
 | Check | Command | Rule | Fails with |
 |---|---|---|---|
 | guard rings | `cumbias rings GDS` | every MOS gate lies in a hole of a closed tap of its kind, p+ around NMOS and n+ in NWell around PMOS, with Cont under Metal1 on it and a closed Metal1 loop over it | "guard ring missing", with the gate's place and the reason |
-| placement | `cumbias centroid GDS` | the gate-area centroids of INP and INN lie within 0.05 um, both sides have equal counts and areas, and every row of the pair ends in a dummy at each end | "centroid broken", with the figures |
+| placement | `cumbias centroid GDS` | the gate-area centroids of INP and INN lie within 0.05 um, and so do those of every two devices of a matched mirror. The devices of a group have equal gate counts and areas, and every row of the group ends in a dummy at each end | "centroid broken", with the figures |
 
-The placement check finds each gate's net by connecting the gate poly through the contacts and vias to the labelled tracks, so it reads what is drawn, not what the generator meant. In `make layouts` at commit f24c097 the guard-ring rule passed 74 MOS gates in cumbias_opamp and 159 in cumbias_amp. The placement check found 4 gates of INP and 4 of INN in 2 rows, each row with end dummies, and the centroids 0.000 um apart, in both cells.
+The placement check finds each gate's net by connecting the gate poly through the contacts and vias to the labelled tracks, so it reads what is drawn, not what the generator meant. It tells the devices of a mirror apart by the nets of the diffusion beside their gates, and names each by the net that the others lack. It checks the matched mirrors that the cell's blocks name, MP3 and MP4 on gate mirror here and the reference's mirrors on gates n1 and po, and fails when a group has no gates. In `make layouts` at commit c21fb08 the guard-ring rule passed 78 MOS gates in cumbias_opamp and 183 in cumbias_amp. In both cells the placement check found 4 gates of INP and 4 of INN, and 4 gates each of mirror and first on gate mirror, in 2 rows, each row with end dummies, and the centroids 0.000 um apart.
 
 ## Results after extraction
 

@@ -42,7 +42,13 @@ METAL2_SPACE = 0.21
 # Metal2 pad that takes a far gate's via stack outward, clear of the source and drain Metal2
 FAR_PAD = 0.75
 
+# A finger narrower than this leaves its source and drain Metal1 under the Metal1 area rule (M1.d, 0.09 um2)
+NARROW_FINGER = 0.39
+
 CHANNEL = "channel"
+
+# Least distance of a shield jumper from the end of its pair's tracks and from any Metal2 stub in the channel
+SHIELD_JUMPER = 0.60
 
 # Length of the stub of a port that reaches no device
 LOOSE_STUB = 1.00
@@ -50,7 +56,8 @@ LOOSE_STUB = 1.00
 # Wells reach this far past a device's ring centre line
 WELL_MARGIN = 0.80
 
-# Central block: space between stacked parts, and the first joining line's distance left of the parts
+# Central block: space between stacked parts and the first bus's distance below parts side by side, and the
+# first joining line's distance left of a part
 PART_GAP = 2.00
 LINE_START = 1.50
 
@@ -74,7 +81,8 @@ class Terminal:
 @dataclass
 class Region:
     """Items placed left to right; an item is a list of rows of devices, bottom first, whose rings are shared.
-    Each row's terminals leave towards the channel on its exit side."""
+    Row k's terminals leave towards the channel on exits[k], rows past the last exit on the last. A row whose
+    exit passes the item's other rows rises over them in Metal4."""
     items: list
     exits: tuple = (-1,)
     rises: bool = False
@@ -182,10 +190,10 @@ def parameter(path, line, values, key, kind):
     return value
 
 
-def units_of(devices, rail):
-    """The row's items: matched devices, those of one kind, finger and gate, split into unit fingers and
-    interdigitated with a dummy at each end, and every other device alone. Each item is a list of devices
-    whose guard rings overlap."""
+def units_of(devices, rail, matched=()):
+    """The row's items, each a list of rows of devices whose guard rings overlap, bottom first. Devices of one
+    kind, finger and gate are split into unit fingers: on one centroid in two rows where their gate is in
+    matched, interdigitated in one row otherwise, with a dummy at each row end. Every other device stands alone."""
     groups = {}
     for device in devices:
         groups.setdefault((device.kind, device.w, device.l, device.nets["g"]), []).append(device)
@@ -197,7 +205,10 @@ def units_of(devices, rail):
         done.add(key)
         members = groups[key]
         if len(members) < 2:
-            items.append([device])
+            items.append([[device]])
+            continue
+        if device.nets["g"] in matched:
+            items.append(centroid_rows(members, rail))
             continue
 
         # Spread each device's fingers evenly along the row
@@ -207,8 +218,35 @@ def units_of(devices, rail):
         row += [Device(f"{member.name}_{k + 1}", member.kind, member.w, member.l, 1, dict(member.nets))
                 for _, _, k, member in spread]
         row.append(dummy(device, rail, "right"))
-        items.append(row)
+        items.append([row])
     return items
+
+
+def centroid_rows(devices, rail):
+    """Matched devices of equal even unit counts as one item of two rows on one centroid. Each row runs the
+    devices forward and backward in turn, the upper row starting backward: ABBA over BAAB for two devices of
+    four units, ABC over CBA for three of two. A dummy of the same orientation ends each row."""
+    for device in devices:
+        if device.fingers % 2:
+            raise LayoutError(f"{device.name}: {device.fingers} unit fingers do not split into two equal rows; "
+                              f"a matched device needs an even count")
+    if len({device.fingers for device in devices}) > 1:
+        counts = ", ".join(f"{device.name} {device.fingers}" for device in devices)
+        raise LayoutError(f"{devices[0].name}: matched devices need equal unit counts, not {counts}")
+    taken = {device.name: 0 for device in devices}
+
+    def unit(device):
+        taken[device.name] += 1
+        return Device(f"{device.name}_{taken[device.name]}", device.kind, device.w, device.l, 1, dict(device.nets))
+
+    # Alternate the forward and backward runs, each row half of every device's units
+    runs = (devices, devices[::-1])
+    rows = []
+    for row in range(2):
+        order = [device for k in range(devices[0].fingers // 2) for device in runs[(row + k) % 2]]
+        rows.append([dummy(devices[0], rail, "left", row), *[unit(device) for device in order],
+                     dummy(devices[0], rail, "right", row)])
+    return rows
 
 
 def unit_rows(devices, rail, rows):
@@ -247,6 +285,11 @@ def item_height(item):
     return max(device.half_height for row in item for device in row)
 
 
+def exit_of(region, k):
+    """The side that row k of a region's items leaves on."""
+    return region.exits[min(k, len(region.exits) - 1)]
+
+
 def place_region(region, x_start):
     """Place a region's items from x_start, each row of an item on the one below it with their rings shared;
     y is relative to the first row's centre."""
@@ -258,9 +301,14 @@ def place_region(region, x_start):
         for k, row in enumerate(item):
             place_row([row], x, 2 * k * item_height(item))
         x += widths.pop() + DEVICE_GAP
-        for row in item:
+
+        # Raise rows whose exit passes the item's other rows; in a rising region their risers would meet
+        for k, row in enumerate(item):
+            passes = bool(item[k + 1:] if exit_of(region, k) > 0 else item[:k])
+            if passes and region.rises:
+                raise LayoutError(f"{row[0].name}: two rows of one item cannot rise into one channel")
             for device in row:
-                device.rises = region.rises
+                device.rises = region.rises or passes
 
 
 def shift_region(region, y):
@@ -326,25 +374,33 @@ def riser(device, terminal):
     return device.rises or terminal.kind in ("far", "jog")
 
 
-def pack(spans, apart=()):
+def pack(spans, apart=(), bundles=()):
     """Tracks for nets by the left-edge rule: nets whose spans leave TRACK_GAP between them share a track,
-    and a pair in apart never takes neighbouring tracks where their spans overlap."""
+    and a pair in apart never takes neighbouring tracks where their spans overlap. The nets of a bundle take
+    neighbouring tracks in its order, each over its own span."""
+    members = {net: bundle for bundle in bundles for net in bundle}
     tracks, placed = {}, []
-    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
+
+    def free(net, track):
         low, high = spans[net]
+        clash = any(other_track == track and not (low - other_high > TRACK_GAP - EPSILON
+                                                  or other_low - high > TRACK_GAP - EPSILON)
+                    for other_track, other_low, other_high, _ in placed)
+        near = any(abs(other_track - track) == 1 and {net, other} in [set(pair) for pair in apart]
+                   and not (low > other_high or other_low > high)
+                   for other_track, other_low, other_high, other in placed)
+        return not clash and not near
+
+    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
+        if net in tracks:
+            continue
+        group = members.get(net, (net,))
         track = 0
-        while True:
-            clash = any(other_track == track and not (low - other_high > TRACK_GAP - EPSILON
-                                                      or other_low - high > TRACK_GAP - EPSILON)
-                        for other_track, other_low, other_high, _ in placed)
-            near = any(abs(other_track - track) == 1 and {net, other} in [set(pair) for pair in apart]
-                       and not (low > other_high or other_low > high)
-                       for other_track, other_low, other_high, other in placed)
-            if not clash and not near:
-                break
+        while not all(free(member, track + k) for k, member in enumerate(group)):
             track += 1
-        tracks[net] = track
-        placed.append((track, low, high, net))
+        for k, member in enumerate(group):
+            tracks[member] = track + k
+            placed.append((track + k, *spans[member], member))
     return tracks
 
 
@@ -433,6 +489,19 @@ def route(device, terminal, track_y, side, drawing):
     drawing.via("via2", x, track_y, 0.1, 0.145, 0.15, 0.15)
 
 
+def pad_ends(device, drawing):
+    """Widen the outer source and drain Metal1 of a narrow one-finger device with a bar on the side away from
+    the gate. The gate contacts stand 0.21 um from each stub on the gate side, too close for any pad there, so
+    a narrow device of more fingers is refused."""
+    if device.fingers > 1:
+        raise LayoutError(f"{device.name}: fingers of {device.w:g} um under {NARROW_FINGER:g} um leave the inner "
+                          f"source and drain Metal1 under the area rule")
+    half = (device.l + 0.38) / 2
+    for side in (-1, +1):
+        x = device.x + side * half
+        drawing.rect("metal1", x + side * 0.15, device.y - 0.30, x - side * 0.01, device.y + 0.30)
+
+
 def join_gates(device, drawing):
     """Join a far-gated device's gate contacts on both sides in Metal1, since each finger's own contact is
     smaller than the Metal1 area rule."""
@@ -458,16 +527,25 @@ def join_stripes(device, drawing):
 
 def interleave(chains):
     """rppd chains of one stripe length as one block of single-stripe cells, each chain spread evenly
-    along the block and every ring side shared."""
+    along the block and every ring side shared. A dummy stripe ends the block on each side, so that no working
+    stripe sits at an end."""
     spread = sorted(((k + 0.5) / chain.fingers, order, k, chain) for order, chain in enumerate(chains)
                     for k in range(chain.fingers))
-    return [Device(f"{chain.name}_{k + 1}", "rppd", chain.w, chain.l, 1, {"b": chain.nets["b"]}, chain=chain.name,
-                   index=k) for _, _, k, chain in spread]
+    stripes = [Device(f"{chain.name}_{k + 1}", "rppd", chain.w, chain.l, 1, {"b": chain.nets["b"]},
+                      chain=chain.name, index=k) for _, _, k, chain in spread]
+    first = chains[0]
+    left, right = (Device(f"{first.name}_DUMMY_{end}", "rppd", first.w, first.l, 1, {"b": first.nets["b"]})
+                   for end in ("LEFT", "RIGHT"))
+    return [left, *stripes, right]
 
 
 def chain_terminals(stripes, chains):
-    """Each chain's two ends, at the top of its first and last stripe."""
+    """Each chain's two ends, at the top of its first and last stripe, and each dummy stripe's top end on the
+    body net."""
     found = []
+    for stripe in stripes:
+        if not stripe.chain:
+            found.append((stripe, Terminal(stripe.nets["b"], stripe.x, stripe.y + stripe.l / 2 + 0.24, "end"), +1))
     for chain in chains:
         members = sorted((stripe for stripe in stripes if stripe.chain == chain.name), key=lambda stripe: stripe.index)
         for stripe, net in ((members[0], chain.nets["top"]), (members[-1], chain.nets["bottom"])):
@@ -480,6 +558,13 @@ def chain_terminals(stripes, chains):
 def join_block(stripes, chains, drawing):
     """Join each chain's stripes at alternate ends, past the other chain's stripes: the first chain on a
     Metal2 tier and the second on a Metal3 tier, each clear of the end pads."""
+
+    # Short each dummy stripe's ends together over its body, so that LVS drops it
+    for stripe in stripes:
+        if not stripe.chain:
+            pad = stripe.l / 2 + 0.24
+            drawing.rect("metal2", stripe.x - 0.15, stripe.y - pad, stripe.x + 0.15, stripe.y + pad)
+
     for order, chain in enumerate(chains):
         layer = ("metal2", "metal3")[order]
         members = sorted((stripe for stripe in stripes if stripe.chain == chain.name), key=lambda stripe: stripe.index)
@@ -499,12 +584,13 @@ def generate(netlist_path, cell, blocks):
     if cell not in blocks:
         raise LayoutError(f"no port order is known for {cell}")
     owner = blocks[cell]
-    if hasattr(owner, "STACKED"):
+    if hasattr(owner, "PLACED"):
         parts = [(name, blocks[name].floorplan(read_netlist(netlist_path, name)), blocks[name].PORTS,
-                  blocks[name].APART) for name in owner.STACKED]
+                  blocks[name].APART, getattr(blocks[name], "SHIELDED", None)) for name in owner.PLACED]
         body = assemble(cell, parts, owner.NETS, owner.PORTS)
     else:
-        body, _, _ = draw(cell, owner.floorplan(read_netlist(netlist_path, cell)), owner.PORTS, owner.APART)
+        body, _, _ = draw(cell, owner.floorplan(read_netlist(netlist_path, cell)), owner.PORTS, owner.APART,
+                          getattr(owner, "SHIELDED", None))
     return "\n".join([f"# {cell} layout, generated by `cumbias layout` from cells/{cell}.spice", "", PRELUDE.strip(), "",
                       *body, "", *WRITE.format(cell=cell).strip().splitlines(), ""])
 
@@ -513,7 +599,8 @@ def region_terminals(region):
     """Each row's terminals with the side that they leave on."""
     found = []
     for item in region.items:
-        for row, side in zip(item, region.exits):
+        for k, row in enumerate(item):
+            side = exit_of(region, k)
             chains = next((chains for stripes, chains in region.blocks if stripes is row), None)
             if chains:
                 found += [(device, terminal, side) for device, terminal, _ in chain_terminals(row, chains)]
@@ -566,8 +653,18 @@ def place_vertically(plan, tracks):
     return placed
 
 
-def draw(cell, plan, ports, apart=()):
-    """The Tcl lines that build one cell from its plan, each port's label point and the cell's box."""
+def shield_column(high, terminals):
+    """The first x past high that stands clear of every Metal2 stub coming into a channel."""
+    x = snap(high + SHIELD_JUMPER)
+    while any(abs(x - terminal.x) < SHIELD_JUMPER - EPSILON for _, terminal, _ in terminals):
+        x = snap(x + GRID * 10)
+    return x
+
+
+def draw(cell, plan, ports, apart=(), shielded=None):
+    """The Tcl lines that build one cell from its plan, each port's label point and the cell's box. A shielded
+    pair, ((FIRST, SECOND), SHIELD), runs side by side in every channel that holds both, between two tracks
+    of the shield net."""
     regions = [element for element in plan if element != CHANNEL]
     for region in regions:
         place_region(region, 0.0)
@@ -591,7 +688,7 @@ def draw(cell, plan, ports, apart=()):
     # Pack each channel's nets onto tracks, each port reaching the cell's left edge in its first channel, and a
     # port that reaches no device on a stub at that edge of the top channel
     loose = [port for port in ports if port not in order]
-    spans, tracks = {}, {}
+    spans, tracks, jumpers = {}, {}, {}
     for k in channels:
         xs = {port: [edge, edge + LOOSE_STUB] for port in loose if k == channels[0]}
         for _, terminal, _ in found[k]:
@@ -603,7 +700,22 @@ def draw(cell, plan, ports, apart=()):
             if port in reach and reach[port][0] == k:
                 xs[port].append(edge)
         spans[k] = {net: (min(values), max(values)) for net, values in xs.items()}
-        tracks[k] = pack(spans[k], apart)
+
+        # Bundle the shielded pair over one span between the shield net's track and a second shield track,
+        # tied to the first by a Metal2 jumper past their right end
+        bundles = []
+        if shielded:
+            (first, second), shield = shielded
+            if first in spans[k] and second in spans[k] and shield in spans[k]:
+                low = min(spans[k][first][0], spans[k][second][0])
+                high = max(spans[k][first][1], spans[k][second][1])
+                x = shield_column(high, found[k])
+                beyond = f"{shield} beyond {second}"
+                spans[k].update({first: (low, high), second: (low, high), beyond: (low, x),
+                                 shield: (min(spans[k][shield][0], low), max(spans[k][shield][1], x))})
+                bundles.append((shield, first, second, beyond))
+                jumpers[k] = (x, (shield, beyond))
+        tracks[k] = pack(spans[k], apart, bundles)
     placed = place_vertically(plan, tracks)
 
     # Take every terminal to its track
@@ -615,13 +727,16 @@ def draw(cell, plan, ports, apart=()):
     for region in regions:
         blocks = {id(stripes): chains for stripes, chains in region.blocks}
         for item in region.items:
-            for row, side in zip(item, region.exits):
+            for k, row in enumerate(item):
+                side = exit_of(region, k)
                 if id(row) in blocks:
                     join_block(row, blocks[id(row)], drawing)
                     continue
                 for device in row:
                     if far_gate(device):
                         join_gates(device, drawing)
+                    if device.kind in ("nmos", "pmos") and device.w < NARROW_FINGER - EPSILON:
+                        pad_ends(device, drawing)
                     if device.kind == "cap_cmim":
                         draw_cap_taps(device, side, drawing)
                     elif device.kind == "rppd":
@@ -632,13 +747,21 @@ def draw(cell, plan, ports, apart=()):
         for y in ys:
             drawing.via("via3", x, y, 0.2, 0.15, 0.2, 0.2)
 
-    # Draw the tracks and label every net on its track
+    # Tie each pair's shield tracks to the shield net
+    for k, (x, nets) in jumpers.items():
+        ys = [placed[k][net] for net in nets]
+        drawing.rect("metal2", x - 0.15, min(ys) - 0.145, x + 0.15, max(ys) + 0.145)
+        for y in ys:
+            drawing.via("via2", x, y, 0.15, 0.145, 0.15, 0.15)
+
+    # Draw the tracks and label every net on its track; a shield track is named by its net alone
     labels = []
     for k in channels:
         for net, y in placed[k].items():
             low, high = spans[k][net]
             drawing.rect("metal3", low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
-            labels.append((net, low - 0.25, y))
+            if " " not in net:
+                labels.append((net, low - 0.25, y))
     generators = list(dict.fromkeys(device.generator() for device in devices))
     lines = ["# Device subcells"]
     lines += [f"set cell({k}) [magic::gencell_makecell {generator}]" for k, generator in enumerate(generators)]
@@ -670,15 +793,79 @@ def draw(cell, plan, ports, apart=()):
     return lines, pins, box
 
 
-def assemble(cell, parts, nets, ports):
-    """Tcl lines for a top cell of parts stacked bottom first on one left edge, each drawn from its plan, with
-    their ports taken out to the left on Metal3 and the nets that join parts run up Metal4 lines."""
-    lines, placed, y = [], [], 0.0
-    for name, plan, part_ports, apart in parts:
-        body, pins, box = draw(name, plan, part_ports, apart)
+def side_by_side(cell, drawn, nets, ports):
+    """The top cell's lines for drawn parts, (name, body, pins, box) each, placed left to right on one bottom edge,
+    and their bounding box. Each part's ports leave to the left on Metal3 to Metal4 lines in the gap before it.
+    The lines of every part but the first drop to Metal3 buses below the parts, which join the first part's lines
+    or run on to the cell's left edge, where the top cell's ports are labelled."""
+    first = drawn[0][0]
+
+    # Give each net that joins the first part to another a Metal4 line left of it
+    joined = [net for net in dict.fromkeys(net for part in nets.values() for net in part.values())
+              if sum(net in part.values() for part in nets.values()) > 1]
+    columns = {(first, net): snap(-LINE_START - k * TRUNK_PITCH)
+               for k, net in enumerate(net for net in joined if net in nets[first].values())}
+    far = snap(min(columns.values(), default=-LINE_START) - LINE_START)
+
+    # Place each further part past the lines of its own nets, bottoms aligned
+    placed, right = [], None
+    for name, _, pins, box in drawn:
+        part_nets = list(dict.fromkeys(nets[name][port] for port in pins))
+        x = 0.0 if right is None else snap(right + 2 * LINE_START + (len(part_nets) - 1) * TRUNK_PITCH - box[0])
+        y = snap(-box[1])
+        if right is not None:
+            columns.update({(name, net): snap(x + box[0] - LINE_START - k * TRUNK_PITCH)
+                            for k, net in enumerate(part_nets)})
+        placed.append((name, x, y, pins, box))
+        right = x + box[2]
+
+    # Run a bus below the parts for each net of a further part
+    later = list(dict.fromkeys(net for name, _, _, pins, _ in placed[1:] for net in (nets[name][port] for port in pins)))
+    buses = {net: snap(-PART_GAP - k * TRACK_PITCH) for k, net in enumerate(later)}
+
+    # Take every part's ports to their lines; a port of the first part runs on to the left edge
+    drawing, reach, labels = Drawing(cell), {}, {}
+    for name, x_offset, y_offset, pins, _ in placed:
+        for port, (x, y) in pins.items():
+            net, x, y = nets[name][port], snap(x + x_offset), snap(y + y_offset)
+            column = columns.get((name, net))
+            if column is None and net not in ports:
+                raise LayoutError(f"{cell}: {name}'s {port} on {net} reaches no other part and no port")
+            end = far if name == first and net in ports else column - 0.2
+            drawing.rect("metal3", end, y - TRACK_WIDTH / 2, x + 0.25, y + TRACK_WIDTH / 2)
+            if column is not None:
+                drawing.via("via3", column, y, 0.2, 0.15, 0.2, 0.2)
+                reach.setdefault((name, net), []).append(y)
+            if net in ports and name == first:
+                labels.setdefault(net, y)
+
+    # Drop each line to its bus, and join the bus's lines, running a port's bus to the left edge
+    for net, y in buses.items():
+        xs = [column for (name, other), column in columns.items() if other == net]
+        if net in ports and net not in labels:
+            xs.append(far)
+            labels[net] = y
+        drawing.rect("metal3", min(xs) - 0.2, y - TRACK_WIDTH / 2, max(xs) + 0.2, y + TRACK_WIDTH / 2)
+        for (name, other), column in columns.items():
+            if other == net:
+                drawing.via("via3", column, y, 0.2, 0.15, 0.2, 0.2)
+                reach.setdefault((name, net), []).append(y)
+    for key, column in columns.items():
+        ys = reach.get(key, [])
+        if len(ys) < 2:
+            raise LayoutError(f"{cell}: {key[1]} on {key[0]} joins nothing")
+        drawing.rect("metal4", column - TRUNK_WIDTH / 2, min(ys) - 0.2, column + TRUNK_WIDTH / 2, max(ys) + 0.2)
+
+    return top_lines(cell, placed, drawing, far, labels, ports)
+
+
+def stacked(cell, drawn, nets, ports):
+    """The top cell's lines for drawn parts stacked bottom first on one left edge, and their bounding box. The
+    ports leave to the left on Metal3, and the nets that join parts run up Metal4 lines left of the parts."""
+    placed, y = [], 0.0
+    for name, _, pins, box in drawn:
         offset = snap(y - box[1])
-        lines += [f"# {name}", *body, ""]
-        placed.append((name, offset, pins))
+        placed.append((name, 0.0, offset, pins, box))
         y = offset + box[3] + PART_GAP
 
     # Give each net that joins parts a Metal4 line left of the parts, and end every stub past the lines
@@ -686,8 +873,8 @@ def assemble(cell, parts, nets, ports):
               if sum(net in part.values() for part in nets.values()) > 1]
     lines_x = {net: snap(-LINE_START - k * TRUNK_PITCH) for k, net in enumerate(joined)}
     far = snap(min(lines_x.values(), default=-LINE_START) - LINE_START)
-    drawing, stubs = Drawing(cell), {}
-    for name, offset, pins in placed:
+    drawing, stubs, labels = Drawing(cell), {}, {}
+    for name, _, offset, pins, _ in placed:
         for port, (x, y) in pins.items():
             net = nets[name][port]
             y = snap(y + offset)
@@ -696,17 +883,40 @@ def assemble(cell, parts, nets, ports):
             if net in lines_x:
                 drawing.via("via3", lines_x[net], y, 0.2, 0.15, 0.2, 0.2)
             stubs.setdefault(net, []).append(y)
+            labels.setdefault(net, y)
     for net, x in lines_x.items():
         drawing.rect("metal4", x - TRUNK_WIDTH / 2, min(stubs[net]) - 0.2, x + TRUNK_WIDTH / 2, max(stubs[net]) + 0.2)
+    return top_lines(cell, placed, drawing, far, labels, ports)
 
-    lines += [f"# {cell}", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place parts"]
-    lines += [f"place {name} x{name.split('_', 1)[1]} 0 {offset}" for name, offset, _ in placed]
+
+def top_lines(cell, placed, drawing, far, labels, ports):
+    """The top cell's lines for placed parts, (name, x, y, pins, box) each, with their wires and port labels,
+    and the bounding box of parts and wires."""
+    lines = [f"# {cell}", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place parts"]
+    lines += [f"place {name} x{name.split('_', 1)[1]} {x} {y}" for name, x, y, _, _ in placed]
     lines += ["", "# Wires"] + drawing.lines + ["", "# Ports"]
     for port in ports:
-        if port not in stubs:
+        if port not in labels:
             raise LayoutError(f"{cell}: port {port} reaches no part")
-        lines.append(f"pin {port} {far} {stubs[port][0]}")
-    return lines
+        lines.append(f"pin {port} {far} {labels[port]}")
+    corners = [[float(value) for value in line.split()[2:]] for line in drawing.lines]
+    corners += [[x + box[0], y + box[1], x + box[2], y + box[3]] for _, x, y, _, box in placed]
+    box = (min(c[0] for c in corners), min(c[1] for c in corners), max(c[2] for c in corners),
+           max(c[3] for c in corners))
+    return lines, box
+
+
+def assemble(cell, parts, nets, ports):
+    """Tcl lines for a top cell of parts, each drawn once from its plan, side by side or stacked, whichever
+    bounding box is the smaller. Side by side wins ties."""
+    drawn = [(name, *draw(name, plan, part_ports, apart, shielded)) for name, plan, part_ports, apart, shielded in parts]
+    arrangements = [side_by_side(cell, drawn, nets, ports), stacked(cell, drawn, nets, ports)]
+    lines, _ = min(arrangements, key=lambda arrangement: area_of(arrangement[1]))
+    return [line for name, body, _, _ in drawn for line in (f"# {name}", *body, "")] + lines
+
+
+def area_of(box):
+    return (box[2] - box[0]) * (box[3] - box[1])
 
 
 PRELUDE = """

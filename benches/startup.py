@@ -13,6 +13,18 @@ RESULTS = "startup_run.txt"
 COLUMNS = ["i(vdist)", "v(xref.r0)", "v(xref.rp)"]
 FIGURES = ("i", "r0", "rp")
 
+# Solver options, tried in turn while ngspice stops on a time step too small. On the netlist with wire
+# resistance such a stop is rare and moves with any change of the options: the first set stopped in 1 of
+# 144 runs of one sign-off, the second in 3 of 10 runs of the startup_cut fault, and each stopped run
+# passed with the other set. Each set integrates with Gear at a truncation tolerance of 1, since the
+# default of 7 stopped in 8 of 100 runs on the stack design. The sparse solver of ngspice is used, since
+# KLU stopped in 1 of 398 runs on five extractions where the sparse solver stopped in none. The 1 Tohm
+# shunt of the first set holds nodes that carry femtoamps, such as those of a loop left off.
+ATTEMPTS = (".options reltol=1e-4 rshunt=1e12 method=gear trtol=1",
+            ".options reltol=1e-4 method=gear trtol=1",
+            ".options reltol=1e-4 rshunt=1e11 method=gear trtol=1")
+STALLED = "timestep too small"
+
 # Band and window of the held-off runs
 BAND = 0.01
 HELD_STOP = 500e-6
@@ -81,6 +93,20 @@ def ratios(name, row, reference):
     return result
 
 
+def run_attempts(folder, deck_of, label):
+    """Run deck_of(options) with each set of ATTEMPTS in turn while ngspice stops on a time step too small, and
+    return the table of the first run that ends; any other failure, or a stop on the last set, is raised."""
+    for attempt, options in enumerate(ATTEMPTS, 1):
+        try:
+            run_ngspice(folder, "startup", deck_of(options), results=[RESULTS])
+            return read_run(folder / RESULTS)
+        except BenchError as error:
+            if STALLED not in str(error).lower() or attempt == len(ATTEMPTS):
+                raise
+            print(f"{label} stopped on a time step too small; running it again with '{ATTEMPTS[attempt]}'",
+                  flush=True)
+
+
 def farthest(values):
     """The ratio farthest from 1, the least where two lie equally far."""
     least, greatest = min(values), max(values)
@@ -122,8 +148,8 @@ def main():
         run_folder.mkdir(exist_ok=True)
         marks = {"header": f'"{header}"', "netlist": f'"{netlist}"', "state": f'"{STATE}"',
                  "supply": supply, "holds": holds, "analysis": analysis}
-        run_ngspice(run_folder, "startup", fill(template, TEMPLATE, marks), results=[RESULTS])
-        return read_run(run_folder / RESULTS)
+        return run_attempts(run_folder, lambda options: fill(template, TEMPLATE, dict(marks, options=options)),
+                            f"{label}: {name}")
 
     # Find the reference point
     _, (reference,) = run("reference", *REFERENCE)

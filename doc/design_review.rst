@@ -162,3 +162,23 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - high
      - The step bench runs 2.1 us at a time step of at most 5 ns, the startup bench runs each circuit alone, and the startup, step and drift benches solve with KLU. The loop bench sweeps 40 points a decade. Each change was compared with the old bench at one corner, and ``cumbias times`` prints each bench's time after every CI run.
      - ``.ci/run`` at commit efee46e took 14 min 5 s under ``taskset -c 0,1``, on two of this machine's cores, with the spec group at 339 s and the faults at 162 s.
+   * - C5
+     - The start-up never turned off and was slow at low supply. At 2.97 V, ss_rhigh and 0 C the held-off loops took 144 us, and a stack strong enough for 2.97 V leaked 73 nA at ff_rhigh, 120 C and 3.63 V.
+     - medium
+     - Each loop has a switched injector: MN10 or MN13 draws current from pg1 or pg2, a 0.3/10 um PMOS holds its gate on, and a copy of the loop's current (MN7 on nc, MN9 on ng2) pulls it off once the loop runs. ``cumbias size bias`` sizes the copies and the injector from operating points at every corner, at 0, 27 and 120 C and at 2.97 and 3.63 V.
+     - The startup_time and startup_time_low stretch rows through the startup bench's settle_us, ``cumbias op --injectors``, which holds each injector's gate at least 0.3 V below its threshold and its drain current below 10 pA, and the startup_cut fault, which removes MN13 and must fail ``spec:startup``. In the sign-off run at commit 4f3fc40 the slowest held-off run settled in 0.83 us at 2.97 V.
+   * - C6
+     - Four drains still followed VDD. With ideal cascodes forced one at a time at ff_rhigh and 27 C, MN4C gave 0.065, MP2 0.037, MN22C 0.032 and the cascode bias 0.025 %/V of the cell's 0.170.
+     - low
+     - MP2 has a cascode, MP2C, at pc, and MN4C and MN22C are 4 um long. The cascode bias is unchanged.
+     - The iref_line and iref_line_ends stretch rows, which the sign-off run at commit 4f3fc40 met with 0.086 %/V at 27 C and 0.096 %/V at 0 and 120 C, both at ff_rhigh, and the ref_loop_pm row.
+   * - C9
+     - Matched groups other than the pair were not matched. The mirror load MP3/MP4 was interleaved in one row with centroids 2.4 um apart, the R0 and RP block had active end stripes, INP ran beside ``first`` and INN beside ``mirror``, and 36 % of cumbias_amp held no shape.
+     - medium
+     - The mirror load and the reference's N1 and output mirrors have four units a device in two rows on one centroid. The resistor block ends in a dummy stripe on each side, tied to VSS. INP and INN run side by side over one span between two VSS tracks. cumbias_amp draws its parts side by side and stacked, and keeps the smaller.
+     - ``cumbias centroid`` on every layout that holds the pair or a matched mirror, with ``tests/test_centroid.py``, and the amp_area and ref_area stretch rows. The central block stays stacked, because side by side it is larger, and the reference's area grew. Both are open.
+   * - R18
+     - ABA over BAB is not common-centroid. With three units a side, A's centroid lies a third of a pitch from B's.
+     - low
+     - Every device of a matched mirror has an even unit count, placed ABBA over BAAB for two devices and ABCCBA over CBAABC for three, and ``cumbias layout`` refuses an odd count.
+     - ``tests/test_centroid.py``, which passes 0.050 um and fails 0.051 um between centroids and finds the worst pair in both orders, and ``tests/test_layout.py``, which refuses an odd count.

@@ -177,3 +177,46 @@ def test_fails_without_setting_file_or_simulation(root, tmp_path):
     # Drop vdd from the header
     code, output = run_bench(root, tmp_path / "novdd", "startup_ptc_slowest", header=".option seed=1\n.temp 27\n")
     assert code != 0 and re.search(r"startup: ngspice failed: .*vdd", output) and "iout_ratio" not in output
+
+
+# Solver attempts
+
+def fake_ngspice(monkeypatch, failures):
+    """run_ngspice replaced: the first failures raise their messages, and a run after them writes a table."""
+    calls = []
+
+    def run(folder, name, deck, results=()):
+        calls.append(deck)
+        if len(calls) <= len(failures):
+            raise startup.BenchError(f"ngspice failed: {failures[len(calls) - 1]}; see {folder}/{name}.log")
+        (folder / startup.RESULTS).write_text("time i(vdist) v(xref.r0) v(xref.rp)\n0 1e-5 0.7 0.1\n")
+    monkeypatch.setattr(startup, "run_ngspice", run)
+    return calls
+
+
+STALL = 'doAnalyses: TRAN:  Timestep too small; time = 0.000256523, timestep = 6.25e-18: trouble with node "xref.vdd"'
+
+
+@pytest.mark.parametrize("stalls", [0, 1, 2])
+def test_stalled_run_is_run_again_with_the_next_options(tmp_path, monkeypatch, stalls):
+    calls = fake_ngspice(monkeypatch, [STALL] * stalls)
+    table = startup.run_attempts(tmp_path, lambda options: options, "startup: tt at 27 C: offp")
+    print(f"{stalls} stops: options used {calls}")
+    assert calls == list(startup.ATTEMPTS[:stalls + 1]) and table == ([0.0], [(1e-5, 0.7, 0.1)])
+
+
+def test_run_stalled_with_every_option_set_fails(tmp_path, monkeypatch):
+    calls = fake_ngspice(monkeypatch, [STALL] * len(startup.ATTEMPTS))
+    with pytest.raises(startup.BenchError, match="Timestep too small") as error:
+        startup.run_attempts(tmp_path, lambda options: options, "startup: tt at 27 C: offp")
+    print(f"{len(calls)} runs: {error.value}")
+    assert len(calls) == len(startup.ATTEMPTS)
+
+
+@pytest.mark.parametrize("message", ["Error: unknown subckt: xref vdd 0 amp dist cumbias_ref", "exit code 1"])
+def test_other_failure_is_not_run_again(tmp_path, monkeypatch, message):
+    calls = fake_ngspice(monkeypatch, [message, message])
+    with pytest.raises(startup.BenchError) as error:
+        startup.run_attempts(tmp_path, lambda options: options, "startup: tt at 27 C: offp")
+    print(f"{len(calls)} run: {error.value}")
+    assert len(calls) == 1

@@ -129,6 +129,8 @@ The third stack still missed 50 us, and its leakage once the reference runs rais
 
 The line sensitivity at ff_rhigh and 120 C is more than three times that at 27 C. The specification's iref_line row measures it at 27 C, where it already misses, and its iref_line_ends row at 0 and 120 C reads the same 0.595 %/V at ff_rhigh and 120 C in the sign-off run at commit f24c097. The study did not look for its cause.
 
+Commit 9ee7318 replaced both stacks with switched injectors, which a copy of each loop's current turns off, and cascoded MP2. In the sign-off run at commit 4f3fc40, on `signoff run signoff/cumbias.toml` with wire resistance, the startup_time_low row at 2.97 V read 0.83 us at worst (ss_rhigh, 120 C), and the iref_line_ends row 0.096 %/V at worst (ff_rhigh, 120 C). The crossings above were not run again on that design.
+
 ## Not run
 
 These crossings were not run.

@@ -15,8 +15,8 @@ FIGURES = ("i", "r0", "rp")
 
 # Solver options, tried in turn while ngspice stops on a time step too small. On the netlist with wire
 # resistance such a stop is rare and moves with any change of the options: the first set stopped in 1 of
-# 144 runs of one sign-off, the second in 3 of 10 runs of the startup_cut fault, and each stopped run
-# passed with the other set. Each set integrates with Gear at a truncation tolerance of 1, since the
+# the 144 startup transients of one sign-off run again with it, the second in 3 of 10 runs of the
+# startup_cut fault, and each stopped run passed with the other set. Each set integrates with Gear at a truncation tolerance of 1, since the
 # default of 7 stopped in 8 of 100 runs on the stack design. The sparse solver of ngspice is used, since
 # KLU stopped in 1 of 398 runs on five extractions where the sparse solver stopped in none. The 1 Tohm
 # shunt of the first set holds nodes that carry femtoamps, such as those of a loop left off.

@@ -112,7 +112,7 @@ The threshold is the model's own, as the operating point reports it. A test comp
 
 The benches run through `signoff run signoff/cumbias.toml` on the netlist that Magic extracts with wire resistance and capacitance. Each deck sets `reltol=1e-4`.
 
-The startup bench is a command, `python3 benches/startup.py`, that runs each of its six circuits in an ngspice run of its own from the template `benches/startup.sp`. Each run holds one copy of the cell, so its time step follows that copy alone. The template integrates with Gear's method at a truncation tolerance of 1 and solves with the sparse solver of ngspice. When all six copies shared one transient, with wire resistance, a loop that started in one copy stopped the run on a timestep of 6e-18 s in 3 to 6 of the 20 runs of a sign-off. Run alone at the default tolerance of 7, 8 of 100 runs still stopped, and at a tolerance of 1 with KLU, 1 of 398 runs on five extractions of the earlier stack design did, where the sparse solver stopped in none. Such a stop stayed rare on the switched start-up, but it moved with any change of the options. With a 1 Tohm shunt on every node, 1 of 144 runs of the sign-off at commit 4f3fc40 stopped, and without it, 3 of the 10 runs of the startup_cut fault did, and each stopped run passed with the other options. So the command runs a circuit again with the next of three option sets, the shunt at 1 Tohm, none and 0.1 Tohm, while ngspice stops on a time step too small, prints a line when it does, and fails when the last set stops too. Any other failure ends the bench at once. A held-off run starts from a first time step of 10 ns at most, because the injector pulls the released gate line down within nanoseconds, and a first step set by 1 us stopped on a time step too small in 5 of 10 held-off runs at 0 C on the schematic.
+The startup bench is a command, `python3 benches/startup.py`, that runs each of its six circuits in an ngspice run of its own from the template `benches/startup.sp`. Each run holds one copy of the cell, so its time step follows that copy alone. The template integrates with Gear's method at a truncation tolerance of 1 and solves with the sparse solver of ngspice. When all six copies shared one transient, with wire resistance, a loop that started in one copy stopped the run on a timestep of 6e-18 s in 3 to 6 of the 20 runs of a sign-off. Run alone at the default tolerance of 7, 8 of 100 runs still stopped, and at a tolerance of 1 with KLU, 1 of 398 runs on five extractions of the earlier stack design did, where the sparse solver stopped in none. Such a stop stayed rare on the switched start-up, but it moved with any change of the options. The 144 startup transients of the sign-off run at commit 4f3fc40, its faults included, were run again by hand with a 1 Tohm shunt on every node, and 1 stopped. Without the shunt, 3 of the 10 runs of the startup_cut fault in that sign-off had stopped. Each stopped run passed with the other options. So the command runs a circuit again with the next of three option sets, the shunt at 1 Tohm, none and 0.1 Tohm, while ngspice stops on a time step too small, prints a line when it does, and fails when the last set stops too. Any other failure ends the bench at once. A held-off run starts from a first time step of 10 ns at most, because the injector pulls the released gate line down within nanoseconds, and a first step set by 1 us stopped on a time step too small in 5 of 10 held-off runs at 0 C on the schematic.
 
 | Bench | Circuit | Figures |
 |---|---|---|

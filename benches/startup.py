@@ -13,13 +13,10 @@ RESULTS = "startup_run.txt"
 COLUMNS = ["i(vdist)", "v(xref.r0)", "v(xref.rp)"]
 FIGURES = ("i", "r0", "rp")
 
-# Solver options, tried in turn while ngspice stops on a time step too small. On the netlist with wire
-# resistance such a stop is rare and moves with any change of the options: the first set stopped in 1 of
-# the 144 startup transients of one sign-off run again with it, the second in 3 of 10 runs of the
-# startup_cut fault, and each stopped run passed with the other set. Each set integrates with Gear at a truncation tolerance of 1, since the
-# default of 7 stopped in 8 of 100 runs on the stack design. The sparse solver of ngspice is used, since
-# KLU stopped in 1 of 398 runs on five extractions where the sparse solver stopped in none. The 1 Tohm
-# shunt of the first set holds nodes that carry femtoamps, such as those of a loop left off.
+# Solver options, tried in turn while ngspice stops on a time step too small. Such a stop is rare on the
+# netlist with wire resistance and moves with any change of the options, so a stopped run goes again with
+# the next set. Every set keeps Gear at a truncation tolerance of 1 and the sparse solver, since the
+# default tolerance of 7 and KLU each stopped more often.
 ATTEMPTS = (".options reltol=1e-4 rshunt=1e12 method=gear trtol=1",
             ".options reltol=1e-4 method=gear trtol=1",
             ".options reltol=1e-4 rshunt=1e11 method=gear trtol=1")

@@ -99,7 +99,7 @@ Each loop has a zero-current state, so each has a switched start-up of three dev
 
 The holder carries its current whenever the reference runs, and that current adds to the supply current, so the holder is the weakest PMOS that the kit draws. `cumbias size bias` starts each copy at one unit of the device that it copies and the injector at 2 um, and checks both injectors with an operating point at every corner, at 0, 27 and 120 C and at 2.97 and 3.63 V. It adds a unit to a copy whose injector's gate sits less than 0.3 V below the injector's threshold, and lengthens the injector through 4, 8 and 10 um while either injector carries 10 pA or more. At commit 9ee7318 it stopped at its fourth attempt, with copies of two units and injectors of 4 um.
 
-At -40 C and 2.97 V, outside the specification, `python3 benches/startup.py` on the schematic at each corner settled within 0.42 us at commit 8bbef36, where the stack design had not started within 500 us.
+At -40 C and 2.97 V, outside the specification, `python3 benches/startup.py` on the schematic at each corner settled within 0.42 us at commit 8bbef36.
 
 `cumbias op --injectors` makes the same check on cells/cumbias_ref.spice, prints one row per point and exits with status 1 when a point misses either limit. At commit 9ee7318 it printed these worst points.
 

@@ -128,45 +128,31 @@ The extracted netlist is flat, so g2 is one net and a plain deck cannot put a se
 
 ## Results
 
-These figures come from `signoff run signoff/cumbias.toml` in `.ci/run` at commit efee46e, on the layout extracted with wire resistance and capacitance, which ended SIGNOFF PASS.
+These figures come from `signoff run signoff/cumbias.toml` on the work tree of commit 05f3314, outside CI, on the layout extracted with wire resistance and capacitance. Its spec and faults groups passed. Its lef and rebuilt checks failed only because the committed LEF views predated the layout, and `make views` wrote them from this run.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| iref_tc | at most 500 ppm/C | 125.4 ppm/C | ff_rhigh | 13.6 to 125.4 ppm/C |
-| iref_value | 5 to 20 uA | 8.12 uA | ff_rhigh, 120 C | 8.12 to 12.12 uA |
-| startup | 0.95 to 1.05 | 0.99999 | | 0.99999 to 1.0000 |
-| ref_loop_pm | at least 60 deg | 73.1 deg | ff_rlow, 0 C | 73.1 to 79.7 deg |
-| iref_tc_stretch | at most 150 ppm/C | 125.4 ppm/C | ff_rhigh | met |
-| iref_tc_mismatch | at most 500 ppm/C, 30 samples | 70.7 ppm/C | tt, sample 24 | met |
-| iref_line | at most 0.1 %/V | 0.164 %/V | ff_rhigh | missed at every corner |
-| iref_line_ends | at most 0.1 %/V at 0 and 120 C | 0.626 %/V | ff_rhigh, 120 C | missed at every point |
-| startup_time | at most 50 us | 34.0 us | ss_rhigh, 0 C | met |
-| startup_time_low | at most 50 us at 2.97 V | 138.4 us | ss_rhigh, 0 C | missed at ss_rhigh and ss_rlow, 0 C |
-| ref_area | at most 4000 um2 | 6303 um2 | | missed |
+| iref_tc | at most 500 ppm/C | 121.3 ppm/C | ff_rhigh | 12.3 to 121.3 ppm/C |
+| iref_value | 5 to 20 uA | 8.19 uA | ff_rhigh, 120 C | 8.19 to 12.23 uA |
+| startup | 0.95 to 1.05 | 0.99996 | tt, 0 C | 0.99996 to 1.0000 |
+| ref_loop_pm | at least 60 deg | 73.2 deg | ss_rlow, 0 C | 73.2 to 79.6 deg |
+| iref_tc_stretch | at most 150 ppm/C | 121.3 ppm/C | ff_rhigh | met |
+| iref_tc_mismatch | at most 500 ppm/C, 30 samples | 93.7 ppm/C | tt, sample 25 | met |
+| iref_line | at most 0.1 %/V | 0.086 %/V | ff_rhigh | met |
+| iref_line_ends | at most 0.1 %/V at 0 and 120 C | 0.096 %/V | ff_rhigh, 120 C | met |
+| startup_time | at most 50 us | 0.73 us | ss_rhigh, 120 C | met |
+| startup_time_low | at most 50 us at 2.97 V | 0.84 us | ss_rhigh, 120 C | met |
+| ref_area | at most 4000 um2 | 13137 um2 | | missed |
 
-| Corner | Phase margin at 0, 27 and 120 C (deg) | Line (%/V) | Settle at 0 and 120 C (us) | tc_ppm |
-|---|---|---|---|---|
-| tt | 73.9, 74.9, 78.7 | 0.124 | 7.5, 0.52 | 13.6 |
-| ss_rhigh | 74.7, 75.6, 79.0 | 0.119 | 34.0, 0.84 | 47.8 |
-| ff_rlow | 73.1, 74.2, 78.4 | 0.132 | 1.8, 0.36 | 39.4 |
-| ss_rlow | 73.3, 74.2, 77.8 | 0.121 | 33.3, 0.76 | 112.2 |
-| ff_rhigh | 74.6, 75.7, 79.7 | 0.164 | 1.8, 0.38 | 125.4 |
+| Corner | Settle at 3.3 V, 0 and 120 C (us) | Settle at 2.97 V, 0 and 120 C (us) | Line at 0, 27 and 120 C (%/V) | Loop margin at 0, 27 and 120 C (deg) | Coefficient (ppm/C) |
+|---|---|---|---|---|---|
+| tt | 0.42, 0.60 | 0.46, 0.73 | 0.055, 0.054, 0.060 | 73.8, 74.8, 78.6 | 12.3 |
+| ss_rhigh | 0.48, 0.73 | 0.55, 0.84 | 0.050, 0.049, 0.054 | 74.4, 75.3, 78.8 | 41.3 |
+| ff_rlow | 0.34, 0.52 | 0.38, 0.61 | 0.064, 0.062, 0.070 | 73.2, 74.3, 78.4 | 44.4 |
+| ss_rlow | 0.42, 0.62 | 0.46, 0.75 | 0.048, 0.052, 0.084 | 73.2, 74.1, 77.7 | 116.8 |
+| ff_rhigh | 0.42, 0.54 | 0.45, 0.69 | 0.088, 0.086, 0.096 | 74.4, 75.5, 79.6 | 121.3 |
 
-The worst coefficient, 125.4 ppm/C at ff_rhigh, lies 0.4 ppm/C above the branch runs' 125.0 ppm/C there. Wire resistance moves the coefficient by up to 12 ppm/C at a corner. With capacitance alone, that is with `parasitics = "rc"` taken out of signoff/cumbias.toml, `signoff run signoff/cumbias.toml --only spec` at commit 4d22449 outside CI gave 11.7 ppm/C at tt, 39.0 at ss_rhigh, 50.3 at ff_rlow, 124.2 at ss_rlow and 116.4 at ff_rhigh.
-
-The line figure reads 0.12 to 0.16 %/V at 27 C. Operating points of the schematic at tt and 27 C, with VDD at 3.0, 3.3 and 3.6 V and both outputs at 1.0 V, show where it comes from. They come from a short ngspice deck of the cell at commit 6d8da08, and give each current's change from 3.0 V to 3.6 V over its value at 3.3 V.
-
-| Current | Line (%/V) |
-|---|---|
-| NTC loop, through MP1 | 0.063 |
-| PTC loop, through MP22 | 0.068 |
-| NTC copy into n1, through MP3 | 0.071 |
-| PTC copy into n1, through MP23 | 0.076 |
-| Sum at n1, through MN3 | 0.073 |
-| N1 mirror into the PMOS diode MP4 | 0.116 |
-| Output out of IOUT_DIST | 0.124 |
-
-The loops themselves move by about 0.065 %/V, and the N1 mirror and the outputs add about 0.05 %/V.
+The reference grew from 6303 um2 to 13137 um2 with the longer cascodes, MP2C, the start-up devices, the four-unit mirrors in two rows and the channel between them. One ring per matched group and routing over the rows were not built, so the ref_area row is missed by more than before.
 
 ## Layout
 

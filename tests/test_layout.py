@@ -72,13 +72,24 @@ def test_devices_of_another_gate_or_size_stay_alone():
     assert [[[device.name for device in row] for row in item] for item in items] == [[["XA"]], [["XB"]], [["XC"]]]
 
 
-def test_units_share_their_ring_sides():
+def test_units_share_one_ring():
     items = layout.units_of([unit("XA", "p", 1), unit("XB", "p", 1)], "VDD")
-    layout.place_row(items[0], 0.0, 0.0)
+    right = layout.place_row(items[0], 0.0, 0.0)
     row = items[0][0]
-    print([(device.name, device.x) for device in row])
-    assert all(abs((second.x - first.x) - (first.half_width + second.half_width)) < 1e-9
+    print([(device.name, device.x) for device in row], f"right ring side at {right:.3f} um")
+    assert not any(device.ringed for device in row)
+    assert all(abs((second.x - first.x) - (first.half_pitch + second.half_pitch)) < 1e-9
                for first, second in zip(row, row[1:]))
+    assert abs(row[0].x - row[0].half_width) < 1e-9
+    assert abs(right - layout.row_width(row)) < 1e-9
+    assert "guard 0" in row[0].generator()
+
+
+def test_lone_device_keeps_its_kit_ring():
+    device = unit("XA", "p", 2)
+    layout.place_row([[device]], 0.0, 0.0)
+    print(device.generator())
+    assert device.ringed and "guard 1" in device.generator()
 
 
 @pytest.mark.parametrize("spans, expected", [

@@ -18,6 +18,15 @@ BLOCK_TIER = 0.85
 TRUNK_WIDTH = 0.30
 STUB4_WIDTH = 0.30
 DEVICE_GAP = 1.20
+
+# Space between a shared unit ring and its neighbour, wider than DEVICE_GAP so that their ThickGateOx stays
+# 0.86 um apart (TGO.e). Magic would bridge a narrower gap, and leaves a notch in the bridge where the two
+# rings differ in height.
+RING_GAP = 1.80
+
+# At RING_GAP, the NWells of two PMOS items would stand closer than 0.62 um (NW.b), so one NWell bridges
+# items of one bulk, and items of different bulks stand this far apart instead
+WELL_GAP = 2.20
 ROW_GAP = 2.50
 CHANNEL_CLEARANCE = 1.00
 GRID = 0.005
@@ -42,6 +51,10 @@ METAL2_SPACE = 0.21
 # Metal2 pad that takes a far gate's via stack outward, clear of the source and drain Metal2
 FAR_PAD = 0.75
 
+# Outer source and drain stubs of neighbouring units that share one guard ring stand this far apart, so that
+# the Metal4 pads of a rising row clear each other (0.40 um pads, M4.b 0.21 um)
+UNIT_STUB_GAP = 0.62
+
 # A finger narrower than this leaves its source and drain Metal1 under the Metal1 area rule (M1.d, 0.09 um2)
 NARROW_FINGER = 0.39
 
@@ -55,6 +68,9 @@ LOOSE_STUB = 1.00
 
 # Wells reach this far past a device's ring centre line
 WELL_MARGIN = 0.80
+
+# NWell past the centre line of a PMOS ring: half the tap's width, 0.15 um, and the kit's 0.62 um surround
+RING_WELL = 0.77
 
 # Central block: space between stacked parts and the first bus's distance below parts side by side, and the
 # first joining line's distance left of a part
@@ -103,6 +119,7 @@ class Device:
     rises: bool = False
     chain: str = ""
     index: int = 0
+    ringed: bool = True
 
     @property
     def half_width(self):
@@ -112,6 +129,11 @@ class Device:
         if self.kind == "rppd":
             return self.w / 2 + 0.56 + (self.fingers - 1) * (self.w + 0.48) / 2
         return self.l / 2 + 0.70 + (self.fingers - 1) * (self.l + 0.38) / 2
+
+    @property
+    def half_pitch(self):
+        """Half the pitch of a MOS unit beside another in one shared guard ring."""
+        return (self.fingers * (self.l + 0.38) + UNIT_STUB_GAP) / 2
 
     @property
     def half_height(self):
@@ -127,7 +149,7 @@ class Device:
         if self.kind == "rppd":
             return f"sg13g2::rppd w {self.w:g} l {self.l:g} nx {self.fingers} bar 0 guard 1 doports 0"
         return (f"sg13g2::sg13_hv_{self.kind} w {self.w:g} l {self.l:g} nf {self.fingers} "
-                f"guard 1 viagate 0 doports 0")
+                f"guard {int(self.ringed)} viagate 0 doports 0")
 
 
 def read_netlist(path, cell):
@@ -269,16 +291,66 @@ def dummy(device, rail, end, row=0):
     return Device(f"{device.name}_DUMMY_{end}{suffix}".upper(), device.kind, device.w, device.l, 1, nets)
 
 
+def shares_ring(row):
+    """Whether a row's devices are MOS units in one guard ring of their own, drawn without the kit's rings."""
+    return len(row) > 1 and all(device.kind in ("nmos", "pmos") for device in row)
+
+
+def wells(item):
+    """The bulk nets of an item's PMOS devices."""
+    return {device.nets["b"] for row in item for device in row if device.kind == "pmos"}
+
+
+def item_gap(left, right):
+    """Space between the ring centre lines of two neighbouring items, each a list of rows."""
+    if not any(shares_ring(row) for row in [*left, *right]):
+        return DEVICE_GAP
+    if wells(left) and wells(right) and len(wells(left) | wells(right)) > 1:
+        return WELL_GAP
+    return RING_GAP
+
+
+def well_bridge(left, right):
+    """The NWell rectangle that joins two neighbouring PMOS items of one bulk across RING_GAP, or None."""
+    if item_gap(left, right) != RING_GAP or not wells(left) or wells(left) != wells(right):
+        return None
+    spans = [(min(device.y for device in item[0]) - item_height(item),
+              max(device.y for device in item[-1]) + item_height(item)) for item in (left, right)]
+    x1 = max(device.x + device.half_width for row in left for device in row)
+    x2 = min(device.x - device.half_width for row in right for device in row)
+    return x1, max(low for low, _ in spans) - RING_WELL, x2, min(high for _, high in spans) + RING_WELL
+
+
+def items_width(items):
+    """Width of items side by side, each a list of rows, from their first rows."""
+    gaps = sum(item_gap(left, right) for left, right in zip(items, items[1:]))
+    return sum(row_width(item[0]) for item in items) + gaps
+
+
 def place_row(items, x_start, y):
-    """Place each item's devices side by side, sharing their ring sides, and items DEVICE_GAP apart."""
+    """Place each item's devices side by side, items apart by item_gap. MOS units of one row stand
+    UNIT_STUB_GAP apart in one guard ring; other devices share their kit ring sides."""
     x = x_start
-    for item in items:
-        for device in item:
-            device.x = snap(x + device.half_width)
+    for order, item in enumerate(items):
+        if order:
+            x += item_gap([items[order - 1]], [item])
+        shared = shares_ring(item)
+        for k, device in enumerate(item):
+            device.ringed = not shared
+            before = device.half_pitch if shared and k > 0 else device.half_width
+            after = device.half_pitch if shared and k < len(item) - 1 else device.half_width
+            device.x = snap(x + before)
             device.y = snap(y)
-            x = device.x + device.half_width
-        x += DEVICE_GAP
-    return x - DEVICE_GAP
+            x = device.x + after
+    return x
+
+
+def row_width(row):
+    """Width of one row of devices between its outer ring centre lines."""
+    if not shares_ring(row):
+        return sum(2 * device.half_width for device in row)
+    inner = sum(2 * device.half_pitch for device in row)
+    return inner + row[0].half_width - row[0].half_pitch + row[-1].half_width - row[-1].half_pitch
 
 
 def item_height(item):
@@ -294,13 +366,15 @@ def place_region(region, x_start):
     """Place a region's items from x_start, each row of an item on the one below it with their rings shared;
     y is relative to the first row's centre."""
     x = x_start
-    for item in region.items:
-        widths = {round(sum(2 * device.half_width for device in row), 6) for row in item}
+    for order, item in enumerate(region.items):
+        widths = {round(row_width(row), 6) for row in item}
         if len(widths) > 1:
             raise LayoutError(f"{item[0][0].name}: the rows of one item differ in width")
+        if order:
+            x += item_gap(region.items[order - 1], item)
         for k, row in enumerate(item):
             place_row([row], x, 2 * k * item_height(item))
-        x += widths.pop() + DEVICE_GAP
+        x += widths.pop()
 
         # Raise rows whose exit passes the item's other rows; in a rising region their risers would meet
         for k, row in enumerate(item):
@@ -762,12 +836,37 @@ def draw(cell, plan, ports, apart=(), shielded=None):
             drawing.rect("metal3", low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
             if " " not in net:
                 labels.append((net, low - 0.25, y))
+    # Ring each row of MOS units, the rows of one item sharing their ring sides
+    rings = []
+    for region in regions:
+        for item in region.items:
+            height = item_height(item)
+            for row in item:
+                if not shares_ring(row):
+                    continue
+                first, last = row[0], row[-1]
+                corners = (first.x - first.half_width, first.y - height, last.x + last.half_width, first.y + height)
+                rings.append(f"ring {first.kind} " + " ".join(str(snap(value)) for value in corners))
+
+                # Cover a PMOS ring and its units with one NWell, since the units' own wells leave notches
+                if first.kind == "pmos":
+                    x1, y1, x2, y2 = corners
+                    well = (x1 - RING_WELL, y1 - RING_WELL, x2 + RING_WELL, y2 + RING_WELL)
+                    rings.append("rect nwell " + " ".join(str(snap(value)) for value in well))
+
+        # Bridge the NWells of neighbouring PMOS items
+        for left, right in zip(region.items, region.items[1:]):
+            bridge = well_bridge(left, right)
+            if bridge:
+                rings.append("rect nwell " + " ".join(str(snap(value)) for value in bridge))
+
     generators = list(dict.fromkeys(device.generator() for device in devices))
     lines = ["# Device subcells"]
     lines += [f"set cell({k}) [magic::gencell_makecell {generator}]" for k, generator in enumerate(generators)]
     lines += ["", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place devices"]
     for device in devices:
         lines.append(f"place $cell({generators.index(device.generator())}) {device.name.lower()} {device.x} {device.y}")
+    lines += ["", "# Guard rings"] + rings
     lines += ["", "# Wires"] + drawing.lines
     lines += ["", "# Ports, then inner nets"]
     done, pins = set(), {}
@@ -929,6 +1028,20 @@ proc place {cell instance x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $instance
+}
+
+# Draw a closed, contacted tap ring with a full Metal1 strap on the centre lines x1 y1 x2 y2, p+ for NMOS
+# units and n+ for PMOS units, through the kit's own ring procedure
+proc ring {kind x1 y1 x2 y2} {
+    if {$kind == "pmos"} {
+        set types [dict create plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell]
+    } else {
+        set types [dict create plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub]
+    }
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sg13g2::ruleset $types]
 }
 
 # Label a port on its metal3 track, next to the track's left end

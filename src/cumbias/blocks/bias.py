@@ -38,15 +38,12 @@ def floorplan(devices):
         bottom_items.append([block])
 
     # Move the widest one-row PMOS items down to the resistors' row while the PMOS row is the widest
-    def width(items):
-        return (sum(2 * device.half_width for item in items for device in item[0])
-                + layout.DEVICE_GAP * max(len(items) - 1, 0))
     while len(pmos_items) > 1:
         single = [item for item in pmos_items if len(item) == 1]
         if not single:
             break
-        widest = max(single, key=lambda item: width([item]))
-        if width(pmos_items) <= width(nmos_items) or width(bottom_items + [widest]) > width(nmos_items):
+        widest = max(single, key=lambda item: layout.items_width([item]))
+        if layout.items_width(pmos_items) <= layout.items_width(nmos_items) or layout.items_width(bottom_items + [widest]) > layout.items_width(nmos_items):
             break
         pmos_items.remove(widest)
         bottom_items.append(widest)

@@ -47,26 +47,28 @@ def test_row_width_is_the_same_in_either_order(order):
         left = item[-1].x + item[-1].half_width + layout.DEVICE_GAP
 
 
-# Moving the widest PMOS item
+# Balancing the rows
 
-# XPA is 10.54 um wide and XPB 8.16 um, the rppd chain 3.60 um: the bottom row takes XPA when
-# 3.60 + 1.20 + 10.54 = 15.34 um is no wider than XN1, which is 2 L + 1.78 um wide
+# XPA is 10.54 um wide and XPB 8.16 um, the rppd chain 3.60 um, so the PMOS row is 19.90 um wide and XN1
+# 2 L + 1.78 um. Moving XPA down leaves 15.34 um in the bottom row, moving XPB 12.96 um: XPB narrows the
+# widest row more while XN1 is under 15.34 um, XPA from there on a tie, and neither once XN1 is the widest.
 @pytest.mark.parametrize("name", ORDERS)
-@pytest.mark.parametrize("nmos_length, moved", [("6.77", False), ("6.78", True), ("6.79", True)])
-def test_widest_pmos_moves_down_when_it_fits(root, tmp_path, name, nmos_length, moved):
+@pytest.mark.parametrize("nmos_length, moved", [("6.77", "xpb"), ("6.78", "xpa"), ("9.05", "xpa"), ("9.10", None)])
+def test_the_move_that_narrows_the_widest_row_is_taken(root, tmp_path, name, nmos_length, moved):
     found = placed(root, tmp_path, name, nmos_length)
     print(f"{name}, XN1 L {nmos_length} um: {found}")
-    assert (found["xpa"][1] < 0) is moved
-    assert found["xpb"][1] > 0
-    if moved:
-        assert found["xpa"][1] == found["xr"][1]
+    for device in ("xpa", "xpb"):
+        if device == moved:
+            assert found[device][1] == found["xr"][1]
+        else:
+            assert found[device][1] > 0
 
 
 # The PMOS row's centre sits ROW_GAP above the NMOS row's top, by the tallest device of each row:
 # XN1 and XPA reach 2.59 um from their centres, XPB 3.09 um
 @pytest.mark.parametrize("name", ORDERS)
 def test_rows_are_spaced_by_their_tallest_devices(root, tmp_path, name):
-    found = placed(root, tmp_path, name, "6.77")
+    found = placed(root, tmp_path, name, "9.10")
     print(f"{name}: PMOS row at y {found['xpa'][1]}, {found['xpb'][1]} um")
     assert found["xpa"][1] == found["xpb"][1] == pytest.approx(2.59 + layout.ROW_GAP + 3.09)
 

@@ -15,8 +15,9 @@ MATCHED = ("n1", "po")
 
 
 def floorplan(devices):
-    """The reference's rows, bottom first: capacitor, resistors and the widest one-row PMOS items rising into
-    the lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper channel.
+    """The reference's rows, bottom first: capacitor, resistors and the one-row MOS items that balance the rows
+    rising into the lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper
+    channel.
     The upper row of a matched NMOS mirror leaves up into a channel between the NMOS and PMOS rows, and the
     lower row of a matched PMOS mirror rises over its upper row."""
     pmos = [device for device in devices if device.kind == "pmos"]
@@ -37,16 +38,26 @@ def floorplan(devices):
     if block:
         bottom_items.append([block])
 
-    # Move the widest one-row PMOS items down to the resistors' row while the PMOS row is the widest
-    while len(pmos_items) > 1:
-        single = [item for item in pmos_items if len(item) == 1]
-        if not single:
+    # Move one-row MOS items down to the resistors' row, each time the move that narrows the widest row most,
+    # the wider item on a tie
+    while True:
+        rows = (pmos_items, nmos_items, bottom_items)
+        widest = max(layout.items_width(items) for items in rows)
+        moves = []
+        for source in (pmos_items, nmos_items):
+            for item in (item for item in source if len(item) == 1 and len(source) > 1):
+                rest = [other for other in source if other is not item]
+                others = [items for items in rows[:2] if items is not source]
+                width = max(layout.items_width(rest), layout.items_width(bottom_items + [item]),
+                            *(layout.items_width(items) for items in others))
+                moves.append((width, -layout.items_width([item]), source.index(item), source, item))
+        if not moves:
             break
-        widest = max(single, key=lambda item: layout.items_width([item]))
-        if layout.items_width(pmos_items) <= layout.items_width(nmos_items) or layout.items_width(bottom_items + [widest]) > layout.items_width(nmos_items):
+        width, _, _, source, item = min(moves, key=lambda move: move[:3])
+        if width > widest - layout.EPSILON:
             break
-        pmos_items.remove(widest)
-        bottom_items.append(widest)
+        source.remove(item)
+        bottom_items.append(item)
 
     # Open a channel above the NMOS row for the upper rows of its matched mirrors
     bottom = layout.Region(bottom_items, (+1,), rises=True, blocks=[(block, chains)] if block else [])

@@ -5,6 +5,7 @@ import re
 import pytest
 
 from cumbias import layout, library
+from cumbias.blocks import bias
 
 CASES = "tests/cases/check_layout"
 ORDERS = ["widest_first.spice", "widest_last.spice"]
@@ -49,28 +50,43 @@ def test_row_width_is_the_same_in_either_order(order):
 
 # Balancing the rows
 
-# XPA is 10.54 um wide and XPB 8.16 um, the rppd chain 3.60 um, so the PMOS row is 19.90 um wide and XN1
-# 2 L + 1.78 um. Moving XPA down leaves 15.34 um in the bottom row, moving XPB 12.96 um: XPB narrows the
-# widest row more while XN1 is under 15.34 um, XPA from there on a tie, and neither once XN1 is the widest.
+def case_devices(root, tmp_path, name, nmos_length):
+    """The devices of one case by name, in netlist order, with XN1's length changed."""
+    path = tmp_path / "cell.spice"
+    path.write_text((root / CASES / name).read_text().replace("l=6.78u", f"l={nmos_length}u"))
+    return {device.name: device for device in layout.read_netlist(path, "cumbias_ref")}
+
+
+def drawn_area(plan):
+    return layout.area_of(layout.draw("cumbias_ref", plan, bias.PORTS, bias.APART)[2])
+
+
+# So small a cell has three choices, XPA or XPB or neither moved down to the rppd chain's row, and each is drawn
 @pytest.mark.parametrize("name", ORDERS)
-@pytest.mark.parametrize("nmos_length, moved", [("6.77", "xpb"), ("6.78", "xpa"), ("9.05", "xpa"), ("9.10", None)])
-def test_the_move_that_narrows_the_widest_row_is_taken(root, tmp_path, name, nmos_length, moved):
-    found = placed(root, tmp_path, name, nmos_length)
-    print(f"{name}, XN1 L {nmos_length} um: {found}")
-    for device in ("xpa", "xpb"):
-        if device == moved:
-            assert found[device][1] == found["xr"][1]
-        else:
-            assert found[device][1] > 0
+@pytest.mark.parametrize("nmos_length", ["6.77", "9.10"])
+def test_bottom_row_takes_the_choice_of_least_area(root, tmp_path, name, nmos_length):
+    devices = case_devices(root, tmp_path, name, nmos_length)
+    chosen = drawn_area(bias.floorplan(list(devices.values())))
+    areas = {}
+    for moved in ((), ("XPA",), ("XPB",)):
+        pmos = [[[device]] for device in devices.values() if device.kind == "pmos" and device.name not in moved]
+        bottom = [[[devices["XR"]]], *[[[devices[moved_name]]] for moved_name in moved]]
+        areas[moved] = drawn_area(bias.rows_of(bottom, [[[devices["XN1"]]]], pmos, []))
+    print(f"{name}, XN1 L {nmos_length} um: chosen {chosen:.1f} um2, choices "
+          f"{', '.join(f'{moved or None} {area:.1f}' for moved, area in areas.items())} um2")
+    assert chosen == pytest.approx(min(areas.values()))
 
 
 # The PMOS row's centre sits ROW_GAP above the NMOS row's top, by the tallest device of each row:
 # XN1 and XPA reach 2.59 um from their centres, XPB 3.09 um
 @pytest.mark.parametrize("name", ORDERS)
 def test_rows_are_spaced_by_their_tallest_devices(root, tmp_path, name):
-    found = placed(root, tmp_path, name, "9.10")
-    print(f"{name}: PMOS row at y {found['xpa'][1]}, {found['xpb'][1]} um")
-    assert found["xpa"][1] == found["xpb"][1] == pytest.approx(2.59 + layout.ROW_GAP + 3.09)
+    devices = case_devices(root, tmp_path, name, "6.77")
+    pmos = [[[device]] for device in devices.values() if device.kind == "pmos"]
+    drawn_area(bias.rows_of([[[devices["XR"]]]], [[[devices["XN1"]]]], pmos, []))
+    print(f"{name}: NMOS row at y {devices['XN1'].y}, PMOS row at y {devices['XPA'].y}, {devices['XPB'].y} um")
+    assert devices["XN1"].y == 0.0
+    assert devices["XPA"].y == devices["XPB"].y == pytest.approx(2.59 + layout.ROW_GAP + 3.09)
 
 
 def test_cell_without_a_bottom_row_is_drawn_or_refused(root):

@@ -301,13 +301,21 @@ def wells(item):
     return {device.nets["b"] for row in item for device in row if device.kind == "pmos"}
 
 
+def is_mos(item):
+    return any(device.kind in ("nmos", "pmos") for row in item for device in row)
+
+
 def item_gap(left, right):
-    """Space between the ring centre lines of two neighbouring items, each a list of rows."""
-    if not any(shares_ring(row) for row in [*left, *right]):
-        return DEVICE_GAP
+    """Space between the ring centre lines of two neighbouring items, each a list of rows: WELL_GAP between
+    NWells of different bulks, RING_GAP beside a shared unit ring or between a PMOS and an NMOS item, and
+    DEVICE_GAP otherwise."""
     if wells(left) and wells(right) and len(wells(left) | wells(right)) > 1:
         return WELL_GAP
-    return RING_GAP
+    if any(shares_ring(row) for row in [*left, *right]):
+        return RING_GAP
+    if is_mos(left) and is_mos(right) and bool(wells(left)) != bool(wells(right)):
+        return RING_GAP
+    return DEVICE_GAP
 
 
 def well_bridge(left, right):

@@ -1,5 +1,6 @@
 """Reference block"""
 
+import itertools
 import math
 from pathlib import Path
 
@@ -14,12 +15,15 @@ APART = [("pg2", "ng2")]
 MATCHED = ("n1", "po")
 
 
+# Choices of the bottom row's MOS items drawn in full to find the least area, narrowest first
+DRAWN_CHOICES = 40
+
+
 def floorplan(devices):
     """The reference's rows, bottom first: capacitor, resistors and the one-row MOS items that balance the rows
     rising into the lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper
-    channel.
-    The upper row of a matched NMOS mirror leaves up into a channel between the NMOS and PMOS rows, and the
-    lower row of a matched PMOS mirror rises over its upper row."""
+    channel. The upper row of a matched NMOS mirror leaves up into a channel between the NMOS and PMOS rows, and
+    the lower row of a matched PMOS mirror rises over its upper row."""
     pmos = [device for device in devices if device.kind == "pmos"]
     nmos = [device for device in devices if device.kind == "nmos"]
     resistors = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
@@ -37,36 +41,38 @@ def floorplan(devices):
     bottom_items = [[[device]] for device in resistors if not block or device.kind != "rppd"]
     if block:
         bottom_items.append([block])
+    blocks = [(block, chains)] if block else []
 
-    # Move one-row MOS items down to the resistors' row, each time the move that narrows the widest row most,
-    # the wider item on a tie
-    while True:
-        rows = (pmos_items, nmos_items, bottom_items)
-        widest = max(layout.items_width(items) for items in rows)
-        moves = []
-        for source in (pmos_items, nmos_items):
-            for item in (item for item in source if len(item) == 1 and len(source) > 1):
-                rest = [other for other in source if other is not item]
-                others = [items for items in rows[:2] if items is not source]
-                width = max(layout.items_width(rest), layout.items_width(bottom_items + [item]),
-                            *(layout.items_width(items) for items in others))
-                moves.append((width, -layout.items_width([item]), source.index(item), source, item))
-        if not moves:
-            break
-        width, _, _, source, item = min(moves, key=lambda move: move[:3])
-        if width > widest - layout.EPSILON:
-            break
-        source.remove(item)
-        bottom_items.append(item)
+    # Rank every choice of one-row MOS items moved down to the resistors' row, PMOS before NMOS, by the width
+    # of the widest row; a dozen such items give a few thousand choices
+    movable = [item for items in (pmos_items, nmos_items) for item in items if len(item) == 1]
+    choices = []
+    for mask in itertools.product((False, True), repeat=len(movable)):
+        moved = [item for item, down in zip(movable, mask) if down]
+        rows = [[item for item in items if not any(item is other for other in moved)]
+                for items in (pmos_items, nmos_items)]
+        if all(rows):
+            width = max(layout.items_width(items) for items in (*rows, bottom_items + moved))
+            choices.append((round(width, 6), len(moved), mask, rows, bottom_items + moved))
+    choices.sort(key=lambda choice: choice[:3])
 
-    # Open a channel above the NMOS row for the upper rows of its matched mirrors
-    bottom = layout.Region(bottom_items, (+1,), rises=True, blocks=[(block, chains)] if block else [])
+    # Draw the narrowest choices and keep the least area, since each choice also sets the channels' tracks
+    plans = [rows_of(bottom, nmos_row, pmos_row, blocks)
+             for _, _, _, (pmos_row, nmos_row), bottom in choices[:DRAWN_CHOICES]]
+    return min(plans, key=lambda plan: layout.area_of(layout.draw("cumbias_ref", plan, PORTS, APART)[2]))
+
+
+def rows_of(bottom_items, nmos_items, pmos_items, blocks):
+    """The plan of one choice of rows. A channel opens above the NMOS row for the upper rows of its matched
+    mirrors."""
     if any(len(item) > 1 for item in nmos_items):
         rows = [layout.CHANNEL, layout.Region(nmos_items, (-1, +1)), layout.CHANNEL,
                 layout.Region(pmos_items, (+1,)), layout.CHANNEL]
     else:
         rows = [layout.CHANNEL, layout.Region(nmos_items, (-1,)), layout.Region(pmos_items, (+1,)), layout.CHANNEL]
-    return [bottom, *rows] if bottom_items else rows
+    if not bottom_items:
+        return rows
+    return [layout.Region(bottom_items, (+1,), rises=True, blocks=blocks), *rows]
 
 
 # Branch runs

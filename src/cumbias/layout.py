@@ -51,9 +51,11 @@ METAL2_SPACE = 0.21
 # Metal2 pad that takes a far gate's via stack outward, clear of the source and drain Metal2
 FAR_PAD = 0.75
 
-# Outer source and drain stubs of neighbouring units that share one guard ring stand this far apart, so that
-# the Metal4 pads of a rising row clear each other (0.40 um pads, M4.b 0.21 um)
+# Outer source and drain stubs of neighbouring units that share one guard ring stand this far apart: in an
+# item with a rising row, so that the Metal4 pads clear each other (0.40 um pads, M4.b 0.21 um), and
+# otherwise at the least diffusion spacing (0.30 um contacted diffusion, Act.b 0.21 um)
 UNIT_STUB_GAP = 0.62
+UNIT_DIFFUSION_GAP = 0.51
 
 # A finger narrower than this leaves its source and drain Metal1 under the Metal1 area rule (M1.d, 0.09 um2)
 NARROW_FINGER = 0.39
@@ -120,6 +122,7 @@ class Device:
     chain: str = ""
     index: int = 0
     ringed: bool = True
+    stub_gap: float = UNIT_STUB_GAP
 
     @property
     def half_width(self):
@@ -133,7 +136,7 @@ class Device:
     @property
     def half_pitch(self):
         """Half the pitch of a MOS unit beside another in one shared guard ring."""
-        return (self.fingers * (self.l + 0.38) + UNIT_STUB_GAP) / 2
+        return (self.fingers * (self.l + 0.38) + self.stub_gap) / 2
 
     @property
     def half_height(self):
@@ -337,7 +340,7 @@ def items_width(items):
 
 def place_row(items, x_start, y):
     """Place each item's devices side by side, items apart by item_gap. MOS units of one row stand
-    UNIT_STUB_GAP apart in one guard ring; other devices share their kit ring sides."""
+    stub_gap apart in one guard ring; other devices share their kit ring sides."""
     x = x_start
     for order, item in enumerate(items):
         if order:
@@ -375,14 +378,6 @@ def place_region(region, x_start):
     y is relative to the first row's centre."""
     x = x_start
     for order, item in enumerate(region.items):
-        widths = {round(row_width(row), 6) for row in item}
-        if len(widths) > 1:
-            raise LayoutError(f"{item[0][0].name}: the rows of one item differ in width")
-        if order:
-            x += item_gap(region.items[order - 1], item)
-        for k, row in enumerate(item):
-            place_row([row], x, 2 * k * item_height(item))
-        x += widths.pop()
 
         # Raise rows whose exit passes the item's other rows; in a rising region their risers would meet
         for k, row in enumerate(item):
@@ -391,6 +386,21 @@ def place_region(region, x_start):
                 raise LayoutError(f"{row[0].name}: two rows of one item cannot rise into one channel")
             for device in row:
                 device.rises = region.rises or passes
+
+        # Space the units of every row of the item alike, for the Metal4 pads if any row rises
+        gap = UNIT_STUB_GAP if any(device.rises for row in item for device in row) else UNIT_DIFFUSION_GAP
+        for row in item:
+            for device in row:
+                device.stub_gap = gap
+
+        widths = {round(row_width(row), 6) for row in item}
+        if len(widths) > 1:
+            raise LayoutError(f"{item[0][0].name}: the rows of one item differ in width")
+        if order:
+            x += item_gap(region.items[order - 1], item)
+        for k, row in enumerate(item):
+            place_row([row], x, 2 * k * item_height(item))
+        x += widths.pop()
 
 
 def shift_region(region, y):

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from cumbias import layout, library, netlist
-from cumbias.blocks import amp, opamp
+from cumbias.blocks import amp, bias, opamp
 
 
 def known_cell(root, tmp_path):
@@ -430,3 +430,17 @@ def test_narrow_device_gets_metal1_bars_away_from_its_gate():
 def test_narrow_device_of_more_fingers_is_refused():
     with pytest.raises(layout.LayoutError, match="XM: fingers of 0.3 um under 0.39 um"):
         layout.pad_ends(unit("XM", "g", 2, w=0.3, l=4.0, kind="nmos"), layout.Drawing("cell"))
+
+
+def test_unit_groups_of_one_height_stack_in_pairs():
+    devices = [unit("XA", "a", 4), unit("XB", "b", 3), unit("XC", "c", 2), unit("XD", "d", 2, w=1.0),
+               unit("XE", "e", 1)]
+    items = bias.stacked(layout.units_of([*devices, unit("XA2", "a", 1), unit("XB2", "b", 1), unit("XC2", "c", 1),
+                                          unit("XD2", "d", 1, w=1.0)], "VDD"))
+    shapes = [[next(device.name for device in row if "DUMMY" not in device.name).split("_")[0] for row in item]
+              for item in items]
+    print(shapes)
+    assert shapes == [["XA", "XB"], ["XC"], ["XD"], ["XE"]]
+    layout.place_region(layout.Region(items, (+1,)), 0.0)
+    lower, upper = items[0]
+    assert lower[0].x == upper[0].x and upper[0].y == pytest.approx(2 * layout.item_height(items[0]))

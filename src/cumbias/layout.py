@@ -333,9 +333,9 @@ def well_bridge(left, right):
 
 
 def items_width(items):
-    """Width of items side by side, each a list of rows, from their first rows."""
+    """Width of items side by side, each a list of rows."""
     gaps = sum(item_gap(left, right) for left, right in zip(items, items[1:]))
-    return sum(row_width(item[0]) for item in items) + gaps
+    return sum(max(row_width(row) for row in item) for item in items) + gaps
 
 
 def place_row(items, x_start, y):
@@ -374,8 +374,8 @@ def exit_of(region, k):
 
 
 def place_region(region, x_start):
-    """Place a region's items from x_start, each row of an item on the one below it with their rings shared;
-    y is relative to the first row's centre."""
+    """Place a region's items from x_start, each row of an item on the one below it with their rings shared and
+    their left ends aligned; y is relative to the first row's centre."""
     x = x_start
     for order, item in enumerate(region.items):
 
@@ -393,14 +393,11 @@ def place_region(region, x_start):
             for device in row:
                 device.stub_gap = gap
 
-        widths = {round(row_width(row), 6) for row in item}
-        if len(widths) > 1:
-            raise LayoutError(f"{item[0][0].name}: the rows of one item differ in width")
         if order:
             x += item_gap(region.items[order - 1], item)
         for k, row in enumerate(item):
             place_row([row], x, 2 * k * item_height(item))
-        x += widths.pop()
+        x += max(row_width(row) for row in item)
 
 
 def shift_region(region, y):
@@ -859,18 +856,20 @@ def draw(cell, plan, ports, apart=(), shielded=None):
     for region in regions:
         for item in region.items:
             height = item_height(item)
+            drawn = []
             for row in item:
                 if not shares_ring(row):
                     continue
                 first, last = row[0], row[-1]
                 corners = (first.x - first.half_width, first.y - height, last.x + last.half_width, first.y + height)
                 rings.append(f"ring {first.kind} " + " ".join(str(snap(value)) for value in corners))
+                drawn.append(corners)
 
-                # Cover a PMOS ring and its units with one NWell, since the units' own wells leave notches
-                if first.kind == "pmos":
-                    x1, y1, x2, y2 = corners
-                    well = (x1 - RING_WELL, y1 - RING_WELL, x2 + RING_WELL, y2 + RING_WELL)
-                    rings.append("rect nwell " + " ".join(str(snap(value)) for value in well))
+            # Cover a PMOS item's rings and units with one NWell, since the units' own wells leave notches
+            if drawn and item[0][0].kind == "pmos":
+                well = (min(corners[0] for corners in drawn) - RING_WELL, min(corners[1] for corners in drawn) - RING_WELL,
+                        max(corners[2] for corners in drawn) + RING_WELL, max(corners[3] for corners in drawn) + RING_WELL)
+                rings.append("rect nwell " + " ".join(str(snap(value)) for value in well))
 
         # Bridge the NWells of neighbouring PMOS items
         for left, right in zip(region.items, region.items[1:]):

@@ -33,8 +33,10 @@ def floorplan(devices):
         if device.kind == "rppd" and device.fingers % 2:
             raise layout.LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
 
-    # Split matched devices into unit rows, and interleave the rppd chains of one length
-    pmos_items, nmos_items = layout.units_of(pmos, "VDD", MATCHED), layout.units_of(nmos, "VSS", MATCHED)
+    # Split matched devices into unit rows, stack the rows of unit groups in pairs, and interleave the rppd
+    # chains of one length
+    pmos_items = stacked(layout.units_of(pmos, "VDD", MATCHED))
+    nmos_items = stacked(layout.units_of(nmos, "VSS", MATCHED))
     chains = [device for device in resistors if device.kind == "rppd"]
     lengths = {device.l for device in chains}
     block = layout.interleave(chains) if len(chains) == 2 and len(lengths) == 1 else []
@@ -60,6 +62,22 @@ def floorplan(devices):
     plans = [rows_of(bottom, nmos_row, pmos_row, blocks)
              for _, _, _, (pmos_row, nmos_row), bottom in choices[:DRAWN_CHOICES]]
     return min(plans, key=lambda plan: layout.area_of(layout.draw("cumbias_ref", plan, PORTS, APART)[2]))
+
+
+def stacked(items):
+    """Items with the one-row unit groups of one height stacked in pairs, widest first, the wider row of a pair
+    at the bottom. Each pair takes the place of its wider row; the NMOS and PMOS regions already hold the two
+    rows of a matched mirror, so a pair adds no height. Rows of unequal height stay apart, since the ring of
+    the lower one would stand too far from its units for their ThickGateOx to merge with the ring's."""
+    groups = sorted((item for item in items if len(item) == 1 and layout.shares_ring(item[0])),
+                    key=lambda item: (layout.item_height(item), -layout.row_width(item[0])))
+    pairs, upper = {}, set()
+    for _, same in itertools.groupby(groups, key=layout.item_height):
+        same = list(same)
+        for wider, narrower in zip(same[::2], same[1::2]):
+            pairs[id(wider)] = [wider[0], narrower[0]]
+            upper.add(id(narrower))
+    return [pairs.get(id(item), item) for item in items if id(item) not in upper]
 
 
 def rows_of(bottom_items, nmos_items, pmos_items, blocks):

@@ -170,7 +170,7 @@ These are ngspice runs outside CI of the decks that `signoff run` wrote at commi
 
 ## Layout
 
-`cumbias layout opamp` writes `build/layout/cumbias_opamp.tcl` from `cells/cumbias_opamp.spice`, and `make layouts` runs it in Magic, adds the resistor layers with `cumbias gdsfix`, and writes the GDS and the LEF. Every device is a kit generator with its own guard ring, and the rings of neighbouring devices in one group overlap, so that a group forms one ring with a hole around each device. The cell has three rows and three routing channels, bottom first.
+`cumbias layout opamp` writes `build/layout/cumbias_opamp.tcl` from `cells/cumbias_opamp.spice`, and `make layouts` runs it in Magic, adds the resistor layers with `cumbias gdsfix`, and writes the GDS and the LEF. A device that stands alone is a kit generator with its own guard ring. The units of a group are generator cells without a ring, and each row of units stands in one drawn ring, p+ around NMOS and n+ in NWell around PMOS, contacted and strapped in Metal1, as the reference guide describes. The cell has three rows and three routing channels, bottom first.
 
 | Row | Devices | Terminals leave |
 |---|---|---|
@@ -187,7 +187,7 @@ No two rows face each other across a channel, because their Metal2 stubs would t
 | MP3 (A) and MP4 (B) | lower row D A B B A D, upper row D B A A B D | 5.73/1, one finger |
 | MP6 | one device of 7 fingers | 6.93/0.4 per finger |
 
-The pair's upper row swaps A and B, so both centroids fall on the array's centre, and every unit has one orientation. The mirror load is drawn the same way: each row runs the devices forward and then backward in turn, and the upper row starts backward, so both centroids fall on one point. `cumbias layout` refuses a matched device of an odd unit count, naming it, because its units do not split into two equal rows. The dummies tie drain, gate and source to the rail, so LVS drops them. The current sources' 45 fingers do not split into two equal rows, so they stand in one row beside the pair's lower row. In the layout script that `make layouts` wrote at commit f24c097, that row of 47 gates at a pitch of 5.4 um runs about 254 um and sets the cell's width. MP6's fingers stand too close for a gate stub between its source and drain stubs, so its gate leaves from the middle finger on the far side through Metal4, and Metal1 bars join its gate contacts on both sides. Rz is one rppd stripe, so its far end is taken aside over the stripe before it rises.
+The pair's upper row swaps A and B, so both centroids fall on the array's centre, and every unit has one orientation. The mirror load is drawn the same way: each row runs the devices forward and then backward in turn, and the upper row starts backward, so both centroids fall on one point. `cumbias layout` refuses a matched device of an odd unit count, naming it, because its units do not split into two equal rows. The dummies tie drain, gate and source to the rail, so LVS drops them. The current sources' 45 fingers do not split into two equal rows, so they stand in one row beside the pair's lower row. In the layout script that `make layouts` wrote at commit fd60bff, that row of 47 gates at a pitch of 4.89 um runs 230.34 um between its ring's centre lines and sets the cell's width. MP6's fingers stand too close for a gate stub between its source and drain stubs, so its gate leaves from the middle finger on the far side through Metal4, and Metal1 bars join its gate contacts on both sides. Rz is one rppd stripe, so its far end is taken aside over the stripe before it rises.
 
 INP and INN run on neighbouring Metal3 tracks over one span in both channels that they reach, with the VSS track on the outer side of one and a second VSS track on the outer side of the other. A Metal2 jumper past the tracks' right end ties the second track to VSS. Each input therefore has the other input on one side and VSS on the other, over 20.9 um in the middle channel and 17.3 um in the lower one. The Magic extraction of `signoff extract` at commit c21fb08 gives 4.73 fF from INP to INN, 9.68 fF from INP to VSS and 10.15 fF from INN to VSS. Each input still couples most to its own device's drain, 2.97 fF from INP to first and 2.43 fF from INN to mirror, through the gate and drain stubs inside the pair's array.
 
@@ -200,12 +200,12 @@ The bias net joins the reference's IOUT_AMP to the amplifier's IBIAS. Every port
 
 | Cell | Area (um2) | Size (um) |
 |---|---|---|
-| cumbias_opamp | 23562 | 270.72 by 87.04 |
-| cumbias_ref | 13137 | 225.84 by 58.17 |
-| cumbias_amp, stacked | 40635 | 274.55 by 148.01 |
-| cumbias_amp, side by side | 46554 | 506.27 by 91.96 |
+| cumbias_opamp | 21351 | 245.31 by 87.03 |
+| cumbias_ref | 8860 | 143.55 by 61.72 |
+| cumbias_amp, side by side | 36651 | 398.57 by 91.95 |
+| cumbias_amp, stacked | 37951 | 249.39 by 152.18 |
 
-The areas come from `signoff run signoff/cumbias.toml --only drc,lvs` at commit c21fb08, and the sizes from each GDS's bounding box. The reference is now 226 um wide beside the amplifier's 271 um, so the block is stacked. Side by side won while the reference was 146 um wide.
+The areas come from `signoff run signoff/cumbias.toml --only drc,lvs,pex` at commit fd60bff, and the sizes from each GDS's bounding box. The stacked block is not drawn, so its figures are the bounding box that `cumbias layout amp` computed for it at that commit. The reference is now 144 um wide beside the amplifier's 245 um, so the block stands side by side. At commit c21fb08, with a kit ring around every unit, the reference was 226 um wide and the stacked block won with 40635 um2.
 
 The amplifier grew from the 4348 um2 that the sign-off run at commit 0fff8d0 measured to 21644 um2, mostly in the current sources. The search chose a unit of L 4 um at gm/ID 10 /V, five fingers of 6.5 um, so the nine units hold 1170 um2 of gate against 117 um2 for the eighteen units of 6.49/1 um at commit 0fff8d0. Area only breaks a tie between designs of equal margin, so the search does not hold it down.
 
@@ -320,12 +320,12 @@ With Cc halved, the schematic's phase margin at tt and 27 C is 56.4 degrees, jus
 | Fault | Patch | Caught by |
 |---|---|---|
 | cc_halved | halves Cc's area in design/opamp.toml | `spec:phase_margin` |
-| guard_ring | draws the input pair's units without their guard ring | `make check-layout`, "guard ring missing" |
+| guard_ring | draws the rows of the input pair's array without their shared guard ring | `make check-layout`, "guard ring missing" |
 | centroid | places the pair AABB in both rows without swapping A and B in the upper row | `make check-layout`, "centroid broken" |
 
 The sign-off run in `.ci/run` at commit efee46e, with wire resistance and capacitance, caught all three. With Cc halved to 18.38 x 18.38 um, the extracted phase margin fell to 47.02 to 57.77 deg over the fifteen points, 9 of them under 55 deg, least at ff_rlow and 120 C.
 
-With the guard-ring fault, the ring check in that run printed "guard ring missing" for each of the pair's eight gates. With the centroid fault, the placement check read the INP and INN centroids 4.800 um apart. That is two unit pitches of 2.4 um, since each row puts A's units at 0 and 1 pitches and B's at 2 and 3.
+The layout faults were checked again on copies of commit fd60bff, each with its patch applied, by `make check-layout`, which stopped at cumbias_opamp. With the guard-ring fault, the ring check printed "guard ring missing" for the 12 gates of the pair's two rows: the eight gates of INP and INN and the four dummies. With the centroid fault, the placement check read the INP and INN centroids 3.780 um apart. That is two unit pitches of 1.89 um, since each row puts A's units at 0 and 1 pitches and B's at 2 and 3.
 
 ## Behavioural model
 

@@ -170,16 +170,20 @@ The loops themselves move by about 0.065 %/V, and the N1 mirror and the outputs 
 
 `cumbias layout bias` writes build/layout/cumbias_ref.tcl from the rendered netlist, and Magic draws it with the kit's generators.
 
-Devices of one kind, one finger size and one gate net are split into their unit fingers, one generator cell each, with a dummy unit at each row end whose terminals all sit on the supply. The cells share their guard-ring sides, so each such group has one ring, and every unit has one orientation.
+Devices of one kind, one finger size and one gate net are split into their unit fingers, one generator cell each, with a dummy unit at each row end whose terminals all sit on the supply. Every unit has one orientation. The generator draws each unit without a guard ring (`guard 0`), and `cumbias layout` draws one closed ring around each row of units instead: p+ around NMOS and n+ around PMOS, contacted along all four sides and strapped in Metal1, through the kit's own ring procedure. One NWell covers a PMOS item's rings and units. The outer source and drain stubs of neighbouring units stand 0.51 um apart, which puts their diffusions at the 0.21 um minimum. In an item with a row that rises in Metal4 they stand 0.62 um apart instead, so that the 0.40 um Metal4 pads of neighbouring stubs keep their spacing. A device that stands alone keeps the generator's own ring.
 
-The N1 mirror, MN3 and MN4 on gate n1, and the output mirror, MP4, MP5 and MP10 on gate po, stand in two rows on one centroid. Each row runs the devices forward and then backward in turn, and the upper row starts backward, so MN3 and MN4 stand A B B A over B A A B and the output mirror A B C C B A over C B A A B C. Each such device needs an even number of units, and `cumbias layout` refuses an odd count, naming the device. The other groups spread their units evenly along one row: the NTC mirror with its copy and bias source (gate pg1), the PTC mirror (pg2), the PMOS cascodes (pc), the beta multiplier (ng2) and the NMOS groups on nc. Every other device sits alone in its own ring.
+Items in one row stand 1.2 um apart between their ring centre lines. Beside a drawn ring, and between a PMOS and an NMOS item, they stand 1.8 um apart, so that their ThickGateOx stays 0.86 um apart. If you bring them closer, Magic bridges the gap and leaves a notch in the bridge where the two rings differ in height. At 1.8 um, the NWells of two PMOS items would stand closer than their 0.62 um spacing, so an NWell strip joins neighbouring PMOS items of one bulk, and PMOS items of different bulks stand 2.2 um apart.
+
+The N1 mirror, MN3 and MN4 on gate n1, and the output mirror, MP4, MP5 and MP10 on gate po, stand in two rows on one centroid. Each row runs the devices forward and then backward in turn, and the upper row starts backward, so MN3 and MN4 stand A B B A over B A A B and the output mirror A B C C B A over C B A A B C. Each such device needs an even number of units, and `cumbias layout` refuses an odd count, naming the device. The other groups spread their units evenly along one row: the NTC mirror with its copy and bias source (gate pg1), the PTC mirror (pg2), the PMOS cascodes (pc), the beta multiplier (ng2) and the NMOS groups on nc. Two such groups of one unit height stack into one item of two rows, the wider row at the bottom and the rows' rings sharing a side, since the matched mirrors already give the NMOS and PMOS rows the height of two. The PMOS cascodes stand under the pg1 group and the NMOS cascodes on nc under the beta multiplier. Every other device sits alone in its own ring.
 
 R0 and RP are one block of 30 single-stripe rppd cells, R0 and RP interleaved two to one, with a dummy stripe of the same size at each end, so that no working stripe sits at an end of the block. The stripes of each chain are joined at alternate ends, R0 on a Metal2 tier and RP on a Metal3 tier beyond the end pads, so each can pass the other's stripes. Each dummy's two ends are joined by Metal2 over its body and taken to the VSS track, so its ends and body all sit on VSS. The extraction then holds it as an rppd shorted to VSS, and the sign-off LVS drops it as a shorted dummy, as it drops the MOS dummies, so the schematic needs no dummy resistor.
 
-The PMOS row takes its nets up into the top channel, the NMOS row down into the lower channel, and a bottom row of the capacitor, the resistor block and the widest one-row PMOS groups rises into the lower channel through Metal4. The upper row of the N1 mirror leaves up into a middle channel between the NMOS and PMOS rows, and the lower row of the output mirror rises over its upper row into the top channel through Metal4. Nets on each channel share Metal3 tracks where their spans leave room, and pg2 and ng2 never take neighbouring tracks where they run side by side. A net that reaches more than one channel crosses the rows on a Metal4 trunk near its middle. Each net is labelled on its track, so r0, rp and g2 can be probed after extraction.
+The PMOS row takes its nets up into the top channel, the NMOS row down into the lower channel, and a bottom row of the capacitor, the resistor block and some one-row MOS items rises into the lower channel through Metal4. The upper rows of the NMOS items leave up into a middle channel between the NMOS and PMOS rows, and the lower rows of the PMOS items rise over their upper rows into the top channel through Metal4.
+
+`cumbias layout` chooses the bottom row's MOS items by trying every choice of one-row items, PMOS before NMOS, and ranking the choices by the width of the widest of the three rows. It then draws the 40 narrowest choices in full and keeps the one of least area, since each choice also sets how many tracks the channels need. The reference has a dozen one-row items, so there are about 4000 choices, and the drawing takes about a second. In the layout at commit fd60bff the bottom row holds MPBP, MN10, MN13 and the NMOS group on nc of 1 um fingers beside the capacitor and the resistor block. Nets on each channel share Metal3 tracks where their spans leave room, and pg2 and ng2 never take neighbouring tracks where they run side by side. A net that reaches more than one channel crosses the rows on a Metal4 trunk near its middle. Each net is labelled on its track, so r0, rp and g2 can be probed after extraction.
 
 The start-up devices of 0.3 um width leave their source and drain Metal1 under the area rule, so a Metal1 bar widens each on the side away from the gate. The gate contacts stand too close on the gate side, so `cumbias layout` refuses such a narrow device of more than one finger.
 
-The capacitor's bottom plate, on Metal5, reaches VSS through a Metal5 tab and Via4, and its top plate, on TopMetal1, reaches g2 through a TopMetal1 strip, TopVia1 and a Metal5 island beside the plate. The sign-off run with `--only drc,lvs` at commit c21fb08 measured an area of 13137 um2, against the 4000 um2 that the ref_area stretch row aims at.
+The capacitor's bottom plate, on Metal5, reaches VSS through a Metal5 tab and Via4, and its top plate, on TopMetal1, reaches g2 through a TopMetal1 strip, TopVia1 and a Metal5 island beside the plate. The sign-off run with `--only drc,lvs,pex` at commit fd60bff measured an area of 8860 um2, 143.55 by 61.72 um in the GDS, against the 4000 um2 that the ref_area stretch row aims at. At commit c21fb08, with a kit ring around every unit, it measured 13137 um2, 225.84 by 58.17 um.
 
 Magic writes both resistor kinds without EXTBlock, so `cumbias gdsfix` adds it to each rppd cell, and would add nSD to an rhigh cell, before signoff reads the GDS.

@@ -210,7 +210,7 @@ Sign-off plants each fault in a copy of the project. A design or template fault 
 | ptc_widened | `tests/faults/ptc_widened.patch` widens RP from 1.00 um to 1.50 um in `design/bias.toml` | `spec:iref_tc` |
 | startup_cut | `tests/faults/startup_cut.patch` cuts MN13, the PTC loop's start-up injector, from the template | `spec:startup` |
 | cc_halved | `tests/faults/cc_halved.patch` halves Cc's area in `design/opamp.toml` | `spec:phase_margin` |
-| guard_ring | `tests/faults/guard_ring.patch` draws the input pair's devices without their guard ring | `make check-layout`, "guard ring missing" |
+| guard_ring | `tests/faults/guard_ring.patch` draws the rows of the input pair's array without their shared guard ring | `make check-layout`, "guard ring missing" |
 | centroid | `tests/faults/centroid.patch` places the pair AABB in both rows, without swapping A and B in the upper row | `make check-layout`, "centroid broken" |
 
 ## Crossing study

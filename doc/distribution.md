@@ -59,7 +59,7 @@ The tables hold VDS of 0.3, 0.6 and 1.65 V and VSB from 0 to 1.6 V, and the size
 | mains | lower row D 0 1 2 3 4 D, upper row D 4 3 2 1 0 D | 9.31/8 |
 | cascodes | D 0 1 2 3 4 4 3 2 1 0 D | 7.53/2 |
 
-Each device's two units are mirrored about the array's centre, so every main's centroid falls on the same point. The dummies tie drain, gate and source to VSS, and every unit sits in its own guard ring, shared with its neighbours. VDD reaches no device, so it is a Metal3 stub labelled at the cell's left edge, where every port is.
+Each device's two units are mirrored about the array's centre, so every main's centroid falls on the same point. The dummies tie drain, gate and source to VSS, and each row of units stands in one guard ring, drawn around the row as the reference guide describes. VDD reaches no device, so it is a Metal3 stub labelled at the cell's left edge, where every port is.
 
 ## Results after extraction
 

@@ -18,15 +18,6 @@ BLOCK_TIER = 0.85
 TRUNK_WIDTH = 0.30
 STUB4_WIDTH = 0.30
 DEVICE_GAP = 1.20
-
-# Space between a shared unit ring and its neighbour, wider than DEVICE_GAP so that their ThickGateOx stays
-# 0.86 um apart (TGO.e). Magic would bridge a narrower gap, and leaves a notch in the bridge where the two
-# rings differ in height.
-RING_GAP = 1.80
-
-# At RING_GAP, the NWells of two PMOS items would stand closer than 0.62 um (NW.b), so one NWell bridges
-# items of one bulk, and items of different bulks stand this far apart instead
-WELL_GAP = 2.20
 ROW_GAP = 2.50
 CHANNEL_CLEARANCE = 1.00
 GRID = 0.005
@@ -50,6 +41,15 @@ METAL2_SPACE = 0.21
 
 # Metal2 pad that takes a far gate's via stack outward, clear of the source and drain Metal2
 FAR_PAD = 0.75
+
+# Space between a shared unit ring and its neighbour, wider than DEVICE_GAP so that their ThickGateOx stays
+# 0.86 um apart (TGO.e). Magic would bridge a narrower gap, and leaves a notch in the bridge where the two
+# rings differ in height.
+RING_GAP = 1.80
+
+# At RING_GAP, the NWells of two PMOS items would stand closer than 0.62 um (NW.b), so one NWell bridges
+# items of one bulk, and items of different bulks stand this far apart instead
+WELL_GAP = 2.20
 
 # Outer source and drain stubs of neighbouring units that share one guard ring stand this far apart: in an
 # item with a rising row, so that the Metal4 pads clear each other (0.40 um pads, M4.b 0.21 um), and
@@ -378,7 +378,6 @@ def place_region(region, x_start):
     their left ends aligned; y is relative to the first row's centre."""
     x = x_start
     for order, item in enumerate(region.items):
-
         # Raise rows whose exit passes the item's other rows; in a rising region their risers would meet
         for k, row in enumerate(item):
             passes = bool(item[k + 1:] if exit_of(region, k) > 0 else item[:k])
@@ -851,6 +850,7 @@ def draw(cell, plan, ports, apart=(), shielded=None):
             drawing.rect("metal3", low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
             if " " not in net:
                 labels.append((net, low - 0.25, y))
+
     # Ring each row of MOS units, the rows of one item sharing their ring sides
     rings = []
     for region in regions:
@@ -867,9 +867,9 @@ def draw(cell, plan, ports, apart=(), shielded=None):
 
             # Cover a PMOS item's rings and units with one NWell, since the units' own wells leave notches
             if drawn and item[0][0].kind == "pmos":
-                well = (min(corners[0] for corners in drawn) - RING_WELL, min(corners[1] for corners in drawn) - RING_WELL,
-                        max(corners[2] for corners in drawn) + RING_WELL, max(corners[3] for corners in drawn) + RING_WELL)
-                rings.append("rect nwell " + " ".join(str(snap(value)) for value in well))
+                low = [min(corners[k] for corners in drawn) - RING_WELL for k in (0, 1)]
+                high = [max(corners[k] for corners in drawn) + RING_WELL for k in (2, 3)]
+                rings.append("rect nwell " + " ".join(str(snap(value)) for value in (*low, *high)))
 
         # Bridge the NWells of neighbouring PMOS items
         for left, right in zip(region.items, region.items[1:]):

@@ -22,8 +22,8 @@ DRAWN_CHOICES = 40
 def floorplan(devices):
     """The reference's rows, bottom first: capacitor, resistors and the one-row MOS items that balance the rows
     rising into the lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper
-    channel. The upper row of a matched NMOS mirror leaves up into a channel between the NMOS and PMOS rows, and
-    the lower row of a matched PMOS mirror rises over its upper row."""
+    channel. The upper rows of two-row NMOS items leave up into a channel between the NMOS and PMOS rows, and
+    the lower rows of two-row PMOS items rise over their upper rows."""
     pmos = [device for device in devices if device.kind == "pmos"]
     nmos = [device for device in devices if device.kind == "nmos"]
     resistors = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
@@ -81,8 +81,8 @@ def stacked(items):
 
 
 def rows_of(bottom_items, nmos_items, pmos_items, blocks):
-    """The plan of one choice of rows. A channel opens above the NMOS row for the upper rows of its matched
-    mirrors."""
+    """The plan of one choice of rows. A channel opens above the NMOS row for the upper rows of its two-row
+    items."""
     if any(len(item) > 1 for item in nmos_items):
         rows = [layout.CHANNEL, layout.Region(nmos_items, (-1, +1)), layout.CHANNEL,
                 layout.Region(pmos_items, (+1,)), layout.CHANNEL]

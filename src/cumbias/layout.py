@@ -42,6 +42,21 @@ METAL2_SPACE = 0.21
 # Metal2 pad that takes a far gate's via stack outward, clear of the source and drain Metal2
 FAR_PAD = 0.75
 
+# Space between a shared unit ring and its neighbour, wider than DEVICE_GAP so that their ThickGateOx stays
+# 0.86 um apart (TGO.e). Magic would bridge a narrower gap, and leaves a notch in the bridge where the two
+# rings differ in height.
+RING_GAP = 1.80
+
+# At RING_GAP, the NWells of two PMOS items would stand closer than 0.62 um (NW.b), so one NWell bridges
+# items of one bulk, and items of different bulks stand this far apart instead
+WELL_GAP = 2.20
+
+# Outer source and drain stubs of neighbouring units that share one guard ring stand this far apart: in an
+# item with a rising row, so that the Metal4 pads clear each other (0.40 um pads, M4.b 0.21 um), and
+# otherwise at the least diffusion spacing (0.30 um contacted diffusion, Act.b 0.21 um)
+UNIT_STUB_GAP = 0.62
+UNIT_DIFFUSION_GAP = 0.51
+
 # A finger narrower than this leaves its source and drain Metal1 under the Metal1 area rule (M1.d, 0.09 um2)
 NARROW_FINGER = 0.39
 
@@ -55,6 +70,9 @@ LOOSE_STUB = 1.00
 
 # Wells reach this far past a device's ring centre line
 WELL_MARGIN = 0.80
+
+# NWell past the centre line of a PMOS ring: half the tap's width, 0.15 um, and the kit's 0.62 um surround
+RING_WELL = 0.77
 
 # Central block: space between stacked parts and the first bus's distance below parts side by side, and the
 # first joining line's distance left of a part
@@ -103,6 +121,8 @@ class Device:
     rises: bool = False
     chain: str = ""
     index: int = 0
+    ringed: bool = True
+    stub_gap: float = UNIT_STUB_GAP
 
     @property
     def half_width(self):
@@ -112,6 +132,11 @@ class Device:
         if self.kind == "rppd":
             return self.w / 2 + 0.56 + (self.fingers - 1) * (self.w + 0.48) / 2
         return self.l / 2 + 0.70 + (self.fingers - 1) * (self.l + 0.38) / 2
+
+    @property
+    def half_pitch(self):
+        """Half the pitch of a MOS unit beside another in one shared guard ring."""
+        return (self.fingers * (self.l + 0.38) + self.stub_gap) / 2
 
     @property
     def half_height(self):
@@ -127,7 +152,7 @@ class Device:
         if self.kind == "rppd":
             return f"sg13g2::rppd w {self.w:g} l {self.l:g} nx {self.fingers} bar 0 guard 1 doports 0"
         return (f"sg13g2::sg13_hv_{self.kind} w {self.w:g} l {self.l:g} nf {self.fingers} "
-                f"guard 1 viagate 0 doports 0")
+                f"guard {int(self.ringed)} viagate 0 doports 0")
 
 
 def read_netlist(path, cell):
@@ -269,16 +294,74 @@ def dummy(device, rail, end, row=0):
     return Device(f"{device.name}_DUMMY_{end}{suffix}".upper(), device.kind, device.w, device.l, 1, nets)
 
 
+def shares_ring(row):
+    """Whether a row's devices are MOS units in one guard ring of their own, drawn without the kit's rings."""
+    return len(row) > 1 and all(device.kind in ("nmos", "pmos") for device in row)
+
+
+def wells(item):
+    """The bulk nets of an item's PMOS devices."""
+    return {device.nets["b"] for row in item for device in row if device.kind == "pmos"}
+
+
+def is_mos(item):
+    return any(device.kind in ("nmos", "pmos") for row in item for device in row)
+
+
+def item_gap(left, right):
+    """Space between the ring centre lines of two neighbouring items, each a list of rows: WELL_GAP between
+    NWells of different bulks, RING_GAP beside a shared unit ring or between a PMOS and an NMOS item, and
+    DEVICE_GAP otherwise."""
+    if wells(left) and wells(right) and len(wells(left) | wells(right)) > 1:
+        return WELL_GAP
+    if any(shares_ring(row) for row in [*left, *right]):
+        return RING_GAP
+    if is_mos(left) and is_mos(right) and bool(wells(left)) != bool(wells(right)):
+        return RING_GAP
+    return DEVICE_GAP
+
+
+def well_bridge(left, right):
+    """The NWell rectangle that joins two neighbouring PMOS items of one bulk across RING_GAP, or None."""
+    if item_gap(left, right) != RING_GAP or not wells(left) or wells(left) != wells(right):
+        return None
+    spans = [(min(device.y for device in item[0]) - item_height(item),
+              max(device.y for device in item[-1]) + item_height(item)) for item in (left, right)]
+    x1 = max(device.x + device.half_width for row in left for device in row)
+    x2 = min(device.x - device.half_width for row in right for device in row)
+    return x1, max(low for low, _ in spans) - RING_WELL, x2, min(high for _, high in spans) + RING_WELL
+
+
+def items_width(items):
+    """Width of items side by side, each a list of rows."""
+    gaps = sum(item_gap(left, right) for left, right in zip(items, items[1:]))
+    return sum(max(row_width(row) for row in item) for item in items) + gaps
+
+
 def place_row(items, x_start, y):
-    """Place each item's devices side by side, sharing their ring sides, and items DEVICE_GAP apart."""
+    """Place each item's devices side by side, items apart by item_gap. MOS units of one row stand
+    stub_gap apart in one guard ring; other devices share their kit ring sides."""
     x = x_start
-    for item in items:
-        for device in item:
-            device.x = snap(x + device.half_width)
+    for order, item in enumerate(items):
+        if order:
+            x += item_gap([items[order - 1]], [item])
+        shared = shares_ring(item)
+        for k, device in enumerate(item):
+            device.ringed = not shared
+            before = device.half_pitch if shared and k > 0 else device.half_width
+            after = device.half_pitch if shared and k < len(item) - 1 else device.half_width
+            device.x = snap(x + before)
             device.y = snap(y)
-            x = device.x + device.half_width
-        x += DEVICE_GAP
-    return x - DEVICE_GAP
+            x = device.x + after
+    return x
+
+
+def row_width(row):
+    """Width of one row of devices between its outer ring centre lines."""
+    if not shares_ring(row):
+        return sum(2 * device.half_width for device in row)
+    inner = sum(2 * device.half_pitch for device in row)
+    return inner + row[0].half_width - row[0].half_pitch + row[-1].half_width - row[-1].half_pitch
 
 
 def item_height(item):
@@ -291,17 +374,10 @@ def exit_of(region, k):
 
 
 def place_region(region, x_start):
-    """Place a region's items from x_start, each row of an item on the one below it with their rings shared;
-    y is relative to the first row's centre."""
+    """Place a region's items from x_start, each row of an item on the one below it with their rings shared and
+    their left ends aligned; y is relative to the first row's centre."""
     x = x_start
-    for item in region.items:
-        widths = {round(sum(2 * device.half_width for device in row), 6) for row in item}
-        if len(widths) > 1:
-            raise LayoutError(f"{item[0][0].name}: the rows of one item differ in width")
-        for k, row in enumerate(item):
-            place_row([row], x, 2 * k * item_height(item))
-        x += widths.pop() + DEVICE_GAP
-
+    for order, item in enumerate(region.items):
         # Raise rows whose exit passes the item's other rows; in a rising region their risers would meet
         for k, row in enumerate(item):
             passes = bool(item[k + 1:] if exit_of(region, k) > 0 else item[:k])
@@ -309,6 +385,18 @@ def place_region(region, x_start):
                 raise LayoutError(f"{row[0].name}: two rows of one item cannot rise into one channel")
             for device in row:
                 device.rises = region.rises or passes
+
+        # Space the units of every row of the item alike, for the Metal4 pads if any row rises
+        gap = UNIT_STUB_GAP if any(device.rises for row in item for device in row) else UNIT_DIFFUSION_GAP
+        for row in item:
+            for device in row:
+                device.stub_gap = gap
+
+        if order:
+            x += item_gap(region.items[order - 1], item)
+        for k, row in enumerate(item):
+            place_row([row], x, 2 * k * item_height(item))
+        x += max(row_width(row) for row in item)
 
 
 def shift_region(region, y):
@@ -762,12 +850,40 @@ def draw(cell, plan, ports, apart=(), shielded=None):
             drawing.rect("metal3", low - 0.25, y - TRACK_WIDTH / 2, high + 0.25, y + TRACK_WIDTH / 2)
             if " " not in net:
                 labels.append((net, low - 0.25, y))
+
+    # Ring each row of MOS units, the rows of one item sharing their ring sides
+    rings = []
+    for region in regions:
+        for item in region.items:
+            height = item_height(item)
+            drawn = []
+            for row in item:
+                if not shares_ring(row):
+                    continue
+                first, last = row[0], row[-1]
+                corners = (first.x - first.half_width, first.y - height, last.x + last.half_width, first.y + height)
+                rings.append(f"ring {first.kind} " + " ".join(str(snap(value)) for value in corners))
+                drawn.append(corners)
+
+            # Cover a PMOS item's rings and units with one NWell, since the units' own wells leave notches
+            if drawn and item[0][0].kind == "pmos":
+                low = [min(corners[k] for corners in drawn) - RING_WELL for k in (0, 1)]
+                high = [max(corners[k] for corners in drawn) + RING_WELL for k in (2, 3)]
+                rings.append("rect nwell " + " ".join(str(snap(value)) for value in (*low, *high)))
+
+        # Bridge the NWells of neighbouring PMOS items
+        for left, right in zip(region.items, region.items[1:]):
+            bridge = well_bridge(left, right)
+            if bridge:
+                rings.append("rect nwell " + " ".join(str(snap(value)) for value in bridge))
+
     generators = list(dict.fromkeys(device.generator() for device in devices))
     lines = ["# Device subcells"]
     lines += [f"set cell({k}) [magic::gencell_makecell {generator}]" for k, generator in enumerate(generators)]
     lines += ["", f"cellname create {cell}", f"load {cell}", "drc off", "", "# Place devices"]
     for device in devices:
         lines.append(f"place $cell({generators.index(device.generator())}) {device.name.lower()} {device.x} {device.y}")
+    lines += ["", "# Guard rings"] + rings
     lines += ["", "# Wires"] + drawing.lines
     lines += ["", "# Ports, then inner nets"]
     done, pins = set(), {}
@@ -929,6 +1045,20 @@ proc place {cell instance x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $instance
+}
+
+# Draw a closed, contacted tap ring with a full Metal1 strap on the centre lines x1 y1 x2 y2, p+ for NMOS
+# units and n+ for PMOS units, through the kit's own ring procedure
+proc ring {kind x1 y1 x2 y2} {
+    if {$kind == "pmos"} {
+        set types [dict create plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell]
+    } else {
+        set types [dict create plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub]
+    }
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    sg13g2::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sg13g2::ruleset $types]
 }
 
 # Label a port on its metal3 track, next to the track's left end

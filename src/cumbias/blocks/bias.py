@@ -1,5 +1,6 @@
 """Reference block"""
 
+import itertools
 import math
 from pathlib import Path
 
@@ -14,11 +15,15 @@ APART = [("pg2", "ng2")]
 MATCHED = ("n1", "po")
 
 
+# Choices of the bottom row's MOS items drawn in full to find the least area, narrowest first
+DRAWN_CHOICES = 40
+
+
 def floorplan(devices):
-    """The reference's rows, bottom first: capacitor, resistors and the widest one-row PMOS items rising into
-    the lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper channel.
-    The upper row of a matched NMOS mirror leaves up into a channel between the NMOS and PMOS rows, and the
-    lower row of a matched PMOS mirror rises over its upper row."""
+    """The reference's rows, bottom first: capacitor, resistors and the one-row MOS items that balance the rows
+    rising into the lower channel, the NMOS row leaving down into it, and the PMOS row leaving up into the upper
+    channel. The upper rows of two-row NMOS items leave up into a channel between the NMOS and PMOS rows, and
+    the lower rows of two-row PMOS items rise over their upper rows."""
     pmos = [device for device in devices if device.kind == "pmos"]
     nmos = [device for device in devices if device.kind == "nmos"]
     resistors = [device for device in devices if device.kind in ("rppd", "cap_cmim")]
@@ -28,37 +33,64 @@ def floorplan(devices):
         if device.kind == "rppd" and device.fingers % 2:
             raise layout.LayoutError(f"{device.name}: an odd number of stripes leaves one end at the bottom")
 
-    # Split matched devices into unit rows, and interleave the rppd chains of one length
-    pmos_items, nmos_items = layout.units_of(pmos, "VDD", MATCHED), layout.units_of(nmos, "VSS", MATCHED)
+    # Split matched devices into unit rows, stack the rows of unit groups in pairs, and interleave the rppd
+    # chains of one length
+    pmos_items = stacked(layout.units_of(pmos, "VDD", MATCHED))
+    nmos_items = stacked(layout.units_of(nmos, "VSS", MATCHED))
     chains = [device for device in resistors if device.kind == "rppd"]
     lengths = {device.l for device in chains}
     block = layout.interleave(chains) if len(chains) == 2 and len(lengths) == 1 else []
     bottom_items = [[[device]] for device in resistors if not block or device.kind != "rppd"]
     if block:
         bottom_items.append([block])
+    blocks = [(block, chains)] if block else []
 
-    # Move the widest one-row PMOS items down to the resistors' row while the PMOS row is the widest
-    def width(items):
-        return (sum(2 * device.half_width for item in items for device in item[0])
-                + layout.DEVICE_GAP * max(len(items) - 1, 0))
-    while len(pmos_items) > 1:
-        single = [item for item in pmos_items if len(item) == 1]
-        if not single:
-            break
-        widest = max(single, key=lambda item: width([item]))
-        if width(pmos_items) <= width(nmos_items) or width(bottom_items + [widest]) > width(nmos_items):
-            break
-        pmos_items.remove(widest)
-        bottom_items.append(widest)
+    # Rank every choice of one-row MOS items moved down to the resistors' row, PMOS before NMOS, by the width
+    # of the widest row; a dozen such items give a few thousand choices
+    movable = [item for items in (pmos_items, nmos_items) for item in items if len(item) == 1]
+    choices = []
+    for mask in itertools.product((False, True), repeat=len(movable)):
+        moved = [item for item, down in zip(movable, mask) if down]
+        rows = [[item for item in items if not any(item is other for other in moved)]
+                for items in (pmos_items, nmos_items)]
+        if all(rows):
+            width = max(layout.items_width(items) for items in (*rows, bottom_items + moved))
+            choices.append((round(width, 6), len(moved), mask, rows, bottom_items + moved))
+    choices.sort(key=lambda choice: choice[:3])
 
-    # Open a channel above the NMOS row for the upper rows of its matched mirrors
-    bottom = layout.Region(bottom_items, (+1,), rises=True, blocks=[(block, chains)] if block else [])
+    # Draw the narrowest choices and keep the least area, since each choice also sets the channels' tracks
+    plans = [rows_of(bottom, nmos_row, pmos_row, blocks)
+             for _, _, _, (pmos_row, nmos_row), bottom in choices[:DRAWN_CHOICES]]
+    return min(plans, key=lambda plan: layout.area_of(layout.draw("cumbias_ref", plan, PORTS, APART)[2]))
+
+
+def stacked(items):
+    """Items with the one-row unit groups of one height stacked in pairs, widest first, the wider row of a pair
+    at the bottom. Each pair takes the place of its wider row; the NMOS and PMOS regions already hold the two
+    rows of a matched mirror, so a pair adds no height. Rows of unequal height stay apart, since the ring of
+    the lower one would stand too far from its units for their ThickGateOx to merge with the ring's."""
+    groups = sorted((item for item in items if len(item) == 1 and layout.shares_ring(item[0])),
+                    key=lambda item: (layout.item_height(item), -layout.row_width(item[0])))
+    pairs, upper = {}, set()
+    for _, same in itertools.groupby(groups, key=layout.item_height):
+        same = list(same)
+        for wider, narrower in zip(same[::2], same[1::2]):
+            pairs[id(wider)] = [wider[0], narrower[0]]
+            upper.add(id(narrower))
+    return [pairs.get(id(item), item) for item in items if id(item) not in upper]
+
+
+def rows_of(bottom_items, nmos_items, pmos_items, blocks):
+    """The plan of one choice of rows. A channel opens above the NMOS row for the upper rows of its two-row
+    items."""
     if any(len(item) > 1 for item in nmos_items):
         rows = [layout.CHANNEL, layout.Region(nmos_items, (-1, +1)), layout.CHANNEL,
                 layout.Region(pmos_items, (+1,)), layout.CHANNEL]
     else:
         rows = [layout.CHANNEL, layout.Region(nmos_items, (-1,)), layout.Region(pmos_items, (+1,)), layout.CHANNEL]
-    return [bottom, *rows] if bottom_items else rows
+    if not bottom_items:
+        return rows
+    return [layout.Region(bottom_items, (+1,), rises=True, blocks=blocks), *rows]
 
 
 # Branch runs

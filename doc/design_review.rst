@@ -171,12 +171,12 @@ This table lists findings R1 to R8 of the document Design review of the first pl
      - Four drains still followed VDD. With ideal cascodes forced one at a time at ff_rhigh and 27 C, MN4C gave 0.065, MP2 0.037, MN22C 0.032 and the cascode bias 0.025 %/V of the cell's 0.170.
      - low
      - MP2 has a cascode, MP2C, at pc, and MN4C and MN22C are 4 um long. The cascode bias is unchanged.
-     - The iref_line and iref_line_ends stretch rows, which the sign-off run at commit 4f3fc40 met with 0.086 %/V at 27 C and 0.096 %/V at 0 and 120 C, both at ff_rhigh, and the ref_loop_pm row.
+     - The iref_line and iref_line_ends stretch rows, which the sign-off run at commit 4f3fc40 met with 0.086 %/V at 27 C and 0.096 %/V at 0 and 120 C, both at ff_rhigh, and the ref_loop_pm row. On the more compact layout of commit 58a7fa9 they read 0.094 and 0.102 %/V, so iref_line_ends is missed at ff_rhigh and 120 C.
    * - C9
      - Matched groups other than the pair were not matched. The mirror load MP3/MP4 was interleaved in one row with centroids 2.4 um apart, the R0 and RP block had active end stripes, INP ran beside ``first`` and INN beside ``mirror``, and 36 % of cumbias_amp held no shape.
      - medium
-     - The mirror load and the reference's N1 and output mirrors have four units a device in two rows on one centroid. The resistor block ends in a dummy stripe on each side, tied to VSS. INP and INN run side by side over one span between two VSS tracks. cumbias_amp draws its parts side by side and stacked, and keeps the smaller.
-     - ``cumbias centroid`` on every layout that holds the pair or a matched mirror, with ``tests/test_centroid.py``, and the amp_area and ref_area stretch rows. The central block stays stacked, because side by side it is larger, and the reference's area grew. Both are open.
+     - The mirror load and the reference's N1 and output mirrors have four units a device in two rows on one centroid. Each row of units has one drawn guard ring, and the reference's floorplan balances its rows. The resistor block ends in a dummy stripe on each side, tied to VSS. INP and INN run side by side over one span between two VSS tracks. cumbias_amp draws its parts side by side and stacked, and keeps the smaller.
+     - ``cumbias centroid`` on every layout that holds the pair or a matched mirror, with ``tests/test_centroid.py``, and the amp_area and ref_area stretch rows. In the sign-off run at commit 58a7fa9 the central block stood side by side at 36651 um2 and the reference covered 8860 um2, so the ref_area row is still missed. Routing in Metal3 over the rows was not built.
    * - R18
      - ABA over BAB is not common-centroid. With three units a side, A's centroid lies a third of a pitch from B's.
      - low

@@ -128,31 +128,33 @@ The extracted netlist is flat, so g2 is one net and a plain deck cannot put a se
 
 ## Results
 
-These figures come from `signoff run signoff/cumbias.toml` on the work tree of commit 05f3314, outside CI, on the layout extracted with wire resistance and capacitance. Its spec and faults groups passed. Its lef and rebuilt checks failed only because the committed LEF views predated the layout, and `make views` wrote them from this run.
+These figures come from `signoff run signoff/cumbias.toml` on the work tree of commit 58a7fa9, outside CI, on the layout extracted with wire resistance and capacitance. Its spec and faults groups passed. Its lef and rebuilt checks failed only because the committed LEF views predated the layout, and the views were then written from that layout.
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| iref_tc | at most 500 ppm/C | 121.3 ppm/C | ff_rhigh | 12.3 to 121.3 ppm/C |
-| iref_value | 5 to 20 uA | 8.19 uA | ff_rhigh, 120 C | 8.19 to 12.23 uA |
+| iref_tc | at most 500 ppm/C | 121.1 ppm/C | ff_rhigh | 12.1 to 121.1 ppm/C |
+| iref_value | 5 to 20 uA | 8.18 uA | ff_rhigh, 120 C | 8.18 to 12.22 uA |
 | startup | 0.95 to 1.05 | 0.99996 | tt, 0 C | 0.99996 to 1.0000 |
-| ref_loop_pm | at least 60 deg | 73.2 deg | ss_rlow, 0 C | 73.2 to 79.6 deg |
-| iref_tc_stretch | at most 150 ppm/C | 121.3 ppm/C | ff_rhigh | met |
-| iref_tc_mismatch | at most 500 ppm/C, 30 samples | 93.7 ppm/C | tt, sample 25 | met |
-| iref_line | at most 0.1 %/V | 0.086 %/V | ff_rhigh | met |
-| iref_line_ends | at most 0.1 %/V at 0 and 120 C | 0.096 %/V | ff_rhigh, 120 C | met |
-| startup_time | at most 50 us | 0.73 us | ss_rhigh, 120 C | met |
-| startup_time_low | at most 50 us at 2.97 V | 0.84 us | ss_rhigh, 120 C | met |
-| ref_area | at most 4000 um2 | 13137 um2 | | missed |
+| ref_loop_pm | at least 60 deg | 73.2 deg | ff_rlow, 0 C | 73.2 to 79.5 deg |
+| iref_tc_stretch | at most 150 ppm/C | 121.1 ppm/C | ff_rhigh | met |
+| iref_tc_mismatch | at most 500 ppm/C, 30 samples | 60.1 ppm/C | tt, sample 9 | met |
+| iref_line | at most 0.1 %/V | 0.094 %/V | ff_rhigh | met |
+| iref_line_ends | at most 0.1 %/V at 0 and 120 C | 0.102 %/V | ff_rhigh, 120 C | missed at that point alone |
+| startup_time | at most 50 us | 0.71 us | ss_rhigh, 120 C | met |
+| startup_time_low | at most 50 us at 2.97 V | 0.88 us | ss_rhigh, 120 C | met |
+| ref_area | at most 4000 um2 | 8860 um2 | | missed |
 
 | Corner | Settle at 3.3 V, 0 and 120 C (us) | Settle at 2.97 V, 0 and 120 C (us) | Line at 0, 27 and 120 C (%/V) | Loop margin at 0, 27 and 120 C (deg) | Coefficient (ppm/C) |
 |---|---|---|---|---|---|
-| tt | 0.42, 0.60 | 0.46, 0.73 | 0.055, 0.054, 0.060 | 73.8, 74.8, 78.6 | 12.3 |
-| ss_rhigh | 0.48, 0.73 | 0.55, 0.84 | 0.050, 0.049, 0.054 | 74.4, 75.3, 78.8 | 41.3 |
-| ff_rlow | 0.34, 0.52 | 0.38, 0.61 | 0.064, 0.062, 0.070 | 73.2, 74.3, 78.4 | 44.4 |
-| ss_rlow | 0.42, 0.62 | 0.46, 0.75 | 0.048, 0.052, 0.084 | 73.2, 74.1, 77.7 | 116.8 |
-| ff_rhigh | 0.42, 0.54 | 0.45, 0.69 | 0.088, 0.086, 0.096 | 74.4, 75.5, 79.6 | 121.3 |
+| tt | 0.43, 0.58 | 0.47, 0.70 | 0.062, 0.060, 0.064 | 73.8, 74.8, 78.6 | 12.1 |
+| ss_rhigh | 0.49, 0.71 | 0.56, 0.88 | 0.056, 0.055, 0.059 | 74.5, 75.4, 78.8 | 41.5 |
+| ff_rlow | 0.34, 0.52 | 0.39, 0.60 | 0.071, 0.069, 0.075 | 73.2, 74.3, 78.4 | 44.6 |
+| ss_rlow | 0.43, 0.61 | 0.53, 0.72 | 0.054, 0.057, 0.087 | 73.3, 74.2, 77.7 | 117.0 |
+| ff_rhigh | 0.43, 0.46 | 0.47, 0.67 | 0.096, 0.094, 0.102 | 74.5, 75.6, 79.5 | 121.1 |
 
-The reference grew from 6303 um2 to 13137 um2 with the longer cascodes, MP2C, the start-up devices, the four-unit mirrors in two rows and the channel between them. One ring per matched group and routing over the rows were not built, so the ref_area row is missed by more than before.
+The line sensitivity at ff_rhigh and 120 C misses the iref_line_ends row by 2 %. The same design on the layout of commit 05f3314, which had one guard ring per unit and wider rows, gave 0.096 %/V there, so the more compact layout of commit 58a7fa9 costs about 0.006 %/V, for a cause not studied. These attempts are recorded for the row. The stack design gave 0.626 %/V at commit efee46e, the switched start-up with MP2C and longer cascodes gave 0.096 %/V at 05f3314 and 0.102 %/V at 58a7fa9, and MN4C and the cascode bias's NMOS at 8 um, after which `cumbias size bias` chose an NTC weight of 3/4, gave 0.110 %/V on the work tree of 58a7fa9 and were not kept.
+
+The reference covers 8860 um2, against 6303 um2 with the stack design, because of the longer cascodes, MP2C, the start-up devices and the four-unit mirrors in two rows. Routing in Metal3 over the rows was not built, so the ref_area row is missed.
 
 ## Layout
 

@@ -444,3 +444,11 @@ def test_unit_groups_of_one_height_stack_in_pairs():
     layout.place_region(layout.Region(items, (+1,)), 0.0)
     lower, upper = items[0]
     assert lower[0].x == upper[0].x and upper[0].y == pytest.approx(2 * layout.item_height(items[0]))
+
+
+def test_script_clears_the_fixed_box_before_the_lef(root, tmp_path):
+    text = library.generate(known_cell(root, tmp_path))
+    lines = text.splitlines()
+    clear, lef = lines.index("property FIXED_BBOX {}"), next(k for k, line in enumerate(lines) if line.startswith("lef write"))
+    print(f"FIXED_BBOX cleared on line {clear + 1}, LEF written on line {lef + 1}")
+    assert clear < lef and "sg13g2::guard_ring" in text

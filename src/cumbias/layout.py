@@ -1081,6 +1081,10 @@ WRITE = """
 # Write GDS and the LEF abstract
 select top cell
 gds write {cell}.gds
+
+# Clear FIXED_BBOX, which the kit's guard_ring procedure sets on the cell that it draws into, since
+# lef write would otherwise take the last drawn ring's box as the cell's size
+property FIXED_BBOX {{}}
 lef write {cell}.lef -hide
 puts "layout: wrote {cell}.gds"
 quit -noprompt

@@ -242,7 +242,7 @@ The placement check finds each gate's net by connecting the gate poly through th
 | ff_rhigh | 27 | 70.12 (69.63) | 26.88 (28.30) | 80.91 (85.17) | 172.56 (174.06) | 11.33 (13.46) | 82.6 |
 | ff_rhigh | 120 | 68.91 (68.47) | 19.09 (19.78) | 82.40 (86.07) | 167.48 (171.56) | 11.00 (13.32) | 80.7 |
 
-The gain drift was 1.37 dB at tt, 1.34 at ss_rhigh, 1.42 at ff_rlow, 1.27 at ss_rlow and 1.49 at ff_rhigh, against 1.35 to 1.44 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -5.81 and +5.50 mV. At tt and 27 C, against the schematic in the Accuracy section, extraction raises the DC gain by 0.30 dB, lowers the supply current by 1.65 uA, and costs 3.08 degrees of phase margin, 0.67 MHz of unity-gain frequency and 0.49 V/us of slew rate.
+The gain drift was 1.37 dB at tt, 1.34 at ss_rhigh, 1.42 at ff_rlow, 1.27 at ss_rlow and 1.49 at ff_rhigh, against 1.35 to 1.44 dB predicted. The offset over 30 mismatch samples at tt had 3-sigma bounds of -7.25 and +6.58 mV in the sign-off run in `.ci/run` at commit e7d25b1, the run that the datasheet names. The datasheet prints only the lower bound, so the upper one comes from `signoff sim signoff/cumbias.toml offset --corner tt` at that commit, whose lower bound equals the datasheet's to every digit. At tt and 27 C, against the schematic in the Accuracy section, extraction raises the DC gain by 0.30 dB, lowers the supply current by 1.65 uA, and costs 3.08 degrees of phase margin, 0.67 MHz of unity-gain frequency and 0.49 V/us of slew rate.
 
 | Row | Limit | After extraction | Prediction |
 |---|---|---|---|
@@ -253,7 +253,7 @@ The gain drift was 1.37 dB at tt, 1.34 at ss_rhigh, 1.42 at ff_rlow, 1.27 at ss_
 | supply_current | at most 600 uA | 236.04 at ss_rlow, 0 C | 239.92 at ss_rlow, 120 C |
 | slew_rate (stretch) | at least 10 V/us | 11.00 at ff_rhigh, 120 C | 13.32 at ff_rhigh, 120 C |
 | psrr_1k (stretch) | at least 60 dB | 79.34 at ss_rhigh, 120 C | not predicted |
-| offset_3sigma (stretch) | within 5 mV | -5.81 at tt, missed | not predicted |
+| offset_3sigma (stretch) | within 5 mV | -7.25 at tt, missed (run at e7d25b1) | not predicted |
 
 Every binding amplifier row is met after extraction. Of those, the DC gain lies closest to its limit, 8.91 dB above it at ff_rhigh and 120 C. The sizer read the phase margin 3.7 to 4.8 degrees high, the unity-gain frequency 3.6 to 7.0 % high and the slew rate 14 to 21 % high over the fifteen points. The extracted slew rate at ff_rhigh and 120 C therefore lies under the sizer's 12 V/us target, though above the row's limit.
 
